@@ -1,0 +1,34 @@
+PYTHON ?= .venv/bin/python
+
+.PHONY: env run netlists build unit signoff test picture clean
+
+env:
+	[ -x .venv/bin/python ] || python3 -m venv .venv
+	$(PYTHON) -m pip install -q -e '.[test]'
+
+run: env
+	$(PYTHON) -m aucell.cli draw
+
+netlists:
+	$(PYTHON) -m aucell.cli netlists --out cells
+
+build: env
+	$(PYTHON) -m aucell.cli draw --out build
+
+unit: env
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/sram6t.toml
+
+# The pending list is printed even when signoff fails, and its status is kept.
+test: unit build
+	signoff run signoff/sram6t.toml; status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
+	exit $$status
+
+picture: build
+	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_cell.gds -rd cell=sram6t_cell -rd png=doc/sram6t_cell.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+import argparse
+import sys
+from pathlib import Path
+
+from aucell import netlist, sizing
+from aucell.sizing import Sizing, SizingError
+
+SIZING = Path("design/sizing.toml")
+
+STARTING_HEADER = (
+    "# Written by aucell size. This is the starting sizing, with every device at the smallest\n"
+    "# width and length that the nfet_01v8 and pfet_01v8 models bin.\n"
+)
+
+DEVICES = (
+    ("pull-down PD", "wn", "ln"),
+    ("pull-up PU", "wp", "lp"),
+    ("access PG", "wa", "la"),
+    ("driver pull-up MPU", "wpu", "lpu"),
+    ("driver pull-down MPD", "wpd", "lpd"),
+    ("assist MAS", "wmas", "lmas"),
+)
+
+
+def _table(record: Sizing) -> str:
+    values = record.as_dict()
+    lines = [f"{'device':<22}{'W (um)':>8}{'L (um)':>8}"]
+    for label, width, length in DEVICES:
+        lines.append(f"{label:<22}{values[width]:>8.3f}{values[length]:>8.3f}")
+    lines.append("")
+    lines.append(f"CR = wn/wa = {record.cr:.3f}")
+    lines.append(f"PR = wp/wa = {record.pr:.3f}")
+    return "\n".join(lines)
+
+
+def draw(arguments) -> int:
+    # Load and check first, so that a refused sizing writes nothing.
+    record = sizing.load(arguments.sizing)
+    from aucell import layout
+
+    out = Path(arguments.out)
+    netlist.write_all(record, out / "cells")
+    layout.write_all(record, out / "gds")
+
+    print(_table(record))
+    print()
+    print(f"schematics in {out / 'cells'}, layouts in {out / 'gds'}")
+    return 0
+
+
+def netlists(arguments) -> int:
+    record = sizing.load(arguments.sizing)
+    for path in netlist.write_all(record, arguments.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def size(arguments) -> int:
+    sizing.dump(sizing.starting(), arguments.out, header=STARTING_HEADER)
+    print("The optimiser is not built yet.")
+    print(f"wrote the starting sizing to {arguments.out}, with every device at "
+          f"{sizing.MIN_WIDTH_UM}/{sizing.MIN_LENGTH_UM} um")
+    return 0
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(prog="aucell", description="Sizing tool for a 6T SRAM bitcell on sky130.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("draw", help="draw the layouts and schematics from a sizing")
+    command.add_argument("--sizing", type=Path, default=SIZING)
+    command.add_argument("--out", type=Path, default=Path("build"))
+    command.set_defaults(run=draw)
+
+    command = commands.add_parser("netlists", help="write only the schematics")
+    command.add_argument("--sizing", type=Path, default=SIZING)
+    command.add_argument("--out", type=Path, default=Path("cells"))
+    command.set_defaults(run=netlists)
+
+    command = commands.add_parser("size", help="write the sizing (for now the starting sizing)")
+    command.add_argument("--out", type=Path, default=SIZING)
+    command.set_defaults(run=size)
+
+    return parser
+
+
+def main(argv=None) -> int:
+    arguments = _parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except SizingError as error:
+        print(f"aucell {arguments.command}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

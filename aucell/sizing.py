@@ -1,0 +1,130 @@
+"""The sizing record of the cell and its word-line driver, in um."""
+
+import math
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import tomli_w
+
+# The kit's nfet_01v8 and pfet_01v8 models have no bin below these.
+MIN_WIDTH_UM = 0.42
+MIN_LENGTH_UM = 0.15
+
+GRID_NM = 5
+
+CELL_KEYS = ("wn", "ln", "wp", "lp", "wa", "la")
+DRIVER_KEYS = ("wpu", "lpu", "wpd", "lpd", "wmas", "lmas")
+KEYS = CELL_KEYS + DRIVER_KEYS
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizing:
+    wn: float
+    ln: float
+    wp: float
+    lp: float
+    wa: float
+    la: float
+    wpu: float
+    lpu: float
+    wpd: float
+    lpd: float
+    wmas: float
+    lmas: float
+
+    @property
+    def cr(self) -> float:
+        return self.wn / self.wa
+
+    @property
+    def pr(self) -> float:
+        return self.wp / self.wa
+
+    def as_dict(self) -> dict[str, float]:
+        return asdict(self)
+
+
+def _is_width(key: str) -> bool:
+    return key.startswith("w")
+
+
+def _checked_value(key: str, value) -> float:
+    # bool is a subclass of int, so it must be refused by name.
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise SizingError(f"{key} = {value!r} is not a finite number")
+
+    if _is_width(key) and value < MIN_WIDTH_UM:
+        raise SizingError(
+            f"{key} = {value!r} um is narrower than the smallest binned width of {MIN_WIDTH_UM} um"
+        )
+    if not _is_width(key) and value < MIN_LENGTH_UM:
+        raise SizingError(
+            f"{key} = {value!r} um is shorter than the smallest binned length of {MIN_LENGTH_UM} um"
+        )
+
+    # A value on the grid is a whole number of nanometres, and that number is a multiple of the grid.
+    nanometres = round(value * 1000)
+    if nanometres % GRID_NM or not math.isclose(nanometres, value * 1000, rel_tol=0, abs_tol=1e-6):
+        raise SizingError(f"{key} = {value!r} um is off the {GRID_NM} nm grid")
+    return nanometres / 1000
+
+
+def check(values: dict) -> Sizing:
+    if not isinstance(values, dict):
+        raise SizingError(f"a sizing is a table of keys, not {type(values).__name__}")
+
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise SizingError(f"missing key {missing[0]}")
+    unknown = sorted(str(key) for key in values if key not in KEYS)
+    if unknown:
+        raise SizingError(f"unknown key {unknown[0]}")
+
+    return Sizing(**{key: _checked_value(key, values[key]) for key in KEYS})
+
+
+def starting() -> Sizing:
+    """Every device at the smallest width and length the models bin."""
+    return Sizing(**{key: MIN_WIDTH_UM if _is_width(key) else MIN_LENGTH_UM for key in KEYS})
+
+
+def load(path) -> Sizing:
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise SizingError(f"sizing file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"sizing file {path} cannot be read: {error}") from None
+
+    try:
+        values = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"sizing file {path} is not valid TOML: {error}") from None
+
+    try:
+        return check(values)
+    except SizingError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
+def dumps(sizing: Sizing, header: str = "") -> str:
+    values = sizing.as_dict()
+    cell = tomli_w.dumps({key: values[key] for key in CELL_KEYS})
+    driver = tomli_w.dumps({key: values[key] for key in DRIVER_KEYS})
+    return header + cell + "\n" + driver
+
+
+def dump(sizing: Sizing, path, header: str = "") -> Path:
+    """Write the sizing as TOML. A header, if given, must be whole comment lines."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(dumps(sizing, header), encoding="utf-8")
+    return path

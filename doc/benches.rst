@@ -1,0 +1,78 @@
+Benches
+=======
+
+The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. None of them is built in this landing, and each one stands in ``signoff/pending`` with its reason. This note gives the planned benches and the rules that each one must keep when it is built. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 53 35
+
+   * - bench
+     - circuit
+     - figures
+   * - butterfly
+     - One cell and one driver, with Q and QB forced in turn through switches.
+     - ``hold_snm_mv``, ``read_snm_mv``, ``wnm_mv``, ``v_wl_mv``
+   * - write
+     - One cell and one driver with RA low. BL is swept down, then WL is swept up.
+     - ``write_trip_mv``, ``wlvm_mv``
+   * - srrv
+     - One cell and one driver, with the cell supply lowered by bisection in a Python ``command`` bench.
+     - ``srrv_mv``
+   * - column
+     - 16 cells on one bit-line pair and one driver, with the selected row loaded by 16 cells.
+     - ``bl_diff_mv``, ``read_delay_ps``
+   * - leakage
+     - One cell in hold, with BL and BLB at VDD.
+     - ``hold_leak_pa`` and its parts
+   * - qcrit
+     - One cell and a double-exponential current pulse, with bisection on the charge.
+     - ``qcrit_fc``
+   * - pattern
+     - The extracted 16x16 array, with 16 cycles of writes and reads on the corner words.
+     - ``bit_errors``, ``state_mv``
+   * - droop
+     - The extracted array and a digital aggressor of kit standard cells on a shared cell-supply path.
+     - ``bit_errors``, ``droop_mv``
+
+Start state
+-----------
+
+A symmetric cell has a metastable operating point at Q = QB, and ngspice's operating point lands on it unless it is told otherwise. Every DC bench therefore sets Q and QB with ``.nodeset``. Every transient bench sets every storage node with ``.ic`` and does not use ``uic``, because with rc extraction ``uic`` sets only one piece of a net that extraction has split.
+
+Every bench prints the settled ``abs(Q - QB)`` as ``state_mv``. When ``state_mv`` is below VDD/2 the bench prints none of its other figures, so the run fails instead of passing on a balanced cell. Each bench has a unit case with its nodeset removed, and that case must show the figures withheld.
+
+SRRV
+----
+
+The srrv bench bisects the cell supply in a fixed count of 11 steps and runs the read butterfly at each step. Each step needs the extractor's answer before the next one, and a ``post`` script runs only once after the whole deck. srrv is therefore a signoff ``command`` bench written in Python. It builds each step's deck on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and calls ``aucell.snm`` after each step, so no second extractor is written in control language.
+
+Before it bisects, the bench checks the bracket. If the cell has one lobe already at VDD, or two lobes at the bottom of the range, the bench exits non-zero rather than print an edge value. Unit cases cover both ends of the bracket.
+
+The method is checked by a transient retention run on a cell with a known offset, a 20 mV source in series with one pull-down gate, which exists in the batch form only. That cell must keep its weaker state with the supply 20 mV above the bisected boundary and lose it 20 mV below. Both outcomes are judged by Q minus QB, during the low phase and again after the supply is restored. A symmetric cell cannot be used for this check, because below its pitchfork round-off decides which state it ends in.
+
+Critical charge
+---------------
+
+The qcrit bench bisects on the charge of a double-exponential current pulse, once for each upset mechanism. For Qcrit,e the current flows out of the node that holds 1, as electrons collected at the drain of an off nfet would. For Qcrit,h it flows into the node that holds 0. A pulse into the node at 1 only pushes that node toward the supply, so it must not be used. The bench first checks that the top charge of the bisection flips the cell, and it exits non-zero when it does not. The figure is the smaller of the two charges.
+
+Column
+------
+
+The 15 unselected cells on the column store the opposite value, so their leakage works against the read. The bit-line differential is taken 2 ns after the word line crosses 50% of its own settled read level.
+
+In the array the precharge pair, the equaliser and the write pull-downs load BL and BLB during every read. The extracted column circuit therefore sits on the bit-line pair in the column bench, switched off with PCB high and WE low.
+
+The differential is sized near the cold-corner cliff of the driver, and mismatch in MPU and MAS moves V_WL for a whole row. The column bench therefore also runs with mismatch at ss_cold and sf_cold, with the driver's devices included, and aucell's search requires the mean minus 3 sigma of ``bl_diff_mv`` there to be at least 100 mV. Note that signoff's mismatch rows run at the typical corners only, so this check belongs to aucell's search and to a study, not to a signoff row. It stands in ``signoff/pending`` until it is built.
+
+Pattern
+-------
+
+A read bit is right when the differential at the strobe has the expected sign and at least 100 mV. After the 16 cycles every cell's Q is compared with the written data. The strobe is at the same point as in the column bench, so the two benches judge the same instant of the read.
+
+Droop
+-----
+
+The aggressor drives a load from kit standard cells, fed through the same supply resistance as VDDC, and fires at the read. The bench reports the droop depth at the cell supply as ``droop_mv``, and counts wrong read bits and cells that flipped anywhere in the array as ``bit_errors``.
+
+The droop must fall within the read. The depth is therefore measured only between the selected word line's 50% point and the read strobe, and the aggressor is timed so that its droop falls in that window. Without the window, a droop that comes and goes before the word line reaches its 50% point would pass the depth row while the read itself takes place at full supply. The strobe is at the same point as in the column and pattern benches.

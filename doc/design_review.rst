@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
+
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written.
+
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2) and the three cases of the second reading. The column "covered by" names the test or run that covers each case once it is built. This landing builds the bitcell, the 2x2 tile, the sizing module and two layout faults, so nearly every case is still pending. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 27 14 10
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - R1
+     - The larger-lobe patch reports the larger of the two lobes, which is never below the smaller. Every SNM and SRRV row is a lower bound, so the patched figure passes wherever the clean one passes. An entry that must fail ``spec:read_snm`` can never be caught. All three reviewers raised it.
+     - high
+     - The fault is a ``command`` fault that runs the extractor's own test on unequal lobes in both orders. Its ``says`` is that test's failure line.
+     - The larger-lobe ``[[fault]]`` entry and the extractor's unit test.
+     - not built yet, pending
+   * - R2
+     - ngspice puts a symmetric cell on its metastable point. In hold at tt and 27 °C, Q = QB = 0.831 V and the cell draws 12.8 µA, against 20 pA with Q preset. The leakage bench would print about 1.3e7 pA. Column and array transients would start with every cell balanced. With rc extraction, ``.ic`` with ``uic`` sets only one piece of Q.
+     - high
+     - Every bench sets its start state and withholds its figures when the cell is balanced. The rule is in Benches, section Start state.
+     - ``state_mv`` in every bench, and a unit case per bench with the nodeset removed.
+     - not built yet, pending
+   * - R3
+     - The ratioed driver's level falls in the cold, where MPU is linear and MAS saturated, and at the sf section with its faster nfet. MPU 0.84/0.15 with MAS 0.42/0.40 gives 1.13 V at tt_room, 0.75 V at tt_cold, 0.73 V at ss_cold and 0.47 V at sf_cold. At ss_cold the bit-line differential falls from 1.76 V to 17 mV. The planned maximin search would walk V_WL onto this cliff, and no locked row read at the cold fast-nfet corners.
+     - high
+     - bl_diff holds at every corner. The search simulates the drawn driver at every corner and sizes it for its worst one. It takes the highest V_WL that meets the target, whose default adds the criterion of A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors, Section III.B (read SNM at least that of a CR = 2 cell at full word line). The datasheet prints V_WL at every corner. A level that follows the nfet threshold replaces the ratioed pair if the spread cannot be held.
+     - Row bl_diff at all eleven corners, and the driver's corner table in the datasheet.
+     - not built yet, pending
+   * - R4
+     - The array transient did not fit in CI. A stand-in of 1,700 transistors took 62 to 69 s to set up and 21 to 30 s per operation. 32 operations at five corners on two cores came to 38 to 52 minutes for the pattern alone, before extraction, droop runs, Monte Carlo and faults. The plan counted 80 Monte Carlo runs where there are 160, with 11 bisection steps for each SRRV sample.
+     - high
+     - The pattern is the specification's 16 cycles (16 operations). It runs at tt_room, ss_cold and fs_hot in CI and at all eleven corners outside CI. The first extracted run is timed on 2 cores and sets each bench's ``minutes``. The budget counts 160 Monte Carlo runs and the SRRV steps.
+     - The CI time recorded at each landing.
+     - Partly measured. The CI time of this landing is given in "CI time". The extracted pattern timing is not built yet, pending.
+   * - R5
+     - SRRV bisection needs the extractor's answer after each step, but a ``post`` script runs once after the whole deck. The deck would need a second extractor in control language that no test or fault touches.
+     - medium
+     - srrv is a Python ``command`` bench that calls ``aucell.snm`` at each step and checks its bracket. The rule is in Benches, section SRRV.
+     - The srrv bench and its bracket unit cases.
+     - not built yet, pending
+   * - R6
+     - A transient retention check at one typical point cannot test the bisection. Below the pitchfork both nodes settle at 0.842 V and round-off picks the end state. At 1.1 V, 150 mV inside the failing region, the check could report the state as kept.
+     - medium
+     - The method test runs on a cell with a known offset, in the batch form only. The rule is in Benches, section SRRV.
+     - The SRRV method test.
+     - not built yet, pending
+   * - R7
+     - A current pulse into the node that holds 1 never flips the cell, and none did at 20 fC. A bisection into each storage node finds no flip there and reports the other node, about twice the real Qcrit, or zero.
+     - low
+     - Each mechanism has its own node, and a top charge that does not flip the cell stops the bench. The rule is in Benches, section Critical charge.
+     - The qcrit bench.
+     - not built yet, pending
+   * - E1
+     - The halved pull-down fault must fail ``spec:read_snm``. At minimum size the read SNM at full word line stayed between about 190 and 400 mV over the ten corners. At CR = 0.5, a halved pull-down on a 0.84 µm cell, it stayed at least 104 mV even at full word line. A halved 0.42 µm pull-down has no model bin.
+     - medium
+     - None. The fault is kept as written and the design is not made weaker to catch it. It is measured on the extracted design and listed with its numbers if it is not caught.
+     - The halved pull-down ``[[fault]]`` entry.
+     - not built yet, pending
+   * - E2
+     - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
+     - medium
+     - None, as for E1.
+     - The assist removed ``[[fault]]`` entry.
+     - not built yet, pending
+   * - S1
+     - The droop depth has no measurement window. If the aggressor switches as SELB falls, VDDC can dip to 1.5 V and recover before the word line reaches its 50% point. droop_mv then reads 300 and passes, the read happens at 1.8 V with droop_errors at 0, and no read under droop took place.
+     - high
+     - The depth is measured only between the word line's 50% point and the read strobe, and the aggressor is timed into that window. The rule is in Benches, section Droop.
+     - The droop bench, rows droop_depth and droop_errors.
+     - not built yet, pending
+   * - S2
+     - The column bench has no column circuit, but in the array the precharge pair, the equaliser and the write pull-downs load BL and BLB during every read. A bit-line capacitance 25% larger turns 115 mV into about 92 mV, against the 100 mV limit. The pattern bench, which has the real load, runs at three corners only.
+     - high
+     - The extracted column circuit, switched off, loads the bit-line pair in the column bench. The pattern and droop benches strobe at the column bench's point. The rules are in Benches, sections Column, Pattern and Droop.
+     - The column bench with row bl_diff, and the strobes of the pattern and droop benches.
+     - not built yet, pending
+   * - S3
+     - The read differential is sized at the cold cliff with no allowance for mismatch. Monte Carlo covers only read SNM and SRRV, which improve as V_WL falls, while the differential gets worse. A sizing with 110 mV nominal at ss_cold and a 40 mV (about 3 sigma) high access threshold loses about half its current at -40 °C and gives about 55 mV. Mismatch in MPU and MAS moves V_WL for a whole row.
+     - medium
+     - The column bench runs with mismatch at ss_cold and sf_cold, driver included, and the search requires the mean minus 3 sigma of bl_diff_mv to be at least 100 mV. The rule is in Benches, section Column.
+     - The mismatch check of aucell's search on the column bench, and its study.
+     - Not built yet, pending. Note that signoff's mismatch rows run at the typical corners only, so this check belongs to aucell's search and a study. It stays in ``signoff/pending`` until built.
+
+Found sound
+-----------
+
+The design review of the plan found the cell area sound. Under logic rules, with an n-tap and a p-tap in each cell, the cell comes to about 3.6 µm by 2.2 µm, near 8 µm², against the limit of 15 µm². This landing measures the drawn cell with signoff's cell_area row, and the figure, 7.277 um2, is given in "Bitcell layout", section Pitch and area. The other findings of that section concern benches that are not built yet and are taken up with them.

@@ -1,0 +1,106 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from aucell import netlist
+from aucell.layout import rules, write_all
+from aucell.layout.cell import draw_cell
+from aucell.sizing import load, starting
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SIZINGS = {
+    "starting": starting(),
+    "cr2": dataclasses.replace(starting(), wn=0.84),
+    "long": dataclasses.replace(starting(), wp=0.63, lp=0.2, la=0.18, ln=0.17),
+}
+
+METALS = {rules.LI_LABEL: rules.LI, rules.MET1_LABEL: rules.MET1, rules.MET2_LABEL: rules.MET2}
+
+
+def ports(subckt_text, name):
+    return re.search(rf"^\.subckt {name} (.*)$", subckt_text, re.M)[1].split()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    write_all(load(ROOT / "design/sizing.toml"), folder)
+    return {path.stem: gdstk.read_gds(path) for path in folder.glob("*.gds")}
+
+
+def polygons(library, name, layer):
+    top = next(cell for cell in library.top_level() if cell.name == name)
+    return [polygon for polygon in top.get_polygons() if (polygon.layer, polygon.datatype) == layer]
+
+
+@pytest.mark.parametrize("case", SIZINGS)
+def test_bounding_box_is_the_pitch(case, tmp_path):
+    drawing = draw_cell(SIZINGS[case])
+    write_all(SIZINGS[case], tmp_path)
+    cell = gdstk.read_gds(tmp_path / "sram6t_cell.gds").top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    assert (round(x0 * 1000), round(y0 * 1000)) == (0, 0)
+    assert (round(x1 * 1000), round(y1 * 1000)) == (drawing.width, drawing.height)
+    assert drawing.width % rules.GRID == 0 and drawing.height % rules.GRID == 0
+    boundary = [box for box in drawing.boxes if box.layer == rules.BOUNDARY]
+    assert [(box.x0, box.y0, box.x1, box.y1) for box in boundary] == [(0, 0, drawing.width, drawing.height)]
+
+
+def test_pitch_follows_the_sizing():
+    base, wide = draw_cell(SIZINGS["starting"]), draw_cell(SIZINGS["cr2"])
+    assert wide.width == base.width + 2 * 420
+    assert wide.height == base.height
+
+
+@pytest.mark.parametrize("name, schematic", [("sram6t_cell", netlist.cell), ("sram6t_tile2x2", netlist.tile2x2)])
+def test_every_port_is_labelled_on_metal(built, name, schematic):
+    library = built[name]
+    top = next(cell for cell in library.top_level() if cell.name == name)
+    found = set()
+    for label in top.labels:
+        metal = METALS.get((label.layer, label.texttype))
+        assert metal, f"label {label.text} on {label.layer}/{label.texttype} is not on a metal label layer"
+        under = [polygon for polygon in polygons(library, name, metal) if polygon.contain(label.origin)]
+        assert under, f"label {label.text} at {label.origin} has no metal under it"
+        found.add(label.text)
+    assert found == set(ports(schematic(starting()), name))
+
+
+def rounded(polygon):
+    return tuple(sorted((round(x * 1000), round(y * 1000)) for x, y in polygon.points))
+
+
+def test_tile_is_mirrored_in_both_directions(built):
+    drawing = draw_cell(starting())
+    width, height = drawing.width, drawing.height
+    library = built["sram6t_tile2x2"]
+    top = next(cell for cell in library.top_level() if cell.name == "sram6t_tile2x2")
+    assert [round(value * 1000) for corner in top.bounding_box() for value in corner] == [0, 0, 2 * width, 2 * height]
+    shapes = {}
+    for polygon in top.get_polygons():
+        shapes.setdefault((polygon.layer, polygon.datatype), set()).add(rounded(polygon))
+    for layer, drawn in shapes.items():
+        if layer == rules.BOUNDARY:
+            continue
+        across = {tuple(sorted((2 * width - x, y) for x, y in shape)) for shape in drawn}
+        up = {tuple(sorted((x, 2 * height - y) for x, y in shape)) for shape in drawn}
+        assert across == drawn, f"layer {layer} is not mirrored about the middle column line"
+        assert up == drawn, f"layer {layer} is not mirrored about the middle row line"
+
+
+def test_tile_quarters_are_the_cell(built):
+    drawing = draw_cell(starting())
+    library = built["sram6t_tile2x2"]
+    top = next(cell for cell in library.top_level() if cell.name == "sram6t_tile2x2")
+    cell = {(box.layer, box.x0, box.y0, box.x1, box.y1) for box in drawing.boxes if box.layer != rules.BOUNDARY}
+    quarter = set()
+    for polygon in top.get_polygons():
+        points = [(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
+        xs, ys = [x for x, _ in points], [y for _, y in points]
+        if max(xs) <= drawing.width and max(ys) <= drawing.height and (polygon.layer, polygon.datatype) != rules.BOUNDARY:
+            quarter.add(((polygon.layer, polygon.datatype), min(xs), min(ys), max(xs), max(ys)))
+    assert quarter == cell

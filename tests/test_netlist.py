@@ -1,0 +1,56 @@
+import re
+from pathlib import Path
+
+from aucell import netlist, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+
+UNEQUAL = sizing.check(
+    dict(wn=0.84, ln=0.16, wp=0.5, lp=0.17, wa=0.63, la=0.18,
+         wpu=0.42, lpu=0.15, wpd=0.42, lpd=0.15, wmas=0.42, lmas=0.15)
+)
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def instances(text, subckt):
+    body = text.split(f".subckt {subckt} ", 1)[1].split(".ends", 1)[0]
+    return [line.split() for line in body.splitlines()[1:] if line.strip()]
+
+
+def test_cell_devices():
+    text = netlist.cell(UNEQUAL)
+    assert text.splitlines()[:2] == ["* sram6t_cell", netlist.GENERATED]
+    assert ".subckt sram6t_cell BL BLB WL Q QB VDD VSS" in text
+    assert sorted(instances(text, "sram6t_cell")) == sorted([
+        ["XPDA", "Q", "QB", "VSS", "VSS", NFET, "w=0.84", "l=0.16"],
+        ["XPUA", "Q", "QB", "VDD", "VDD", PFET, "w=0.5", "l=0.17"],
+        ["XPGA", "BL", "WL", "Q", "VSS", NFET, "w=0.63", "l=0.18"],
+        ["XPDB", "QB", "Q", "VSS", "VSS", NFET, "w=0.84", "l=0.16"],
+        ["XPUB", "QB", "Q", "VDD", "VDD", PFET, "w=0.5", "l=0.17"],
+        ["XPGB", "BLB", "WL", "QB", "VSS", NFET, "w=0.63", "l=0.18"],
+    ])
+
+
+def test_no_multiplier():
+    for text in (netlist.cell(UNEQUAL), netlist.tile2x2(UNEQUAL)):
+        assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line, re.IGNORECASE)]
+
+
+def test_tile_follows_rows_and_columns():
+    text = netlist.tile2x2(UNEQUAL)
+    assert ".subckt sram6t_tile2x2 BL0 BLB0 BL1 BLB1 WL0 WL1 VDD VSS" in text
+    assert len(instances(text, "sram6t_cell")) == 6
+    assert instances(text, "sram6t_tile2x2") == [
+        [f"X_r{row}_c{column}", f"BL{column}", f"BLB{column}", f"WL{row}",
+         f"q_r{row}_c{column}", f"qb_r{row}_c{column}", "VDD", "VSS", "sram6t_cell"]
+        for row in (0, 1) for column in (0, 1)
+    ]
+
+
+def test_committed_schematics_are_fresh(tmp_path):
+    record = sizing.load(ROOT / "design" / "sizing.toml")
+    for path in netlist.write_all(record, tmp_path):
+        committed = ROOT / "cells" / path.name
+        assert committed.read_text() == path.read_text(), f"{committed} differs from a fresh render"

@@ -1,0 +1,50 @@
+# aucell
+
+aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the kit's sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 models at 1.8 V. It draws the cell and its read-assist word-line driver with gdstk, and it proves the answer with ngspice through the sign-off command `signoff`.
+
+## What is built
+
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), and the schematics of both. For now `aucell size` writes the starting sizing, with every device at the smallest width and length that the models bin. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
+
+The optimiser, the word-line driver, the benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| Python 3.11 or newer | aucell itself, in a virtualenv in `.venv` |
+| ngspice 45 | simulation |
+| Magic | DRC and extraction |
+| Netgen | LVS |
+| KLayout | DRC with the kit's deck, and pictures |
+| `signoff` | the sign-off run |
+
+PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, numpy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
+
+## Use
+
+Two commands set up and check the project. Both must be run from the project root.
+
+```
+make run
+make test
+```
+
+`make run` installs the Python environment in `.venv`, draws the cell from `design/sizing.toml` into `build/`, and prints the sizing with its CR and PR.
+
+`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
+
+The schematics in `cells/` are generated from the sizing and committed. After a change to the sizing they are rewritten with `make netlists`, and a unit test holds them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png` with KLayout, and `make clean` removes `build/`.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `aucell/` | the Python package |
+| `cells/` | schematics (generated from the sizing) |
+| `design/` | the sizing |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `tests/` | unit tests |
+| `scripts/` | helper scripts, such as the KLayout picture script |
+| `doc/` | design notes |
+| `build/` | layouts, schematics and sign-off output, never committed |
