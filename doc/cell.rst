@@ -82,7 +82,7 @@ Pitch and area
    * - limit of the cell_area row
      - at most 15 um2
 
-The area is signoff's figure ``sram6t_cell.area_um2`` from ``signoff run signoff/sram6t.toml``, where drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on sram6t_cell and sram6t_tile2x2. The design review of the plan estimated about 8 um2 from a rule sum.
+The area is signoff's figure ``sram6t_cell.area_um2`` from ``signoff run signoff/sram6t.toml`` at commit dd138e2, where drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on sram6t_cell and sram6t_tile2x2. The design review of the plan estimated about 8 um2 from a rule sum.
 
 The width is set by the taps and the metal lines, not by the transistors. The p-tap and its spacing take 0.575 um at the left edge, and the n-tap with its clearances takes 0.97 um between the pull-ups. The height is set by the n-well enclosure of the n-tap.
 

@@ -1,0 +1,16 @@
+CI time
+=======
+
+CI must end within 60 minutes on a 2-core machine. Each landing records the time of ``bash .ci/run`` on a fresh clone of main, with an empty HOME and the run held to two cores with ``taskset -c 0,1``. The machine has 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - what runs
+     - elapsed
+   * - dd138e2
+     - environment install, 24 unit tests of sizing and netlists and 8 of the layout, drawing, and ``signoff run signoff/sram6t.toml`` whole (drc, lvs and pex on the cell and the 2x2 tile, rebuilt, two faults)
+     - 27 s
+
+Most of the time goes into the install of the Python environment and the two faults, each of which redraws and rechecks a copy of the project. No bench runs yet.
