@@ -89,7 +89,7 @@ The width is set by the taps and the metal lines, not by the transistors. The p-
 Other sizings
 -------------
 
-The unit tests draw two more sizings and check their pitch. One has CR = 2 (wn = 0.84 um), drawn with the jog under the pull-down. The other has wp = 0.63 um and longer devices (ln = 0.17, lp = 0.20, la = 0.18 um). Both were drawn with ``aucell.layout.write_all`` and run once through Magic's full rules and the kit's KLayout deck with its front-end, back-end and off-grid checks, outside signoff. Neither showed a violation, and Magic's extraction gave the six devices with their drawn sizes. Only the signed-off sizing is judged in CI.
+The unit tests draw two more sizings and check their pitch. One has CR = 2 (wn = 0.84 um), drawn with the jog under the pull-down. The other has wp = 0.63 um and longer devices (ln = 0.17, lp = 0.20, la = 0.18 um). Both were drawn with ``aucell.layout.write_all`` and run once through Magic's full rules and the kit's KLayout deck with its front-end, back-end and off-grid checks, outside signoff. Neither showed a violation, and Magic's extraction gave the six devices with their drawn sizes. A third sizing with widths that are odd multiples of the grid (wp = wa = 0.425 um, wn = 0.635 um, la = 0.155 um) was run through the same two decks as a cell and as a 2x2 tile, also with no violation. Only the signed-off sizing is judged in CI.
 
 Faults
 ------

@@ -105,15 +105,17 @@ def draw_cell(sizing):
     n_right = n_left + wide
     pg_contact_x = n_right + R["licon.14"]
     pg_pad_right = pg_contact_x + contact + R["licon.8"]
-    pg_li_right = pg_contact_x + contact + R["li.5"] + 5
+    # A pad of one contact with li.5 on two sides would just meet li.6, so the pads get 5 nm more.
+    li_end = R["li.5"] + 5
+    pg_li_right = pg_contact_x + contact + li_end
     dy = pg_contact_low - p_top
     to_pdiff = math.ceil(math.sqrt(max(rules.POLY_LICON_TO_PDIFF ** 2 - dy ** 2, 0)) / rules.GRID) * rules.GRID
-    gate_pad_half = contact // 2 + R["licon.8"]
+    p_offset = centred(0, wp, contact)
     p_left = max(
         n_right + R["difftap.9"] + R["difftap.8"],
         pg_contact_x + contact + to_pdiff,
-        pg_pad_right + R["poly.2"] + gate_pad_half - wp // 2,
-        pg_li_right + R["li.3"] + contact // 2 - wp // 2,
+        pg_pad_right + R["poly.2"] + R["licon.8"] - p_offset,
+        pg_li_right + R["li.3"] - p_offset,
     )
     p_left = -(-p_left // rules.GRID) * rules.GRID
     p_right = p_left + wp
@@ -132,7 +134,7 @@ def draw_cell(sizing):
     # storage side A: strips, gates and node wiring
     a_contact_x = n_left + centred(0, wa, contact)
     a_source_x = n_left + centred(0, wn, contact)
-    p_contact_x = p_left + centred(0, wp, contact)
+    p_contact_x = p_left + p_offset
     pb_contact_x = 2 * centre - p_contact_x - contact
     jog = pd_high + R["poly.7"]
     _box(half, rules.DIFF, n_left, n_bottom, n_left + wn, jog if wn != wa else n_top)
@@ -156,7 +158,7 @@ def draw_cell(sizing):
     _box(half, rules.POLY, pg_contact_x - R["licon.8"], pg_contact_low - R["licon.8a"], pg_pad_right, pg_contact_high + R["licon.8a"])
     _square(half, rules.LICON, pg_contact_x, pg_contact_low, contact)
     _square(half, rules.MCON, pg_contact_x, pg_contact_low, contact)
-    _box(half, rules.LI, pg_contact_x - R["li.5"] - 5, pg_contact_low, pg_li_right, pg_contact_high)
+    _box(half, rules.LI, pg_contact_x - li_end, pg_contact_low, pg_li_right, pg_contact_high)
 
     # node Q from both drains to the gate contact of side B
     b_gate_contact_high = -gate_contact_low
@@ -166,7 +168,7 @@ def draw_cell(sizing):
     # bit-line contact: li, mcon, met1 and via up to BL
     via = R["via.1a"]
     via_inset = (contact - via) // 2
-    _box(half, rules.LI, a_contact_x, bl_low - R["li.5"] - 5, a_contact_x + contact, bl_high + R["li.5"] + 5)
+    _box(half, rules.LI, a_contact_x, bl_low - li_end, a_contact_x + contact, bl_high + li_end)
     _square(half, rules.MCON, a_contact_x, bl_low, contact)
     bl_x = a_contact_x + contact // 2
     _box(half, rules.MET1, bl_x - via // 2 - R["via.5a"], bl_low + via_inset - R["via.4a"],
@@ -222,7 +224,7 @@ def draw_cell(sizing):
     width = -(-width // rules.GRID) * rules.GRID
     b_source_x = 2 * centre - a_source_x - contact
     _square(boxes, rules.MCON, b_source_x, -vss_high, contact)
-    _box(boxes, rules.LI, b_source_x, -vss_high - R["li.5"] - 5, b_source_x + contact, -vss_low + R["li.5"] + 5)
+    _box(boxes, rules.LI, b_source_x, -vss_high - li_end, b_source_x + contact, -vss_low + li_end)
     _box(boxes, rules.MET1, b_source_x - R["m1.5"], -vss_high + via_inset - R["via.4a"], width, -vss_low - via_inset + R["via.4a"])
     _box(boxes, rules.VIA, width - right_via_x0 - via, -vss_high + via_inset, width - right_via_x0, -vss_low - via_inset)
 
@@ -263,7 +265,7 @@ def draw_cell(sizing):
     ]
 
     places = {"BL": bl_x, "BLB": blb_x, "VDD": centre, "WL": (bl_x + pg_contact_x) // 2,
-              "VSS_left": (left_via_x + via) // 2, "VSS_right": width - (right_via_x0 + via + R["m2.4"]) // 2}
+              "VSS_left": (left_via_x + via) // 2}
     boxes = [box.moved(half_height) for box in boxes]
     labels = [dataclasses.replace(label, y=label.y + half_height) for label in labels]
     return CellDrawing("sram6t_cell", width, 2 * half_height, boxes, labels, places)

@@ -78,7 +78,3 @@ RULES = {
 
 # Poly licon to p-diffusion: licon.9 plus the psdm enclosure of the diffusion (psd.5a), as Magic checks it.
 POLY_LICON_TO_PDIFF = RULES["licon.9"] + RULES["nsd.5a"]
-
-
-def rule(name):
-    return RULES[name]
