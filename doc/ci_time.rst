@@ -12,5 +12,8 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
    * - dd138e2
      - environment install, 24 unit tests of sizing and netlists and 8 of the layout, drawing, and ``signoff run signoff/sram6t.toml`` whole (drc, lvs and pex on the cell and the 2x2 tile, rebuilt, two faults)
      - 27 s
+   * - 87d4124
+     - the same, after the pull-up column was placed from the drawn contact offset
+     - 25 s
 
 Most of the time goes into the install of the Python environment and the two faults, each of which redraws and rechecks a copy of the project. No bench runs yet.
