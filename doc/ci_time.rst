@@ -16,4 +16,4 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
      - the same, after the pull-up column was placed from the drawn contact offset
      - 25 s
 
-Most of the time goes into the install of the Python environment and the two faults, each of which redraws and rechecks a copy of the project. No bench runs yet.
+In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. No bench runs yet.
