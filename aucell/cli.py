@@ -8,8 +8,8 @@ from aucell.sizing import Sizing, SizingError
 SIZING = Path("design/sizing.toml")
 
 STARTING_HEADER = (
-    "# Written by aucell size. This is the starting sizing, with every device at the smallest\n"
-    "# width and length that the nfet_01v8 and pfet_01v8 models bin.\n"
+    "# Written by aucell size. The cell is at the smallest width and length that the nfet_01v8\n"
+    "# and pfet_01v8 models bin, and the word-line driver is sized by hand against sf_cold.\n"
 )
 
 DEVICES = (
@@ -56,10 +56,10 @@ def netlists(arguments) -> int:
 
 
 def size(arguments) -> int:
-    sizing.dump(sizing.starting(), arguments.out, header=STARTING_HEADER)
+    sizing.dump(sizing.hand_sized(), arguments.out, header=STARTING_HEADER)
     print("The optimiser is not built yet.")
-    print(f"wrote the starting sizing to {arguments.out}, with every device at "
-          f"{sizing.MIN_WIDTH_UM}/{sizing.MIN_LENGTH_UM} um")
+    print(f"wrote the starting sizing to {arguments.out}, with every cell device at "
+          f"{sizing.MIN_WIDTH_UM}/{sizing.MIN_LENGTH_UM} um and the driver sized by hand")
     return 0
 
 
@@ -77,7 +77,7 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--out", type=Path, default=Path("cells"))
     command.set_defaults(run=netlists)
 
-    command = commands.add_parser("size", help="write the sizing (for now the starting sizing)")
+    command = commands.add_parser("size", help="write the sizing (for now the starting cell and the hand-sized driver)")
     command.add_argument("--out", type=Path, default=SIZING)
     command.set_defaults(run=size)
 

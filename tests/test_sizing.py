@@ -18,7 +18,7 @@ def values(**changes):
 
 
 def test_default_loads():
-    assert sizing.load(DEFAULT) == sizing.starting()
+    assert sizing.load(DEFAULT) == sizing.hand_sized()
 
 
 @pytest.mark.parametrize(
