@@ -1,0 +1,202 @@
+"""Static and write noise margins from the butterfly curves that ngspice writes."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PAIRS = ("hold", "read", "write")
+
+# The two curves of a pair must start and end within this of each other, in V.
+RANGE_TOLERANCE = 1e-3
+
+# A fall of the write gap smaller than this, in V, is taken as round-off.
+NECK_TOLERANCE = 1e-6
+
+
+class CurveError(ValueError):
+    pass
+
+
+def _is_number(text: str) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
+    """The forced and output columns of a file from wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise CurveError(f"{path}: no such file") from None
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read: {error.strerror}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise CurveError(f"{path}: empty file")
+    header = lines[0][1]
+    if len(header) != 3 or any(_is_number(name) for name in header):
+        raise CurveError(f"{path}: the first line is not a header of three vector names")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != 3:
+            raise CurveError(f"{path}: line {number} has {len(fields)} fields, not 3 (a truncated file?)")
+        if not all(_is_number(field) for field in fields):
+            raise CurveError(f"{path}: line {number} has a field that is not a number")
+        row = [float(field) for field in fields]
+        if not all(math.isfinite(value) for value in row):
+            raise CurveError(f"{path}: line {number} has a value that is not finite")
+        rows.append(row)
+    if len(rows) < 3:
+        raise CurveError(f"{path}: {len(rows)} rows, fewer than 3")
+
+    data = np.array(rows)
+    forced, output = data[:, 1], data[:, 2]
+    if np.any(np.diff(forced) <= 0):
+        step = int(np.argmax(np.diff(forced) <= 0))
+        raise CurveError(f"{path}: the forced axis does not increase after {forced[step]:.6g} V")
+    return forced, output
+
+
+def _check_ranges(forced_a: np.ndarray, forced_b: np.ndarray) -> None:
+    if (abs(forced_a[0] - forced_b[0]) <= RANGE_TOLERANCE
+            and abs(forced_a[-1] - forced_b[-1]) <= RANGE_TOLERANCE):
+        return
+    spans = {"A": forced_a[-1] - forced_a[0], "B": forced_b[-1] - forced_b[0]}
+    short = min(spans, key=spans.get)
+    raise CurveError(
+        f"curve A is forced from {forced_a[0]:.4g} to {forced_a[-1]:.4g} V and curve B from "
+        f"{forced_b[0]:.4g} to {forced_b[-1]:.4g} V: curve {short} looks truncated"
+    )
+
+
+def _along_diagonal(offset: np.ndarray, x: np.ndarray, name: str) -> tuple[np.ndarray, np.ndarray]:
+    steps = np.diff(offset)
+    if np.all(steps > 0):
+        return offset, x
+    if np.all(steps < 0):
+        return offset[::-1], x[::-1]
+    raise CurveError(f"curve {name} folds back along the diagonal")
+
+
+def _gap(curve_a, curve_b) -> tuple[np.ndarray, np.ndarray]:
+    """D(c) = x_A(c) - x_B(c) along the lines y = x + c, with x = QB and y = Q."""
+    forced_a, output_a = (np.asarray(values, dtype=float) for values in curve_a)
+    forced_b, output_b = (np.asarray(values, dtype=float) for values in curve_b)
+    _check_ranges(forced_a, forced_b)
+
+    # Curve A is (QB, Q) = (forced, output), curve B is (output, forced).
+    offset_a, x_a = _along_diagonal(output_a - forced_a, forced_a, "A")
+    offset_b, x_b = _along_diagonal(forced_b - output_b, output_b, "B")
+
+    low, high = max(offset_a[0], offset_b[0]), min(offset_a[-1], offset_b[-1])
+    if low >= high:
+        raise CurveError("the two curves share no range along the diagonal")
+    offset = np.union1d(offset_a, offset_b)
+    offset = offset[(offset >= low) & (offset <= high)]
+    return offset, np.interp(offset, offset_a, x_a) - np.interp(offset, offset_b, x_b)
+
+
+def _crossings(gap: np.ndarray) -> list[tuple[int, int]]:
+    """The nonzero samples on either side of each sign change."""
+    nonzero = np.flatnonzero(gap)
+    signs = np.sign(gap[nonzero])
+    changes = np.flatnonzero(signs[1:] != signs[:-1])
+    return [(int(nonzero[change]), int(nonzero[change + 1])) for change in changes]
+
+
+def lobes(curve_a, curve_b) -> list[float]:
+    """Side in V of the largest square in each lobe between two crossings, in order of c.
+
+    The stable points count as crossings only when the sweep passes both rails, as the
+    butterfly deck's does. A sweep that stops at the rails can lose the outer lobes.
+    """
+    _, gap = _gap(curve_a, curve_b)
+    crossings = _crossings(gap)
+    return [
+        float(np.max(np.abs(gap[start:end + 1])))
+        for (_, start), (end, _) in zip(crossings, crossings[1:])
+    ]
+
+
+def snm(curve_a, curve_b) -> float:
+    """The smaller lobe, or 0 for a monostable cell."""
+    sides = lobes(curve_a, curve_b)
+    return min(sides) if len(sides) >= 2 else 0.0
+
+
+def wnm(curve_a, curve_b) -> float:
+    """Write noise margin: the smallest square between the write curves, at the neck of the old state."""
+    offset, gap = _gap(curve_a, curve_b)
+    crossings = _crossings(gap)
+    if len(crossings) >= 2:
+        return 0.0
+    if not crossings:
+        raise CurveError("the write curves do not cross")
+
+    # Walk away from the written state along its longer side.
+    (before, after), = crossings
+    if offset[-1] - offset[after] >= offset[before] - offset[0]:
+        side = np.abs(gap[after:])
+    else:
+        side = np.abs(gap[:before + 1])[::-1]
+
+    # The gap first widens over the new state's lobe. Past the old state's neck it may widen
+    # again, to more than that lobe, so the neck is the least gap after the first fall.
+    falls = np.flatnonzero(np.diff(side) < -NECK_TOLERANCE)
+    if not len(falls):
+        raise CurveError("the write curves have no neck: the gap widens all the way to the end of the range")
+    neck = int(falls[0]) + int(np.argmin(side[falls[0]:]))
+    if neck == len(side) - 1:
+        raise CurveError("the write curves have no neck: the gap still narrows at the end of the range")
+    return float(side[neck])
+
+
+def _margin(margin, folder: Path, pair: str) -> float:
+    curve_a = read_curve(folder / f"{pair}_a.dat")
+    curve_b = read_curve(folder / f"{pair}_b.dat")
+    try:
+        return margin(curve_a, curve_b)
+    except CurveError as error:
+        raise CurveError(f"{folder / pair}_a.dat and {pair}_b.dat: {error}") from None
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="aucell.snm", description="Noise margins from butterfly curves.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("butterfly", help="hold and read SNM and WNM from the six curves of the deck")
+    command.add_argument("folder", metavar="DIR", type=Path)
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.folder
+    files = [folder / f"{pair}_{side}.dat" for pair in PAIRS for side in "ab"]
+    try:
+        if not any(path.exists() for path in files):
+            raise CurveError(
+                f"no curve files in {folder}: the deck writes them only when its state_mv is at "
+                f"least VDD/2, so a balanced cell leaves none"
+            )
+        figures = {
+            "hold_snm_mv": _margin(snm, folder, "hold"),
+            "read_snm_mv": _margin(snm, folder, "read"),
+            "wnm_mv": _margin(wnm, folder, "write"),
+        }
+    except CurveError as error:
+        print(f"aucell.snm: error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {1000 * value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aucell import snm
+from aucell.snm import CurveError
+
+# The files under tests/cases/snm were written for these tests. The bench_* ones are curves
+# from the butterfly deck at tt_room on the schematic.
+CASES = Path(__file__).resolve().parent / "cases" / "snm"
+
+VDD = 1.8
+SWEEP = np.linspace(-0.1, 1.9, 401)
+
+
+def knee(trip, gain):
+    return trip - VDD / (2 * gain)
+
+
+def foot(trip, gain):
+    return trip + VDD / (2 * gain)
+
+
+def inverter(trip, gain, sweep=SWEEP):
+    return sweep, np.clip(VDD - gain * (sweep - knee(trip, gain)), 0.0, VDD)
+
+
+def hand_lobe(first, second):
+    """Largest square between curve 1, y = f1(x), and curve 2, x = f2(y), in the lobe at high c."""
+    knee_1, foot_2 = knee(*first), foot(*second)
+    gain_1, gain_2 = first[1], second[1]
+
+    # Near corner at curve 2's foot (0, b2), far corner on curve 1's slope.
+    if VDD - foot_2 >= knee_1:
+        return (VDD + gain_1 * knee_1 - foot_2) / (1 + gain_1)
+
+    # Far corner at curve 1's knee (a1, VDD), near corner on curve 2's slope.
+    return (knee_1 + gain_2 * (VDD - foot_2)) / (1 + gain_2)
+
+
+def hand_lobes(inverter_a, inverter_b):
+    return [hand_lobe(inverter_b, inverter_a), hand_lobe(inverter_a, inverter_b)]
+
+
+def write_curve(path, curve, names=("v-sweep", "v(qb)", "v(q)")):
+    # Columns as ngspice 45 writes them, with the trailing blank.
+    forced, output = curve
+    lines = [f" {names[0]:<16}{names[1]:<16}{names[2]:<15}"]
+    lines += ["".join(f"{value: .8e} " for value in (x, x, y)) for x, y in zip(forced, output)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_inverter():
+    # The low level sits at 0.15 V and rises by 1 mV per 5 mV step above 1.2 V.
+    forced, output = inverter(0.9, 10)
+    low = 0.15 + 0.2 * np.clip(forced - 1.2, 0.0, None)
+    return forced, np.maximum(output, low)
+
+
+def write_pull():
+    # Q held near 0.3 V through the access device until QB passes 0.5 V.
+    return SWEEP, np.clip(0.3 - 3 * (SWEEP - 0.5), 0.0, 0.3)
+
+
+# Closest approach at the pull curve's knee (0.5, 0.3), on the line c = -0.2.
+WRITE_GAP = (VDD + 10 * knee(0.9, 10) - 10 * -0.2) / 11 - 0.5
+
+
+def test_hand_check_of_the_symmetric_cell():
+    assert knee(0.9, 10) == pytest.approx(0.81)
+    assert hand_lobe((0.9, 10), (0.9, 10)) == pytest.approx(0.81)
+    assert snm.lobes(inverter(0.9, 10), inverter(0.9, 10)) == pytest.approx([0.81, 0.81], abs=2e-3)
+
+
+@pytest.mark.parametrize(
+    "inverter_a, inverter_b",
+    [
+        ((0.9, 10), (0.9, 10)),
+        ((0.9, 3), (0.9, 3)),
+        ((0.6, 10), (0.9, 10)),
+        ((0.8, 4), (1.0, 6)),
+        ((0.7, 2), (1.1, 5)),
+    ],
+)
+def test_hand_cases_of_ideal_inverters(inverter_a, inverter_b):
+    expected = hand_lobes(inverter_a, inverter_b)
+    curve_a, curve_b = inverter(*inverter_a), inverter(*inverter_b)
+    assert snm.lobes(curve_a, curve_b) == pytest.approx(expected, abs=2e-3)
+    assert snm.snm(curve_a, curve_b) == pytest.approx(min(expected), abs=2e-3)
+
+
+@pytest.mark.parametrize(
+    "inverter_a, inverter_b, larger_first",
+    [((0.9, 10), (1.2, 6), True), ((0.9, 10), (0.6, 8), False)],
+    ids=["larger_first", "larger_second"],
+)
+def test_unequal_lobes_report_the_smaller(inverter_a, inverter_b, larger_first):
+    expected = hand_lobes(inverter_a, inverter_b)
+    first, second = snm.lobes(inverter(*inverter_a), inverter(*inverter_b))
+    assert (first > second) == larger_first
+    assert abs(first - second) > 0.2
+    assert snm.snm(inverter(*inverter_a), inverter(*inverter_b)) == pytest.approx(min(expected), abs=1e-3)
+
+
+def test_single_lobe_reports_zero():
+    curve_a, curve_b = inverter(0.9, 10), inverter(1.85, 10)
+    assert snm.lobes(curve_a, curve_b) == []
+    assert snm.snm(curve_a, curve_b) == 0.0
+
+
+def test_rising_read_curve_reads_from_a_file(tmp_path):
+    curve = read_inverter()
+    assert np.max(np.diff(curve[1])) == pytest.approx(1e-3)
+    write_curve(tmp_path / "read_a.dat", curve)
+    write_curve(tmp_path / "read_b.dat", curve, names=("v-sweep", "v(q)", "v(qb)"))
+
+    curve_a = snm.read_curve(tmp_path / "read_a.dat")
+    curve_b = snm.read_curve(tmp_path / "read_b.dat")
+    assert np.allclose(curve_a, curve, atol=1e-9)
+    margin = snm.snm(curve_a, curve_b)
+    assert margin == pytest.approx(snm.snm(curve, curve), abs=1e-6)
+    assert 0.3 < margin < 0.81
+
+
+def test_good_pair_reads():
+    curve_a = snm.read_curve(CASES / "good_a.dat")
+    curve_b = snm.read_curve(CASES / "good_b.dat")
+    assert len(curve_a[0]) == 201
+    assert (curve_a[0][0], curve_a[0][-1]) == pytest.approx((-0.1, 1.9))
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.81, abs=2e-3)
+
+
+def six_good_files(folder):
+    for pair in ("hold", "read", "write"):
+        for side in "ab":
+            shutil.copy(CASES / f"good_{side}.dat", folder / f"{pair}_{side}.dat")
+
+
+@pytest.mark.parametrize("case", ["truncated", "not_a_number", "steps_back", "empty", "missing"])
+def test_bad_file_is_refused(case, tmp_path, capsys):
+    with pytest.raises(CurveError, match=f"{case}.dat"):
+        snm.read_curve(CASES / f"{case}.dat")
+
+    six_good_files(tmp_path)
+    if case == "missing":
+        (tmp_path / "read_b.dat").unlink()
+    else:
+        shutil.copy(CASES / f"{case}.dat", tmp_path / "read_b.dat")
+    assert snm.main(["butterfly", str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("aucell.snm: error: ")
+    assert "read_b.dat" in output.err
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (" v(qb) v(q)\n 0 0 1.8\n 0.1 0.1 1.8\n 0.2 0.2 1.8\n", "header"),
+        (" 0 0 1.8\n 0.1 0.1 1.8\n 0.2 0.2 1.8\n 0.3 0.3 1.8\n", "header"),
+        (" v-sweep v(qb) v(q)\n 0 0 1.8\n 0.1 0.1 nan\n 0.2 0.2 1.8\n", "not finite"),
+        (" v-sweep v(qb) v(q)\n 0 0 1.8\n 0.1 0.1 inf\n 0.2 0.2 1.8\n", "not finite"),
+        (" v-sweep v(qb) v(q)\n 0 0 1.8\n 0.1 0.1 1.8\n", "fewer than 3"),
+        (" v-sweep v(qb) v(q)\n 0 0 1.8\n 0.1 0.1 1.8\n 0.1 0.1 1.8\n", "does not increase"),
+    ],
+)
+def test_reader_refuses(tmp_path, text, message):
+    path = tmp_path / "curve.dat"
+    path.write_text(text)
+    with pytest.raises(CurveError, match=message) as caught:
+        snm.read_curve(path)
+    assert "curve.dat" in str(caught.value)
+
+
+def test_truncated_curve_of_a_pair():
+    short = np.linspace(-0.1, 1.2, 261)
+    with pytest.raises(CurveError, match="curve B looks truncated"):
+        snm.snm(inverter(0.9, 10), inverter(0.9, 10, short))
+    with pytest.raises(CurveError, match="curve A looks truncated"):
+        snm.wnm(inverter(0.9, 10, short), inverter(0.9, 10))
+
+
+def test_curve_that_folds_back_is_refused():
+    folded = SWEEP, np.clip(2 * (SWEEP - 0.5), 0.0, VDD)
+    with pytest.raises(CurveError, match="curve A folds back"):
+        snm.snm(folded, inverter(0.9, 10))
+    with pytest.raises(CurveError, match="curve B folds back"):
+        snm.lobes(inverter(0.9, 10), folded)
+
+
+def test_pair_without_a_common_range_is_refused():
+    far = SWEEP, 0.5 * SWEEP + 5.0
+    with pytest.raises(CurveError, match="no range"):
+        snm.snm(far, inverter(0.9, 10))
+
+
+@pytest.mark.parametrize("order", ["as_drawn", "mirrored"])
+def test_write_gap(order):
+    assert WRITE_GAP == pytest.approx(0.5818, abs=1e-4)
+    pair = write_pull(), inverter(0.9, 10)
+    if order == "mirrored":
+        pair = pair[::-1]
+    assert snm.wnm(*pair) == pytest.approx(WRITE_GAP, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", ["as_drawn", "mirrored"])
+def test_write_hand_case_of_ideal_inverters(order):
+    # Past its lobe, curve 2 runs above curve 1's knee (a1, VDD), and the neck is at that knee.
+    knee_1, foot_2, gain_2 = knee(0.9, 10), foot(1.85, 10), 10
+    line = VDD - knee_1
+    expected = gain_2 * (foot_2 - line) / (1 + gain_2) - knee_1
+    assert expected == pytest.approx(0.0536, abs=1e-4)
+
+    pair = inverter(0.9, 10), inverter(1.85, 10)
+    if order == "mirrored":
+        pair = pair[::-1]
+    assert snm.wnm(*pair) == pytest.approx(expected, abs=2e-3)
+
+
+def test_write_pair_with_three_crossings_gives_zero():
+    assert snm.wnm(inverter(0.9, 10), inverter(0.9, 10)) == 0.0
+
+
+def test_write_pair_without_a_neck_is_refused():
+    held_low = SWEEP, np.zeros_like(SWEEP)
+    with pytest.raises(CurveError, match="no neck"):
+        snm.wnm(held_low, inverter(0.9, 10))
+
+
+def test_write_pair_that_never_crosses_is_refused():
+    held_low = SWEEP, np.zeros_like(SWEEP)
+    beyond = SWEEP, np.full_like(SWEEP, 2.0)
+    with pytest.raises(CurveError, match="do not cross"):
+        snm.wnm(held_low, beyond)
+
+
+def test_main_prints_the_three_figures(tmp_path, capsys):
+    write_curve(tmp_path / "hold_a.dat", inverter(0.9, 10))
+    write_curve(tmp_path / "hold_b.dat", inverter(0.9, 10), names=("v-sweep", "v(q)", "v(qb)"))
+    write_curve(tmp_path / "read_a.dat", read_inverter())
+    write_curve(tmp_path / "read_b.dat", read_inverter(), names=("v-sweep", "v(q)", "v(qb)"))
+    write_curve(tmp_path / "write_a.dat", write_pull())
+    write_curve(tmp_path / "write_b.dat", inverter(0.9, 10), names=("v-sweep", "v(q)", "v(qb)"))
+
+    assert snm.main(["butterfly", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    assert output.err == ""
+    lines = output.out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["hold_snm_mv", "read_snm_mv", "wnm_mv"]
+    assert all(re.fullmatch(r"\w+ = \d+\.\d{3}", line) for line in lines)
+
+    figures = [float(line.split(" = ")[1]) for line in lines]
+    read_margin = 1000 * snm.snm(read_inverter(), read_inverter())
+    assert figures == pytest.approx([810.0, read_margin, 1000 * WRITE_GAP], abs=1.0)
+
+
+def test_main_on_a_folder_without_curves(tmp_path, capsys):
+    assert snm.main(["butterfly", str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("aucell.snm: error: ")
+    assert "state_mv" in output.err
+    assert "VDD/2" in output.err
+
+
+def test_bench_write_curves_at_tt_room():
+    # Past the neck the gap widens again, to more than the new state's lobe, at the far end.
+    curve_a = snm.read_curve(CASES / "bench_write_a.dat")
+    curve_b = snm.read_curve(CASES / "bench_write_b.dat")
+    forced_a, output_a = curve_a
+    forced_b, output_b = curve_b
+    lines = np.linspace(-0.5, 0.1, 601)
+    x_a = np.interp(lines, (output_a - forced_a)[::-1], forced_a[::-1])
+    x_b = np.interp(lines, forced_b - output_b, output_b)
+    neck = np.min(np.abs(x_a - x_b))
+    assert 0.6 < neck < 0.75
+
+    assert snm.wnm(curve_a, curve_b) == pytest.approx(neck, abs=1e-3)
+
+
+def test_bench_read_curves_at_tt_room():
+    curve_a = snm.read_curve(CASES / "bench_read_a.dat")
+    curve_b = snm.read_curve(CASES / "bench_read_b.dat")
+    assert len(snm.lobes(curve_a, curve_b)) == 2
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.3846, abs=1e-3)
