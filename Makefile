@@ -11,9 +11,11 @@ run: env
 
 netlists:
 	$(PYTHON) -m aucell.cli netlists --out cells
+	$(PYTHON) -m aucell.cli benches --out benches
 
 build: env
 	$(PYTHON) -m aucell.cli draw --out build
+	$(PYTHON) -m aucell.cli benches --out build/benches
 
 unit: env
 	$(PYTHON) -m pytest -q tests

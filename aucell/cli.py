@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from aucell import netlist, sizing
+from aucell import netlist, sizing, spice
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -55,6 +55,12 @@ def netlists(arguments) -> int:
     return 0
 
 
+def benches(arguments) -> int:
+    for path in spice.write_benches(arguments.out):
+        print(f"wrote {path}")
+    return 0
+
+
 def size(arguments) -> int:
     sizing.dump(sizing.hand_sized(), arguments.out, header=STARTING_HEADER)
     print("The optimiser is not built yet.")
@@ -76,6 +82,10 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--sizing", type=Path, default=SIZING)
     command.add_argument("--out", type=Path, default=Path("cells"))
     command.set_defaults(run=netlists)
+
+    command = commands.add_parser("benches", help="render the signoff decks of the benches")
+    command.add_argument("--out", type=Path, default=Path("benches"))
+    command.set_defaults(run=benches)
 
     command = commands.add_parser("size", help="write the sizing (for now the starting cell and the hand-sized driver)")
     command.add_argument("--out", type=Path, default=SIZING)
