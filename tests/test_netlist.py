@@ -10,6 +10,11 @@ UNEQUAL = sizing.check(
          wpu=0.42, lpu=0.15, wpd=0.42, lpd=0.15, wmas=0.42, lmas=0.15)
 )
 
+DRIVEN = sizing.check(
+    dict(wn=0.42, ln=0.15, wp=0.42, lp=0.15, wa=0.42, la=0.15,
+         wpu=1.26, lpu=0.16, wpd=0.5, lpd=0.17, wmas=0.63, lmas=0.9)
+)
+
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
@@ -33,8 +38,19 @@ def test_cell_devices():
     ])
 
 
+def test_driver_devices():
+    text = netlist.wldrv(DRIVEN)
+    assert text.splitlines()[:2] == ["* sram6t_wldrv", netlist.GENERATED]
+    assert ".subckt sram6t_wldrv SELB RA WL VDD VSS" in text
+    assert sorted(instances(text, "sram6t_wldrv")) == sorted([
+        ["XMPU", "WL", "SELB", "VDD", "VDD", PFET, "w=1.26", "l=0.16"],
+        ["XMPD", "WL", "SELB", "VSS", "VSS", NFET, "w=0.5", "l=0.17"],
+        ["XMAS", "WL", "RA", "VSS", "VSS", NFET, "w=0.63", "l=0.9"],
+    ])
+
+
 def test_no_multiplier():
-    for text in (netlist.cell(UNEQUAL), netlist.tile2x2(UNEQUAL)):
+    for text in (netlist.cell(UNEQUAL), netlist.tile2x2(UNEQUAL), netlist.wldrv(DRIVEN)):
         assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line, re.IGNORECASE)]
 
 
