@@ -38,9 +38,10 @@ def draw(arguments) -> int:
     record = sizing.load(arguments.sizing)
     from aucell import layout
 
+    # The layout goes first, since the driver may still refuse a sizing that does not fit the row pitch.
     out = Path(arguments.out)
-    netlist.write_all(record, out / "cells")
     layout.write_all(record, out / "gds")
+    netlist.write_all(record, out / "cells")
 
     print(_table(record))
     print()

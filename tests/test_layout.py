@@ -8,7 +8,8 @@ import pytest
 from aucell import netlist
 from aucell.layout import rules, write_all
 from aucell.layout.cell import draw_cell
-from aucell.sizing import load, starting
+from aucell.layout.driver import draw_driver
+from aucell.sizing import SizingError, load, starting
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,6 +17,12 @@ SIZINGS = {
     "starting": starting(),
     "cr2": dataclasses.replace(starting(), wn=0.84),
     "long": dataclasses.replace(starting(), wp=0.63, lp=0.2, la=0.18, ln=0.17),
+}
+
+DRIVER_SIZINGS = {
+    "signed": load(ROOT / "design/sizing.toml"),
+    "minimum": starting(),
+    "short_assist": dataclasses.replace(starting(), wpu=0.84, lmas=0.40),
 }
 
 METALS = {rules.LI_LABEL: rules.LI, rules.MET1_LABEL: rules.MET1, rules.MET2_LABEL: rules.MET2}
@@ -56,7 +63,8 @@ def test_pitch_follows_the_sizing():
     assert wide.height == base.height
 
 
-@pytest.mark.parametrize("name, schematic", [("sram6t_cell", netlist.cell), ("sram6t_tile2x2", netlist.tile2x2)])
+@pytest.mark.parametrize("name, schematic", [("sram6t_cell", netlist.cell), ("sram6t_tile2x2", netlist.tile2x2),
+                                             ("sram6t_wldrv", netlist.wldrv)])
 def test_every_port_is_labelled_on_metal(built, name, schematic):
     library = built[name]
     top = next(cell for cell in library.top_level() if cell.name == name)
@@ -104,3 +112,39 @@ def test_tile_quarters_are_the_cell(built):
         if max(xs) <= drawing.width and max(ys) <= drawing.height and (polygon.layer, polygon.datatype) != rules.BOUNDARY:
             quarter.add(((polygon.layer, polygon.datatype), min(xs), min(ys), max(xs), max(ys)))
     assert quarter == cell
+
+
+@pytest.mark.parametrize("case", DRIVER_SIZINGS)
+def test_driver_is_one_row_high(case, tmp_path):
+    sizing = DRIVER_SIZINGS[case]
+    drawing = draw_driver(sizing)
+    write_all(sizing, tmp_path)
+    driver = gdstk.read_gds(tmp_path / "sram6t_wldrv.gds").top_level()[0]
+    assert drawing.height == draw_cell(sizing).height
+    assert [round(value * 1000) for corner in driver.bounding_box() for value in corner] == [0, 0, drawing.width, drawing.height]
+    assert drawing.width % rules.GRID == 0
+    boundary = [box for box in drawing.boxes if box.layer == rules.BOUNDARY]
+    assert [(box.x0, box.y0, box.x1, box.y1) for box in boundary] == [(0, 0, drawing.width, drawing.height)]
+
+
+@pytest.mark.parametrize("case", DRIVER_SIZINGS)
+def test_word_line_leaves_at_the_cell_height(case):
+    sizing = DRIVER_SIZINGS[case]
+    driver, cell = draw_driver(sizing), draw_cell(sizing)
+    cell_word_line = {(box.y0, box.y1) for box in cell.boxes
+                      if box.layer == rules.MET1 and box.x0 == 0 and box.x1 == cell.width}
+    at_right_edge = [box for box in driver.boxes if box.x1 >= driver.width and box.layer != rules.BOUNDARY]
+    assert len(cell_word_line) == 1
+    assert [(box.layer, box.y0, box.y1) for box in at_right_edge] == [(rules.MET1, *cell_word_line.pop())]
+    labels = [label for label in driver.labels if label.text == "WL"]
+    assert [label.layer for label in labels] == [rules.MET1_LABEL]
+    assert at_right_edge[0].x0 <= labels[0].x and at_right_edge[0].y0 <= labels[0].y <= at_right_edge[0].y1
+
+
+def test_driver_refuses_what_does_not_fit_the_row(tmp_path):
+    too_wide = dataclasses.replace(starting(), wmas=0.84)
+    with pytest.raises(SizingError, match="wmas = 0.84"):
+        draw_driver(too_wide)
+    with pytest.raises(SizingError):
+        write_all(too_wide, tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()
