@@ -29,6 +29,7 @@ test: unit build
 
 picture: build
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_cell.gds -rd cell=sram6t_cell -rd png=doc/sram6t_cell.png
+	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_wldrv.gds -rd cell=sram6t_wldrv -rd png=doc/sram6t_wldrv.png
 
 clean:
 	rm -rf build

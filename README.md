@@ -4,9 +4,9 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), and the schematics of both. For now `aucell size` writes the starting sizing, with every device at the smallest width and length that the models bin. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), and the schematics of all three. For now `aucell size` writes the starting sizing, with every device at the smallest width and length that the models bin. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
 
-The optimiser, the word-line driver, the benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
+The optimiser, the benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -34,7 +34,7 @@ make test
 
 `make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
 
-The schematics in `cells/` are generated from the sizing and committed. After a change to the sizing they are rewritten with `make netlists`, and a unit test holds them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png` with KLayout, and `make clean` removes `build/`.
+The schematics in `cells/` are generated from the sizing and committed. After a change to the sizing they are rewritten with `make netlists`, and a unit test holds them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png` and `doc/sram6t_wldrv.png` with KLayout, and `make clean` removes `build/`.
 
 ## Folders
 
