@@ -68,9 +68,16 @@ def tile2x2(sizing: Sizing) -> str:
 
 
 def wldrv(sizing: Sizing) -> str:
-    # The layout draws MPU as fingers, and LVS merges them back into this one device.
+    from aucell.layout.driver import pull_up_fingers
+
+    # MPU is repeated finger by finger as the layout draws it, because the models bin a
+    # 0.63 um finger apart from a 1.26 um device (38 mV more V_WL at ss_cold for one device).
+    fingers, finger_nm = pull_up_fingers(sizing)
     devices = [
-        ("XMPU", "WL SELB VDD VDD", PFET, sizing.wpu, sizing.lpu),
+        (f"XMPU{finger + 1}" if fingers > 1 else "XMPU", "WL SELB VDD VDD", PFET, finger_nm / 1000, sizing.lpu)
+        for finger in range(fingers)
+    ]
+    devices += [
         ("XMPD", "WL SELB VSS VSS", NFET, sizing.wpd, sizing.lpd),
         ("XMAS", "WL RA VSS VSS", NFET, sizing.wmas, sizing.lmas),
     ]

@@ -43,10 +43,17 @@ def test_driver_devices():
     assert text.splitlines()[:2] == ["* sram6t_wldrv", netlist.GENERATED]
     assert ".subckt sram6t_wldrv SELB RA WL VDD VSS" in text
     assert sorted(instances(text, "sram6t_wldrv")) == sorted([
-        ["XMPU", "WL", "SELB", "VDD", "VDD", PFET, "w=1.26", "l=0.16"],
+        ["XMPU1", "WL", "SELB", "VDD", "VDD", PFET, "w=0.63", "l=0.16"],
+        ["XMPU2", "WL", "SELB", "VDD", "VDD", PFET, "w=0.63", "l=0.16"],
         ["XMPD", "WL", "SELB", "VSS", "VSS", NFET, "w=0.5", "l=0.17"],
         ["XMAS", "WL", "RA", "VSS", "VSS", NFET, "w=0.63", "l=0.9"],
     ])
+
+
+def test_narrow_pull_up_is_one_device():
+    text = netlist.wldrv(sizing.starting())
+    assert [line[:2] for line in instances(text, "sram6t_wldrv")][0] == ["XMPU", "WL"]
+    assert len(instances(text, "sram6t_wldrv")) == 3
 
 
 def test_no_multiplier():

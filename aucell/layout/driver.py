@@ -35,6 +35,14 @@ def _fingers(key, width, widest):
                       f"from {narrowest / 1000} to {widest / 1000} um in the row pitch")
 
 
+def pull_up_fingers(sizing):
+    """The finger count and finger width in nm of MPU. The gate bar of SELB runs above every diffusion."""
+    half_height = draw_cell(sizing).height // 2
+    poly_top = half_height - R["poly.2"] // 2
+    diff_top = half_height - R["difftap.3"] // 2
+    return _fingers("wpu", nm(sizing.wpu), 2 * min(poly_top - R["poly.4"] - R["poly.1a"], diff_top))
+
+
 def draw_driver(sizing):
     """The word-line driver in nm, with y = 0 on the word line until the last step moves it to the lower edge."""
     half_height = draw_cell(sizing).height // 2
@@ -55,8 +63,7 @@ def draw_driver(sizing):
     li_top = half_height - R["li.3"] // 2
     metal1_top = half_height - R["m1.2"] // 2
 
-    # The gate bar of SELB runs above every diffusion, which sets the widest pull-up finger.
-    fingers, finger = _fingers("wpu", nm(sizing.wpu), 2 * min(poly_top - R["poly.4"] - bar, diff_top))
+    fingers, finger = pull_up_fingers(sizing)
     p_low, p_high = _about_middle(finger)
     mpd_low, mpd_high = _about_middle(wpd)
     mas_low, mas_high = _about_middle(wmas)
