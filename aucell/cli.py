@@ -1,8 +1,9 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucell import netlist, sizing, spice
+from aucell import corners, netlist, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -62,6 +63,24 @@ def benches(arguments) -> int:
     return 0
 
 
+def wordline_sweep(arguments) -> int:
+    chosen = corners.pick(arguments.corners.split(","))
+    levels = sweep.LEVELS
+
+    # one run folder a corner, one ngspice thread a run
+    def one(corner):
+        return sweep.wordline(corner, levels, arguments.cells, arguments.out / corner.name)
+
+    with ThreadPoolExecutor(arguments.workers) as pool:
+        margins = list(pool.map(one, chosen))
+
+    print("read SNM in mV of the cell schematic against a forced word-line level")
+    print(f"{'V_WL (V)':>9}" + "".join(f"{corner.name:>9}" for corner in chosen))
+    for index, level in enumerate(levels):
+        print(f"{level:>9.2f}" + "".join(f"{1000 * column[index]:>9.0f}" for column in margins))
+    return 0
+
+
 def size(arguments) -> int:
     sizing.dump(sizing.hand_sized(), arguments.out, header=STARTING_HEADER)
     print("The optimiser is not built yet.")
@@ -88,6 +107,15 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--out", type=Path, default=Path("benches"))
     command.set_defaults(run=benches)
 
+    command = commands.add_parser("sweep", help="studies that are printed, not signed off")
+    studies = command.add_subparsers(dest="study", required=True)
+    study = studies.add_parser("wordline", help="read SNM against a forced word-line level at each corner")
+    study.add_argument("--corners", default=",".join(corners.load()))
+    study.add_argument("--cells", type=Path, default=Path("cells"))
+    study.add_argument("--out", type=Path, default=Path("build/sweep/wordline"))
+    study.add_argument("--workers", type=int, default=2)
+    study.set_defaults(run=wordline_sweep)
+
     command = commands.add_parser("size", help="write the sizing (for now the starting cell and the hand-sized driver)")
     command.add_argument("--out", type=Path, default=SIZING)
     command.set_defaults(run=size)
@@ -99,7 +127,7 @@ def main(argv=None) -> int:
     arguments = _parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except SizingError as error:
+    except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError) as error:
         print(f"aucell {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -18,13 +18,14 @@ ERROR = re.compile(
     re.I,
 )
 
+FORCING = {"switch_on_ohm": "1m", "switch_off_ohm": "1e15"}
+
 BENCHES = {
-    "butterfly": {
-        "step": "5m",
-        "overshoot": "0.1",
-        "switch_on_ohm": "1m",
-        "switch_off_ohm": "1e15",
-    },
+    "butterfly": FORCING | {"step": "5m", "overshoot": "0.1"},
+}
+
+STUDIES = {
+    "wordline": FORCING,
 }
 
 
@@ -32,15 +33,15 @@ class SpiceError(RuntimeError):
     pass
 
 
-def render(name: str) -> str:
-    """The signoff form of a bench, a plain ngspice deck."""
+def render(name: str, **values) -> str:
+    """A deck from its template. For a bench this is its signoff form, a plain ngspice deck."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
     source = f"{name}.sp.j2"
-    return environment.get_template(source).render(template=f"templates/{source}", **BENCHES[name])
+    return environment.get_template(source).render(template=f"templates/{source}", **(BENCHES.get(name, STUDIES.get(name, {})) | values))
 
 
 def write_benches(folder) -> list[Path]:

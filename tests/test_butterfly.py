@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from aucell import snm, spice
+from aucell import corners, snm, spice, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CURVES = [f"{condition}_{side}.dat" for condition in ("hold", "read", "write") for side in "ab"]
@@ -36,6 +36,20 @@ def test_bench_at_tt_room(tmp_path, capsys):
     margins = figures(capsys.readouterr().out)
     assert margins["hold_snm_mv"] > margins["read_snm_mv"] > 100
     assert margins["wnm_mv"] > 0
+
+
+def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys):
+    # A second simulation of the read SNM: the cell alone, with the word line forced to the
+    # level that the bench's driver gave.
+    folder, output = run_bench(tmp_path, spice.render("butterfly"))
+    level = figures(output)["v_wl_mv"] / 1000
+    assert snm.main(["butterfly", str(folder)]) == 0
+    read_snm = figures(capsys.readouterr().out)["read_snm_mv"] / 1000
+
+    (tt_room,) = corners.pick(["tt_room"])
+    margins = sweep.wordline(tt_room, [level, 1.8], ROOT / "cells", tmp_path / "sweep")
+    assert margins[0] == pytest.approx(read_snm, abs=1e-3)
+    assert margins[1] < margins[0] - 0.03
 
 
 def test_balanced_cell_prints_no_figures(tmp_path, capsys):
