@@ -10,7 +10,7 @@ The picture is made by ``make picture`` (``scripts/picture.py`` in KLayout) from
 Circuit
 -------
 
-The schematic ``cells/sram6t_wldrv.spice`` is generated from the sizing by ``aucell.netlist``. It holds MPU as one device of the whole width. The layout draws it as fingers, and LVS merges them back.
+The schematic ``cells/sram6t_wldrv.spice`` is generated from the sizing by ``aucell.netlist``. It repeats MPU finger by finger, as the layout draws it. The models bin a 0.63 um finger apart from a 1.26 um device, so a schematic with one device of the whole width would not simulate the drawn driver. The corner table below gives the difference.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,92 @@ The bounding box is one row high. Everything that is shared with the mirrored ro
 
 The generator draws the kit's logic rules only, with no SRAM core rule, from ``aucell/layout/rules.py``. Magic counts a tap as diffusion for licon.14, so the SELB contact keeps 0.19 um from the n-tap below it.
 
+Sizing
+------
+
+The driver is sized by hand for now, and the optimiser takes this over later. A ratioed level does not track over corners. MPU works in its linear region and loses overdrive in the cold, while MAS is saturated and gets stronger there, and the kit's sf section has the faster nfet and the slower pfet. So the word line is lowest at sf_cold.
+
+That is also where the minimum cell needs the assist. The table gives the read SNM of the cell schematic with the word line forced by a source, from ``aucell sweep wordline`` at commit f483798, in mV. It is the sweep of Fig. 8 of the reference.
+
+.. csv-table::
+   :header: V_WL (V), tt_cold, tt_room, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot
+
+   1.80, 321, 303, 281, 352, 318, 279, 234, 18, 190, 400, 357
+   1.70, 364, 347, 324, 396, 361, 322, 275, 8, 230, 446, 399
+   1.60, 408, 390, 365, 440, 404, 364, 316, 0, 270, 492, 441
+   1.58, 417, 398, 374, 449, 413, 373, 323, 318, 278, 501, 449
+   1.55, 430, 411, 386, 463, 426, 386, 336, 330, 290, 515, 462
+   1.50, 452, 433, 407, 485, 447, 407, 356, 350, 309, 538, 482
+   1.40, 495, 476, 448, 529, 489, 450, 395, 387, 349, 583, 522
+   1.30, 539, 519, 488, 574, 531, 493, 435, 425, 388, 629, 560
+   1.20, 582, 561, 527, 619, 571, 536, 473, 462, 427, 672, 595
+   1.00, 667, 641, 600, 706, 643, 620, 546, 536, 503, 744, 651
+
+At sf_cold and full word line the extractor finds four lobes, 231 mV at the two stable states and a pair of 18 mV about a third stable point near the middle. Between 1.60 V and 1.58 V the middle point goes, and the read SNM jumps from 0 to 318 mV. Every other corner keeps at least 190 mV at full word line. The sweep is checked against the butterfly bench by a unit test at tt_room, where the two agree within 1 mV at the driver's level.
+
+We therefore sized the ratio against sf_cold, with the drawn level there about 160 mV below the cliff to leave room for the mismatch of MPU and MAS, which moves the level of a whole row. Given that, the word line stays as high as it can at the other corners, which the column read needs. MPU is 1.26 um wide so that it also charges a row of 16 cells quickly, and MAS is long (0.90 um) so that the static current stays below 90 uA.
+
+Corner table
+------------
+
+The word-line level and the static current of the periphery supply during a read (SELB low, RA high) come from the butterfly bench, on the extracted cell and driver. The read SNM is the figure of the read_snm row. The run was ``signoff sim signoff/sram6t.toml butterfly`` at commit 70a6010, which prints every figure of every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_WL (mV)
+     - read current (uA)
+     - read SNM (mV)
+   * - tt_cold
+     - 1533
+     - 77.4
+     - 438
+   * - tt_room
+     - 1604
+     - 60.4
+     - 388
+   * - tt_hot
+     - 1659
+     - 45.9
+     - 341
+   * - ss_cold
+     - 1515
+     - 67.7
+     - 478
+   * - ss_hot
+     - 1661
+     - 38.8
+     - 378
+   * - ff_cold
+     - 1545
+     - 87.4
+     - 388
+   * - ff_hot
+     - 1658
+     - 53.1
+     - 292
+   * - sf_cold
+     - 1430
+     - 83.7
+     - 376
+   * - sf_hot
+     - 1628
+     - 49.5
+     - 259
+   * - fs_cold
+     - 1592
+     - 71.0
+     - 495
+   * - fs_hot
+     - 1681
+     - 42.4
+     - 407
+
+The level spreads over 251 mV, from 1430 mV at sf_cold to 1681 mV at fs_hot. For comparison, the review of the plan found 0.47 V at sf_cold and 1.34 V at tt_hot for MPU 0.84/0.15 with MAS 0.42/0.40. In the 40-sample mismatch run of the same command, V_WL has a sigma of 7.3 mV at tt_cold and 2.7 mV at tt_hot.
+
+The extracted driver has two MPU fingers of 0.63 um. With MPU as one 1.26 um device, the schematic gave 1464.3 mV at sf_cold, 34 mV above the drawn driver (``signoff sim signoff/sram6t.toml butterfly --schematic --corner sf_cold --samples 0`` at commit 70a6010). That is why the schematic repeats MPU per finger.
+
 Pitch and area
 --------------
 
@@ -87,6 +173,6 @@ The area is signoff's figure ``sram6t_wldrv.area_um2`` from ``signoff run signof
 Other sizings
 -------------
 
-The unit tests also draw the driver with every device at 0.42/0.15 um, and with wpu = 0.84 um and lmas = 0.40 um, and check the pitch and the word-line height. Both were run once through Magic's full rules and the kit's KLayout deck outside signoff, each alone, as three rows mirrored about both shared edges, and abutted to the left of one cell with WL joined. None of them showed a violation. Three more were run the same way, with wpd and wmas unequal both ways and with MPU in three fingers, also with no violation, and signoff's LVS matched each of them to its schematic. Only the signed-off sizing is judged in CI.
+The unit tests also draw the driver with every device at 0.42/0.15 um, and with wpu = 0.84 um and lmas = 0.40 um, and check the pitch and the word-line height. Both were run once through Magic's full rules and the kit's KLayout deck outside signoff, each alone, as three rows mirrored about both shared edges, and abutted to the left of one cell with WL joined. None of them showed a violation. Three more were run the same way, with wpd and wmas unequal both ways and with MPU in three fingers, also with no violation, and signoff's LVS matched each of them to its schematic, which then held MPU as one device. Only the signed-off sizing is judged in CI.
 
 The row pitch bounds the sizes that fit. A finger of MPU is at most 0.89 um wide, and wpu must split into equal fingers on the grid of at least 0.42 um each. MPD and MAS are at most 0.52 um wide, or 0.46 um when lmas is below 0.33 um, because the RA contact lies above them. Where wpd and wmas differ, the n-strip jogs in the shared drain, which grows to 0.325 um. The driver refuses a sizing that does not fit with a message, and ``aucell draw`` then writes nothing.
