@@ -1,7 +1,7 @@
 Benches
 =======
 
-The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. None of them is built in this landing, and each one stands in ``signoff/pending`` with its reason. This note gives the planned benches and the rules that each one must keep when it is built. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
+The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly bench is built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +41,84 @@ Start state
 A symmetric cell has a metastable operating point at Q = QB, and ngspice's operating point lands on it unless it is told otherwise. Every DC bench therefore sets Q and QB with ``.nodeset``. Every transient bench sets every storage node with ``.ic`` and does not use ``uic``, because with rc extraction ``uic`` sets only one piece of a net that extraction has split.
 
 Every bench prints the settled ``abs(Q - QB)`` as ``state_mv``. When ``state_mv`` is below VDD/2 the bench prints none of its other figures, so the run fails instead of passing on a balanced cell. Each bench has a unit case with its nodeset removed, and that case must show the figures withheld.
+
+Butterfly
+---------
+
+The deck ``benches/butterfly.sp`` is rendered from ``templates/butterfly.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. It holds one cell and one driver on separate supplies for the cell and the periphery. One source is joined to Q or to QB by a voltage-controlled switch of 1 mOhm on and 1e15 Ohm off. The deck closes the switch on Q and sweeps the source, then opens it, closes the one on QB and sweeps again, so both halves of each butterfly come from the same instance and carry the same mismatch sample. The forced node is swept from 0.1 V below VSS to 0.1 V above VDD in 5 mV steps, so that both stable crossings lie inside both curves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - SELB
+     - RA
+     - BL
+     - BLB
+     - word line
+   * - hold
+     - VDD
+     - 0
+     - VDD
+     - VDD
+     - VSS, from MPD
+   * - read with assist
+     - 0
+     - VDD
+     - VDD
+     - VDD
+     - the ratioed level of MPU against MAS
+   * - write
+     - 0
+     - 0
+     - 0
+     - VDD
+     - VDD, from MPU
+
+The write condition sets BL at 0 for inverter A and BLB at VDD for inverter B, as "A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section III.A sets them.
+
+The deck writes the six curves with ``wrdata``, and ``aucell.snm`` reads them as the bench's ``post``. It takes each pair in the plane of QB and Q and measures the distance between the two curves along every line of slope 1, which is the 45-degree rotation of the usual method. The sign changes of that distance are the crossings of the curves, and a lobe lies between two neighbouring crossings. The largest square in a lobe has the largest distance in it as its side. The SNM is the smallest lobe, and a pair with fewer than two lobes gives zero. The output curve may rise or fall anywhere. Only a forced axis that does not increase, a value that is not finite, or a missing, empty, truncated or non-numeric file is refused, and the post script then exits non-zero and prints no figure.
+
+The write curves of a writable cell cross once, at the new state. Walking from that crossing along the longer side, the distance first widens over the new state's lobe, then narrows to a neck where the old state was, and may widen again beyond it. The WNM is the least distance after the first fall, the smallest square between the two curves of Section III.A of the reference. A pair with three crossings is a cell that cannot be written, and it gives zero. A distance that never falls, or that still falls at the end of the range, is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``state_mv``
+     - settled abs(Q - QB) of the hold operating point, both switches open
+   * - ``hold_snm_mv``
+     - smaller lobe of the hold butterfly
+   * - ``read_snm_mv``
+     - smallest lobe of the read butterfly with assist
+   * - ``wnm_mv``
+     - WNM of the write curves
+   * - ``v_wl_mv``
+     - word-line level of the read, from the operating point
+   * - ``driver_read_ua``
+     - current from the periphery supply during the read
+
+The table gives the figures on the extracted cell and driver from ``signoff run signoff/sram6t.toml`` on a clean clone at commit 243256a, in mV. The word-line level and the driver current at each corner are in "Word-line driver", section Corner table.
+
+.. csv-table::
+   :header: corner, hold SNM, read SNM, WNM
+
+   tt_cold, 753, 438, 721
+   tt_room, 724, 388, 705
+   tt_hot, 675, 341, 679
+   ss_cold, 782, 478, 733
+   ss_hot, 708, 378, 688
+   ff_cold, 717, 388, 704
+   ff_hot, 633, 292, 664
+   sf_cold, 649, 376, 647
+   sf_hot, 630, 259, 639
+   fs_cold, 771, 495, 752
+   fs_hot, 677, 407, 669
+
+Every row is met with room. The least hold SNM is 630 mV against the limit of 300 mV, and the least read SNM is 259 mV at sf_hot against 100 mV. In the same run the 40 mismatch samples of the read SNM gave a mean of 399.7 mV and a sigma of 37.5 mV at tt_cold, and 301.0 mV and 39.5 mV at tt_hot. The mean minus 3 sigma is 182.6 mV at tt_hot, against the limit of 1 mV.
+
+Note that the read SNM is lowest at the hot corners, where the word line is higher than at any cold corner. At sf_cold the lowest level of the word line keeps the cell clear of the cliff that the full word line would meet there, which "Word-line driver", section Sizing describes.
 
 SRRV
 ----

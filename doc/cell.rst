@@ -89,7 +89,11 @@ The width is set by the taps and the metal lines, not by the transistors. The p-
 Other sizings
 -------------
 
-The unit tests draw two more sizings and check their pitch. One has CR = 2 (wn = 0.84 um), drawn with the jog under the pull-down. The other has wp = 0.63 um and longer devices (ln = 0.17, lp = 0.20, la = 0.18 um). Both were drawn with ``aucell.layout.write_all`` and run once through Magic's full rules and the kit's KLayout deck with its front-end, back-end and off-grid checks, outside signoff. Neither showed a violation, and Magic's extraction gave the six devices with their drawn sizes. A third sizing with widths that are odd multiples of the grid (wp = wa = 0.425 um, wn = 0.635 um, la = 0.155 um) was run through the same two decks as a cell and as a 2x2 tile, also with no violation. Only the signed-off sizing is judged in CI.
+The unit tests draw two more sizings, check their pitch and run each cell through Magic's full rules. One has CR = 2 (wn = 0.84 um), drawn with the jog under the pull-down. The other has wp = 0.63 um and longer devices (ln = 0.17, lp = 0.20, la = 0.18 um).
+
+The CR = 2 cell is not clean. Its wider pull-down diffusion ends 250 nm above the pull-down gate, as poly.7 asks, but that leaves the corner of the jog 30 nm from the poly of the access gate, where poly.4 asks for 75 nm. Magic reports it twice, once on each side. The kit's KLayout deck, run on this cell outside signoff with its front-end, back-end and off-grid checks, reports nothing there. The test of this case is a listed miss, and ``signoff/pending`` holds it until the jog is moved, which will cost the cell about 45 nm of height at any CR other than 1.
+
+The cell with longer devices is clean in Magic, and it was run once through the kit's KLayout deck outside signoff with no violation. A third sizing with widths that are odd multiples of the grid (wp = wa = 0.425 um, wn = 0.635 um, la = 0.155 um) was run through the same two decks as a cell and as a 2x2 tile, also with no violation. Only the signed-off sizing is judged by signoff in CI.
 
 Faults
 ------

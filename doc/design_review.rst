@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2) and the three cases of the second reading. The column "covered by" names the test or run that covers each case once it is built. This landing builds the bitcell, the 2x2 tile, the sizing module and two layout faults, so nearly every case is still pending. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own three. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -21,20 +21,20 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The larger-lobe patch reports the larger of the two lobes, which is never below the smaller. Every SNM and SRRV row is a lower bound, so the patched figure passes wherever the clean one passes. An entry that must fail ``spec:read_snm`` can never be caught. All three reviewers raised it.
      - high
      - The fault is a ``command`` fault that runs the extractor's own test on unequal lobes in both orders. Its ``says`` is that test's failure line.
-     - The larger-lobe ``[[fault]]`` entry and the extractor's unit test.
-     - not built yet, pending
+     - The larger-lobe ``[[fault]]`` entry, whose command runs ``test_unequal_lobes_report_the_smaller`` in ``tests/test_snm.py``.
+     - Built. signoff's faults check catches it.
    * - R2
      - ngspice puts a symmetric cell on its metastable point. In hold at tt and 27 °C, Q = QB = 0.831 V and the cell draws 12.8 µA, against 20 pA with Q preset. The leakage bench would print about 1.3e7 pA. Column and array transients would start with every cell balanced. With rc extraction, ``.ic`` with ``uic`` sets only one piece of Q.
      - high
      - Every bench sets its start state and withholds its figures when the cell is balanced. The rule is in Benches, section Start state.
      - ``state_mv`` in every bench, and a unit case per bench with the nodeset removed.
-     - not built yet, pending
+     - Built for the butterfly bench, whose case is ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``. The other benches are pending.
    * - R3
      - The ratioed driver's level falls in the cold, where MPU is linear and MAS saturated, and at the sf section with its faster nfet. MPU 0.84/0.15 with MAS 0.42/0.40 gives 1.13 V at tt_room, 0.75 V at tt_cold, 0.73 V at ss_cold and 0.47 V at sf_cold. At ss_cold the bit-line differential falls from 1.76 V to 17 mV. The planned maximin search would walk V_WL onto this cliff, and no locked row read at the cold fast-nfet corners.
      - high
      - bl_diff holds at every corner. The search simulates the drawn driver at every corner and sizes it for its worst one. It takes the highest V_WL that meets the target, whose default adds the criterion of A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors, Section III.B (read SNM at least that of a CR = 2 cell at full word line). The datasheet prints V_WL at every corner. A level that follows the nfet threshold replaces the ratioed pair if the spread cannot be held.
      - Row bl_diff at all eleven corners, and the driver's corner table in the datasheet.
-     - not built yet, pending
+     - The driver is sized by hand against sf_cold, and its corner table is in "Word-line driver", section Corner table, from the extracted butterfly bench at every corner. The level spreads over 251 mV and is lowest at sf_cold. The row bl_diff is pending with the column bench.
    * - R4
      - The array transient did not fit in CI. A stand-in of 1,700 transistors took 62 to 69 s to set up and 21 to 30 s per operation. 32 operations at five corners on two cores came to 38 to 52 minutes for the pattern alone, before extraction, droop runs, Monte Carlo and faults. The plan counted 80 Monte Carlo runs where there are 160, with 11 bisection steps for each SRRV sample.
      - high
@@ -64,7 +64,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - medium
      - None. The fault is kept as written and the design is not made weaker to catch it. It is measured on the extracted design and listed with its numbers if it is not caught.
      - The halved pull-down ``[[fault]]`` entry.
-     - not built yet, pending
+     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um, extracted) still gives a read SNM of 194 mV at sf_hot.
    * - E2
      - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
      - medium
@@ -89,6 +89,60 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The column bench runs with mismatch at ss_cold and sf_cold, driver included, and the search requires the mean minus 3 sigma of bl_diff_mv to be at least 100 mV. The rule is in Benches, section Column.
      - The mismatch check of aucell's search on the column bench, and its study.
      - Not built yet, pending. Note that signoff's mismatch rows run at the typical corners only, so this check belongs to aucell's search and a study. It stays in ``signoff/pending`` until built.
+   * - B1
+     - The extractor was to reject a curve that is not monotonic. With the bit lines at VDD and a lowered cell supply, the access device lifts the high node above the supply, and the read curve rises by about 1.3 mV a step at 0.5 V. The srrv bench would fail at every tt corner.
+     - high
+     - A curve is refused only when its forced axis does not increase or a value is not finite. The lobes come from the crossings of the rotated curves.
+     - ``test_rising_read_curve_reads_from_a_file`` in ``tests/test_snm.py``, and srrv's run at the bottom of its bracket.
+     - The extractor's case is built. srrv's run is pending with the srrv bench.
+   * - B2
+     - Near the SRRV boundary abs(Q - QB) falls far below VDD/2 while the state still holds, so the state guard would withhold every SRRV figure.
+     - high
+     - srrv takes ``state_mv`` from hold at full supply before the bracket and judges each step by its lobes only.
+     - srrv's case with the nodeset removed, and its rows.
+     - not built yet, pending
+   * - B3
+     - At tt_room the bit line is fully discharged long before the strobe, so a hand check of bl_diff as I t / C cannot agree within 15%.
+     - medium
+     - The slope of the differential between 100 and 300 mV is compared with the read current over the bit-line capacitance.
+     - The column bench's second simulation.
+     - not built yet, pending
+   * - B4
+     - A read that never reaches 100 mV voids the whole run if another line uses the failed measure, and the bl_diff row then has no figure at any corner.
+     - medium
+     - read_delay_ps is its own measure, listed in ``may_fail``, and bl_diff_mv is printed at every corner.
+     - The column bench's case with a missing delay.
+     - not built yet, pending
+   * - B5
+     - The smaller-lobe rule gives zero WNM for every writable cell.
+     - medium
+     - WNM has its own function, the smallest square between the write curves after Section III.A of the reference. It is described in "Benches", section Butterfly.
+     - ``test_write_gap``, ``test_write_hand_case_of_ideal_inverters`` and ``test_write_pair_with_three_crossings_gives_zero`` in ``tests/test_snm.py``, and ``test_bench_at_tt_room`` in ``tests/test_butterfly.py``, which requires a WNM above zero.
+     - Built. The extracted WNM is between 639 and 752 mV over the corners.
+   * - B6
+     - A batch deck with the section's include lines alone stops on an undefined corner_factor.
+     - low
+     - The deck copies the section's ``.param`` lines with its includes.
+     - ``test_model_cards_carry_the_section_parameters`` in ``tests/test_butterfly.py`` for the model cards, and the batch engine's corner test.
+     - The model cards are built. The batch engine is pending.
+   * - D1
+     - At sf_cold with the word line at VDD, the minimum cell has a third stable point near the middle of its read butterfly. The extractor finds four lobes of 231, 18, 18 and 231 mV, and the read SNM is 18 mV. Between a word line of 1.60 V and 1.58 V the middle point goes and the read SNM jumps to 318 mV.
+     - high
+     - The driver is sized against sf_cold, with its level there about 160 mV below the cliff. The SNM is the smallest of all lobes, not of the outer two.
+     - ``aucell sweep wordline`` with ``test_wordline_sweep_agrees_with_the_bench`` in ``tests/test_butterfly.py``, and the read_snm row at every corner.
+     - Built. The extracted read SNM at sf_cold is 376 mV.
+   * - D2
+     - The cell drawn at CR = 2 (wn = 0.84 um) puts the jog of the wider pull-down diffusion 30 nm from the access gate's poly. Magic's poly.4 asks for 75 nm and reports it twice. The kit's KLayout deck does not.
+     - medium
+     - None yet. The signed-off cell has CR = 1 and no jog. The jog must move before the CR sweep study draws cells with CR above 1.
+     - ``test_cell_is_clean_in_magic`` in ``tests/test_layout.py``, whose case ``cr2`` is a listed miss.
+     - Open, listed in ``signoff/pending``.
+   * - D3
+     - The models bin a 0.63 um finger apart from a 1.26 um device. With MPU as one device in the schematic, the schematic's word line at sf_cold is 34 mV above the extracted one, and LVS still matches because it merges the fingers.
+     - medium
+     - The generated schematic repeats MPU finger by finger, as the layout draws it.
+     - ``test_driver_devices`` and ``test_narrow_pull_up_is_one_device`` in ``tests/test_netlist.py``, and signoff's lvs on the driver.
+     - Built.
 
 Found sound
 -----------

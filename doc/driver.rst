@@ -95,59 +95,22 @@ We therefore sized the ratio against sf_cold, with the drawn level there about 1
 Corner table
 ------------
 
-The word-line level and the static current of the periphery supply during a read (SELB low, RA high) come from the butterfly bench, on the extracted cell and driver. The read SNM is the figure of the read_snm row. The run was ``signoff sim signoff/sram6t.toml butterfly`` at commit 70a6010, which prints every figure of every corner.
+The word-line level and the static current of the periphery supply during a read (SELB low, RA high) come from the butterfly bench, on the extracted cell and driver. The run was ``signoff sim signoff/sram6t.toml butterfly`` at commit 70a6010, and ``signoff run signoff/sram6t.toml`` at commit 243256a gave the same figures. The read SNM at each corner is in "Benches", section Butterfly.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: corner, V_WL (mV), read current (uA)
 
-   * - corner
-     - V_WL (mV)
-     - read current (uA)
-     - read SNM (mV)
-   * - tt_cold
-     - 1533
-     - 77.4
-     - 438
-   * - tt_room
-     - 1604
-     - 60.4
-     - 388
-   * - tt_hot
-     - 1659
-     - 45.9
-     - 341
-   * - ss_cold
-     - 1515
-     - 67.7
-     - 478
-   * - ss_hot
-     - 1661
-     - 38.8
-     - 378
-   * - ff_cold
-     - 1545
-     - 87.4
-     - 388
-   * - ff_hot
-     - 1658
-     - 53.1
-     - 292
-   * - sf_cold
-     - 1430
-     - 83.7
-     - 376
-   * - sf_hot
-     - 1628
-     - 49.5
-     - 259
-   * - fs_cold
-     - 1592
-     - 71.0
-     - 495
-   * - fs_hot
-     - 1681
-     - 42.4
-     - 407
+   tt_cold, 1533, 77.4
+   tt_room, 1604, 60.4
+   tt_hot, 1659, 45.9
+   ss_cold, 1515, 67.7
+   ss_hot, 1661, 38.8
+   ff_cold, 1545, 87.4
+   ff_hot, 1658, 53.1
+   sf_cold, 1430, 83.7
+   sf_hot, 1628, 49.5
+   fs_cold, 1592, 71.0
+   fs_hot, 1681, 42.4
 
 The level spreads over 251 mV, from 1430 mV at sf_cold to 1681 mV at fs_hot. For comparison, the review of the plan found 0.47 V at sf_cold and 1.34 V at tt_hot for MPU 0.84/0.15 with MAS 0.42/0.40. In the 40-sample mismatch run of the same command, V_WL has a sigma of 7.3 mV at tt_cold and 2.7 mV at tt_hot.
 

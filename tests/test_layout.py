@@ -1,4 +1,6 @@
 import dataclasses
+import os
+import subprocess
 import re
 from pathlib import Path
 
@@ -148,3 +150,31 @@ def test_driver_refuses_what_does_not_fit_the_row(tmp_path):
     with pytest.raises(SizingError):
         write_all(too_wide, tmp_path / "gds")
     assert not (tmp_path / "gds").exists()
+
+
+# Listed miss: at CR = 2 the wider pull-down diffusion jogs 30 nm from the access gate's
+# poly, which Magic's poly.4 refuses. The layout is not fixed yet, and signoff/pending lists it.
+DRC_MISSES = {"cr2": "the pull-down jog lies 30 nm from the access gate (poly.4)"}
+
+
+def magic_drc(gds, cell, folder):
+    magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    script = ROOT / "tests/cases/layout/drc_count.tcl"
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script), str(gds), cell],
+        cwd=folder, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL,
+    )
+    counts = re.findall(r"^errors: (\d+)$", result.stdout, re.M)
+    assert len(counts) == 1, f"magic printed no error count:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
+    rules_hit = re.findall(r"^rule: (.*)$", result.stdout, re.M)
+    return int(counts[0]), rules_hit
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=pytest.mark.xfail(reason=DRC_MISSES[case], strict=True)) if case in DRC_MISSES else case
+    for case in SIZINGS
+])
+def test_cell_is_clean_in_magic(case, tmp_path):
+    write_all(SIZINGS[case], tmp_path)
+    count, rules_hit = magic_drc(tmp_path / "sram6t_cell.gds", "sram6t_cell", tmp_path)
+    assert count == 0, rules_hit
