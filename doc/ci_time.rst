@@ -15,5 +15,8 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
    * - 87d4124
      - the same, after the pull-up column was placed from the drawn contact offset
      - 25 s
+   * - b16628d
+     - environment install, 98 unit tests (some with ngspice and Magic) and one listed miss, drawing and rendering, and ``signoff run signoff/sram6t.toml`` whole, now with the driver and the butterfly bench at eleven corners and 80 mismatch samples, and four faults
+     - 60 s
 
-In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. No bench runs yet.
+In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests.
