@@ -10,7 +10,8 @@ SIZING = Path("design/sizing.toml")
 
 STARTING_HEADER = (
     "# Written by aucell size. The cell is at the smallest width and length that the nfet_01v8\n"
-    "# and pfet_01v8 models bin, and the word-line driver is sized by hand against sf_cold.\n"
+    "# and pfet_01v8 models bin, and the word-line driver is sized against sf_cold from the\n"
+    "# word-line sweep.\n"
 )
 
 DEVICES = (
@@ -82,10 +83,10 @@ def wordline_sweep(arguments) -> int:
 
 
 def size(arguments) -> int:
-    sizing.dump(sizing.hand_sized(), arguments.out, header=STARTING_HEADER)
+    sizing.dump(sizing.default(), arguments.out, header=STARTING_HEADER)
     print("The optimiser is not built yet.")
     print(f"wrote the starting sizing to {arguments.out}, with every cell device at "
-          f"{sizing.MIN_WIDTH_UM}/{sizing.MIN_LENGTH_UM} um and the driver sized by hand")
+          f"{sizing.MIN_WIDTH_UM}/{sizing.MIN_LENGTH_UM} um and the driver sized from the word-line sweep")
     return 0
 
 
@@ -116,7 +117,7 @@ def _parser() -> argparse.ArgumentParser:
     study.add_argument("--workers", type=int, default=2)
     study.set_defaults(run=wordline_sweep)
 
-    command = commands.add_parser("size", help="write the sizing (for now the starting cell and the hand-sized driver)")
+    command = commands.add_parser("size", help="write the sizing (for now the starting cell and the driver sized from the word-line sweep)")
     command.add_argument("--out", type=Path, default=SIZING)
     command.set_defaults(run=size)
 

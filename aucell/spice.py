@@ -103,7 +103,7 @@ def run(deck: str, folder, name: str = "run") -> str:
 
 
 def standalone(deck: str, process: str, temperature: float, cells_folder) -> str:
-    """A signoff deck made runnable by hand: the corner's models, its temperature and whole paths to the cells."""
+    """A signoff deck made runnable outside signoff: the corner's models, its temperature and whole paths to the cells."""
     title, _, body = deck.partition("\n")
     cells_folder = Path(cells_folder).resolve()
     body = re.sub(r"(?m)^\.include \.\./cells/(\S+)$", lambda match: f".include {cells_folder / match[1]}", body)

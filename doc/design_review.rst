@@ -34,7 +34,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - bl_diff holds at every corner. The search simulates the drawn driver at every corner and sizes it for its worst one. It takes the highest V_WL that meets the target, whose default adds the criterion of A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors, Section III.B (read SNM at least that of a CR = 2 cell at full word line). The datasheet prints V_WL at every corner. A level that follows the nfet threshold replaces the ratioed pair if the spread cannot be held.
      - Row bl_diff at all eleven corners, and the driver's corner table in the datasheet.
-     - The driver is sized by hand against sf_cold, and its corner table is in "Word-line driver", section Corner table, from the extracted butterfly bench at every corner. The level spreads over 251 mV and is lowest at sf_cold. The row bl_diff is pending with the column bench.
+     - The driver is sized against sf_cold, and its corner table is in "Word-line driver", section Corner table, from the extracted butterfly bench at every corner. The level spreads over 251 mV and is lowest at sf_cold. The row bl_diff is pending with the column bench.
    * - R4
      - The array transient did not fit in CI. A stand-in of 1,700 transistors took 62 to 69 s to set up and 21 to 30 s per operation. 32 operations at five corners on two cores came to 38 to 52 minutes for the pattern alone, before extraction, droop runs, Monte Carlo and faults. The plan counted 80 Monte Carlo runs where there are 160, with 11 bisection steps for each SRRV sample.
      - high

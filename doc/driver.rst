@@ -70,7 +70,7 @@ The generator draws the kit's logic rules only, with no SRAM core rule, from ``a
 Sizing
 ------
 
-The driver is sized by hand for now, and the optimiser takes this over later. A ratioed level does not track over corners. MPU works in its linear region and loses overdrive in the cold, while MAS is saturated and gets stronger there, and the kit's sf section has the faster nfet and the slower pfet. So the word line is lowest at sf_cold.
+For now the driver is sized from the word-line sweep below, and the optimiser takes this over later. A ratioed level does not track over corners. MPU works in its linear region and loses overdrive in the cold, while MAS is saturated and gets stronger there, and the kit's sf section has the faster nfet and the slower pfet. So the word line is lowest at sf_cold.
 
 That is also where the minimum cell needs the assist. The table gives the read SNM of the cell schematic with the word line forced by a source, from ``aucell sweep wordline`` at commit f483798, in mV. It is the sweep of Fig. 8 of the reference.
 

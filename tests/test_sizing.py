@@ -18,7 +18,7 @@ def values(**changes):
 
 
 def test_default_loads():
-    assert sizing.load(DEFAULT) == sizing.hand_sized()
+    assert sizing.load(DEFAULT) == sizing.default()
 
 
 @pytest.mark.parametrize(

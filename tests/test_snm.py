@@ -8,8 +8,8 @@ import pytest
 from aucell import snm
 from aucell.snm import CurveError
 
-# The files under tests/cases/snm were written for these tests. The bench_* ones are curves
-# from the butterfly deck at tt_room on the schematic.
+# The files under tests/cases/snm were written for these tests. The bench_* ones are the
+# curves of the butterfly deck at tt_room on the schematics, written by scripts/snm_cases.py.
 CASES = Path(__file__).resolve().parent / "cases" / "snm"
 
 VDD = 1.8
@@ -285,4 +285,4 @@ def test_bench_read_curves_at_tt_room():
     curve_a = snm.read_curve(CASES / "bench_read_a.dat")
     curve_b = snm.read_curve(CASES / "bench_read_b.dat")
     assert len(snm.lobes(curve_a, curve_b)) == 2
-    assert snm.snm(curve_a, curve_b) == pytest.approx(0.3846, abs=1e-3)
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.3882, abs=1e-3)

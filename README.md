@@ -4,7 +4,7 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), and the schematics of all three. For now `aucell size` writes the cell at the smallest width and length that the models bin, with the driver sized by hand. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), and the schematics of all three. For now `aucell size` writes the cell at the smallest width and length that the models bin, with the driver sized from the word-line sweep. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
 
 The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes.
 
@@ -38,7 +38,7 @@ make test
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--cells` and `--workers` change what it runs.
 
-Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run.
+Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or the butterfly template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
 The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, and unit tests and signoff's rebuilt check hold them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png` and `doc/sram6t_wldrv.png` with KLayout, and `make clean` removes `build/`.
 
