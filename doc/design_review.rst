@@ -64,7 +64,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - medium
      - None. The fault is kept as written and the design is not made weaker to catch it. It is measured on the extracted design and listed with its numbers if it is not caught.
      - The halved pull-down ``[[fault]]`` entry.
-     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um, extracted) still gives a read SNM of 194 mV at sf_hot.
+     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um) still gives an extracted read SNM of 194 mV at sf_hot, the least over the eleven corners, from ``signoff sim signoff/sram6t.toml butterfly --samples 0`` on a copy of commit 8ebc625 with that length.
    * - E2
      - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
      - medium
