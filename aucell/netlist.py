@@ -71,7 +71,7 @@ def wldrv(sizing: Sizing) -> str:
     from aucell.layout.driver import pull_up_fingers
 
     # MPU is repeated finger by finger as the layout draws it, because the models bin a
-    # 0.63 um finger apart from a 1.26 um device (38 mV more V_WL at ss_cold for one device).
+    # finger apart from a device of the whole width.
     fingers, finger_nm = pull_up_fingers(sizing)
     devices = [
         (f"XMPU{finger + 1}" if fingers > 1 else "XMPU", "WL SELB VDD VDD", PFET, finger_nm / 1000, sizing.lpu)

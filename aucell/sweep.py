@@ -10,7 +10,11 @@ LEVELS = (1.8, 1.7, 1.6, 1.58, 1.55, 1.5, 1.4, 1.3, 1.2, 1.0)
 
 def wordline(corner: Corner, levels, cells_folder, folder) -> list[float]:
     """The read SNM in V at each level, on the schematic of the cell."""
-    deck = spice.render("wordline", levels=levels, vdd=corner.vdd, low=-0.1, high=corner.vdd + 0.1, step="5m")
+    # same sweep as the butterfly bench
+    butterfly = spice.BENCHES["butterfly"]
+    overshoot = float(butterfly["overshoot"])
+    deck = spice.render("wordline", levels=levels, vdd=corner.vdd, low=-overshoot,
+                        high=corner.vdd + overshoot, step=butterfly["step"])
     folder = Path(folder)
     spice.run(spice.standalone(deck, corner.process, corner.temperature, cells_folder), folder)
 
