@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucell import corners, netlist, sizing, snm, spice, sweep
+from aucell import corners, hand, netlist, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -82,6 +82,16 @@ def wordline_sweep(arguments) -> int:
     return 0
 
 
+def hand_models(arguments) -> int:
+    record = sizing.load(arguments.sizing)
+    chosen = corners.pick(arguments.corners.split(","))
+    results = hand.characterise(chosen, record, arguments.out, workers=arguments.workers)
+    print(f"Hand models of {arguments.sizing}, fitted at every corner from single devices")
+    print()
+    print(hand.tables(results))
+    return 0
+
+
 def size(arguments) -> int:
     sizing.dump(sizing.default(), arguments.out, header=STARTING_HEADER)
     print("The optimiser is not built yet.")
@@ -117,6 +127,13 @@ def _parser() -> argparse.ArgumentParser:
     study.add_argument("--workers", type=int, default=2)
     study.set_defaults(run=wordline_sweep)
 
+    command = commands.add_parser("hand", help="fit the hand models at each corner and set them beside ngspice")
+    command.add_argument("--sizing", type=Path, default=SIZING)
+    command.add_argument("--corners", default=",".join(corners.load()))
+    command.add_argument("--out", type=Path, default=Path("build/hand"))
+    command.add_argument("--workers", type=int, default=spice.WORKERS)
+    command.set_defaults(run=hand_models)
+
     command = commands.add_parser("size", help="write the sizing (for now the starting cell and the driver sized from the word-line sweep)")
     command.add_argument("--out", type=Path, default=SIZING)
     command.set_defaults(run=size)
@@ -128,7 +145,7 @@ def main(argv=None) -> int:
     arguments = _parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError) as error:
+    except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError) as error:
         print(f"aucell {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from aucell.sizing import Sizing
+from aucell.sizing import Sizing, SizingError
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -25,23 +25,32 @@ def _um(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
+def parameter(key: str) -> str:
+    """The deck parameter of a sizing key. ln is ngspice's logarithm, so the keys get a prefix."""
+    return f"size_{key}"
+
+
 def _header(name: str) -> list[str]:
     return [f"* {name}", GENERATED, ""]
 
 
-def _cell_subckt(sizing: Sizing) -> list[str]:
+def _size(sizing: Sizing, key: str, parameterised: bool) -> str:
+    return f"{{{parameter(key)}}}" if parameterised else _um(getattr(sizing, key))
+
+
+def _cell_subckt(sizing: Sizing, parameterised: bool = False) -> list[str]:
     # Terminal order is drain, gate, source, body.
     devices = [
-        ("XPDA", "Q QB VSS VSS", NFET, sizing.wn, sizing.ln),
-        ("XPUA", "Q QB VDD VDD", PFET, sizing.wp, sizing.lp),
-        ("XPGA", "BL WL Q VSS", NFET, sizing.wa, sizing.la),
-        ("XPDB", "QB Q VSS VSS", NFET, sizing.wn, sizing.ln),
-        ("XPUB", "QB Q VDD VDD", PFET, sizing.wp, sizing.lp),
-        ("XPGB", "BLB WL QB VSS", NFET, sizing.wa, sizing.la),
+        ("XPDA", "Q QB VSS VSS", NFET, "wn", "ln"),
+        ("XPUA", "Q QB VDD VDD", PFET, "wp", "lp"),
+        ("XPGA", "BL WL Q VSS", NFET, "wa", "la"),
+        ("XPDB", "QB Q VSS VSS", NFET, "wn", "ln"),
+        ("XPUB", "QB Q VDD VDD", PFET, "wp", "lp"),
+        ("XPGB", "BLB WL QB VSS", NFET, "wa", "la"),
     ]
     lines = [f".subckt {CELL} {' '.join(CELL_PORTS)}"]
     for name, nets, model, width, length in devices:
-        lines.append(f"{name} {nets} {model} w={_um(width)} l={_um(length)}")
+        lines.append(f"{name} {nets} {model} w={_size(sizing, width, parameterised)} l={_size(sizing, length, parameterised)}")
     lines.append(f".ends {CELL}")
     return lines
 
@@ -67,25 +76,44 @@ def tile2x2(sizing: Sizing) -> str:
     return "\n".join(lines) + "\n"
 
 
-def wldrv(sizing: Sizing) -> str:
+def _driver_subckt(sizing: Sizing, parameterised: bool = False) -> list[str]:
     from aucell.layout.driver import pull_up_fingers
 
     # MPU is repeated finger by finger as the layout draws it, because the models bin a
     # finger apart from a device of the whole width.
     fingers, finger_nm = pull_up_fingers(sizing)
+    finger = f"{{{parameter('wpu')}/{fingers}}}" if parameterised else _um(finger_nm / 1000)
     devices = [
-        (f"XMPU{finger + 1}" if fingers > 1 else "XMPU", "WL SELB VDD VDD", PFET, finger_nm / 1000, sizing.lpu)
-        for finger in range(fingers)
+        (f"XMPU{index + 1}" if fingers > 1 else "XMPU", "WL SELB VDD VDD", PFET, finger, _size(sizing, "lpu", parameterised))
+        for index in range(fingers)
     ]
     devices += [
-        ("XMPD", "WL SELB VSS VSS", NFET, sizing.wpd, sizing.lpd),
-        ("XMAS", "WL RA VSS VSS", NFET, sizing.wmas, sizing.lmas),
+        (name, nets, NFET, _size(sizing, width, parameterised), _size(sizing, length, parameterised))
+        for name, nets, width, length in (("XMPD", "WL SELB VSS VSS", "wpd", "lpd"), ("XMAS", "WL RA VSS VSS", "wmas", "lmas"))
     ]
-    lines = _header(DRIVER) + [f".subckt {DRIVER} {' '.join(DRIVER_PORTS)}"]
+    lines = [f".subckt {DRIVER} {' '.join(DRIVER_PORTS)}"]
     for name, nets, model, width, length in devices:
-        lines.append(f"{name} {nets} {model} w={_um(width)} l={_um(length)}")
+        lines.append(f"{name} {nets} {model} w={width} l={length}")
     lines.append(f".ends {DRIVER}")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def wldrv(sizing: Sizing) -> str:
+    return "\n".join(_header(DRIVER) + _driver_subckt(sizing)) + "\n"
+
+
+def parameterised(sizings: list[Sizing]) -> str:
+    """The cell and the driver with every size a deck parameter, for a batch deck over these sizings.
+
+    The driver's finger count is topology, so every sizing must give the first one's.
+    """
+    from aucell.layout.driver import pull_up_fingers
+
+    fingers = {pull_up_fingers(sizing)[0] for sizing in sizings}
+    if len(fingers) > 1:
+        raise SizingError(f"the sizings draw MPU with {' and '.join(map(str, sorted(fingers)))} fingers; "
+                          "one batch deck takes one finger count")
+    return "\n".join(_cell_subckt(sizings[0], True) + _driver_subckt(sizings[0], True)) + "\n"
 
 
 def write_all(sizing: Sizing, folder) -> list[Path]:

@@ -1,11 +1,17 @@
-"""Bench templates, and the kit's model cards for one corner."""
+"""Bench templates in their signoff and batch forms, the kit's model cards, and ngspice runs."""
 
+import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
+
+from aucell import netlist
+from aucell.corners import Corner
+from aucell.sizing import Sizing, SizingError
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -14,9 +20,13 @@ QUOTES = "\"'"
 # ngspice goes on after some of these with a wrong value or none, so each one fails the run.
 ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such (vector|variable)|"
-    r"Undefined parameter|Warning from checkvalid|bad syntax|(upper|lower) limit",
+    r"Undefined parameter|Warning from checkvalid|bad syntax|(upper|lower) limit|\bfailed!",
     re.I,
 )
+
+# Batch decks print their figures as "aucell candidate=N name=value ...".
+REPORT = "aucell"
+WORKERS = 2
 
 FORCING = {"switch_on_ohm": "1m", "switch_off_ohm": "1e15"}
 
@@ -39,9 +49,12 @@ def render(name: str, **values) -> str:
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
     )
     source = f"{name}.sp.j2"
-    return environment.get_template(source).render(template=f"templates/{source}", **(BENCHES.get(name, STUDIES.get(name, {})) | values))
+    settings = BENCHES.get(name, STUDIES.get(name, {}))
+    return environment.get_template(source).render(template=f"templates/{source}", **({"batch": False} | settings | values))
 
 
 def write_benches(folder) -> list[Path]:
@@ -82,24 +95,132 @@ def model_cards(process: str, kit_root=None) -> list[str]:
     return cards
 
 
-def run(deck: str, folder, name: str = "run") -> str:
-    """Run a whole deck in batch in its own folder, one thread, and return what ngspice printed."""
-    folder = Path(folder)
+def library_call(process: str, kit_root=None) -> list[str]:
+    """The kit's own .lib call for a process, which loads every model file of the combined library."""
+    model_cards(process, kit_root)
+    library = Path(kit_root or os.environ.get("PDK_ROOT", "")) / KIT_LIBRARY
+    return [f".lib {library} {process}"]
+
+
+def _execute(deck: str, folder: Path, name: str) -> tuple[int, str]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n", encoding="utf-8")
     (folder / f"{name}.sp").write_text(deck, encoding="utf-8")
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output, encoding="utf-8")
 
+    # ngspice buffers its standard output in a pipe, so an error on standard error would land
+    # out of order. Line buffering keeps each error beside the candidate that made it.
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice or stdbuf is not on PATH") from None
+    (folder / f"{name}.log").write_text(done.stdout, encoding="utf-8")
+    return done.returncode, done.stdout
+
+
+def run(deck: str, folder, name: str = "run") -> str:
+    """Run a whole deck in batch in its own folder, one thread, and return what ngspice printed."""
+    folder = Path(folder)
+    status, output = _execute(deck, folder, name)
     errors = [line for line in output.splitlines() if ERROR.search(line)]
-    if done.returncode or errors:
-        first = errors[0] if errors else f"exit code {done.returncode}"
+    if status or errors:
+        first = errors[0] if errors else f"exit code {status}"
         raise SpiceError(f"ngspice failed in {folder / name}.sp: {first}")
     return output
+
+
+def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=None, library: bool = False, **values) -> str:
+    """A template in its batch form: the corner's models and the sizing's schematic, loaded once,
+    and the analysis repeated for every candidate with alterparam and reset.
+
+    library=True loads the models with the kit's .lib call instead, as a one-candidate reference.
+    """
+    if not candidates:
+        raise SpiceError(f"{corner.name}: a batch deck needs at least one candidate")
+    if library and len(candidates) > 1:
+        raise SpiceError(f"{corner.name}: the .lib form runs one candidate a deck")
+    models = library_call(corner.process, kit_root) if library else model_cards(corner.process, kit_root)
+    try:
+        schematics = netlist.parameterised(candidates)
+    except SizingError as error:
+        raise SpiceError(f"{corner.name}: {error}") from None
+    sizes = [{netlist.parameter(key): value for key, value in candidate.as_dict().items()} for candidate in candidates]
+    return render(name, batch=True, corner=corner.name, models=models, temperature=corner.temperature,
+                  vdd=corner.vdd, candidates=sizes, schematics=schematics, **values)
+
+
+def parse(output: str, corner: str, count: int, names, points: int = 1) -> list[list[dict[str, float]]]:
+    """The records that each candidate printed, points of them, each holding every name.
+
+    Any error line, any report line that does not read as whole numbers, a missing name or a
+    short count fails the whole run, so nothing is reported from it.
+    """
+    records = [[] for _ in range(count)]
+    candidate = None
+
+    def where():
+        return f"{corner}, candidate {candidate}" if candidate is not None else f"{corner}, before the first candidate"
+
+    for line in output.splitlines():
+        if ERROR.search(line):
+            raise SpiceError(f"{where()}: ngspice says {line.strip()}")
+        fields = line.split()
+        if not fields or fields[0] != REPORT:
+            continue
+
+        pairs = {}
+        for field in fields[1:]:
+            key, equals, value = field.partition("=")
+            if not key or not equals or key in pairs:
+                raise SpiceError(f"{where()}: cannot read the line {line.strip()!r}")
+            pairs[key] = value
+        try:
+            index = int(pairs.pop("candidate"))
+        except (KeyError, ValueError):
+            raise SpiceError(f"{where()}: the line {line.strip()!r} names no candidate") from None
+        if not 0 <= index < count:
+            raise SpiceError(f"{corner}: the line {line.strip()!r} names a candidate outside 0 to {count - 1}")
+        candidate = index
+        if not pairs:
+            continue
+
+        try:
+            values = {key: float(value) for key, value in pairs.items()}
+        except ValueError:
+            raise SpiceError(f"{where()}: the line {line.strip()!r} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise SpiceError(f"{where()}: the line {line.strip()!r} holds a value that is not finite")
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SpiceError(f"{where()}: the measure {missing[0]} is missing from {line.strip()!r}")
+        records[index].append(values)
+
+    for index, found in enumerate(records):
+        if len(found) != points:
+            raise SpiceError(f"{corner}, candidate {index}: {len(found)} of {points} records printed, "
+                             "so the output ends early or a measure is missing")
+    return records
+
+
+def batch(name: str, corner: Corner, candidates: list[Sizing], folder, names, points: int = 1,
+          kit_root=None, library: bool = False, **values) -> list[list[dict[str, float]]]:
+    """Run a template's batch form at one corner in its own folder, and read each candidate's records."""
+    deck = batch_deck(name, corner, candidates, kit_root=kit_root, library=library, **values)
+    status, output = _execute(deck, Path(folder), name)
+    records = parse(output, corner.name, len(candidates), names, points)
+    if status:
+        raise SpiceError(f"{corner.name}: ngspice stopped with exit code {status} in {Path(folder) / name}.sp")
+    return records
+
+
+def batch_corners(name: str, corners: list[Corner], candidates: list[Sizing], folder, names, points: int = 1,
+                  workers: int = WORKERS, **values) -> dict[str, list[list[dict[str, float]]]]:
+    """The batch form at several corners, one run folder and one ngspice thread a corner."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = {corner.name: pool.submit(batch, name, corner, candidates, folder / corner.name, names, points, **values)
+                for corner in corners}
+        return {corner: job.result() for corner, job in jobs.items()}
 
 
 def standalone(deck: str, process: str, temperature: float, cells_folder) -> str:
