@@ -5,7 +5,7 @@ The plan went through one round of design review before any design work began. T
 
 A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own three. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own three. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine and the hand models are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - A batch deck with the section's include lines alone stops on an undefined corner_factor.
      - low
      - The deck copies the section's ``.param`` lines with its includes.
-     - ``test_model_cards_carry_the_section_parameters`` in ``tests/test_butterfly.py`` for the model cards, and the batch engine's corner test.
-     - The model cards are built. The batch engine is pending.
+     - ``test_model_cards_carry_the_section_parameters`` in ``tests/test_butterfly.py`` for the model cards, and ``test_every_corner_runs_on_its_section_cards`` and ``test_includes_without_the_section_parameters_fail`` in ``tests/test_spice.py`` for the batch engine.
+     - Built. The batch deck of the hand models runs at all eleven corners, and the same deck without the section's ``.param`` lines fails on an undefined parameter.
    * - D1
      - At sf_cold with the word line at VDD, the minimum cell has a third stable point near the middle of its read butterfly. The extractor finds four lobes of 231, 18, 18 and 231 mV, and the read SNM is 18 mV. Between a word line of 1.60 V and 1.58 V the middle point goes and the read SNM jumps to 318 mV.
      - high

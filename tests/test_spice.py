@@ -1,0 +1,120 @@
+import dataclasses
+
+import pytest
+
+from aucell import corners, hand, sizing, spice
+from aucell.corners import Corner
+
+FIGURES = ("trip", "read_level")
+GOOD = "\n".join([
+    "Circuit: batch",
+    "aucell candidate=0",
+    "aucell candidate=0 trip=0.83069 read_level=0.315244",
+    "aucell candidate=1",
+    "Reset re-loads circuit",
+    "aucell candidate=1 trip=0.788797 read_level=0.164681",
+])
+
+
+@pytest.fixture(scope="module")
+def tt_room():
+    return corners.pick(["tt_room"])[0]
+
+
+def wider_pulldown():
+    return dataclasses.replace(sizing.default(), wn=0.84)
+
+
+def run_hand(corner, candidates, folder):
+    return spice.batch("hand", corner, candidates, folder, hand.HAND_FIGURES, step=hand.TRIP_STEP)
+
+
+def test_parse_reads_every_candidate():
+    records = spice.parse(GOOD, "tt_room", 2, FIGURES)
+    assert records == [[{"trip": 0.83069, "read_level": 0.315244}], [{"trip": 0.788797, "read_level": 0.164681}]]
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.rsplit("\n", 1)[0], "candidate 1: 0 of 1 records"),
+    (GOOD.replace(" read_level=0.164681", ""), "candidate 1: the measure read_level is missing"),
+    (GOOD.replace("trip=0.788797", "trip="), "candidate 1: the line .* not a number"),
+    (GOOD.replace("trip=0.788797", "trip=nan"), "candidate 1: the line .* not finite"),
+    (GOOD.replace("trip=0.83069", "trip=0.83069x"), "candidate 0: the line .* not a number"),
+    (GOOD.replace("trip=0.83069", "trip 0.83069"), "candidate 0: cannot read"),
+    (GOOD.replace("aucell candidate=1 trip", "aucell candidate=one trip"), "names no candidate"),
+    (GOOD.replace("aucell candidate=1 trip", "aucell candidate=2 trip"), "outside 0 to 1"),
+    (GOOD.replace("Reset re-loads circuit", "Error: no such vector trip"), "tt_room, candidate 1: ngspice says Error"),
+    (GOOD.replace("Circuit: batch", "Undefined parameter [corner_factor]"), "tt_room, before the first candidate"),
+    (GOOD.replace("Reset re-loads circuit", " meas dc trip when v(out)=v(in) failed!"), "candidate 1: ngspice says"),
+])
+def test_parse_fails_on_a_bad_output(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.parse(text, "tt_room", 2, FIGURES)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(corners.CornerError, match="unknown corner nokit"):
+        corners.pick(["nokit"])
+
+
+def test_corner_of_an_unknown_process_fails(tmp_path):
+    nokit = Corner("nokit", "nokit", 1.8, 27.0)
+    with pytest.raises(spice.SpiceError, match="process 'nokit' is not one of the kit's sections"):
+        run_hand(nokit, [sizing.default()], tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_missing_kit_path_fails(tmp_path, tt_room):
+    absent = tmp_path / "absent"
+    with pytest.raises(spice.SpiceError, match=f"cannot read the kit's model library {absent}"):
+        spice.batch_deck("hand", tt_room, [sizing.default()], kit_root=absent, step=hand.TRIP_STEP)
+    with pytest.raises(spice.SpiceError, match="cannot read the kit's model library"):
+        spice.batch_deck("hand", tt_room, [sizing.default()], kit_root=absent, library=True, step=hand.TRIP_STEP)
+
+
+def test_every_corner_runs_on_its_section_cards(tmp_path):
+    # Second review, case B6: the section's .param lines must come with its includes.
+    every = list(corners.load().values())
+    results = spice.batch_corners("hand", every, [sizing.default()], tmp_path, hand.HAND_FIGURES, step=hand.TRIP_STEP)
+    assert list(results) == [corner.name for corner in every]
+    for records in results.values():
+        assert records[0][0]["hold_state_mv"] > 1700
+
+
+def test_includes_without_the_section_parameters_fail(tmp_path, tt_room):
+    deck = spice.batch_deck("hand", tt_room, [sizing.default()], step=hand.TRIP_STEP)
+    cut = "\n".join(line for line in deck.splitlines() if not line.startswith(".param") or line.startswith(".param size_"))
+    status, output = spice._execute(cut, tmp_path, "hand")
+    with pytest.raises(spice.SpiceError, match="tt_room, before the first candidate: ngspice says .*[Uu]ndefined parameter"):
+        spice.parse(output, "tt_room", 1, hand.HAND_FIGURES)
+
+
+def test_failed_measure_fails_the_run(tmp_path, tt_room):
+    deck = spice.batch_deck("hand", tt_room, [sizing.default()], step=hand.TRIP_STEP)
+    assert "when v(out)=v(in)" in deck
+    status, output = spice._execute(deck.replace("when v(out)=v(in)", "when v(out)=5"), tmp_path, "hand")
+    with pytest.raises(spice.SpiceError, match="tt_room, candidate 0: ngspice says"):
+        spice.parse(output, "tt_room", 1, hand.HAND_FIGURES)
+
+
+def test_batch_of_two_equals_two_single_runs(tmp_path, tt_room):
+    candidates = [sizing.default(), wider_pulldown()]
+    together = run_hand(tt_room, candidates, tmp_path / "together")
+    apart = [run_hand(tt_room, [candidate], tmp_path / f"apart{index}")[0] for index, candidate in enumerate(candidates)]
+    assert together == apart
+
+    # the wider pull-down holds the read node lower
+    assert together[1][0]["read_level"] < together[0][0]["read_level"] - 0.1
+
+
+def test_library_form_runs_one_candidate(tt_room):
+    with pytest.raises(spice.SpiceError, match="one candidate"):
+        spice.batch_deck("hand", tt_room, [sizing.default(), wider_pulldown()], library=True, step=hand.TRIP_STEP)
+    deck = spice.batch_deck("hand", tt_room, [sizing.default()], library=True, step=hand.TRIP_STEP)
+    assert ".lib " in deck and "corner_factor" not in deck
+
+
+def test_candidates_with_other_finger_counts_are_refused(tt_room):
+    wider_driver = dataclasses.replace(sizing.default(), wpu=0.42)
+    with pytest.raises(spice.SpiceError, match="tt_room: the sizings draw MPU with 1 and 2 fingers"):
+        spice.batch_deck("hand", tt_room, [sizing.default(), wider_driver], step=hand.TRIP_STEP)
