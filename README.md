@@ -8,6 +8,8 @@ The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_
 
 The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes.
 
+aucell runs its own simulations in the batch form of the templates. Each such deck loads the corner's models once and repeats its analysis for every candidate sizing with `alterparam` and `reset`. On it rest the hand models of the trip point, V_READ and the subthreshold leakage, which `aucell hand` fits and sets beside ngspice (doc/hand_models.rst).
+
 The optimiser, the other benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
 
 ## Requirements
@@ -37,6 +39,8 @@ make test
 `make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--cells` and `--workers` change what it runs.
+
+`aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or the butterfly template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
