@@ -139,10 +139,10 @@ def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=Non
         raise SpiceError(f"{corner.name}: a batch deck needs at least one candidate")
     if library and len(candidates) > 1:
         raise SpiceError(f"{corner.name}: the .lib form runs one candidate a deck")
-    models = library_call(corner.process, kit_root) if library else model_cards(corner.process, kit_root)
     try:
+        models = library_call(corner.process, kit_root) if library else model_cards(corner.process, kit_root)
         schematics = netlist.parameterised(candidates)
-    except SizingError as error:
+    except (SpiceError, SizingError) as error:
         raise SpiceError(f"{corner.name}: {error}") from None
     sizes = [{netlist.parameter(key): value for key, value in candidate.as_dict().items()} for candidate in candidates]
     return render(name, batch=True, corner=corner.name, models=models, temperature=corner.temperature,

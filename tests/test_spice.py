@@ -59,14 +59,14 @@ def test_unknown_corner_fails():
 
 def test_corner_of_an_unknown_process_fails(tmp_path):
     nokit = Corner("nokit", "nokit", 1.8, 27.0)
-    with pytest.raises(spice.SpiceError, match="process 'nokit' is not one of the kit's sections"):
+    with pytest.raises(spice.SpiceError, match="nokit: process 'nokit' is not one of the kit's sections"):
         run_hand(nokit, [sizing.default()], tmp_path)
     assert not list(tmp_path.iterdir())
 
 
 def test_missing_kit_path_fails(tmp_path, tt_room):
     absent = tmp_path / "absent"
-    with pytest.raises(spice.SpiceError, match=f"cannot read the kit's model library {absent}"):
+    with pytest.raises(spice.SpiceError, match=f"tt_room: process tt: cannot read the kit's model library {absent}"):
         spice.batch_deck("hand", tt_room, [sizing.default()], kit_root=absent, step=hand.TRIP_STEP)
     with pytest.raises(spice.SpiceError, match="cannot read the kit's model library"):
         spice.batch_deck("hand", tt_room, [sizing.default()], kit_root=absent, library=True, step=hand.TRIP_STEP)
