@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run netlists build unit signoff test picture clean
+.PHONY: env run netlists build unit signoff test bench picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -28,6 +28,9 @@ test: unit build
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status
+
+bench: env
+	$(PYTHON) -m aucell.benchmark
 
 picture: build
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_cell.gds -rd cell=sram6t_cell -rd png=doc/sram6t_cell.png
