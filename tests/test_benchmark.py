@@ -1,6 +1,6 @@
 import pytest
 
-from aucell import benchmark, hand, netlist, sizing
+from aucell import benchmark, hand, netlist, sizing, spice
 
 # figures of the default sizing at tt_room, as the hand deck prints them
 RECORD = {
@@ -114,3 +114,35 @@ def test_candidates_are_distinct_checked_and_take_one_deck():
         assert sizing.check(candidate.as_dict()) == candidate
     assert chosen[0] == sizing.default()
     assert netlist.parameterised(chosen)
+
+
+def fake_runs(monkeypatch, library, batch):
+    monkeypatch.setattr(benchmark, "one_by_one", lambda corner, chosen, folder: library)
+    monkeypatch.setattr(benchmark, "together", lambda corner, chosen, folder: batch)
+
+
+def test_run_with_equal_figures_passes(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, [RECORD] * 20, [RECORD] * 20)
+    assert benchmark.main(["--out", str(tmp_path)]) == 0
+    assert "ratio" in capsys.readouterr().out
+
+
+def test_run_prints_every_difference_and_fails(monkeypatch, tmp_path, capsys):
+    batch = [RECORD] * 20
+    batch[3] = changed("trip", RECORD["trip"] + 0.11e-3)
+    batch[7] = {name: value for name, value in RECORD.items() if name != "leak_pu"}
+    fake_runs(monkeypatch, [RECORD] * 20, batch)
+    assert benchmark.main(["--out", str(tmp_path)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "2 figures differ between the two ways"
+    assert lines[1].startswith("candidate  3 trip ")
+    assert lines[2].startswith("candidate  7 leak_pu ") and lines[2].endswith("batch missing")
+
+
+def test_run_that_ngspice_stops_fails(monkeypatch, tmp_path, capsys):
+    def stopped(corner, chosen, folder):
+        raise spice.SpiceError("tt_room: ngspice stopped with exit code 1")
+
+    monkeypatch.setattr(benchmark, "one_by_one", stopped)
+    assert benchmark.main(["--out", str(tmp_path)]) == 2
+    assert "exit code 1" in capsys.readouterr().err

@@ -1,0 +1,53 @@
+Performance
+===========
+
+The search runs many candidate sizings at each corner. aucell runs them in the batch form of a template, where one ngspice process loads the corner's models once with the section's ``.param`` and ``.include`` lines, and then sets each candidate with ``alterparam`` and ``reset``. This note compares that form with one ngspice process a candidate, each loading the models with the kit's ``.lib`` call on the combined library.
+
+Bench
+-----
+
+``make bench`` runs ``python -m aucell.benchmark``. It takes the hand deck, ``templates/hand.sp.j2`` with the trip sweep in 1 mV steps, at tt_room for 20 candidate sizings. The candidates are the default sizing with wn stepped from 0.42 um to 1.37 um in 0.05 um steps, so CR runs from 1.00 to 3.26. wn changes neither the cell height nor the finger count of the driver's pull-up, so one batch deck takes all 20 candidates.
+
+Both ways run one after the other in the same run, each on one ngspice thread, and each way is timed whole with ``time.perf_counter``. The run folders are written to ``build/bench``. The bench then compares the figures of both ways candidate by candidate, and it exits non-zero and prints every difference when a figure differs or is missing on either side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - agreement
+   * - ``trip`` and ``read_level`` in V, ``read_state_mv`` and ``hold_state_mv`` in mV
+     - within 0.1 mV
+   * - ``leak_pd``, ``leak_pu`` and ``leak_pg`` in A
+     - within a relative 1e-4
+
+CI does not run the bench, and no limit in seconds is set on it. The ratio is a printed figure only.
+
+Results
+-------
+
+The times below are from one run of ``make bench`` at commit d023c75.
+
+.. list-table::
+   :header-rows: 1
+
+   * - way
+     - total (s)
+     - per candidate (s)
+   * - ``.lib`` call, one process a candidate
+     - 65.68
+     - 3.284
+   * - includes and ``alterparam``, one deck
+     - 8.22
+     - 0.411
+   * - ratio
+     - 8.0
+     -
+
+The figures of both ways agreed within the bounds above for all 20 candidates. In this run they were in fact equal in every digit that ngspice prints.
+
+Use in the search
+-----------------
+
+The ratio comes from the model load. The ``.lib`` call reads every model file of the combined library, and that load takes most of the time of each process, because a whole candidate in the batch deck, analyses included, takes an eighth of it. In the search each corner therefore loads its models once, and a corner costs one load and the analyses of its candidates instead of one load a candidate.
+
+Note that the ratio belongs to this deck. What is left per candidate in the batch deck is mostly the trip sweep of 1801 DC points, so a deck with longer analyses gains less from the batch form and one with shorter analyses gains more.

@@ -21,7 +21,7 @@ The optimiser, the other benches and the 16 x 16 array are not built yet. Each o
 | KLayout | DRC with the kit's deck, and pictures |
 | `signoff` | the sign-off run |
 
-PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, numpy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
+PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, numpy, scipy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
 
 ## Use
 
@@ -37,6 +37,8 @@ make test
 `make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--cells` and `--workers` change what it runs.
+
+`make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it.
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or the butterfly template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
