@@ -120,6 +120,8 @@ Every row is met with room. The least hold SNM is 630 mV against the limit of 30
 
 Note that the read SNM is lowest at the hot corners, where the word line is higher than at any cold corner. At sf_cold the lowest level of the word line keeps the cell clear of the cliff that the full word line would meet there, which "Word-line driver", section Sizing describes.
 
+The template ``templates/butterfly.sp.j2`` also renders a batch form for aucell's own runs, which signoff never sees. It loads the corner's model cards and the schematic made from the sizing once, and repeats the control block for every candidate sizing with ``alterparam`` and ``reset``. Each candidate writes its curves with the prefix ``candidate<N>_`` and reports ``state_mv``, ``v_wl_mv`` and ``driver_read_ua`` on one ``aucell candidate=N`` line. A candidate without a state reports ``state_mv`` alone and writes no curves, and ``aucell.butterfly.run`` then fails, naming the corner and the candidate. The margins come from the same functions of ``aucell.snm`` as signoff's. On ``design/sizing.toml`` at tt_room the batch form gives the figures of the signoff deck, which ``tests/test_batch_butterfly.py`` checks.
+
 SRRV
 ----
 

@@ -1,0 +1,63 @@
+"""The butterfly bench in its batch form: the state, the read word line and the noise margins
+of candidate sizings at one corner."""
+
+from pathlib import Path
+
+from aucell import snm, spice
+from aucell.corners import Corner
+from aucell.sizing import Sizing
+
+BENCH = "butterfly"
+PRINTED = ("state_mv", "v_wl_mv", "driver_read_ua")
+MARGINS = {
+    "hold_snm_mv": ("hold", snm.snm),
+    "read_snm_mv": ("read", snm.snm),
+    "wnm_mv": ("write", snm.wnm),
+}
+FIGURES = PRINTED + tuple(MARGINS)
+
+
+def curve_file(folder, index: int, pair: str, side: str) -> Path:
+    return Path(folder) / f"candidate{index}_{pair}_{side}.dat"
+
+
+def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list[dict[str, float]]:
+    """Every figure of each candidate, in mV or uA, from one ngspice run in its own folder."""
+    folder = Path(folder)
+
+    # Curves of an earlier run must not stand in for the ones this run did not write.
+    for stale in folder.glob("candidate*_*.dat"):
+        stale.unlink()
+
+    # A candidate without a state prints state_mv alone, so that is all every record must hold.
+    records = spice.batch(BENCH, corner, candidates, folder, ("state_mv",), kit_root=kit_root)
+    return figures(corner, records, folder)
+
+
+def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> list[dict[str, float]]:
+    """Each candidate's printed figures and its noise margins from its curve files.
+
+    The records are those of spice.parse, one a candidate. A candidate without a state, a
+    missing figure and a missing or garbled curve file each fail, naming the candidate.
+    """
+    results = []
+    for index, (printed,) in enumerate(records):
+        where = f"{corner.name}, candidate {index}"
+        state = printed["state_mv"]
+        if state < 500 * corner.vdd:
+            raise snm.CurveError(f"{where}: the cell holds no state (state_mv = {state:.1f} mV, below VDD/2), "
+                                 "so the deck wrote no curves")
+        missing = [name for name in PRINTED if name not in printed]
+        if missing:
+            raise snm.CurveError(f"{where}: the deck printed no {missing[0]}")
+
+        result = {name: printed[name] for name in PRINTED}
+        for name, (pair, margin) in MARGINS.items():
+            try:
+                curve_a = snm.read_curve(curve_file(folder, index, pair, "a"))
+                curve_b = snm.read_curve(curve_file(folder, index, pair, "b"))
+                result[name] = 1000 * margin(curve_a, curve_b)
+            except snm.CurveError as error:
+                raise snm.CurveError(f"{where}, {pair} curves: {error}") from None
+        results.append(result)
+    return results
