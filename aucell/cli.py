@@ -65,12 +65,13 @@ def benches(arguments) -> int:
 
 
 def wordline_sweep(arguments) -> int:
+    record = sizing.load(arguments.sizing)
     chosen = corners.pick(arguments.corners.split(","))
     levels = sweep.LEVELS
 
     # one run folder a corner, one ngspice thread a run
     def one(corner):
-        return sweep.wordline(corner, levels, arguments.cells, arguments.out / corner.name)
+        return sweep.wordline(corner, levels, record, arguments.out / corner.name)
 
     with ThreadPoolExecutor(arguments.workers) as pool:
         margins = list(pool.map(one, chosen))
@@ -122,7 +123,7 @@ def _parser() -> argparse.ArgumentParser:
     studies = command.add_subparsers(dest="study", required=True)
     study = studies.add_parser("wordline", help="read SNM against a forced word-line level at each corner")
     study.add_argument("--corners", default=",".join(corners.load()))
-    study.add_argument("--cells", type=Path, default=Path("cells"))
+    study.add_argument("--sizing", type=Path, default=SIZING)
     study.add_argument("--out", type=Path, default=Path("build/sweep/wordline"))
     study.add_argument("--workers", type=int, default=2)
     study.set_defaults(run=wordline_sweep)

@@ -1,7 +1,7 @@
 * read butterflies of sram6t_cell at forced word-line levels
-* rendered by aucell sweep from {{ template }}
-
-.include ../cells/sram6t_cell.spice
+* batch form at {{ corner }}, rendered by aucell sweep from {{ template }}
+{% import "candidates.j2" as candidates_ %}
+{% include "models.j2" %}
 
 .param vdd={{ vdd }}
 
@@ -17,18 +17,23 @@ Xcell bl blb wl q qb vddc 0 sram6t_cell
 .control
 set wr_singlescale
 set wr_vecnames
+{% for candidate in candidates %}
+{% set index = loop.index0 %}
+
+{{ candidates_.start(index, candidate) | trim }}
 {% for level in levels %}
 
 * word line at {{ level }} V
 alter vwordline dc = {{ level }}
 alter vclose_q dc = 1
 dc vforce {{ low }} {{ high }} {{ step }}
-wrdata read_{{ loop.index0 }}_b.dat v(q) v(qb)
+wrdata candidate{{ index }}_read_{{ loop.index0 }}_b.dat v(q) v(qb)
 alter vclose_q dc = 0
 alter vclose_qb dc = 1
 dc vforce {{ low }} {{ high }} {{ step }}
-wrdata read_{{ loop.index0 }}_a.dat v(qb) v(q)
+wrdata candidate{{ index }}_read_{{ loop.index0 }}_a.dat v(qb) v(q)
 alter vclose_qb dc = 0
+{% endfor %}
 {% endfor %}
 .endc
 

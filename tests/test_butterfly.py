@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from aucell import corners, snm, spice, sweep
+from aucell import corners, sizing, snm, spice, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CURVES = [f"{condition}_{side}.dat" for condition in ("hold", "read", "write") for side in "ab"]
@@ -47,7 +47,8 @@ def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys):
     read_snm = figures(capsys.readouterr().out)["read_snm_mv"] / 1000
 
     (tt_room,) = corners.pick(["tt_room"])
-    margins = sweep.wordline(tt_room, [level, 1.8], ROOT / "cells", tmp_path / "sweep")
+    record = sizing.load(ROOT / "design" / "sizing.toml")
+    margins = sweep.wordline(tt_room, [level, 1.8], record, tmp_path / "sweep")
     assert margins[0] == pytest.approx(read_snm, abs=1e-3)
     assert margins[1] < margins[0] - 0.03
 
