@@ -38,7 +38,7 @@ make test
 
 `make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
 
-`aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--cells` and `--workers` change what it runs.
+`aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
 
 `aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
 
