@@ -18,7 +18,7 @@ def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[float]:
 
     # The deck prints no figures, but the parse still fails the run on any ngspice error.
     spice.batch("wordline", corner, [sizing], folder, (), points=0, levels=levels, low=-overshoot,
-                high=corner.vdd + overshoot, step=butterfly["step"])
+                high=round(corner.vdd + overshoot, 6), step=butterfly["step"])
 
     margins = []
     for index, level in enumerate(levels):

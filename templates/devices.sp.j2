@@ -1,5 +1,5 @@
 * operating points of the cell's pull-down, access and pull-up devices
-* rendered by aucell hand from {{ template }}
+* rendered by aucell from {{ template }}
 {% import "candidates.j2" as candidates_ %}
 {% include "models.j2" %}
 

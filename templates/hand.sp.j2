@@ -1,5 +1,5 @@
 * the circuits that the hand models are compared with
-* rendered by aucell hand from {{ template }}
+* rendered by aucell from {{ template }}
 {% import "candidates.j2" as candidates_ %}
 {% include "models.j2" %}
 
