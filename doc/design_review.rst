@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, and D4 while the hand models were fitted.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own three. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine and the hand models are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own four. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine and the hand models are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,12 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The generated schematic repeats MPU finger by finger, as the layout draws it.
      - ``test_driver_devices`` and ``test_narrow_pull_up_is_one_device`` in ``tests/test_netlist.py``, and signoff's lvs on the driver.
      - Built.
+   * - D4
+     - A terminal current of an off device carries ngspice's gmin of 1e-12 S across its drain junction, 1.8 pA at VDD at every temperature. The channel current of the off nfet in hold is 35 fA at tt_room and 50 aA at tt_cold, so a hold current taken at the supply or a bit line is mostly gmin at the cold corners.
+     - medium
+     - The hand models take each device's BSIM4 ``id``, which holds the channel current alone. The leakage bench must do the same or lower gmin, and say which.
+     - ``doc/hand_models.rst``, section Fits, for the hand models. The leakage bench is not built yet.
+     - Open for the leakage bench, which ``signoff/pending`` lists.
 
 Found sound
 -----------
