@@ -144,7 +144,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ``test_driver_devices`` and ``test_narrow_pull_up_is_one_device`` in ``tests/test_netlist.py``, and signoff's lvs on the driver.
      - Built.
    * - D4
-     - A terminal current of an off device carries ngspice's gmin of 1e-12 S across its drain junction, 1.8 pA at VDD at every temperature. The channel current of the off nfet in hold is 35 fA at tt_room and 50 aA at tt_cold, so a hold current taken at the supply or a bit line is mostly gmin at the cold corners.
+     - ngspice puts its default gmin of 1e-12 S across each junction, so a terminal current of an off device carries 1.8 pA at VDD whatever the temperature. The channel current of the off nfet in hold is 35 fA at tt_room and 50 aA at tt_cold (``aucell hand`` at ad68b91, in ``doc/hand_models.rst``), so a hold current taken at the supply or a bit line is mostly gmin at the cold corners.
      - medium
      - The hand models take each device's BSIM4 ``id``, which holds the channel current alone. The leakage bench must do the same or lower gmin, and say which.
      - ``doc/hand_models.rst``, section Fits, for the hand models. The leakage bench is not built yet.

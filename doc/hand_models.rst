@@ -31,7 +31,7 @@ I0 stands for (W/L) mu V_T C_sth and V_t is taken from the strong-inversion fit 
 Fits
 ----
 
-``templates/devices.sp.j2`` biases PD, PG and PU each on its own sources and runs one ``.op`` a point. The pfet's biases mirror the nfet's from VDD, with its body at VDD. The current is the device's channel current, the BSIM4 ``id``, without the junction's current and without ngspice's gmin. The gmin of 1e-12 S across a drain junction carries 1.8 pA at VDD, which would swamp the cold figures below.
+``templates/devices.sp.j2`` biases PD, PG and PU each on its own sources and runs one ``.op`` a point. The pfet's biases mirror the nfet's from VDD, with its body at VDD. The current is the device's channel current, the BSIM4 ``id``, without the junction's current and without ngspice's gmin. ngspice's default gmin of 1e-12 S across a drain junction carries 1.8 pA at VDD, which would swamp the cold figures below.
 
 =====================  ==================================  ========================  =============
 points                 V_GS (V)                            V_DS (V)                  V_SB (V)
