@@ -18,5 +18,8 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
    * - b16628d
      - environment install, 98 unit tests (some with ngspice and Magic) and one listed miss, drawing and rendering, and ``signoff run signoff/sram6t.toml`` whole, now with the driver and the butterfly bench at eleven corners and 80 mismatch samples, and four faults
      - 60 s
+   * - b356408
+     - the same with 209 unit tests, among them the batch engine at every corner and the hand models at the tt corners, and five faults
+     - 72 s
 
-In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests.
+In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests. In the run at b356408, signoff reported 33 s for the spec check and 8 s for the faults check, and pytest reported 15.7 s for the unit tests.
