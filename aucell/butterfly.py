@@ -17,8 +17,13 @@ MARGINS = {
 FIGURES = PRINTED + tuple(MARGINS)
 
 
+def curve_stem(folder, index: int, pair: str) -> Path:
+    return Path(folder) / f"candidate{index}_{pair}"
+
+
 def curve_file(folder, index: int, pair: str, side: str) -> Path:
-    return Path(folder) / f"candidate{index}_{pair}_{side}.dat"
+    stem = curve_stem(folder, index, pair)
+    return stem.parent / f"{stem.name}_{side}.dat"
 
 
 def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list[dict[str, float]]:
@@ -54,9 +59,7 @@ def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> li
         result = {name: printed[name] for name in PRINTED}
         for name, (pair, margin) in MARGINS.items():
             try:
-                curve_a = snm.read_curve(curve_file(folder, index, pair, "a"))
-                curve_b = snm.read_curve(curve_file(folder, index, pair, "b"))
-                result[name] = 1000 * margin(curve_a, curve_b)
+                result[name] = 1000 * snm.pair_margin(margin, curve_stem(folder, index, pair))
             except snm.CurveError as error:
                 raise snm.CurveError(f"{where}, {pair} curves: {error}") from None
         results.append(result)

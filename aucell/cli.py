@@ -125,7 +125,7 @@ def _parser() -> argparse.ArgumentParser:
     study.add_argument("--corners", default=",".join(corners.load()))
     study.add_argument("--sizing", type=Path, default=SIZING)
     study.add_argument("--out", type=Path, default=Path("build/sweep/wordline"))
-    study.add_argument("--workers", type=int, default=2)
+    study.add_argument("--workers", type=int, default=spice.WORKERS)
     study.set_defaults(run=wordline_sweep)
 
     command = commands.add_parser("hand", help="fit the hand models at each corner and set them beside ngspice")

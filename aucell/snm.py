@@ -160,13 +160,15 @@ def wnm(curve_a, curve_b) -> float:
     return float(side[neck])
 
 
-def _margin(margin, folder: Path, pair: str) -> float:
-    curve_a = read_curve(folder / f"{pair}_a.dat")
-    curve_b = read_curve(folder / f"{pair}_b.dat")
+def pair_margin(margin, stem: Path) -> float:
+    """A margin in V from the curve files stem_a.dat and stem_b.dat."""
+    stem = Path(stem)
+    curve_a = read_curve(stem.parent / f"{stem.name}_a.dat")
+    curve_b = read_curve(stem.parent / f"{stem.name}_b.dat")
     try:
         return margin(curve_a, curve_b)
     except CurveError as error:
-        raise CurveError(f"{folder / pair}_a.dat and {pair}_b.dat: {error}") from None
+        raise CurveError(f"{stem}_a.dat and {stem.name}_b.dat: {error}") from None
 
 
 def main(argv=None) -> int:
@@ -185,9 +187,9 @@ def main(argv=None) -> int:
                 f"least VDD/2, so a balanced cell leaves none"
             )
         figures = {
-            "hold_snm_mv": _margin(snm, folder, "hold"),
-            "read_snm_mv": _margin(snm, folder, "read"),
-            "wnm_mv": _margin(wnm, folder, "write"),
+            "hold_snm_mv": pair_margin(snm, folder / "hold"),
+            "read_snm_mv": pair_margin(snm, folder / "read"),
+            "wnm_mv": pair_margin(wnm, folder / "write"),
         }
     except CurveError as error:
         print(f"aucell.snm: error: {error}", file=sys.stderr)

@@ -23,9 +23,7 @@ def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[float]:
     margins = []
     for index, level in enumerate(levels):
         try:
-            curve_a = snm.read_curve(folder / f"candidate0_read_{index}_a.dat")
-            curve_b = snm.read_curve(folder / f"candidate0_read_{index}_b.dat")
-            margins.append(snm.snm(curve_a, curve_b))
+            margins.append(snm.pair_margin(snm.snm, folder / f"candidate0_read_{index}"))
         except snm.CurveError as error:
             raise snm.CurveError(f"{corner.name} at a word line of {level} V: {error}") from None
     return margins
