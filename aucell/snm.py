@@ -20,7 +20,7 @@ class CurveError(ValueError):
     pass
 
 
-def _is_number(text: str) -> bool:
+def is_number(text: str) -> bool:
     try:
         float(text)
     except ValueError:
@@ -42,14 +42,14 @@ def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
     if not lines:
         raise CurveError(f"{path}: empty file")
     header = lines[0][1]
-    if len(header) != 3 or any(_is_number(name) for name in header):
+    if len(header) != 3 or any(is_number(name) for name in header):
         raise CurveError(f"{path}: the first line is not a header of three vector names")
 
     rows = []
     for number, fields in lines[1:]:
         if len(fields) != 3:
             raise CurveError(f"{path}: line {number} has {len(fields)} fields, not 3 (a truncated file?)")
-        if not all(_is_number(field) for field in fields):
+        if not all(is_number(field) for field in fields):
             raise CurveError(f"{path}: line {number} has a field that is not a number")
         row = [float(field) for field in fields]
         if not all(math.isfinite(value) for value in row):
@@ -125,6 +125,33 @@ def lobes(curve_a, curve_b) -> list[float]:
         float(np.max(np.abs(gap[start:end + 1])))
         for (_, start), (end, _) in zip(crossings, crossings[1:])
     ]
+
+
+def stable_states(curve_a, curve_b) -> list[float]:
+    """Q - QB in V at each stable crossing, in order.
+
+    Crossings alternate between stable points and saddles, and the outer two are stable when the
+    sweep passes both rails. An even count means the sweep missed a stable point.
+    """
+    offset, gap = _gap(curve_a, curve_b)
+    crossings = _crossings(gap)
+    if len(crossings) % 2 == 0:
+        raise CurveError(f"the curves cross {len(crossings)} times, an even count, so the sweep misses a stable point")
+    return [
+        float(offset[before] - gap[before] * (offset[after] - offset[before]) / (gap[after] - gap[before]))
+        for before, after in crossings[::2]
+    ]
+
+
+def keeps_both(curve_a, curve_b) -> bool:
+    """Whether the cell has a stable state on each side of the diagonal, Q above QB and Q below it.
+
+    Below about 1.4 V of cell supply with the bit lines at VDD, a read butterfly gains a third
+    stable point near Q = QB. Once the weaker state has gone, that point and the stronger state
+    still make two lobes, so the count of lobes does not tell whether both states are kept.
+    """
+    states = stable_states(curve_a, curve_b)
+    return min(states) < 0 < max(states)
 
 
 def snm(curve_a, curve_b) -> float:

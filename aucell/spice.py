@@ -32,10 +32,17 @@ FORCING = {"switch_on_ohm": "1m", "switch_off_ohm": "1e15"}
 
 BENCHES = {
     "butterfly": FORCING | {"step": "5m", "overshoot": "0.1"},
+    "write": FORCING | {"step": "1m"},
 }
 
 STUDIES = {
     "wordline": FORCING,
+    "retention": {"ramp": 10e-9, "low": 2e-6, "settle": 200e-9},
+}
+
+# Command benches render their step decks at run time, so none is committed.
+COMMANDS = {
+    "srrv": FORCING | {"step": "5m", "overshoot": 0.1},
 }
 
 
@@ -53,7 +60,7 @@ def render(name: str, **values) -> str:
         lstrip_blocks=True,
     )
     source = f"{name}.sp.j2"
-    settings = BENCHES.get(name, STUDIES.get(name, {}))
+    settings = (BENCHES | STUDIES | COMMANDS).get(name, {})
     return environment.get_template(source).render(template=f"templates/{source}", **({"batch": False} | settings | values))
 
 
@@ -102,9 +109,12 @@ def library_call(process: str, kit_root=None) -> list[str]:
     return [f".lib {library} {process}"]
 
 
-def _execute(deck: str, folder: Path, name: str) -> tuple[int, str]:
+def _execute(deck: str, folder: Path, name: str, init: bool = True) -> tuple[int, str]:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n", encoding="utf-8")
+
+    # A start-up file in the run folder hides the one that SPICE_USERINIT_DIR names.
+    if init:
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n", encoding="utf-8")
     (folder / f"{name}.sp").write_text(deck, encoding="utf-8")
 
     # ngspice buffers its standard output in a pipe, so an error on standard error would land
@@ -118,10 +128,13 @@ def _execute(deck: str, folder: Path, name: str) -> tuple[int, str]:
     return done.returncode, done.stdout
 
 
-def run(deck: str, folder, name: str = "run") -> str:
-    """Run a whole deck in batch in its own folder, one thread, and return what ngspice printed."""
+def run(deck: str, folder, name: str = "run", init: bool = True) -> str:
+    """Run a whole deck in batch in its own folder, one thread, and return what ngspice printed.
+
+    init=False leaves the start-up file to the caller, as under signoff.
+    """
     folder = Path(folder)
-    status, output = _execute(deck, folder, name)
+    status, output = _execute(deck, folder, name, init)
     errors = [line for line in output.splitlines() if ERROR.search(line)]
     if status or errors:
         first = errors[0] if errors else f"exit code {status}"
@@ -129,11 +142,13 @@ def run(deck: str, folder, name: str = "run") -> str:
     return output
 
 
-def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=None, library: bool = False, **values) -> str:
+def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=None, library: bool = False,
+               schematics: str | None = None, **values) -> str:
     """A template in its batch form: the corner's models and the sizing's schematic, loaded once,
     and the analysis repeated for every candidate with alterparam and reset.
 
     library=True loads the models with the kit's .lib call instead, as a one-candidate reference.
+    schematics replaces the sizing's own, for a test circuit with the same parameters.
     """
     if not candidates:
         raise SpiceError(f"{corner.name}: a batch deck needs at least one candidate")
@@ -141,7 +156,7 @@ def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=Non
         raise SpiceError(f"{corner.name}: the .lib form runs one candidate a deck")
     try:
         models = library_call(corner.process, kit_root) if library else model_cards(corner.process, kit_root)
-        schematics = netlist.parameterised(candidates)
+        schematics = schematics or netlist.parameterised(candidates)
     except (SpiceError, SizingError) as error:
         raise SpiceError(f"{corner.name}: {error}") from None
     sizes = [{netlist.parameter(key): value for key, value in candidate.as_dict().items()} for candidate in candidates]

@@ -1,0 +1,112 @@
+"""Write trip and word-line margin from the sweeps of the write bench."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from aucell.snm import CurveError, is_number
+
+SWEEPS = ("bit_line", "word_line")
+COLUMNS = 4
+
+
+def read_sweep(path) -> tuple[np.ndarray, np.ndarray, np.ndarray, float]:
+    """The swept level, Q, QB and the cell supply of a file that wrdata wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise CurveError(f"{path}: no such file") from None
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read: {error.strerror}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise CurveError(f"{path}: empty file")
+    header = lines[0][1]
+    if len(header) != COLUMNS or any(is_number(name) for name in header):
+        raise CurveError(f"{path}: the first line is not a header of {COLUMNS} vector names")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != COLUMNS:
+            raise CurveError(f"{path}: line {number} has {len(fields)} fields, not {COLUMNS} (a truncated file?)")
+        if not all(is_number(field) for field in fields):
+            raise CurveError(f"{path}: line {number} has a field that is not a number")
+        row = [float(field) for field in fields]
+        if not all(math.isfinite(value) for value in row):
+            raise CurveError(f"{path}: line {number} has a value that is not finite")
+        rows.append(row)
+    if len(rows) < 3:
+        raise CurveError(f"{path}: {len(rows)} rows, fewer than 3")
+
+    data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise CurveError(f"{path}: the swept level does not run one way")
+    supply = data[:, 3]
+    if np.ptp(supply) > 1e-9 or supply[0] <= 0:
+        raise CurveError(f"{path}: the cell supply is not one positive level")
+    return data[:, 0], data[:, 1], data[:, 2], float(supply[0])
+
+
+def flip_level(levels, q, qb, supply: float) -> float:
+    """The first swept level at which the cell holds the written state, Q at 0.
+
+    The sweep must start with Q at 1 by at least VDD/2, and stay flipped once it flips. A cell
+    that never flips has no level, because the end of the sweep is not one.
+    """
+    levels, difference = np.asarray(levels, dtype=float), np.asarray(q, dtype=float) - np.asarray(qb, dtype=float)
+    if difference[0] < supply / 2:
+        raise CurveError(f"the sweep starts with Q - QB = {1000 * difference[0]:.1f} mV, "
+                         "so the cell does not hold a 1 at its start")
+    flipped = np.flatnonzero(difference < 0)
+    if not len(flipped):
+        raise CurveError(f"the cell never flips between {levels[0]:.4g} and {levels[-1]:.4g} V")
+    first = int(flipped[0])
+    if np.any(difference[first:] >= 0):
+        raise CurveError(f"the cell flips at {levels[first]:.4g} V and flips back later in the sweep")
+    return float(levels[first])
+
+
+def figures(folder) -> dict[str, float]:
+    """write_trip_mv and wlvm_mv from the two sweeps in a run folder."""
+    folder = Path(folder)
+    paths = [folder / f"{sweep}.dat" for sweep in SWEEPS]
+    if not any(path.exists() for path in paths):
+        raise CurveError(f"no sweep files in {folder}: the deck writes them only when its state_mv is at "
+                         "least VDD/2, so a balanced cell leaves none")
+
+    results = {}
+    for sweep, path in zip(SWEEPS, paths):
+        levels, q, qb, supply = read_sweep(path)
+        try:
+            level = flip_level(levels, q, qb, supply)
+        except CurveError as error:
+            raise CurveError(f"{path}: {error}") from None
+        if sweep == "bit_line":
+            results["write_trip_mv"] = 1000 * level
+        else:
+            results["wlvm_mv"] = 1000 * (supply - level)
+    return results
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="aucell.write", description="Write trip and WLVM from the write bench's sweeps.")
+    parser.add_argument("folder", metavar="DIR", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        results = figures(arguments.folder)
+    except CurveError as error:
+        print(f"aucell.write: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in results.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+* srrv step of sram6t_cell with its word-line driver sram6t_wldrv, cell supply {{ supply }} V
+{% if batch %}
+* batch form at {{ corner }}, rendered by aucell from {{ template }}
+{% else %}
+* rendered by aucell.srrv from {{ template }}
+{% endif %}
+
+{% if batch %}
+{% include "models.j2" %}
+
+.param vdd={{ vdd }}
+{% else %}
+.include "{{ header }}"
+.include "{{ netlist }}"
+{% endif %}
+.param supply={{ supply }}
+
+* The cell supply is lowered, the periphery and the bit lines stay at VDD.
+Vcell vddc 0 {supply}
+Vperiphery vddp 0 {vdd}
+{% if hold %}
+Vselb selb 0 {vdd}
+Vra ra 0 0
+{% else %}
+Vselb selb 0 0
+Vra ra 0 {vdd}
+{% endif %}
+Vbl bl 0 {vdd}
+Vblb blb 0 {vdd}
+
+Xcell bl blb wl q qb vddc 0 sram6t_cell
+Xdriver selb ra wl vddp 0 sram6t_wldrv
+
+{% include "forcing.j2" %}
+
+.nodeset v(q)={supply} v(qb)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+{% if hold %}
+
+* hold state at full supply with both switches open
+op
+let periphery = v(vddp)
+let state_mv = 1000 * abs(v(q) - v(qb))
+print state_mv
+set periphery = $&periphery
+
+* A balanced cell gets no curves, so the extractor finds none and the run fails.
+if state_mv >= 500 * periphery
+  alter vselb dc = 0
+  alter vra dc = $periphery
+{% endif %}
+
+* read with assist, the forced node from below VSS to above VDD
+alter vclose_q dc = 1
+dc vforce -{{ overshoot }} {{ vdd + overshoot }} {{ step }}
+wrdata {{ prefix }}read_b.dat v(q) v(qb)
+alter vclose_q dc = 0
+alter vclose_qb dc = 1
+dc vforce -{{ overshoot }} {{ vdd + overshoot }} {{ step }}
+wrdata {{ prefix }}read_a.dat v(qb) v(q)
+{% if hold %}
+end
+{% endif %}
+.endc
+
+.end
