@@ -9,7 +9,8 @@ from aucell import snm
 from aucell.snm import CurveError
 
 # The files under tests/cases/snm were written for these tests. The bench_* ones are the
-# curves of the butterfly deck at tt_room on the schematics, written by scripts/snm_cases.py.
+# curves of the butterfly deck at tt_room on the schematics, and the *_1v08 and *_1v20 ones
+# the read curves of srrv steps at tt_room, all written by scripts/snm_cases.py.
 CASES = Path(__file__).resolve().parent / "cases" / "snm"
 
 VDD = 1.8
@@ -286,3 +287,46 @@ def test_bench_read_curves_at_tt_room():
     curve_b = snm.read_curve(CASES / "bench_read_b.dat")
     assert len(snm.lobes(curve_a, curve_b)) == 2
     assert snm.snm(curve_a, curve_b) == pytest.approx(0.3882, abs=1e-3)
+
+
+# states kept during a read
+
+def test_stable_states_of_ideal_inverters():
+    assert snm.stable_states(inverter(0.9, 10), inverter(0.9, 10)) == pytest.approx([-VDD, VDD], abs=1e-3)
+    assert snm.keeps_both(inverter(0.9, 10), inverter(0.9, 10))
+
+
+def test_a_single_state_is_not_both():
+    assert snm.stable_states(inverter(0.9, 10), inverter(1.85, 10)) == pytest.approx([-VDD], abs=1e-3)
+    assert not snm.keeps_both(inverter(0.9, 10), inverter(1.85, 10))
+    assert not snm.keeps_both(inverter(1.85, 10), inverter(0.9, 10))
+
+
+def test_curves_that_never_cross_are_refused():
+    beyond = SWEEP, np.full_like(SWEEP, 2.0)
+    with pytest.raises(CurveError, match="even count"):
+        snm.stable_states(inverter(0.9, 10), beyond)
+
+
+def test_a_third_state_near_the_diagonal_still_keeps_both():
+    curve_a = snm.read_curve(CASES / "symmetric_1v20_read_a.dat")
+    curve_b = snm.read_curve(CASES / "symmetric_1v20_read_b.dat")
+    assert len(snm.lobes(curve_a, curve_b)) == 4
+    states = snm.stable_states(curve_a, curve_b)
+    assert len(states) == 3 and abs(states[1]) < 0.01
+    assert snm.keeps_both(curve_a, curve_b)
+
+
+@pytest.mark.parametrize("mirrored", [False, True], ids=["weak_q_low", "weak_q_high"])
+def test_two_lobes_without_the_weaker_state_are_not_both(mirrored):
+    # With a 20 mV offset at 1.08 V the weaker state has gone, and the stronger one with the
+    # state near the diagonal still makes two lobes. Swapping the curves mirrors the cell.
+    curve_a = snm.read_curve(CASES / "offset_1v08_read_a.dat")
+    curve_b = snm.read_curve(CASES / "offset_1v08_read_b.dat")
+    if mirrored:
+        curve_a, curve_b = curve_b, curve_a
+    assert len(snm.lobes(curve_a, curve_b)) == 2
+    states = snm.stable_states(curve_a, curve_b)
+    assert len(states) == 2
+    assert all((state < 0) == mirrored for state in states)
+    assert not snm.keeps_both(curve_a, curve_b)

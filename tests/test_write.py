@@ -1,0 +1,146 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aucell import spice, write
+from aucell.snm import CurveError
+
+ROOT = Path(__file__).resolve().parents[1]
+TRANSIENT = ROOT / "tests" / "cases" / "write" / "transient.sp"
+SUPPLY = 1.8
+
+
+def flipping(levels, level, supply=SUPPLY):
+    """Q and QB of a cell that holds a 1 on the start's side of a level and a 0 beyond it."""
+    levels = np.asarray(levels)
+    beyond = levels <= level if levels[0] > levels[-1] else levels >= level
+    q = np.where(beyond, 0.05, supply - 0.01)
+    return q, supply - q
+
+
+def write_sweep(path, levels, q, qb, supply=SUPPLY):
+    lines = [" v-sweep v(q) v(qb) v(vddc)"]
+    lines += [f" {level:.8e} {a:.8e} {b:.8e} {supply:.8e}" for level, a, b in zip(levels, q, qb)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# flip finder
+
+@pytest.mark.parametrize("level", [0.7234, 0.2006, 1.6999])
+def test_a_falling_sweep_gives_its_flip_within_a_millivolt(level):
+    levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    found = write.flip_level(levels, *flipping(levels, level), SUPPLY)
+    assert level - 0.001 <= found <= level
+
+
+def test_a_rising_sweep_gives_its_flip_within_a_millivolt():
+    levels = np.round(np.arange(0, SUPPLY + 0.0005, 0.001), 6)
+    found = write.flip_level(levels, *flipping(levels, 1.1187), SUPPLY)
+    assert 1.1187 <= found <= 1.1187 + 0.001
+
+
+def test_a_flip_just_past_the_end_of_the_sweep_fails():
+    levels = np.round(np.arange(SUPPLY, 0.7239, -0.001), 6)
+    with pytest.raises(CurveError, match="never flips"):
+        write.flip_level(levels, *flipping(levels, 0.7234), SUPPLY)
+
+
+def test_a_cell_that_never_flips_fails():
+    levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    q = np.full(levels.shape, SUPPLY)
+    with pytest.raises(CurveError, match="never flips"):
+        write.flip_level(levels, q, np.zeros(levels.shape), SUPPLY)
+
+
+def test_a_sweep_that_starts_without_a_stored_one_fails():
+    levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    q = np.full(levels.shape, 0.95)
+    with pytest.raises(CurveError, match="does not hold a 1"):
+        write.flip_level(levels, q, np.full(levels.shape, 0.85), SUPPLY)
+
+
+def test_a_cell_that_flips_back_fails():
+    levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    q, qb = flipping(levels, 0.7)
+    q[-10:], qb[-10:] = SUPPLY, 0.0
+    with pytest.raises(CurveError, match="flips back"):
+        write.flip_level(levels, q, qb, SUPPLY)
+
+
+# sweep files
+
+def test_the_figures_come_from_both_sweeps(tmp_path):
+    falling = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    rising = falling[::-1]
+    write_sweep(tmp_path / "bit_line.dat", falling, *flipping(falling, 0.6504))
+    write_sweep(tmp_path / "word_line.dat", rising, *flipping(rising, 1.2003))
+    figures = write.figures(tmp_path)
+    assert figures["write_trip_mv"] == pytest.approx(650, abs=1)
+    assert figures["wlvm_mv"] == pytest.approx(SUPPLY * 1000 - 1201, abs=1)
+
+
+GARBLED = {
+    "empty": "",
+    "three columns": " v-sweep v(q) v(qb)\n 1.8 1.8 0\n 1.7 1.8 0\n 1.6 1.8 0\n",
+    "truncated": " v-sweep v(q) v(qb) v(vddc)\n 1.8 1.8 0 1.8\n 1.7 1.8 0 1.8\n 1.6 1.8\n",
+    "not a number": " v-sweep v(q) v(qb) v(vddc)\n 1.8 1.8 0 1.8\n 1.7 1.8 x 1.8\n 1.6 0 1.8 1.8\n",
+    "not finite": " v-sweep v(q) v(qb) v(vddc)\n 1.8 1.8 0 1.8\n 1.7 nan 0 1.8\n 1.6 0 1.8 1.8\n",
+    "turns back": " v-sweep v(q) v(qb) v(vddc)\n 1.8 1.8 0 1.8\n 1.7 1.8 0 1.8\n 1.75 0 1.8 1.8\n",
+    "two supplies": " v-sweep v(q) v(qb) v(vddc)\n 1.8 1.8 0 1.8\n 1.7 1.8 0 1.8\n 1.6 0 1.8 1.7\n",
+    "no header": " 1.8 1.8 0 1.8\n 1.7 1.8 0 1.8\n 1.6 0 1.8 1.8\n 1.5 0 1.8 1.8\n",
+}
+
+
+@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
+def test_a_garbled_sweep_fails(tmp_path, text):
+    path = tmp_path / "bit_line.dat"
+    path.write_text(text)
+    with pytest.raises(CurveError):
+        write.read_sweep(path)
+
+
+def test_a_missing_sweep_fails(tmp_path, capsys):
+    falling = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    write_sweep(tmp_path / "bit_line.dat", falling, *flipping(falling, 0.65))
+    assert write.main([str(tmp_path)]) == 2
+    assert "word_line.dat: no such file" in capsys.readouterr().err
+
+
+def test_a_folder_without_sweeps_prints_no_figures(tmp_path, capsys):
+    assert write.main([str(tmp_path)]) == 2
+    printed = capsys.readouterr()
+    assert "_mv" not in printed.out
+    assert "balanced cell" in printed.err
+
+
+# the bench itself
+
+def run_bench(folder, deck=None):
+    deck = deck or (ROOT / "benches" / "write.sp").read_text()
+    output = spice.run(spice.standalone(deck, "tt", 27, ROOT / "cells"), folder)
+    return output, write.figures(folder)
+
+
+def test_a_bench_without_its_nodeset_prints_no_figures(tmp_path):
+    deck = (ROOT / "benches" / "write.sp").read_text()
+    assert ".nodeset" in deck
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".nodeset"))
+    output = spice.run(spice.standalone(deck, "tt", 27, ROOT / "cells"), tmp_path)
+    state = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("state_mv")]
+    assert state and state[0] < 900
+    with pytest.raises(CurveError, match="balanced cell"):
+        write.figures(tmp_path)
+
+
+def test_a_transient_write_agrees_with_the_bench(tmp_path):
+    # second simulation of the write trip, 20 mV either side of it, at tt_room on the schematics
+    _, figures = run_bench(tmp_path / "bench")
+    trip = figures["write_trip_mv"] / 1000
+    written = {}
+    for name, level in (("below", trip - 0.02), ("above", trip + 0.02)):
+        deck = TRANSIENT.read_text().replace(".param bit_line=0.7", f".param bit_line={level:.4f}")
+        output = spice.run(spice.standalone(deck, "tt", 27, ROOT / "cells"), tmp_path / name)
+        written[name] = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("written_mv")][0]
+    assert written["below"] > 900
+    assert written["above"] < -900
