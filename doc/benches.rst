@@ -1,7 +1,7 @@
 Benches
 =======
 
-The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly bench is built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
+The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write and srrv benches are built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +122,87 @@ Note that the read SNM is lowest at the hot corners, where the word line is high
 
 The template ``templates/butterfly.sp.j2`` also renders a batch form for aucell's own runs, which signoff never sees. It loads the corner's model cards and the schematic made from the sizing once, and repeats the control block for every candidate sizing with ``alterparam`` and ``reset``. Each candidate writes its curves with the prefix ``candidate<N>_`` and reports ``state_mv``, ``v_wl_mv`` and ``driver_read_ua`` on one ``aucell candidate=N`` line. A candidate without a state reports ``state_mv`` alone and writes no curves, and ``aucell.butterfly.run`` then fails, naming the corner and the candidate. The margins come from the same functions of ``aucell.snm`` as signoff's. On ``design/sizing.toml`` at tt_room the batch form gives the figures of the signoff deck, which ``tests/test_batch_butterfly.py`` checks.
 
+Write
+-----
+
+The deck ``benches/write.sp`` is rendered from ``templates/write.sp.j2`` by ``aucell benches`` and held equal to a fresh render like the butterfly deck. It holds one cell and one driver. The cell starts with Q at 1, set by ``.nodeset``, and the bench takes ``state_mv`` from the hold operating point with the word line low. Two DC sweeps then write a 0 into Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sweep
+     - SELB
+     - RA
+     - BL
+     - BLB
+     - word line
+   * - write trip
+     - 0
+     - 0
+     - VDD down to 0 in 1 mV steps
+     - VDD
+     - VDD, from MPU
+   * - WLVM
+     - VDD
+     - 0
+     - 0
+     - VDD
+     - forced through a switch, 0 up to VDD in 1 mV steps
+
+A DC sweep starts each point from the solution of the one before, so it follows the stored state until that state disappears. The deck writes both sweeps with ``wrdata``, and ``aucell.write`` reads them as the bench's ``post``. The flip is the first swept level at which Q - QB has changed sign. The figure therefore lies within one step past the true flip, on the side of less margin. A sweep must start with Q - QB of at least VDD/2 and must stay flipped once it has flipped. A sweep in which the cell never flips gives no figure, because the end of a sweep is not a flip. ``write_trip_mv`` is the BL level of the flip, and ``wlvm_mv`` is VDD minus the word-line level of the flip.
+
+The flip finder is checked against a second simulation. ``tests/cases/write/transient.sp`` writes the cell with the word line from the driver for 100 ns while BL is held at one level. At tt_room on the schematics, BL held 20 mV below the bench's write trip must flip the cell, and BL held 20 mV above it must not.
+
 SRRV
 ----
 
-The srrv bench bisects the cell supply in a fixed count of 11 steps and runs the read butterfly at each step. Each step needs the extractor's answer before the next one, and a ``post`` script runs only once after the whole deck. srrv is therefore a signoff ``command`` bench written in Python. It builds each step's deck on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and calls ``aucell.snm`` after each step, so no second extractor is written in control language.
+SRRV is VDD minus the lowest cell supply at which the cell keeps both states during a read with assist. The bit lines and the periphery stay at VDD, and the word line comes from the driver with RA high. A symmetric cell loses its states through a pitchfork, so a DC sweep of the cell supply shows no jump. The bench therefore bisects the cell supply and runs the read butterfly at each step. Each step needs the extractor's answer before the next one, and a ``post`` script runs only once after the whole deck. srrv is therefore a signoff ``command`` bench, ``aucell.srrv``. It renders each step's deck from ``templates/srrv.sp.j2`` on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and reads the curves with the functions of ``aucell.snm`` after each step, so no second extractor is written in control language.
 
-Before it bisects, the bench checks the bracket. If the cell has one lobe already at VDD, or two lobes at the bottom of the range, the bench exits non-zero rather than print an edge value. Unit cases cover both ends of the bracket.
+The first run is at full supply. It takes ``state_mv`` from the hold operating point with the word line low, and then runs the read butterfly as the top of the bracket. Near the boundary abs(Q - QB) falls far below VDD/2 while the state still holds, so each later step is judged by its butterfly only. The bracket runs from 0.4 V to VDD. If the cell loses a state already at VDD, or keeps both at 0.4 V, the bench exits non-zero rather than print an edge value. Then 11 bisection steps halve the bracket to 0.68 mV. The bench prints ``state_mv`` and ``srrv_mv``. Any ngspice error, any missing or garbled curve file and any failed bracket make it exit non-zero with no figure.
 
-The method is checked by a transient retention run on a cell with a known offset, a 20 mV source in series with one pull-down gate, which exists in the batch form only. That cell must keep its weaker state with the supply 20 mV above the bisected boundary and lose it 20 mV below. Both outcomes are judged by Q minus QB, during the low phase and again after the supply is restored. A symmetric cell cannot be used for this check, because below its pitchfork round-off decides which state it ends in.
+A step keeps both states when its read butterfly has a stable crossing on each side of the diagonal, one with Q above QB and one with Q below it. The crossings alternate between stable points and saddles, and the outer two are stable because the forced node runs from 0.1 V below VSS to 0.1 V above VDD. The forced node must reach above the cell supply, because the access device lifts the high node above a lowered supply. Note that a count of lobes would not serve here. Below about 1.4 V of cell supply the read butterfly gains a third stable point near Q = QB, as case D5 in "Design review" describes. Once the weaker state has gone, that point and the stronger state still make two lobes.
+
+The method is checked by a transient retention run on a cell with a known offset, a 20 mV source in series with the gate of pull-down A. That cell exists in the batch form only. Its boundary is bisected like the bench's, and then a transient lowers its cell supply for 2 µs and restores it. With the supply 20 mV above the boundary, the cell must keep its weaker state (Q at 0), and 20 mV below it the cell must lose it. Both outcomes are judged by Q - QB at the end of the low phase and again 200 ns after the supply is restored. A symmetric cell cannot be used for this check, because below its pitchfork round-off decides which state it ends in.
+
+Write and read margins
+----------------------
+
+The table gives the write trip and WLVM at every corner and SRRV at the tt corners, on the extracted cell and driver, from ``signoff run signoff/sram6t.toml -j 2`` on the work tree at commit bdd21d7, in mV.
+
+.. csv-table::
+   :header: corner, write trip, WLVM, SRRV
+
+   tt_cold, 712, 694, 762.9
+   tt_room, 705, 681, 715.0
+   tt_hot, 693, 666, 685.0
+   ss_cold, 661, 649,
+   ss_hot, 636, 612,
+   ff_cold, 759, 737,
+   ff_hot, 743, 713,
+   sf_cold, 866, 861,
+   sf_hot, 854, 825,
+   fs_cold, 564, 540,
+   fs_hot, 546, 524,
+
+The least write trip is 546 mV at fs_hot, against the limit of 200 mV. The write trip is lowest at the fs corners, where a slow access device works against a fast pull-up. In the same run the 40 mismatch samples of SRRV gave a mean of 705.5 mV and a sigma of 60.4 mV at tt_cold, and 617.3 mV and 69.1 mV at tt_hot. The mean minus 3 sigma is 409.9 mV at tt_hot, against the limit of 1 mV.
+
+For context, the reference measured its 65 nm cell with CR = 1 and PR = 1 at a VDD of 1.2 V and room temperature ("A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section VI). Its figures come from another process and supply, so they are not a target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 65 nm reference, measured, mean and sigma
+     - this cell at tt_room
+   * - WLVM
+     - 405 and 42 mV
+     - 681 mV
+   * - SRRV, word line at VDD
+     - 309.8 and 51.6 mV
+     - 566.7 mV, without MAS, from the assist-removed fault's run
+   * - SRRV, word line lowered
+     - 451.4 and 47.8 mV, word line at 1.0 V
+     - 715.0 mV, word line from the driver
 
 Critical charge
 ---------------

@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, and D4 while the hand models were fitted.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own four. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine and the hand models are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own five. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models and the write and srrv benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - Every bench sets its start state and withholds its figures when the cell is balanced. The rule is in Benches, section Start state.
      - ``state_mv`` in every bench, and a unit case per bench with the nodeset removed.
-     - Built for the butterfly bench, whose case is ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``. The other benches are pending.
+     - Built for the butterfly, write and srrv benches. Their cases are ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``, ``test_a_bench_without_its_nodeset_prints_no_figures`` in ``tests/test_write.py`` and ``test_a_hold_run_without_its_nodeset_prints_no_figures`` in ``tests/test_srrv.py``. The other benches are pending.
    * - R3
      - The ratioed driver's level falls in the cold, where MPU is linear and MAS saturated, and at the sf section with its faster nfet. MPU 0.84/0.15 with MAS 0.42/0.40 gives 1.13 V at tt_room, 0.75 V at tt_cold, 0.73 V at ss_cold and 0.47 V at sf_cold. At ss_cold the bit-line differential falls from 1.76 V to 17 mV. The planned maximin search would walk V_WL onto this cliff, and no locked row read at the cold fast-nfet corners.
      - high
@@ -45,14 +45,14 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - SRRV bisection needs the extractor's answer after each step, but a ``post`` script runs once after the whole deck. The deck would need a second extractor in control language that no test or fault touches.
      - medium
      - srrv is a Python ``command`` bench that calls ``aucell.snm`` at each step and checks its bracket. The rule is in Benches, section SRRV.
-     - The srrv bench and its bracket unit cases.
-     - not built yet, pending
+     - The rows srrv and srrv_mc, and in ``tests/test_srrv.py`` the bracket cases ``test_a_cell_with_one_state_at_the_top_fails_the_bracket``, ``test_a_cell_with_both_states_at_the_bottom_fails_the_bracket`` and ``test_a_bracket_that_fails_exits_non_zero``, and ``test_a_garbled_curve_at_any_step_fails_the_bench``.
+     - Built. The extracted SRRV is 685.0 mV at tt_hot, the least of the tt corners, against the limit of 250 mV.
    * - R6
      - A transient retention check at one typical point cannot test the bisection. Below the pitchfork both nodes settle at 0.842 V and round-off picks the end state. At 1.1 V, 150 mV inside the failing region, the check could report the state as kept.
      - medium
      - The method test runs on a cell with a known offset, in the batch form only. The rule is in Benches, section SRRV.
-     - The SRRV method test.
-     - not built yet, pending
+     - ``test_a_cell_with_an_offset_keeps_its_weaker_state_only_above_the_bisected_boundary`` in ``tests/test_srrv.py``, at tt_room. The ``lobe_count`` ``[[fault]]`` entry shows that this test catches a step judged by its count of lobes (case D5).
+     - Built.
    * - R7
      - A current pulse into the node that holds 1 never flips the cell, and none did at 20 fC. A bisection into each storage node finds no flip there and reports the other node, about twice the real Qcrit, or zero.
      - low
@@ -69,8 +69,8 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
      - medium
      - None, as for E1.
-     - The assist removed ``[[fault]]`` entry.
-     - not built yet, pending
+     - The ``assist_removed`` ``[[fault]]`` entry, and ``assist_removed_read`` on the same patch with ``fails = "spec:read_snm"``.
+     - Built and run. ``assist_removed`` is a listed miss in ``signoff/pending``. Without MAS the extracted SRRV is 558.5, 566.7 and 572.2 mV at tt_cold, tt_room and tt_hot, against 762.9, 715.0 and 685.0 mV with it, from ``signoff sim signoff/sram6t.toml srrv --samples 0`` on a patched copy of e6460f5. The same patch drops the read SNM at sf_cold to 18.4 mV, the cliff of case D1, so ``assist_removed_read`` catches it.
    * - S1
      - The droop depth has no measurement window. If the aggressor switches as SELB falls, VDDC can dip to 1.5 V and recover before the word line reaches its 50% point. droop_mv then reads 300 and passes, the read happens at 1.8 V with droop_errors at 0, and no read under droop took place.
      - high
@@ -93,14 +93,14 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The extractor was to reject a curve that is not monotonic. With the bit lines at VDD and a lowered cell supply, the access device lifts the high node above the supply, and the read curve rises by about 1.3 mV a step at 0.5 V. The srrv bench would fail at every tt corner.
      - high
      - A curve is refused only when its forced axis does not increase or a value is not finite. The lobes come from the crossings of the rotated curves.
-     - ``test_rising_read_curve_reads_from_a_file`` in ``tests/test_snm.py``, and srrv's run at the bottom of its bracket.
-     - The extractor's case is built. srrv's run is pending with the srrv bench.
+     - ``test_rising_read_curve_reads_from_a_file`` in ``tests/test_snm.py``, and ``test_the_step_deck_at_the_bottom_of_the_bracket_reads_without_error`` in ``tests/test_srrv.py``, which runs the real step deck at 0.4 V and tt_room and finds no lobe and no error.
+     - Built.
    * - B2
      - Near the SRRV boundary abs(Q - QB) falls far below VDD/2 while the state still holds, so the state guard would withhold every SRRV figure.
      - high
      - srrv takes ``state_mv`` from hold at full supply before the bracket and judges each step by its lobes only.
-     - srrv's case with the nodeset removed, and its rows.
-     - not built yet, pending
+     - ``test_a_hold_run_without_its_nodeset_prints_no_figures`` and ``test_a_balanced_cell_prints_no_figures`` in ``tests/test_srrv.py``, and the rows srrv and srrv_mc.
+     - Built. ``state_mv`` is 1800 mV at every tt corner and in every mismatch sample, and each step is judged by its stable states.
    * - B3
      - At tt_room the bit line is fully discharged long before the strobe, so a hand check of bl_diff as I t / C cannot agree within 15%.
      - medium
@@ -149,6 +149,12 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The hand models take each device's BSIM4 ``id``, which holds the channel current alone. The leakage bench must do the same or lower gmin, and say which.
      - ``doc/hand_models.rst``, section Fits, for the hand models. The leakage bench is not built yet.
      - Open for the leakage bench, which ``signoff/pending`` lists.
+   * - D5
+     - Below about 1.4 V of cell supply, with the bit lines at VDD, the read butterfly has a third stable point near Q = QB. In the curves that ``scripts/snm_cases.py`` writes at tt_room on the schematics, the symmetric cell at 1.20 V has four lobes and its third point at Q - QB = 0. With a 20 mV offset on one pull-down gate the weaker state goes first. At 1.08 V the offset cell has lost it, and the third point (at +77 mV) and the stronger state still give two lobes of 24 and 5 mV. A bisection on the count of lobes would report the stronger state's boundary and an SRRV too large by the spread between the two states.
+     - high
+     - A step keeps both states when its read butterfly has a stable crossing on each side of the diagonal. The third point moves toward the stronger state's side under an offset, so it cannot stand in for the lost state. The rule is in "Benches", section SRRV.
+     - ``test_two_lobes_without_the_weaker_state_are_not_both`` and ``test_a_third_state_near_the_diagonal_still_keeps_both`` in ``tests/test_snm.py`` on curves written by ``scripts/snm_cases.py``, the SRRV method test, and the ``lobe_count`` ``[[fault]]`` entry.
+     - Built.
 
 Found sound
 -----------
