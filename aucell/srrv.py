@@ -94,21 +94,16 @@ class Steps:
 
 
 def signoff_deck(header: str, cells: str, vdd: float) -> Callable[..., str]:
-    settings = spice.COMMANDS[TEMPLATE]
-
     def deck(supply, prefix, hold):
-        return spice.render(TEMPLATE, header=header, netlist=cells, vdd=vdd, supply=f"{supply:.6f}",
-                            prefix=prefix, hold=hold, **settings)
+        return spice.render(TEMPLATE, header=header, netlist=cells, vdd=vdd, supply=f"{supply:.6f}", prefix=prefix, hold=hold)
     return deck
 
 
 def batch_deck(corner: Corner, sizing: Sizing, schematics: str | None = None, kit_root=None) -> Callable[..., str]:
     """Step decks in the batch form, for a sizing's schematic or for other schematics of the same cells."""
-    settings = spice.COMMANDS[TEMPLATE]
-
     def deck(supply, prefix, hold):
         return spice.batch_deck(TEMPLATE, corner, [sizing], kit_root=kit_root, schematics=schematics,
-                                supply=f"{supply:.6f}", prefix=prefix, hold=hold, **settings)
+                                supply=f"{supply:.6f}", prefix=prefix, hold=hold)
     return deck
 
 
@@ -128,8 +123,7 @@ def retention(corner: Corner, sizing: Sizing, supply: float, schematics: str, fo
 
     The cell starts with Q at 0, the state that offset_schematics weakens.
     """
-    deck = spice.batch_deck("retention", corner, [sizing], kit_root=kit_root, schematics=schematics,
-                            supply=f"{supply:.6f}", **spice.STUDIES["retention"])
+    deck = spice.batch_deck("retention", corner, [sizing], kit_root=kit_root, schematics=schematics, supply=f"{supply:.6f}")
     output = spice.run(deck, folder, "retention")
     records = spice.parse(output, corner.name, 1, ("low_mv", "restored_mv"))
     return records[0][0]

@@ -55,11 +55,11 @@ if state_mv >= 500 * periphery
 
 * read with assist, the forced node from below VSS to above VDD
 alter vclose_q dc = 1
-dc vforce -{{ overshoot }} {{ vdd + overshoot }} {{ step }}
+dc vforce -{{ overshoot }} {{ "%g" % (vdd + overshoot) }} {{ step }}
 wrdata {{ prefix }}read_b.dat v(q) v(qb)
 alter vclose_q dc = 0
 alter vclose_qb dc = 1
-dc vforce -{{ overshoot }} {{ vdd + overshoot }} {{ step }}
+dc vforce -{{ overshoot }} {{ "%g" % (vdd + overshoot) }} {{ step }}
 wrdata {{ prefix }}read_a.dat v(qb) v(q)
 {% if hold %}
 end
