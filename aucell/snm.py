@@ -28,8 +28,8 @@ def is_number(text: str) -> bool:
     return True
 
 
-def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
-    """The forced and output columns of a file from wrdata with wr_singlescale and wr_vecnames."""
+def read_table(path, columns: int) -> np.ndarray:
+    """The rows of a file from wrdata with wr_singlescale and wr_vecnames, every value finite."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8", errors="replace")
@@ -42,13 +42,13 @@ def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
     if not lines:
         raise CurveError(f"{path}: empty file")
     header = lines[0][1]
-    if len(header) != 3 or any(is_number(name) for name in header):
-        raise CurveError(f"{path}: the first line is not a header of three vector names")
+    if len(header) != columns or any(is_number(name) for name in header):
+        raise CurveError(f"{path}: the first line is not a header of {columns} vector names")
 
     rows = []
     for number, fields in lines[1:]:
-        if len(fields) != 3:
-            raise CurveError(f"{path}: line {number} has {len(fields)} fields, not 3 (a truncated file?)")
+        if len(fields) != columns:
+            raise CurveError(f"{path}: line {number} has {len(fields)} fields, not {columns} (a truncated file?)")
         if not all(is_number(field) for field in fields):
             raise CurveError(f"{path}: line {number} has a field that is not a number")
         row = [float(field) for field in fields]
@@ -57,12 +57,16 @@ def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
         rows.append(row)
     if len(rows) < 3:
         raise CurveError(f"{path}: {len(rows)} rows, fewer than 3")
+    return np.array(rows)
 
-    data = np.array(rows)
+
+def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
+    """The forced and output columns of a butterfly curve."""
+    data = read_table(path, 3)
     forced, output = data[:, 1], data[:, 2]
     if np.any(np.diff(forced) <= 0):
         step = int(np.argmax(np.diff(forced) <= 0))
-        raise CurveError(f"{path}: the forced axis does not increase after {forced[step]:.6g} V")
+        raise CurveError(f"{Path(path)}: the forced axis does not increase after {forced[step]:.6g} V")
     return forced, output
 
 

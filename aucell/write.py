@@ -1,55 +1,26 @@
 """Write trip and word-line margin from the sweeps of the write bench."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from aucell.snm import CurveError, is_number
+from aucell.snm import CurveError, read_table
 
 SWEEPS = ("bit_line", "word_line")
 COLUMNS = 4
 
 
 def read_sweep(path) -> tuple[np.ndarray, np.ndarray, np.ndarray, float]:
-    """The swept level, Q, QB and the cell supply of a file that wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise CurveError(f"{path}: no such file") from None
-    except OSError as error:
-        raise CurveError(f"{path}: cannot be read: {error.strerror}") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise CurveError(f"{path}: empty file")
-    header = lines[0][1]
-    if len(header) != COLUMNS or any(is_number(name) for name in header):
-        raise CurveError(f"{path}: the first line is not a header of {COLUMNS} vector names")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != COLUMNS:
-            raise CurveError(f"{path}: line {number} has {len(fields)} fields, not {COLUMNS} (a truncated file?)")
-        if not all(is_number(field) for field in fields):
-            raise CurveError(f"{path}: line {number} has a field that is not a number")
-        row = [float(field) for field in fields]
-        if not all(math.isfinite(value) for value in row):
-            raise CurveError(f"{path}: line {number} has a value that is not finite")
-        rows.append(row)
-    if len(rows) < 3:
-        raise CurveError(f"{path}: {len(rows)} rows, fewer than 3")
-
-    data = np.array(rows)
+    """The swept level, Q, QB and the cell supply of a write sweep."""
+    data = read_table(path, COLUMNS)
     steps = np.diff(data[:, 0])
     if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise CurveError(f"{path}: the swept level does not run one way")
+        raise CurveError(f"{Path(path)}: the swept level does not run one way")
     supply = data[:, 3]
     if np.ptp(supply) > 1e-9 or supply[0] <= 0:
-        raise CurveError(f"{path}: the cell supply is not one positive level")
+        raise CurveError(f"{Path(path)}: the cell supply is not one positive level")
     return data[:, 0], data[:, 1], data[:, 2], float(supply[0])
 
 
