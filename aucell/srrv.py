@@ -12,7 +12,7 @@ from aucell.sizing import Sizing
 
 TEMPLATE = "srrv"
 
-# The cell with assist keeps its states down to about 0.5 V at tt_cold, so the bracket starts lower.
+# The plan's cell with assist kept its states down to about 0.5 V at tt_cold, so the bracket starts lower.
 BOTTOM_V = 0.4
 STEPS = 11
 

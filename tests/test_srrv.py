@@ -132,6 +132,13 @@ def test_a_balanced_cell_prints_no_figures(under_signoff, capsys):
     assert "holds no state" in printed.err
 
 
+@pytest.mark.parametrize("state, holds", [(900.0, True), (899.9, False)], ids=["at_half", "just_below_half"])
+def test_the_hold_state_must_reach_half_the_supply(under_signoff, capsys, state, holds):
+    under_signoff(FakeSteps(boundary=1.1, state=state))
+    assert (srrv.main() == 0) == holds
+    assert ("srrv_mv" in capsys.readouterr().out) == holds
+
+
 def test_the_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert srrv.main() == 2

@@ -60,6 +60,18 @@ def test_a_sweep_that_starts_without_a_stored_one_fails():
         write.flip_level(levels, q, np.full(levels.shape, 0.85), SUPPLY)
 
 
+@pytest.mark.parametrize("start, holds", [(SUPPLY / 2, True), (SUPPLY / 2 - 0.001, False)], ids=["at_half", "just_below_half"])
+def test_the_start_state_must_reach_half_the_supply(start, holds):
+    levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    q, qb = flipping(levels, 0.7)
+    q[0], qb[0] = 0.5 * (SUPPLY + start), 0.5 * (SUPPLY - start)
+    if holds:
+        assert write.flip_level(levels, q, qb, SUPPLY) == pytest.approx(0.7)
+    else:
+        with pytest.raises(CurveError, match="does not hold a 1"):
+            write.flip_level(levels, q, qb, SUPPLY)
+
+
 def test_a_cell_that_flips_back_fails():
     levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
     q, qb = flipping(levels, 0.7)
