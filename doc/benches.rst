@@ -186,7 +186,7 @@ The table gives the write trip and WLVM at every corner and SRRV at the tt corne
 
 The least write trip is 546 mV at fs_hot, against the limit of 200 mV. The write trip is lowest at the fs corners, where a slow access device works against a fast pull-up. In the same run the 40 mismatch samples of SRRV gave a mean of 705.5 mV and a sigma of 60.4 mV at tt_cold, and 617.3 mV and 69.1 mV at tt_hot. The mean minus 3 sigma is 409.9 mV at tt_hot, against the limit of 1 mV.
 
-For context, the reference measured its 65 nm cell with CR = 1 and PR = 1 at a VDD of 1.2 V and room temperature ("A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section VI). Its figures come from another process and supply, so they are not a target. The mismatch figures of this cell at tt_room come from ``signoff sim signoff/sram6t.toml srrv --corner tt_room -j 2`` at commit f9b4856, which gave a mean of 656.5 mV and a sigma of 61.2 mV over 40 samples. tt_room has no mismatch row, so CI does not run them.
+For context, the reference measured its 65 nm cell with CR = 1 and PR = 1 at a VDD of 1.2 V and room temperature ("A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section VI). Its figures come from another process and supply, so they are not a target. The mismatch figures of this cell at tt_room are the mean and sigma of 40 samples from ``signoff sim signoff/sram6t.toml srrv --corner tt_room -j 2`` at commit f9b4856. tt_room has no mismatch row, so CI does not run them.
 
 .. list-table::
    :header-rows: 1
