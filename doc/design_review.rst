@@ -152,7 +152,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
    * - D5
      - Below about 1.4 V of cell supply, with the bit lines at VDD, the read butterfly has a third stable point near Q = QB. In the curves that ``scripts/snm_cases.py`` writes at tt_room on the schematics, the symmetric cell at 1.20 V has four lobes and its third point at Q - QB = 0. With a 20 mV offset on one pull-down gate the weaker state goes first. At 1.08 V the offset cell has lost it, and the third point (at +77 mV) and the stronger state still give two lobes of 24 and 5 mV. A bisection on the count of lobes would report the stronger state's boundary and an SRRV too large by the spread between the two states.
      - high
-     - A step keeps both states when its read butterfly has a stable crossing on each side of the diagonal. The third point moves toward the stronger state's side under an offset, so it cannot stand in for the lost state. The rule is in "Benches", section SRRV.
+     - A step keeps both states when its read butterfly has a stable crossing on each side of the diagonal. Under an offset the third point moves toward the stronger state's side (to +77 mV at 1.08 V with the 20 mV offset), so it cannot stand in for the lost state. The rule is in "Benches", section SRRV.
      - ``test_two_lobes_without_the_weaker_state_are_not_both`` and ``test_a_third_state_near_the_diagonal_still_keeps_both`` in ``tests/test_snm.py`` on curves written by ``scripts/snm_cases.py``, the SRRV method test, and the ``lobe_count`` ``[[fault]]`` entry.
      - Built.
 
