@@ -1,3 +1,4 @@
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -13,6 +14,9 @@ def test_patch_applies_to_the_tree(fault):
     # A patch that no longer applies makes signoff report an error, which the pending list would hide.
     patch = ROOT / fault["patch"]
     assert patch.read_text().startswith("Deliberate test bug")
-    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "--silent", "-i", str(patch)],
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(patch)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+    # A hunk that lands at an offset or with fuzz names lines that have moved.
+    assert not re.search(r"offset|fuzz", done.stdout), done.stdout
