@@ -11,7 +11,7 @@ SIZING = Path("design/sizing.toml")
 STARTING_HEADER = (
     "# Written by aucell size. The cell is at the smallest width and length that the nfet_01v8\n"
     "# and pfet_01v8 models bin, and the word-line driver is sized against sf_cold from the\n"
-    "# word-line sweep.\n"
+    "# word-line sweep. The last section sizes the column circuit.\n"
 )
 
 DEVICES = (

@@ -1,4 +1,4 @@
-"""The sizing record of the cell and its word-line driver, in um."""
+"""The sizing record of the cell, its word-line driver and its column circuit, in um."""
 
 import math
 import tomllib
@@ -15,7 +15,8 @@ GRID_NM = 5
 
 CELL_KEYS = ("wn", "ln", "wp", "lp", "wa", "la")
 DRIVER_KEYS = ("wpu", "lpu", "wpd", "lpd", "wmas", "lmas")
-KEYS = CELL_KEYS + DRIVER_KEYS
+COLUMN_KEYS = ("wpc", "lpc", "weq", "leq", "wwe", "lwe", "wwd", "lwd")
+KEYS = CELL_KEYS + DRIVER_KEYS + COLUMN_KEYS
 
 
 class SizingError(ValueError):
@@ -36,6 +37,14 @@ class Sizing:
     lpd: float
     wmas: float
     lmas: float
+    wpc: float
+    lpc: float
+    weq: float
+    leq: float
+    wwe: float
+    lwe: float
+    wwd: float
+    lwd: float
 
     @property
     def cr(self) -> float:
@@ -99,10 +108,13 @@ def starting() -> Sizing:
 # section Sizing, gives the sweep behind it.
 DRIVER = {"wpu": 1.26, "lpu": 0.15, "wpd": 0.42, "lpd": 0.15, "wmas": 0.42, "lmas": 0.9}
 
+# Precharge, equaliser, write-enable and write-data devices of the column circuit.
+COLUMN = {"wpc": 0.84, "lpc": 0.15, "weq": 0.42, "leq": 0.15, "wwe": 0.84, "lwe": 0.15, "wwd": 0.84, "lwd": 0.15}
+
 
 def default() -> Sizing:
     """The cell at the smallest binned sizes, with the driver sized from the word-line sweep."""
-    return Sizing(**(starting().as_dict() | DRIVER))
+    return Sizing(**(starting().as_dict() | DRIVER | COLUMN))
 
 
 def load(path) -> Sizing:
@@ -129,7 +141,8 @@ def dumps(sizing: Sizing, header: str = "") -> str:
     values = sizing.as_dict()
     cell = tomli_w.dumps({key: values[key] for key in CELL_KEYS})
     driver = tomli_w.dumps({key: values[key] for key in DRIVER_KEYS})
-    return header + cell + "\n" + driver
+    column = tomli_w.dumps({key: values[key] for key in COLUMN_KEYS})
+    return header + cell + "\n" + driver + "\n" + column
 
 
 def dump(sizing: Sizing, path, header: str = "") -> Path:

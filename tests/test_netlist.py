@@ -7,12 +7,16 @@ ROOT = Path(__file__).resolve().parents[1]
 
 UNEQUAL = sizing.check(
     dict(wn=0.84, ln=0.16, wp=0.5, lp=0.17, wa=0.63, la=0.18,
-         wpu=0.42, lpu=0.15, wpd=0.42, lpd=0.15, wmas=0.42, lmas=0.15)
+         wpu=0.42, lpu=0.15, wpd=0.42, lpd=0.15, wmas=0.42, lmas=0.15) | sizing.COLUMN
 )
 
 DRIVEN = sizing.check(
     dict(wn=0.42, ln=0.15, wp=0.42, lp=0.15, wa=0.42, la=0.15,
-         wpu=1.26, lpu=0.16, wpd=0.5, lpd=0.17, wmas=0.63, lmas=0.9)
+         wpu=1.26, lpu=0.16, wpd=0.5, lpd=0.17, wmas=0.63, lmas=0.9) | sizing.COLUMN
+)
+
+COLUMN = sizing.check(
+    sizing.starting().as_dict() | dict(wpc=1.0, lpc=0.16, weq=0.5, leq=0.17, wwe=0.63, lwe=0.18, wwd=0.84, lwd=0.2)
 )
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -50,6 +54,21 @@ def test_driver_devices():
     ])
 
 
+def test_column_devices():
+    text = netlist.colckt(COLUMN)
+    assert text.splitlines()[:2] == ["* sram6t_colckt", netlist.GENERATED]
+    assert ".subckt sram6t_colckt PCB WE D DB BL BLB VDD VSS" in text
+    assert sorted(instances(text, "sram6t_colckt")) == sorted([
+        ["XPCA", "BL", "PCB", "VDD", "VDD", PFET, "w=1", "l=0.16"],
+        ["XPCB", "BLB", "PCB", "VDD", "VDD", PFET, "w=1", "l=0.16"],
+        ["XEQ", "BL", "PCB", "BLB", "VDD", PFET, "w=0.5", "l=0.17"],
+        ["XWEA", "BL", "WE", "write_a", "VSS", NFET, "w=0.63", "l=0.18"],
+        ["XWDA", "write_a", "DB", "VSS", "VSS", NFET, "w=0.84", "l=0.2"],
+        ["XWEB", "BLB", "WE", "write_b", "VSS", NFET, "w=0.63", "l=0.18"],
+        ["XWDB", "write_b", "D", "VSS", "VSS", NFET, "w=0.84", "l=0.2"],
+    ])
+
+
 def test_narrow_pull_up_is_one_device():
     text = netlist.wldrv(sizing.starting())
     assert [line[:2] for line in instances(text, "sram6t_wldrv")][0] == ["XMPU", "WL"]
@@ -57,7 +76,7 @@ def test_narrow_pull_up_is_one_device():
 
 
 def test_no_multiplier():
-    for text in (netlist.cell(UNEQUAL), netlist.tile2x2(UNEQUAL), netlist.wldrv(DRIVEN)):
+    for text in (netlist.cell(UNEQUAL), netlist.tile2x2(UNEQUAL), netlist.wldrv(DRIVEN), netlist.colckt(COLUMN)):
         assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line, re.IGNORECASE)]
 
 

@@ -23,7 +23,8 @@ def test_default_loads():
 
 @pytest.mark.parametrize(
     "key, value",
-    [("wn", 0.415), ("wmas", 0.415), ("la", 0.145), ("lpd", 0.145), ("wp", 0.4225), ("lp", 0.1501)],
+    [("wn", 0.415), ("wmas", 0.415), ("la", 0.145), ("lpd", 0.145), ("wp", 0.4225), ("lp", 0.1501),
+     ("wpc", 0.415), ("lwd", 0.145)],
 )
 def test_limit_just_past_fails(key, value):
     with pytest.raises(SizingError) as error:
@@ -43,10 +44,11 @@ def test_non_numeric_value_fails(value):
         sizing.check(values(wa=value))
 
 
-def test_missing_key_fails():
+@pytest.mark.parametrize("key", ["lmas", "lwd"])
+def test_missing_key_fails(key):
     table = values()
-    del table["lmas"]
-    with pytest.raises(SizingError, match="missing key lmas"):
+    del table[key]
+    with pytest.raises(SizingError, match=f"missing key {key}"):
         sizing.check(table)
 
 
