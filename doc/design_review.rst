@@ -100,7 +100,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - srrv takes ``state_mv`` from hold at full supply before the bracket and judges each step by its lobes only.
      - ``test_a_hold_run_without_its_nodeset_prints_no_figures`` and ``test_a_balanced_cell_prints_no_figures`` in ``tests/test_srrv.py``, and the rows srrv and srrv_mc.
-     - Built. ``state_mv`` is 1800 mV at every tt corner and in every mismatch sample, and each step is judged by its stable states.
+     - Built. In the clean-clone run of ``.ci/run`` at b232d53, ``state_mv`` lies between 1799.97 and 1800.00 mV at every tt corner and in every mismatch sample, and each step is judged by its stable states.
    * - B3
      - At tt_room the bit line is fully discharged long before the strobe, so a hand check of bl_diff as I t / C cannot agree within 15%.
      - medium
