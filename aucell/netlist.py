@@ -41,6 +41,14 @@ def _size(sizing: Sizing, key: str, parameterised: bool) -> str:
     return f"{{{parameter(key)}}}" if parameterised else _um(getattr(sizing, key))
 
 
+def _sized_subckt(name: str, ports, devices, sizing: Sizing, parameterised: bool) -> list[str]:
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for device, nets, model, width, length in devices:
+        lines.append(f"{device} {nets} {model} w={_size(sizing, width, parameterised)} l={_size(sizing, length, parameterised)}")
+    lines.append(f".ends {name}")
+    return lines
+
+
 def _cell_subckt(sizing: Sizing, parameterised: bool = False) -> list[str]:
     # Terminal order is drain, gate, source, body.
     devices = [
@@ -51,11 +59,7 @@ def _cell_subckt(sizing: Sizing, parameterised: bool = False) -> list[str]:
         ("XPUB", "QB Q VDD VDD", PFET, "wp", "lp"),
         ("XPGB", "BLB WL QB VSS", NFET, "wa", "la"),
     ]
-    lines = [f".subckt {CELL} {' '.join(CELL_PORTS)}"]
-    for name, nets, model, width, length in devices:
-        lines.append(f"{name} {nets} {model} w={_size(sizing, width, parameterised)} l={_size(sizing, length, parameterised)}")
-    lines.append(f".ends {CELL}")
-    return lines
+    return _sized_subckt(CELL, CELL_PORTS, devices, sizing, parameterised)
 
 
 def _tile_subckt() -> list[str]:
@@ -116,11 +120,7 @@ def _column_subckt(sizing: Sizing, parameterised: bool = False) -> list[str]:
         ("XWEB", "BLB WE write_b VSS", NFET, "wwe", "lwe"),
         ("XWDB", "write_b D VSS VSS", NFET, "wwd", "lwd"),
     ]
-    lines = [f".subckt {COLUMN} {' '.join(COLUMN_PORTS)}"]
-    for name, nets, model, width, length in devices:
-        lines.append(f"{name} {nets} {model} w={_size(sizing, width, parameterised)} l={_size(sizing, length, parameterised)}")
-    lines.append(f".ends {COLUMN}")
-    return lines
+    return _sized_subckt(COLUMN, COLUMN_PORTS, devices, sizing, parameterised)
 
 
 def colckt(sizing: Sizing) -> str:
