@@ -33,6 +33,8 @@ FORCING = {"switch_on_ohm": "1m", "switch_off_ohm": "1e15"}
 BENCHES = {
     "butterfly": FORCING | {"step": "5m", "overshoot": "0.1"},
     "write": FORCING | {"step": "1m"},
+    "column": {"rows": 16, "precharge_end": 2e-9, "read_start": 3e-9, "edge": 50e-12, "strobe": 2e-9,
+               "step": "1p", "stop": "9n", "max_step": "5p"},
 }
 
 STUDIES = {

@@ -1,0 +1,170 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aucell import column, spice
+from aucell.snm import CurveError
+
+ROOT = Path(__file__).resolve().parents[1]
+SUPPLY = 1.8
+ROWS = spice.BENCHES["column"]["rows"]
+START = spice.BENCHES["column"]["read_start"]
+
+# synthetic read: the word line ramps to 1.2 V from 3.0 to 3.1 ns, so its half point is at
+# 3.05 ns and the strobe at 5.05 ns, and the falling bit line drops 50 mV per ns from 3.05 ns
+LEVEL = 1.2
+HALF = 3.05e-9
+RATE = 0.05e9
+
+
+def synthetic(rate=RATE, level=LEVEL, end=9e-9, holds_zero=True):
+    time = np.round(np.arange(0, end + 1e-13, 1e-12), 15)
+    word_line = np.clip((time - START) / 0.1e-9, 0, 1) * level
+    falling = SUPPLY - rate * np.clip(time - HALF, 0, None)
+    steady = np.full(time.shape, SUPPLY)
+    bit_line, bit_line_bar = (falling, steady) if holds_zero else (steady, falling)
+    low, high = (0.0, SUPPLY) if holds_zero else (SUPPLY, 0.0)
+    nodes = [(low, high)] + [(high, low)] * (ROWS - 1)
+    return time, word_line, bit_line, bit_line_bar, nodes
+
+
+def write_transient(folder, time, word_line, bit_line, bit_line_bar, nodes):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = ["time", "v(wl0)", "v(bl)", "v(blb)", "v(vddc)"]
+    header += [name for row in range(ROWS) for name in (f"v(q{row})", f"v(qb{row})")]
+    columns = [time, word_line, bit_line, bit_line_bar, np.full(time.shape, SUPPLY)]
+    for q, qb in nodes:
+        columns += [np.full(time.shape, q), np.full(time.shape, qb)]
+    rows = np.column_stack(columns)
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    (folder / column.FILE).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+# differential and delay finder
+
+@pytest.mark.parametrize("holds_zero", [True, False])
+def test_a_synthetic_read_gives_its_differential_and_delay(tmp_path, holds_zero):
+    folder = write_transient(tmp_path, *synthetic(holds_zero=holds_zero))
+    figures = column.figures(folder)
+    assert figures["bl_diff_mv"] == pytest.approx(100.0, abs=0.1)
+    assert figures["read_delay_ps"] == pytest.approx(2000.0, abs=1.0)
+    assert figures["v_wl_mv"] == pytest.approx(1200.0, abs=0.1)
+    assert figures["state_mv"] == pytest.approx(1800.0)
+
+
+def test_a_read_of_the_wrong_value_gives_a_negative_differential(tmp_path):
+    time, word_line, bit_line, bit_line_bar, nodes = synthetic()
+    folder = write_transient(tmp_path, time, word_line, bit_line_bar, bit_line, nodes)
+    figures = column.figures(folder)
+    assert figures["bl_diff_mv"] == pytest.approx(-100.0, abs=0.1)
+    assert "read_delay_ps" not in figures
+
+
+def test_a_read_that_never_reaches_100_mv_keeps_its_differential(tmp_path):
+    folder = write_transient(tmp_path, *synthetic(rate=0.01e9))
+    figures = column.figures(folder)
+    assert figures["bl_diff_mv"] == pytest.approx(20.0, abs=0.1)
+    assert "read_delay_ps" not in figures
+    assert "never reaches 100 mV" in figures["missing"]
+
+
+def test_the_delay_finder_alone_fails_on_a_slow_read():
+    time, _, bit_line, bit_line_bar, _ = synthetic(rate=0.01e9)
+    with pytest.raises(column.DelayError):
+        column.read_delay(time, bit_line_bar - bit_line, HALF)
+
+
+def test_a_slow_read_prints_its_differential_and_no_delay(tmp_path, capsys):
+    folder = write_transient(tmp_path, *synthetic(rate=0.01e9))
+    assert column.main([str(folder)]) == 0
+    printed = capsys.readouterr()
+    assert "bl_diff_mv = 20.000" in printed.out
+    assert "read_delay_ps" not in printed.out
+    assert "read_delay_ps is not printed" in printed.err
+
+
+def test_a_word_line_that_never_rises_fails(tmp_path):
+    folder = write_transient(tmp_path, *synthetic(level=0.0))
+    with pytest.raises(CurveError, match="never rises"):
+        column.figures(folder)
+
+
+def test_a_word_line_high_before_the_read_fails(tmp_path):
+    time, word_line, bit_line, bit_line_bar, nodes = synthetic()
+    folder = write_transient(tmp_path, time, np.full(time.shape, LEVEL), bit_line, bit_line_bar, nodes)
+    with pytest.raises(CurveError, match="half its read level"):
+        column.figures(folder)
+
+
+def test_a_word_line_still_moving_at_the_end_fails(tmp_path):
+    time, word_line, bit_line, bit_line_bar, nodes = synthetic()
+    word_line = word_line + 0.01e9 * time
+    folder = write_transient(tmp_path, time, word_line, bit_line, bit_line_bar, nodes)
+    with pytest.raises(CurveError, match="not settled"):
+        column.figures(folder)
+
+
+def test_a_run_that_ends_before_the_strobe_fails(tmp_path):
+    folder = write_transient(tmp_path, *synthetic(end=5e-9))
+    with pytest.raises(CurveError, match="past the end"):
+        column.figures(folder)
+
+
+@pytest.mark.parametrize("state, fails", [(0.899, True), (0.901, False)])
+def test_the_state_guard_sits_at_half_the_supply(tmp_path, state, fails):
+    time, word_line, bit_line, bit_line_bar, nodes = synthetic()
+    nodes[7] = (0.45 + state, 0.45)
+    folder = write_transient(tmp_path, time, word_line, bit_line, bit_line_bar, nodes)
+    if fails:
+        with pytest.raises(CurveError, match="pattern"):
+            column.figures(folder)
+    else:
+        assert column.figures(folder)["state_mv"] == pytest.approx(1000 * state)
+
+
+def test_an_unselected_cell_that_holds_the_selected_value_fails(tmp_path):
+    time, word_line, bit_line, bit_line_bar, nodes = synthetic()
+    nodes[15] = nodes[0]
+    folder = write_transient(tmp_path, time, word_line, bit_line, bit_line_bar, nodes)
+    with pytest.raises(CurveError, match="pattern"):
+        column.figures(folder)
+
+
+def test_a_bench_without_its_start_state_prints_no_figures(tmp_path, capsys):
+    deck = (ROOT / "benches" / "column.sp").read_text()
+    assert ".ic " in deck
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".ic"))
+    spice.run(spice.standalone(deck, "tt", 27, ROOT / "cells"), tmp_path)
+    assert column.main([str(tmp_path)]) != 0
+    assert "_mv" not in capsys.readouterr().out
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(CurveError, match="no such file"):
+        column.figures(tmp_path)
+
+
+def test_a_garbled_file_fails(tmp_path):
+    folder = write_transient(tmp_path, *synthetic())
+    path = folder / column.FILE
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CurveError, match="line 501"):
+        column.figures(folder)
+
+
+def test_a_truncated_file_fails(tmp_path):
+    folder = write_transient(tmp_path, *synthetic())
+    path = folder / column.FILE
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(CurveError):
+        column.figures(folder)
+
+
+def test_the_slope_between_100_and_300_mv():
+    time, _, bit_line, bit_line_bar, _ = synthetic(end=12e-9)
+    assert column.slope(time, bit_line_bar - bit_line) == pytest.approx(RATE, rel=1e-3)
