@@ -35,6 +35,7 @@ BENCHES = {
     "write": FORCING | {"step": "1m"},
     "column": {"rows": 16, "precharge_end": 2e-9, "read_start": 3e-9, "edge": 50e-12, "strobe": 2e-9,
                "step": "1p", "stop": "9n", "max_step": "5p"},
+    "leakage": {"gmin": "1e-18", "switch_on_ohm": "1", "switch_off_ohm": "1e15"},
 }
 
 STUDIES = {

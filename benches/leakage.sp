@@ -1,0 +1,57 @@
+* leakage bench of sram6t_cell in hold
+* rendered by aucell benches from templates/leakage.sp.j2; do not edit
+
+.include ../cells/sram6t_cell.spice
+
+.param vdd=1.8
+
+* ngspice's default gmin of 1e-12 S across every junction would add 1.8 pA a junction at VDD,
+* more than the channel currents at the cold corners (case D4).
+.option gmin=1e-18
+
+* supplies, bit lines and the word line in hold
+Vcell vddc 0 {vdd}
+Vbl bl 0 {vdd}
+Vblb blb 0 {vdd}
+Vwl wl 0 0
+
+Xcell bl blb wl q qb vddc 0 sram6t_cell
+
+* Sources at the stored levels are switched onto Q and QB for the parts. Open, each switch
+* sits between its node and that node's own level, so it carries no current.
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Vhold hold 0 0
+Shigh high q hold 0 holding_switch
+Slow low qb hold 0 holding_switch
+.model holding_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+.nodeset v(q)={vdd} v(qb)=0
+
+.control
+
+* hold state, the cell free
+op
+let supply = v(vddc)
+let state_mv = 1000 * abs(v(q) - v(qb))
+print state_mv
+
+* A balanced cell gets no figures, so the run fails.
+if state_mv >= 500 * supply
+  let hold_leak_pa = -1e12 * (i(vcell) + i(vbl) + i(vblb))
+  print hold_leak_pa
+
+  * parts, with Q and QB held at their levels
+  * Each source then feeds one off device: PUB from the cell supply, PDA from the source on Q,
+  * and the access devices from their bit lines.
+  alter vhold dc = 1
+  op
+  let pub_pa = -1e12 * i(vcell)
+  let pda_pa = -1e12 * i(vhigh)
+  let pga_pa = -1e12 * i(vbl)
+  let pgb_pa = -1e12 * i(vblb)
+  print pub_pa pda_pa pga_pa pgb_pa
+end
+.endc
+
+.end
