@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucell import corners, hand, netlist, sizing, snm, spice, sweep
+from aucell import corners, hand, mismatch, netlist, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -21,6 +21,10 @@ DEVICES = (
     ("driver pull-up MPU", "wpu", "lpu"),
     ("driver pull-down MPD", "wpd", "lpd"),
     ("assist MAS", "wmas", "lmas"),
+    ("precharge PCA, PCB", "wpc", "lpc"),
+    ("equaliser EQ", "weq", "leq"),
+    ("write enable WEA, WEB", "wwe", "lwe"),
+    ("write data WDA, WDB", "wwd", "lwd"),
 )
 
 
@@ -93,6 +97,21 @@ def hand_models(arguments) -> int:
     return 0
 
 
+def mismatch_column(arguments) -> int:
+    chosen = [corner.name for corner in corners.pick(arguments.corners.split(","))]
+    results = mismatch.column(chosen, arguments.samples, arguments.config)
+    limit = mismatch.COLUMN_LIMIT_MV
+    print(f"bl_diff_mv of the column bench with mismatch, {arguments.samples} samples a corner, extracted netlists")
+    print(f"{'corner':<10}{'mean':>10}{'sigma':>10}{'mean-3s':>10}  at least {limit:.0f} mV")
+    missed = []
+    for corner, result in results.items():
+        verdict = "met" if result.low >= limit else "missed"
+        if verdict == "missed":
+            missed.append(corner)
+        print(f"{corner:<10}{result.mean:>10.1f}{result.sigma:>10.1f}{result.low:>10.1f}  {verdict}")
+    return 1 if missed else 0
+
+
 def size(arguments) -> int:
     sizing.dump(sizing.default(), arguments.out, header=STARTING_HEADER)
     print("The optimiser is not built yet.")
@@ -135,6 +154,14 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--workers", type=int, default=spice.WORKERS)
     command.set_defaults(run=hand_models)
 
+    command = commands.add_parser("mc", help="mismatch samples of a bench through signoff sim, at corners of its own")
+    kinds = command.add_subparsers(dest="bench", required=True)
+    kind = kinds.add_parser("column", help="bl_diff_mv with mismatch, mean minus 3 sigma against 100 mV (case S3)")
+    kind.add_argument("--corners", default=",".join(mismatch.COLUMN_CORNERS))
+    kind.add_argument("--samples", type=int, default=mismatch.SAMPLES)
+    kind.add_argument("--config", type=Path, default=mismatch.CONFIG)
+    kind.set_defaults(run=mismatch_column)
+
     command = commands.add_parser("size", help="write the sizing (for now the starting cell and the driver sized from the word-line sweep)")
     command.add_argument("--out", type=Path, default=SIZING)
     command.set_defaults(run=size)
@@ -146,7 +173,8 @@ def main(argv=None) -> int:
     arguments = _parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError) as error:
+    except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,
+            mismatch.MismatchError) as error:
         print(f"aucell {arguments.command}: {error}", file=sys.stderr)
         return 2
 
