@@ -43,6 +43,7 @@ STUDIES = {
 # Command benches render their step decks at run time, so none is committed.
 COMMANDS = {
     "srrv": FORCING | {"step": "5m", "overshoot": 0.1},
+    "qcrit": {"rise": 10e-12, "fall": 100e-12, "start": 200e-12, "settle": 2e-9},
 }
 
 
