@@ -152,6 +152,52 @@ def read_level(access: Device, pull_down: Device, vdd: float, wordline: float | 
     return brentq(balance, 0.0, min(wordline, vdd), xtol=1e-7)
 
 
+def _shape(time: float, rise: float, fall: float) -> float:
+    return math.exp(-time / fall) - math.exp(-time / rise)
+
+
+def _peak_time(rise: float, fall: float) -> float:
+    return math.log(fall / rise) * rise * fall / (fall - rise)
+
+
+def pulse_peak(rise: float, fall: float) -> float:
+    """The peak of the double exponential exp(-t/fall) - exp(-t/rise), as a fraction of its amplitude."""
+    return _shape(_peak_time(rise, fall), rise, fall)
+
+
+def critical_charge(capacitance: float, swing: float, restoring: float, rise: float, fall: float) -> float:
+    """The charge of a double-exponential pulse that takes a node through a swing against a
+    constant restoring current.
+
+    The node flips once the charge that the pulse delivers beyond the restoring current reaches
+    capacitance * swing. The pulse's charge is its amplitude times (fall - rise).
+    """
+    if min(capacitance, swing, restoring) <= 0 or not 0 < rise < fall:
+        raise HandError("the critical charge needs a positive capacitance, swing and current, and rise < fall")
+    peak = _peak_time(rise, fall)
+
+    def delivered(time):
+        return rise * math.exp(-time / rise) - fall * math.exp(-time / fall)
+
+    def excess(amplitude):
+        # The pulse exceeds the restoring current between two crossings either side of its peak.
+        def above(time):
+            return _shape(time, rise, fall) - restoring / amplitude
+
+        late = 2 * peak
+        while above(late) > 0:
+            late *= 2
+        start = brentq(above, 0.0, peak, xtol=1e-18)
+        end = brentq(above, peak, late, xtol=1e-18)
+        return amplitude * (delivered(end) - delivered(start)) - restoring * (end - start) - capacitance * swing
+
+    lowest = restoring / pulse_peak(rise, fall) * (1 + 1e-9)
+    highest = 2 * lowest
+    while excess(highest) < 0:
+        highest *= 2
+    return brentq(excess, lowest, highest, xtol=lowest * 1e-9) * (fall - rise)
+
+
 def deviation(hand: float, simulated: float) -> float:
     """The hand figure's distance from the simulated one, as a fraction of the simulated one."""
     if not (math.isfinite(hand) and math.isfinite(simulated)) or simulated == 0:
