@@ -6,7 +6,7 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), and the schematics of all three. For now `aucell size` writes the cell at the smallest width and length that the models bin, with the driver sized from the word-line sweep. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
 
-The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes. The write bench (`benches/write.sp`, read by `aucell.write`) measures the write trip and WLVM. The srrv bench is the command `aucell.srrv`, which bisects the cell supply on the read butterfly and renders each step's deck from `templates/srrv.sp.j2`. doc/benches.rst describes all three.
+The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes. The write bench (`benches/write.sp`, read by `aucell.write`) measures the write trip and WLVM. The srrv bench is the command `aucell.srrv`, which bisects the cell supply on the read butterfly and renders each step's deck from `templates/srrv.sp.j2`. The qcrit bench is also a command, `aucell.qcrit`, which bisects on the charge of a current pulse and renders each step's deck from `templates/qcrit.sp.j2`. doc/benches.rst describes all four.
 
 aucell runs its own simulations in the batch form of the templates. Each such deck loads the corner's models once and repeats its analysis for every candidate sizing with `alterparam` and `reset`. On it rest the hand models of the trip point, V_READ and the subthreshold leakage, which `aucell hand` fits and sets beside ngspice (doc/hand_models.rst).
 
