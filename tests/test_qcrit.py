@@ -188,6 +188,16 @@ def test_a_bisection_at_tt_room_gives_both_figures(tt_room_bisection):
     assert figures["state_mv"] >= 900
 
 
+def test_a_pulse_into_the_node_at_1_does_not_flip_the_cell(tmp_path):
+    # case R7: the hole pulse at the top charge, moved from QB to Q
+    (corner,) = corners.pick(["tt_room"])
+    record = sizing.load(ROOT / "design" / "sizing.toml")
+    deck = qcrit.batch_deck(corner, record)(mechanism="hole", charge=f"{qcrit.TOP_FC:g}")
+    assert deck.count("\nIupset 0 qb exp(") == 1
+    steps = qcrit.Steps(lambda **values: deck.replace("\nIupset 0 qb exp(", "\nIupset 0 q exp("), tmp_path, corner.vdd)
+    assert not steps.flips("hole", qcrit.TOP_FC)
+
+
 def test_qcrit_e_at_tt_room_lies_in_the_hand_band(tt_room_bisection, tmp_path):
     # The hand figure takes the restoring current at the N-curve's peak all the way from VDD to
     # the trip point, which overstates it near VDD, so the bench should lie at or below it (10%
