@@ -1,7 +1,7 @@
 Benches
 =======
 
-The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write and srrv benches are built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
+The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write, srrv and qcrit benches are built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,8 @@ The benches measure the cell, the word-line driver and the array on extracted ne
      - One cell in hold, with BL and BLB at VDD.
      - ``hold_leak_pa`` and its parts
    * - qcrit
-     - One cell and a double-exponential current pulse, with bisection on the charge.
-     - ``qcrit_fc``
+     - One cell in hold and a double-exponential current pulse, with bisection on the charge in a Python ``command`` bench.
+     - ``qcrit_e_fc``, ``qcrit_h_fc``, ``qcrit_fc``
    * - pattern
      - The extracted 16x16 array, with 16 cycles of writes and reads on the corner words.
      - ``bit_errors``, ``state_mv``
@@ -207,7 +207,50 @@ For context, the reference measured its 65 nm cell with CR = 1 and PR = 1 at a V
 Critical charge
 ---------------
 
-The qcrit bench bisects on the charge of a double-exponential current pulse, once for each upset mechanism. For Qcrit,e the current flows out of the node that holds 1, as electrons collected at the drain of an off nfet would. For Qcrit,h it flows into the node that holds 0. A pulse into the node at 1 only pushes that node toward the supply, so it must not be used. The bench first checks that the top charge of the bisection flips the cell, and it exits non-zero when it does not. The figure is the smaller of the two charges.
+The critical charge is the least charge that flips the cell in hold when a particle strike deposits it at one storage node. "A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section III.C, gives it for two upset mechanisms (Eqs. 1 to 3), and the bench finds both. The cell holds Q at 1, its word line is held at 0 by a source, and both bit lines and the cell supply are at VDD. Q and QB are set by ``.ic`` without ``uic``.
+
+A double-exponential current pulse starts 200 ps into the run, when the cell has settled. It is the ngspice ``exp`` source with a rise time constant of 10 ps and a fall time constant of 100 ps, both starting at the same time, so its charge is the amplitude times 90 ps. For Qcrit,e the pulse draws current out of Q, the node that holds 1, as electrons collected at the drain of an off nfet would. For Qcrit,h it drives current into QB, the node that holds 0, as holes collected at the drain of an off pfet would. Each mechanism therefore has its own node and its own run. A pulse into the node at 1 only pushes that node toward the supply and never flips the cell, which is case R7 in "Design review". The cell has flipped when Q - QB has changed sign at the end of the run, 2 ns after the pulse starts.
+
+Each step needs the outcome of the one before, so qcrit is a signoff ``command`` bench, ``aucell.qcrit``, like srrv. It renders each step's deck from ``templates/qcrit.sp.j2`` on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The bisection works on the logarithm of the charge between 0.1 fC and 100 fC. The top charge must flip the cell and the bottom charge must not, or the bench exits non-zero with a message that names the mechanism and the charge. Ten steps then narrow the bracket to a ratio of 1000^(1/1024), about 0.7%, and the figure is the lowest charge found to flip the cell. It lies at most 0.7% above the true critical charge.
+
+Every step prints ``state_mv``, abs(Q - QB) one rise time before the pulse. A step whose ``state_mv`` is below VDD/2 prints no end state, so a deck that lost its start state gives nothing to judge. The bench exits non-zero with no figure on such a step, on an end state within VDD/2 of zero, on any ngspice error and on a value that is missing, printed twice or not a number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``qcrit_e_fc``
+     - charge of the pulse out of Q that flips the cell
+   * - ``qcrit_h_fc``
+     - charge of the pulse into QB that flips the cell
+   * - ``qcrit_fc``
+     - the smaller of the two
+   * - ``state_mv``
+     - the least abs(Q - QB) before the pulse over the 24 runs
+
+The table gives the figures on the extracted cell from ``signoff sim signoff/sram6t.toml qcrit --samples 0`` at commit f49784f, in fC. ``state_mv`` was 1799.9 mV at fs_hot and 1800.0 mV at every other corner.
+
+.. csv-table::
+   :header: corner, Qcrit e, Qcrit h, Qcrit
+
+   tt_cold, 13.4, 31.8, 13.4
+   tt_room, 13.4, 28.3, 13.4
+   tt_hot, 13.7, 24.9, 13.7
+   ss_cold, 12.5, 27.6, 12.5
+   ss_hot, 12.4, 21.3, 12.4
+   ff_cold, 14.5, 35.6, 14.5
+   ff_hot, 15.2, 28.1, 15.2
+   sf_cold, 11.5, 34.2, 11.5
+   sf_hot, 12.6, 26.5, 12.6
+   fs_cold, 14.9, 28.9, 14.9
+   fs_hot, 14.2, 23.0, 14.2
+
+Qcrit,e is the smaller at every corner. Q is restored by the pull-up, a minimum pfet, while QB is restored by the stronger pull-down, and the trip point lies below VDD/2, so Q must fall further than QB must rise. Qcrit,e is lowest at sf_cold, where the slow pfet restores Q and the fast nfet lowers the trip point. Qcrit,h falls with temperature at every process as the nfet weakens, and is lowest at ss_hot. The row qcrit is a stretch row, so these figures gate nothing.
+
+The reference reports the critical charge only as a relative figure. From electrical simulation, its conventional cell (Fig. 2 draws it at CR = 2) has a 30% higher Qcrit than its cell with minimum size transistors, and Fig. 9 shows the trend over CR. It prints no charge for its 65 nm cell, so none is given here.
+
+The bench is checked against a hand figure of Qcrit,e at tt_room on the schematic. The charge that discharges Q alone, C_node (VDD - V_trip), is 1.52 fC, with C_node = 1.57 fF from a small-signal AC run of Q in the stored state and V_trip = 0.831 V from a ``.dc`` of the inverter that Q drives. That is about seven times too little, because the pulse is long against the node's time constant (C_node over the pull-up's 110 µS, about 14 ps), so the pull-up returns most of the charge while the pulse lasts. The hand figure therefore takes the restoring current as constant at the peak of the cell's N-curve, 57.5 µA, the most that the cell drives back into Q before Q reaches V_trip. The pulse flips the cell when the charge that it delivers beyond that current reaches C_node (VDD - V_trip), which gives 11.88 fC. This overstates the restoring current while Q is still near VDD, where the pull-up works in its linear region, so the bench should lie at or below it. A pulse whose peak, 0.697 of its amplitude, stays below the N-curve's peak cannot flip the cell at all, which puts a floor of 7.43 fC under the bench. ``test_qcrit_e_at_tt_room_lies_in_the_hand_band`` in ``tests/test_qcrit.py`` requires the bench between that floor and 1.1 times the hand figure (the 10% is for the capacitance, which is taken in the stored state only). That band, 7.43 to 13.06 fC, is narrower than a factor of 2, so a bench that doubled or halved the charge would fall outside it. The bench gives 11.16 fC, 0.94 of the hand figure. The figures come from ``tests/cases/qcrit/node.sp`` and the batch form of the bench, as that test runs them at commit f49784f.
 
 Column
 ------

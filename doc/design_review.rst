@@ -5,7 +5,7 @@ The plan went through one round of design review before any design work began. T
 
 A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own five. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models and the write and srrv benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own five. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models and the write, srrv and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - Every bench sets its start state and withholds its figures when the cell is balanced. The rule is in Benches, section Start state.
      - ``state_mv`` in every bench, and a unit case per bench with the nodeset removed.
-     - Built for the butterfly, write and srrv benches. Their cases are ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``, ``test_a_bench_without_its_nodeset_prints_no_figures`` in ``tests/test_write.py`` and ``test_a_hold_run_without_its_nodeset_prints_no_figures`` in ``tests/test_srrv.py``. The other benches are pending.
+     - Built for the butterfly, write, srrv and qcrit benches. Their cases are ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``, ``test_a_bench_without_its_nodeset_prints_no_figures`` in ``tests/test_write.py``, ``test_a_hold_run_without_its_nodeset_prints_no_figures`` in ``tests/test_srrv.py`` and ``test_a_step_without_its_ic_prints_no_figures`` in ``tests/test_qcrit.py``. The other benches are pending.
    * - R3
      - The ratioed driver's level falls in the cold, where MPU is linear and MAS saturated, and at the sf section with its faster nfet. MPU 0.84/0.15 with MAS 0.42/0.40 gives 1.13 V at tt_room, 0.75 V at tt_cold, 0.73 V at ss_cold and 0.47 V at sf_cold. At ss_cold the bit-line differential falls from 1.76 V to 17 mV. The planned maximin search would walk V_WL onto this cliff, and no locked row read at the cold fast-nfet corners.
      - high
@@ -57,8 +57,8 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - A current pulse into the node that holds 1 never flips the cell, and none did at 20 fC. A bisection into each storage node finds no flip there and reports the other node, about twice the real Qcrit, or zero.
      - low
      - Each mechanism has its own node, and a top charge that does not flip the cell stops the bench. The rule is in Benches, section Critical charge.
-     - The qcrit bench.
-     - not built yet, pending
+     - The qcrit bench, and in ``tests/test_qcrit.py`` the bracket cases ``test_a_top_charge_that_does_not_flip_fails``, ``test_a_bottom_charge_that_flips_fails`` and ``test_a_bracket_that_fails_exits_non_zero``, ``test_a_bisection_at_tt_room_gives_both_figures``, which needs both mechanisms to flip the schematic cell within the bracket, ``test_a_pulse_into_the_node_at_1_does_not_flip_the_cell`` and ``test_qcrit_e_at_tt_room_lies_in_the_hand_band``.
+     - Built. On the extracted cell both mechanisms flip it at every corner, and the least Qcrit is Qcrit,e at sf_cold, 11.5 fC, from ``signoff sim signoff/sram6t.toml qcrit --samples 0`` at commit f49784f. On the schematic at tt_room a pulse of 100 fC into the node at 1 does not flip the cell, which ``test_a_pulse_into_the_node_at_1_does_not_flip_the_cell`` checks. The figures are in "Benches", section Critical charge.
    * - E1
      - The halved pull-down fault must fail ``spec:read_snm``. At minimum size the read SNM at full word line stayed between about 190 and 400 mV over the ten corners. At CR = 0.5, a halved pull-down on a 0.84 µm cell, it stayed at least 104 mV even at full word line. A halved 0.42 µm pull-down has no model bin.
      - medium
