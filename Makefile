@@ -35,6 +35,7 @@ bench: env
 picture: build
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_cell.gds -rd cell=sram6t_cell -rd png=doc/sram6t_cell.png
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_wldrv.gds -rd cell=sram6t_wldrv -rd png=doc/sram6t_wldrv.png
+	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_colckt.gds -rd cell=sram6t_colckt -rd png=doc/sram6t_colckt.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import subprocess
 import re
@@ -10,6 +11,7 @@ import pytest
 from aucell import netlist
 from aucell.layout import rules, write_all
 from aucell.layout.cell import draw_cell
+from aucell.layout.column import draw_column
 from aucell.layout.driver import draw_driver
 from aucell.sizing import SizingError, load, starting
 
@@ -25,6 +27,17 @@ DRIVER_SIZINGS = {
     "signed": load(ROOT / "design/sizing.toml"),
     "minimum": starting(),
     "short_assist": dataclasses.replace(starting(), wpu=0.84, lmas=0.40),
+}
+
+SIGNED = load(ROOT / "design/sizing.toml")
+
+COLUMN_SIZINGS = {
+    "signed": SIGNED,
+    "long_precharge": dataclasses.replace(SIGNED, lpc=0.30),
+    "wide_precharge": dataclasses.replace(SIGNED, wpc=1.26),
+    "unequal_write": dataclasses.replace(SIGNED, wwd=0.63),
+    "long_write": dataclasses.replace(SIGNED, lwe=0.25, lwd=0.25),
+    "wide_equaliser": dataclasses.replace(SIGNED, weq=0.84, leq=0.20),
 }
 
 METALS = {rules.LI_LABEL: rules.LI, rules.MET1_LABEL: rules.MET1, rules.MET2_LABEL: rules.MET2}
@@ -66,7 +79,7 @@ def test_pitch_follows_the_sizing():
 
 
 @pytest.mark.parametrize("name, schematic", [("sram6t_cell", netlist.cell), ("sram6t_tile2x2", netlist.tile2x2),
-                                             ("sram6t_wldrv", netlist.wldrv)])
+                                             ("sram6t_wldrv", netlist.wldrv), ("sram6t_colckt", netlist.colckt)])
 def test_every_port_is_labelled_on_metal(built, name, schematic):
     library = built[name]
     top = next(cell for cell in library.top_level() if cell.name == name)
@@ -177,4 +190,66 @@ def magic_drc(gds, cell, folder):
 def test_cell_is_clean_in_magic(case, tmp_path):
     write_all(SIZINGS[case], tmp_path)
     count, rules_hit = magic_drc(tmp_path / "sram6t_cell.gds", "sram6t_cell", tmp_path)
+    assert count == 0, rules_hit
+
+
+@pytest.mark.parametrize("case", COLUMN_SIZINGS)
+def test_column_circuit_is_the_cell_width(case, tmp_path):
+    sizing = COLUMN_SIZINGS[case]
+    drawing = draw_column(sizing)
+    write_all(sizing, tmp_path)
+    column = gdstk.read_gds(tmp_path / "sram6t_colckt.gds").top_level()[0]
+    assert drawing.width == draw_cell(sizing).width
+    assert [round(value * 1000) for corner in column.bounding_box() for value in corner] == [0, 0, drawing.width, drawing.height]
+    assert drawing.height % rules.GRID == 0
+    boundary = [box for box in drawing.boxes if box.layer == rules.BOUNDARY]
+    assert [(box.x0, box.y0, box.x1, box.y1) for box in boundary] == [(0, 0, drawing.width, drawing.height)]
+
+
+@pytest.mark.parametrize("case", COLUMN_SIZINGS)
+def test_bit_lines_and_rails_meet_the_cell(case):
+    sizing = COLUMN_SIZINGS[case]
+    column, cell = draw_column(sizing), draw_cell(sizing)
+    at_lower_edge = {(box.x0, box.x1) for box in cell.boxes if box.layer == rules.MET2 and box.y0 == 0}
+    at_upper_edge = {(box.x0, box.x1) for box in column.boxes if box.layer == rules.MET2 and box.y1 == column.height}
+    assert len(at_lower_edge) == 5
+    assert at_upper_edge == at_lower_edge
+
+
+def test_column_circuit_refuses_what_does_not_fit_the_pitch(tmp_path):
+    with pytest.raises(SizingError, match="lpc = 0.5"):
+        draw_column(dataclasses.replace(SIGNED, lpc=0.5))
+    with pytest.raises(SizingError, match="lwe = 0.5 um and lwd = 0.5"):
+        write_all(dataclasses.replace(SIGNED, lwe=0.5, lwd=0.5), tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("case", COLUMN_SIZINGS)
+def test_column_circuit_is_clean_in_magic(case, tmp_path):
+    write_all(COLUMN_SIZINGS[case], tmp_path)
+    count, rules_hit = magic_drc(tmp_path / "sram6t_colckt.gds", "sram6t_colckt", tmp_path)
+    assert count == 0, rules_hit
+
+
+@pytest.mark.parametrize("bottom_row", ["as_drawn", "mirrored"])
+def test_two_column_circuits_under_the_tile_are_clean_in_magic(bottom_row, tmp_path):
+    write_all(SIGNED, tmp_path)
+    column = gdstk.read_gds(tmp_path / "sram6t_colckt.gds").top_level()[0]
+    tile_library = gdstk.read_gds(tmp_path / "sram6t_tile2x2.gds")
+    tile = next(cell for cell in tile_library.top_level() if cell.name == "sram6t_tile2x2")
+    width, height = draw_column(SIGNED).width / 1000, draw_column(SIGNED).height / 1000
+    tile_height = 2 * draw_cell(SIGNED).height / 1000
+
+    # the second column is mirrored about the line between them, as in the tile
+    top = gdstk.Cell("column_under_tile")
+    top.add(gdstk.Reference(column, (0, 0)))
+    top.add(gdstk.Reference(column, (2 * width, 0), rotation=math.pi, x_reflection=True))
+    if bottom_row == "as_drawn":
+        top.add(gdstk.Reference(tile, (0, height)))
+    else:
+        top.add(gdstk.Reference(tile, (0, height + tile_height), x_reflection=True))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(tmp_path / "column_under_tile.gds")
+    count, rules_hit = magic_drc(tmp_path / "column_under_tile.gds", "column_under_tile", tmp_path)
     assert count == 0, rules_hit

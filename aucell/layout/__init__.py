@@ -5,6 +5,7 @@ import gdstk
 
 from . import rules
 from .cell import draw_cell
+from .column import draw_column
 from .driver import draw_driver
 
 CELL = "sram6t_cell"
@@ -50,14 +51,15 @@ def tile2x2(drawing, cell):
 
 
 def write_all(sizing, folder):
-    # Both are drawn before anything is written, so that a sizing the driver refuses writes nothing.
+    # All are drawn before anything is written, so that a sizing the driver or the column circuit refuses writes nothing.
     drawing = draw_cell(sizing)
     driver = draw_driver(sizing)
+    column = draw_column(sizing)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = _gds_cell(drawing)
     written = []
-    for top in (cell, tile2x2(drawing, cell), _gds_cell(driver)):
+    for top in (cell, tile2x2(drawing, cell), _gds_cell(driver), _gds_cell(column)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         path = folder / f"{top.name}.gds"

@@ -26,6 +26,7 @@ BOUNDARY = (235, 4)
 
 RULES = {
     "nwell.1": 840,        # nwell width
+    "nwell.2a": 1270,      # nwell spacing
     "difftap.1": 150,      # diffusion and tap width
     "difftap.3": 270,      # diffusion and tap spacing
     "difftap.8": 180,      # nwell enclosure of p-diffusion

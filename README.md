@@ -46,7 +46,7 @@ make test
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or to the butterfly or srrv template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
-The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, and unit tests and signoff's rebuilt check hold them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png` and `doc/sram6t_wldrv.png` with KLayout, and `make clean` removes `build/`.
+The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, and unit tests and signoff's rebuilt check hold them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png`, `doc/sram6t_wldrv.png` and `doc/sram6t_colckt.png` with KLayout, and `make clean` removes `build/`.
 
 ## Folders
 
