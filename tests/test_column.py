@@ -1,9 +1,11 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aucell import column, spice
+from aucell import column, layout, sizing, spice
 from aucell.snm import CurveError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,3 +170,69 @@ def test_a_truncated_file_fails(tmp_path):
 def test_the_slope_between_100_and_300_mv():
     time, _, bit_line, bit_line_bar, _ = synthetic(end=12e-9)
     assert column.slope(time, bit_line_bar - bit_line) == pytest.approx(RATE, rel=1e-3)
+
+
+# second simulation of the read (B3), on the extracted cells, driver and column circuit
+
+EXTRACTED = ("sram6t_cell", "sram6t_wldrv", "sram6t_colckt")
+READ_CURRENT = ROOT / "tests" / "cases" / "column" / "read_current.sp"
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("project")
+    for folder in ("signoff", "cells", "benches"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    layout.write_all(sizing.load(ROOT / "design" / "sizing.toml"), copy / "build" / "gds")
+    done = subprocess.run(["signoff", "extract", "signoff/sram6t.toml", *EXTRACTED], cwd=copy,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy / "build" / "extracted"
+
+
+def capacitance_deck(bias):
+    """The column bench with precharge off and every row deselected, BL held at a level through
+    1 Tohm and probed by a 1 A AC current."""
+    deck = (ROOT / "benches" / "column.sp").read_text()
+    head, control = deck.split("\n.control\n")
+    for line in ("Vpcb pcb 0 PWL", "Vselb0 selb0 0 PWL"):
+        assert line in head
+    lines = []
+    for line in head.splitlines():
+        if line.startswith(("Vpcb ", "Vselb0 ")):
+            line = " ".join(line.split()[:3]) + " {vdd}"
+        lines.append(line.replace(".ic ", ".nodeset "))
+    lines += [f"Vbias bias 0 {bias:.4f}", "Rbias bias bl 1e12", "Vblb_level blb 0 {vdd}", "Iprobe 0 bl dc 0 ac 1",
+              ".control", "ac lin 1 100e6 100e6", "let capacitance_ff = 1e15 / (2 * pi * 100e6 * mag(v(bl)))",
+              "print capacitance_ff", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed(output, name):
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+def test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance(extracted, tmp_path):
+    spice.run(spice.standalone((ROOT / "benches" / "column.sp").read_text(), "tt", 27, extracted), tmp_path / "bench")
+    transient = column.read_transient(tmp_path / "bench" / column.FILE)
+    figures = column.figures(tmp_path / "bench")
+    level = figures["v_wl_mv"] / 1000
+    half = column.half_point(transient, level, START)
+    difference = column.differential(transient, START)
+    measured = column.slope(transient.time, difference, after=half)
+
+    # the bit line's level halfway through the window
+    middle = column.crossing(transient.time, difference, 0.2, half)
+    bit_line = float(np.interp(middle, transient.time, transient.bit_line))
+
+    output = spice.run(spice.standalone(capacitance_deck(bit_line), "tt", 27, extracted), tmp_path / "capacitance")
+    capacitance = 1e-15 * printed(output, "capacitance_ff")
+    deck = READ_CURRENT.read_text().replace(".param word_line=1.6", f".param word_line={level:.4f}")
+    deck = deck.replace(".param bit_line=1.7", f".param bit_line={bit_line:.4f}")
+    output = spice.run(spice.standalone(deck, "tt", 27, extracted), tmp_path / "current")
+    assert printed(output, "state_mv") > 900
+    current = 1e-6 * printed(output, "read_ua")
+
+    assert measured == pytest.approx(current / capacitance, rel=0.15)
