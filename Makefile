@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run netlists build unit signoff test bench picture clean
+.PHONY: env run netlists build unit mc-column signoff test bench picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -20,11 +20,15 @@ build: env
 unit: env
 	$(PYTHON) -m pytest -q tests
 
+# The read's mismatch check at the cold corners, which signoff's sample rows do not reach (case S3).
+mc-column: env
+	$(PYTHON) -m aucell.cli mc column --corners ss_cold,sf_cold --samples 40
+
 signoff:
 	signoff run signoff/sram6t.toml
 
 # The pending list is printed even when signoff fails, and its status is kept.
-test: unit build
+test: unit build mc-column
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status

@@ -1,7 +1,7 @@
 Benches
 =======
 
-The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write, srrv and qcrit benches are built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
+The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write, srrv, column, leakage and qcrit benches are built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The benches measure the cell, the word-line driver and the array on extracted ne
      - One cell and one driver, with the cell supply lowered by bisection in a Python ``command`` bench.
      - ``srrv_mv``
    * - column
-     - 16 cells on one bit-line pair and one driver, with the selected row loaded by 16 cells.
-     - ``bl_diff_mv``, ``read_delay_ps``
+     - 16 cells on one bit-line pair, one driver a row and the column circuit, with the selected cell read against 15 that hold the opposite value.
+     - ``bl_diff_mv``, ``read_delay_ps``, ``v_wl_mv``
    * - leakage
      - One cell in hold, with BL and BLB at VDD.
      - ``hold_leak_pa`` and its parts
@@ -204,6 +204,120 @@ For context, the reference measured its 65 nm cell with CR = 1 and PR = 1 at a V
      - 451.4 and 47.8 mV, word line at 1.0 V
      - 715.0 mV nominal, and 656.5 and 61.2 mV with mismatch, word line from the driver
 
+Column
+------
+
+The column bench reads one cell on a bit-line pair of 16 rows, as the array will. The deck ``benches/column.sp`` is rendered from ``templates/column.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. Every row has its own extracted cell and driver on the pair, and the extracted column circuit sits at its foot. The selected cell, row 0, holds Q at 0 and the 15 others hold Q at 1, so their access devices leak into the bit line that must stay high. Every storage node is set by ``.ic`` without ``uic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time
+     - event
+   * - 0 to 2 ns
+     - PCB is low, and the column circuit precharges and equalises BL and BLB.
+   * - 2 ns
+     - PCB rises in 50 ps, and the pair floats.
+   * - 3 ns
+     - SELB of row 0 falls in 50 ps. RA is high on every row, and the other 15 drivers hold their word lines at VSS.
+   * - 9 ns
+     - end of the run
+
+WE, D and DB stay at VSS, so the write stacks are off and load the pair with their junctions and their gate overlap only. This is case S2 in "Design review". The periphery, with the drivers and the column circuit, has its own supply, as in the other benches.
+
+The transient goes to ``aucell.column``, the bench's ``post`` script. It takes the word line's read level as its value at the end of the run, and it fails when the word line still moves more than 5 mV over the last nanosecond. The half point is when the word line first rises through half of that level after 3 ns. The strobe is 2 ns after the half point, and it must lie inside the run. The bench prints four figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``state_mv``
+     - the least margin of the pattern at 3 ns, abs(Q - QB) of the selected cell and Q - QB of every other cell taken with the sign of the opposite value
+   * - ``v_wl_mv``
+     - the word line's settled read level
+   * - ``bl_diff_mv``
+     - the differential at the strobe, positive for the value that the selected cell holds
+   * - ``read_delay_ps``
+     - the time from the half point until the differential reaches 100 mV
+
+When ``state_mv`` is below VDD/2, also where only one unselected cell has taken the selected value, the script prints nothing and exits non-zero. A word line that never rises, or that is already above half its level at 3 ns, fails in the same way. A read that never reaches 100 mV still prints its ``bl_diff_mv`` and leaves out ``read_delay_ps`` with a message. That measure is used by no other figure and is listed in the bench's ``may_fail`` (case B4), so a slow read cannot void the bl_diff row at every corner.
+
+The table gives the figures on the extracted blocks from ``signoff sim signoff/sram6t.toml column --samples 0`` at commit 20c9f78. ``state_mv`` was 1799.9 mV at fs_hot and 1800.0 mV at every other corner.
+
+.. csv-table::
+   :header: corner, v_wl_mv, bl_diff_mv, read_delay_ps
+
+   tt_cold, 1532.7, 1897.6, 36.8
+   tt_room, 1603.6, 1903.7, 32.8
+   tt_hot, 1658.7, 1905.9, 31.3
+   ss_cold, 1514.9, 1892.2, 53.9
+   ss_hot, 1661.0, 1904.2, 42.9
+   ff_cold, 1545.4, 1903.6, 25.8
+   ff_hot, 1658.2, 1900.6, 23.3
+   sf_cold, 1430.2, 1894.3, 39.4
+   sf_hot, 1627.7, 1908.8, 26.8
+   fs_cold, 1592.1, 1900.2, 38.7
+   fs_hot, 1681.4, 1893.1, 36.8
+
+The bl_diff row is met at every corner, and it is least at ss_cold, where the read is also slowest. At the strobe the low bit line has long reached VSS at every corner, so ``bl_diff_mv`` is the whole swing. It exceeds VDD because the rising PCB couples through the gate overlap of the precharge devices and lifts both floating bit lines by about 90 mV. The figures are therefore a weak guide to the read's strength, and the read delay is the better one.
+
+A hand check of the differential at the strobe as I t / C cannot work on a saturated read (case B3). ``test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance`` in ``tests/test_column.py`` therefore extracts the cell, the driver and the column circuit with ``signoff extract`` and runs the bench at tt_room. It takes the mean slope of the differential between 100 and 300 mV. The read current comes from an ``.op`` of one extracted cell with the word line at the bench's read level and BL at its level halfway through that window (``tests/cases/column/read_current.sp``). The bit-line capacitance comes from a small-signal run of the same column at that BL level, with precharge off and every row deselected. The slope must lie within 15% of the current over the capacitance. At commit 404c24f the capacitance is 14.06 fF, the current 87.5 uA and their ratio 6.22 V/ns, and the bench's slope is 5.96 V/ns, 0.958 of it. BL then sits at 1.708 V.
+
+Mismatch of the read
+^^^^^^^^^^^^^^^^^^^^
+
+Mismatch in MPU and MAS moves the word line of a whole row, and a high access threshold in the selected cell cuts its current. signoff's mismatch rows run at the typical corners only, so ``aucell mc column`` runs the column bench with mismatch at ss_cold and sf_cold through ``signoff sim``, every device of the extracted cells, drivers and column circuit included. It takes 40 samples at each corner with signoff's fixed seeds, and it prints the mean, the sigma and the mean minus 3 sigma of ``bl_diff_mv``. It exits non-zero when the mean minus 3 sigma is below 100 mV at either corner or when any sample lacks its figure. ``make test`` runs it as ``make mc-column``, so CI fails if it misses.
+
+The table gives its figures from ``aucell mc column --corners ss_cold,sf_cold --samples 40`` at commit 404c24f, in mV.
+
+.. csv-table::
+   :header: corner, mean, sigma, mean minus 3 sigma
+
+   ss_cold, 1892.1, 0.6, 1890.2
+   sf_cold, 1894.2, 0.7, 1892.2
+
+The sigma is small because the differential at the strobe is the whole swing in every sample. The mismatch does reach the read. In the same samples the word line has a sigma of 7.7 mV at ss_cold and 11.9 mV at sf_cold, and the read delay ranges from 41 to 64 ps at ss_cold and from 28 to 48 ps at sf_cold.
+
+Hold leakage
+------------
+
+The leakage bench ``benches/leakage.sp``, rendered from ``templates/leakage.sp.j2``, holds one cell with its word line at VSS, Q at VDD and both bit lines at VDD. The start state is set by ``.nodeset``. An operating point of the free cell gives ``state_mv`` and ``hold_leak_pa``, the current drawn from the cell supply and both bit lines. Below VDD/2 the bench prints neither, and the run fails.
+
+Then two switches of 1 Ohm on and 1e15 Ohm off hold Q at VDD and QB at VSS from sources, and a second operating point splits the current into the part of each off device. With both storage nodes held, each source feeds one device only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - device
+     - drawn from
+   * - ``pub_pa``
+     - pull-up B, off, with QB at VSS
+     - the cell supply
+   * - ``pda_pa``
+     - pull-down A, off, with Q at VDD
+     - the source on Q
+   * - ``pga_pa``
+     - access device A, whose drain and source are both at VDD
+     - BL
+   * - ``pgb_pa``
+     - access device B, off, with QB at VSS
+     - BLB
+
+ngspice places its gmin across every junction, and its default of 1e-12 S adds 1.8 pA a junction at VDD, more than the channel currents at the cold corners (case D4). The bench therefore sets ``gmin`` to 1e-18 S, which leaves 1.8 aA a junction. ``test_the_default_gmin_would_swamp_the_cold_leakage`` in ``tests/test_leakage.py`` shows the difference at tt_cold. Note that the parts include each device's drain junction and its gate-induced drain leakage, which the kit's models carry, and not its channel current only. ``test_each_part_is_its_device`` holds PUB's and PGB's parts within 1% of the sums of their BSIM4 ``id``, ``igidl`` and ``ibd`` at tt_hot, and ``test_the_leakage_sum_equals_its_parts`` holds the parts within 0.1% of the total.
+
+The table gives the figures on the extracted cell from ``signoff sim signoff/sram6t.toml leakage --samples 0`` at commit 404c24f, in pA. ``state_mv`` was 1800.0 mV at each corner.
+
+.. csv-table::
+   :header: corner, hold_leak_pa, pub_pa, pda_pa, pga_pa, pgb_pa
+
+   tt_cold, 1.167, 1.167, 0.0002, 0.000002, 0.00005
+   tt_room, 14.59, 14.51, 0.036, 0.0006, 0.036
+   tt_hot, 2842, 2804, 14.7, 7.0, 16.7
+
+The off pull-up carries nearly all of it at every corner. On the schematic at tt_cold, 1.15 pA of PUB's 1.18 pA is its gate-induced drain leakage and 17 fA its channel. The row hold_leakage is a stretch row, so these figures gate nothing.
+
 Critical charge
 ---------------
 
@@ -251,15 +365,6 @@ Qcrit,e is the smaller at every corner. Q is restored by the pull-up, a minimum 
 The reference reports the critical charge only as a relative figure. From electrical simulation, its conventional cell (Fig. 2 draws it at CR = 2) has a 30% higher Qcrit than its cell with minimum size transistors, and Fig. 9 shows the trend over CR. It prints no charge for its 65 nm cell, so none is given here.
 
 The bench is checked against a hand figure of Qcrit,e at tt_room on the schematic. The charge that discharges Q alone, C_node (VDD - V_trip), is 1.52 fC, with C_node = 1.57 fF from a small-signal AC run of Q in the stored state and V_trip = 0.831 V from a ``.dc`` of the inverter that Q drives. That is about seven times too little, because the pulse is long against the node's time constant (C_node over the pull-up's 110 µS, about 14 ps), so the pull-up returns most of the charge while the pulse lasts. The hand figure therefore takes the restoring current as constant at the peak of the cell's N-curve, 57.5 µA, the most that the cell drives back into Q before Q reaches V_trip. The pulse flips the cell when the charge that it delivers beyond that current reaches C_node (VDD - V_trip), which gives 11.88 fC. This overstates the restoring current while Q is still near VDD, where the pull-up works in its linear region, so the bench should lie at or below it. A pulse whose peak, 0.697 of its amplitude, stays below the N-curve's peak cannot flip the cell at all, which puts a floor of 7.43 fC under the bench. ``test_qcrit_e_at_tt_room_lies_in_the_hand_band`` in ``tests/test_qcrit.py`` requires the bench between that floor and 1.1 times the hand figure (the 10% is for the capacitance, which is taken in the stored state only). That band, 7.43 to 13.06 fC, is narrower than a factor of 2, so a bench that doubled or halved the charge would fall outside it. The bench gives 11.16 fC, 0.94 of the hand figure. The figures come from ``tests/cases/qcrit/node.sp`` and the batch form of the bench, as that test runs them at commit f49784f.
-
-Column
-------
-
-The 15 unselected cells on the column store the opposite value, so their leakage works against the read. The bit-line differential is taken 2 ns after the word line crosses 50% of its own settled read level.
-
-In the array the precharge pair, the equaliser and the write pull-downs load BL and BLB during every read. The extracted column circuit therefore sits on the bit-line pair in the column bench, switched off with PCB high and WE low.
-
-The differential is sized near the cold-corner cliff of the driver, and mismatch in MPU and MAS moves V_WL for a whole row. The column bench therefore also runs with mismatch at ss_cold and sf_cold, with the driver's devices included, and aucell's search requires the mean minus 3 sigma of ``bl_diff_mv`` there to be at least 100 mV. Note that signoff's mismatch rows run at the typical corners only, so this check belongs to aucell's search and to a study, not to a signoff row. It stands in ``signoff/pending`` until it is built.
 
 Pattern
 -------

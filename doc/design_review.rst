@@ -5,7 +5,7 @@ The plan went through one round of design review before any design work began. T
 
 A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own five. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models and the write, srrv and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own five. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -28,13 +28,13 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - Every bench sets its start state and withholds its figures when the cell is balanced. The rule is in Benches, section Start state.
      - ``state_mv`` in every bench, and a unit case per bench with the nodeset removed.
-     - Built for the butterfly, write, srrv and qcrit benches. Their cases are ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``, ``test_a_bench_without_its_nodeset_prints_no_figures`` in ``tests/test_write.py``, ``test_a_hold_run_without_its_nodeset_prints_no_figures`` in ``tests/test_srrv.py`` and ``test_a_step_without_its_ic_prints_no_figures`` in ``tests/test_qcrit.py``. The other benches are pending.
+     - Built for the butterfly, write, srrv, column, leakage and qcrit benches. Their cases are ``test_balanced_cell_prints_no_figures`` in ``tests/test_butterfly.py``, ``test_a_bench_without_its_nodeset_prints_no_figures`` in ``tests/test_write.py``, ``test_a_hold_run_without_its_nodeset_prints_no_figures`` in ``tests/test_srrv.py``, ``test_a_bench_without_its_start_state_prints_no_figures`` in ``tests/test_column.py``, ``test_a_bench_without_its_nodeset_prints_no_figures`` in ``tests/test_leakage.py`` and ``test_a_step_without_its_ic_prints_no_figures`` in ``tests/test_qcrit.py``. The pattern and droop benches are pending.
    * - R3
      - The ratioed driver's level falls in the cold, where MPU is linear and MAS saturated, and at the sf section with its faster nfet. MPU 0.84/0.15 with MAS 0.42/0.40 gives 1.13 V at tt_room, 0.75 V at tt_cold, 0.73 V at ss_cold and 0.47 V at sf_cold. At ss_cold the bit-line differential falls from 1.76 V to 17 mV. The planned maximin search would walk V_WL onto this cliff, and no locked row read at the cold fast-nfet corners.
      - high
      - bl_diff holds at every corner. The search simulates the drawn driver at every corner and sizes it for its worst one. It takes the highest V_WL that meets the target, whose default adds the criterion of A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors, Section III.B (read SNM at least that of a CR = 2 cell at full word line). The datasheet prints V_WL at every corner. A level that follows the nfet threshold replaces the ratioed pair if the spread cannot be held.
      - Row bl_diff at all eleven corners, and the driver's corner table in the datasheet.
-     - The driver is sized against sf_cold, and its corner table is in "Word-line driver", section Corner table, from the extracted butterfly bench at every corner. The level spreads over 251 mV and is lowest at sf_cold. The row bl_diff is pending with the column bench.
+     - The driver is sized against sf_cold, and its corner table is in "Word-line driver", section Corner table, from the extracted butterfly bench at every corner. The level spreads over 251 mV and is lowest at sf_cold. The row bl_diff is met at all eleven corners after extraction. It is least at ss_cold, 1892 mV, and the word line there is at 1515 mV, from ``signoff sim signoff/sram6t.toml column --samples 0`` at commit 20c9f78. No resize of the driver was needed.
    * - R4
      - The array transient did not fit in CI. A stand-in of 1,700 transistors took 62 to 69 s to set up and 21 to 30 s per operation. 32 operations at five corners on two cores came to 38 to 52 minutes for the pattern alone, before extraction, droop runs, Monte Carlo and faults. The plan counted 80 Monte Carlo runs where there are 160, with 11 bisection steps for each SRRV sample.
      - high
@@ -82,13 +82,13 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - The extracted column circuit, switched off, loads the bit-line pair in the column bench. The pattern and droop benches strobe at the column bench's point. The rules are in Benches, sections Column, Pattern and Droop.
      - The column bench with row bl_diff, and the strobes of the pattern and droop benches.
-     - not built yet, pending
+     - Built for the column bench, whose deck carries the extracted ``sram6t_colckt`` with PCB high and WE low during the read. The extracted bit-line capacitance at tt_room is 14.06 fF, as "Benches", section Column, gives it. The pattern and droop benches are pending.
    * - S3
      - The read differential is sized at the cold cliff with no allowance for mismatch. Monte Carlo covers only read SNM and SRRV, which improve as V_WL falls, while the differential gets worse. A sizing with 110 mV nominal at ss_cold and a 40 mV (about 3 sigma) high access threshold loses about half its current at -40 °C and gives about 55 mV. Mismatch in MPU and MAS moves V_WL for a whole row.
      - medium
      - The column bench runs with mismatch at ss_cold and sf_cold, driver included, and the search requires the mean minus 3 sigma of bl_diff_mv to be at least 100 mV. The rule is in Benches, section Column.
-     - The mismatch check of aucell's search on the column bench, and its study.
-     - Not built yet, pending. Note that signoff's mismatch rows run at the typical corners only, so this check belongs to aucell's search and a study. It stays in ``signoff/pending`` until built.
+     - ``aucell mc column``, which ``make test`` runs as ``make mc-column``. Its statistics are checked by ``test_statistics_against_a_hand_calculation`` and ``test_signoffs_two_sample_figure_is_matched``, and its limit by ``test_the_check_sits_at_100_mv_at_either_corner``, in ``tests/test_mismatch.py``.
+     - Built for the signed-off sizing. The mean minus 3 sigma of ``bl_diff_mv`` is 1890.2 mV at ss_cold and 1892.2 mV at sf_cold, from ``aucell mc column --corners ss_cold,sf_cold --samples 40`` at commit 404c24f. The search that must hold it for every sizing is not built yet, and ``signoff/pending`` lists it.
    * - B1
      - The extractor was to reject a curve that is not monotonic. With the bit lines at VDD and a lowered cell supply, the access device lifts the high node above the supply, and the read curve rises by about 1.3 mV a step at 0.5 V. The srrv bench would fail at every tt corner.
      - high
@@ -105,14 +105,14 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - At tt_room the bit line is fully discharged long before the strobe, so a hand check of bl_diff as I t / C cannot agree within 15%.
      - medium
      - The slope of the differential between 100 and 300 mV is compared with the read current over the bit-line capacitance.
-     - The column bench's second simulation.
-     - not built yet, pending
+     - ``test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance`` in ``tests/test_column.py``, on the extracted blocks at tt_room.
+     - Built. The bench's slope is 0.958 of the read current over the bit-line capacitance at commit 404c24f.
    * - B4
      - A read that never reaches 100 mV voids the whole run if another line uses the failed measure, and the bl_diff row then has no figure at any corner.
      - medium
      - read_delay_ps is its own measure, listed in ``may_fail``, and bl_diff_mv is printed at every corner.
-     - The column bench's case with a missing delay.
-     - not built yet, pending
+     - ``test_a_read_that_never_reaches_100_mv_keeps_its_differential``, ``test_a_slow_read_prints_its_differential_and_no_delay`` and ``test_the_delay_finder_alone_fails_on_a_slow_read`` in ``tests/test_column.py``, and the column bench's ``may_fail`` in ``signoff/sram6t.toml``.
+     - Built. No corner misses the delay, so the bl_diff row has its figure at all eleven.
    * - B5
      - The smaller-lobe rule gives zero WNM for every writable cell.
      - medium
@@ -147,8 +147,8 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ngspice puts its default gmin of 1e-12 S across each junction, so a terminal current of an off device carries 1.8 pA at VDD whatever the temperature. The channel current of the off nfet in hold is 35 fA at tt_room and 50 aA at tt_cold (``aucell hand`` at ad68b91, in ``doc/hand_models.rst``), so a hold current taken at the supply or a bit line is mostly gmin at the cold corners.
      - medium
      - The hand models take each device's BSIM4 ``id``, which holds the channel current alone. The leakage bench must do the same or lower gmin, and say which.
-     - ``doc/hand_models.rst``, section Fits, for the hand models. The leakage bench is not built yet.
-     - Open for the leakage bench, which ``signoff/pending`` lists.
+     - ``doc/hand_models.rst``, section Fits, for the hand models. For the leakage bench, ``test_the_default_gmin_would_swamp_the_cold_leakage`` and ``test_each_part_is_its_device`` in ``tests/test_leakage.py``.
+     - Built. The leakage bench lowers gmin to 1e-18 S and says so in "Benches", section Hold leakage. At tt_cold it gives 1.17 pA, where the default gmin adds more than 5.4 pA.
    * - D5
      - Below about 1.4 V of cell supply, with the bit lines at VDD, the read butterfly has a third stable point near Q = QB. In the curves that ``scripts/snm_cases.py`` writes at tt_room on the schematics, the symmetric cell at 1.20 V has four lobes and its third point at Q - QB = 0. With a 20 mV offset on one pull-down gate the weaker state goes first. At 1.08 V the offset cell has lost it, and the third point (at +77 mV) and the stronger state still give two lobes of 24 and 5 mV. A bisection on the count of lobes would report the stronger state's boundary and an SRRV too large by the spread between the two states.
      - high

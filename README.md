@@ -1,16 +1,16 @@
 # aucell
 
-aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the kit's sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 models at 1.8 V. It draws the cell and its read-assist word-line driver with gdstk, and it proves the answer with ngspice through the sign-off command `signoff`.
+aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the kit's sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 models at 1.8 V. It draws the cell, its read-assist word-line driver and its column circuit with gdstk, and it proves the answer with ngspice through the sign-off command `signoff`.
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), and the schematics of all three. For now `aucell size` writes the cell at the smallest width and length that the models bin, with the driver sized from the word-line sweep. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all four. For now `aucell size` writes the cell at the smallest width and length that the models bin, with the driver sized from the word-line sweep. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
 
-The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes. The write bench (`benches/write.sp`, read by `aucell.write`) measures the write trip and WLVM. The srrv bench is the command `aucell.srrv`, which bisects the cell supply on the read butterfly and renders each step's deck from `templates/srrv.sp.j2`. The qcrit bench is also a command, `aucell.qcrit`, which bisects on the charge of a current pulse and renders each step's deck from `templates/qcrit.sp.j2`. doc/benches.rst describes all four.
+The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes. The write bench (`benches/write.sp`, read by `aucell.write`) measures the write trip and WLVM. The srrv bench is the command `aucell.srrv`, which bisects the cell supply on the read butterfly and renders each step's deck from `templates/srrv.sp.j2`. The column bench (`benches/column.sp`, read by `aucell.column`) reads one cell on a bit-line pair of 16 rows with the column circuit at its foot, and gives the bit-line differential at the strobe and the read delay. The leakage bench (`benches/leakage.sp`) gives the hold leakage of one cell and the part of each off device. The qcrit bench is also a command, `aucell.qcrit`, which bisects on the charge of a current pulse and renders each step's deck from `templates/qcrit.sp.j2`. doc/benches.rst describes all six, and doc/column.rst the column circuit.
 
 aucell runs its own simulations in the batch form of the templates. Each such deck loads the corner's models once and repeats its analysis for every candidate sizing with `alterparam` and `reset`. On it rest the hand models of the trip point, V_READ and the subthreshold leakage, which `aucell hand` fits and sets beside ngspice (doc/hand_models.rst).
 
-The optimiser, the other benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
+The optimiser, the pattern and droop benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -21,7 +21,7 @@ The optimiser, the other benches and the 16 x 16 array are not built yet. Each o
 | Magic | DRC and extraction |
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck, and pictures |
-| `signoff` | the sign-off run |
+| `signoff` | the sign-off run, required: only a run whose last line is SIGNOFF PASS is signed off |
 
 PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, numpy, scipy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
 
@@ -36,11 +36,13 @@ make test
 
 `make run` installs the Python environment in `.venv`, draws the cell from `design/sizing.toml` into `build/`, and prints the sizing with its CR and PR.
 
-`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
+`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
 
 `aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
+
+`aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default.
 
 `make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it.
 
