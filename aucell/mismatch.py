@@ -1,10 +1,11 @@
 """Mismatch samples of a bench at corners that signoff's sample rows do not reach."""
 
 import math
-import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from aucell import spice
 
 CONFIG = Path("signoff/sram6t.toml")
 
@@ -48,16 +49,10 @@ def sample_figure(log, figure: str) -> float:
         text = path.read_text(encoding="utf-8", errors="replace")
     except OSError:
         raise MismatchError(f"{path}: cannot be read, so the sample did not run") from None
-    found = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise MismatchError(f"{path}: {figure} is printed {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise MismatchError(f"{path}: {figure} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise MismatchError(f"{path}: {figure} = {found[0]} is not finite")
-    return value
+        return spice.printed_once(text, figure)
+    except ValueError as error:
+        raise MismatchError(f"{path}: {error}") from None
 
 
 def sample_folders(root, bench: str, corner: str, count: int) -> list[Path]:

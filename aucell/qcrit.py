@@ -1,8 +1,6 @@
 """Critical charge of the cell in hold, by bisection on the charge of a current pulse."""
 
 import math
-import os
-import re
 import sys
 from collections.abc import Callable
 from pathlib import Path
@@ -46,16 +44,10 @@ def bisect(flips: Callable[[float], bool], mechanism: str, bottom: float = BOTTO
 
 def reading(output: str, name: str) -> float:
     """A value that a step printed once as "name = number"."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise ChargeError(f"the step printed {name} {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise ChargeError(f"the step printed {name} = {found[0]}, which is not a number") from None
-    if not math.isfinite(value):
-        raise ChargeError(f"the step printed {name} = {found[0]}, which is not finite")
-    return value
+        return spice.printed_once(output, name)
+    except ValueError as error:
+        raise ChargeError(f"the step's {error}") from None
 
 
 class Steps:
@@ -108,13 +100,9 @@ def batch_deck(corner: Corner, sizing: Sizing, kit_root=None) -> Callable[..., s
 
 def main() -> int:
     try:
-        header, cells, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"aucell.qcrit: error: {error.args[0]} is not set; the bench runs under signoff", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"aucell.qcrit: error: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        header, cells, folder, vdd = spice.command_inputs()
+    except spice.SpiceError as error:
+        print(f"aucell.qcrit: error: {error}", file=sys.stderr)
         return 2
 
     # signoff's own start-up file holds the thread count, so the steps write none.

@@ -54,6 +54,32 @@ class SpiceError(RuntimeError):
     pass
 
 
+def printed_once(text: str, name: str) -> float:
+    """The one finite number that a run printed as "name = number". ValueError says what is wrong."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{name} is printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {found[0]} is not finite")
+    return value
+
+
+def command_inputs() -> tuple[str, str, str, float]:
+    """The header, netlist, run folder and supply that signoff hands a command bench."""
+    try:
+        header, cells, folder, vdd = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD"))
+    except KeyError as error:
+        raise SpiceError(f"{error.args[0]} is not set; the bench runs under signoff") from None
+    try:
+        return header, cells, folder, float(vdd)
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a number") from None
+
+
 def render(name: str, **values) -> str:
     """A deck from its template. For a bench this is its signoff form, a plain ngspice deck."""
     environment = jinja2.Environment(

@@ -1,7 +1,5 @@
 """Static read retention voltage, by bisection of the cell supply on the read butterfly."""
 
-import os
-import re
 import sys
 from collections.abc import Callable
 from pathlib import Path
@@ -15,8 +13,6 @@ TEMPLATE = "srrv"
 # The plan's cell with assist kept its states down to about 0.5 V at tt_cold, so the bracket starts lower.
 BOTTOM_V = 0.4
 STEPS = 11
-
-STATE = re.compile(r"^state_mv\s*=\s*(\S+)\s*$", re.M)
 
 
 class RetentionError(RuntimeError):
@@ -46,13 +42,10 @@ def keeps_both(stem: Path) -> bool:
 
 
 def state_mv(output: str) -> float:
-    found = STATE.findall(output)
-    if len(found) != 1:
-        raise RetentionError(f"the hold run printed state_mv {len(found)} times, not once")
     try:
-        return float(found[0])
-    except ValueError:
-        raise RetentionError(f"the hold run printed state_mv = {found[0]}, which is not a number") from None
+        return spice.printed_once(output, "state_mv")
+    except ValueError as error:
+        raise RetentionError(f"the hold run's {error}") from None
 
 
 class Steps:
@@ -131,13 +124,9 @@ def retention(corner: Corner, sizing: Sizing, supply: float, schematics: str, fo
 
 def main() -> int:
     try:
-        header, cells, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"aucell.srrv: error: {error.args[0]} is not set; the bench runs under signoff", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"aucell.srrv: error: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        header, cells, folder, vdd = spice.command_inputs()
+    except spice.SpiceError as error:
+        print(f"aucell.srrv: error: {error}", file=sys.stderr)
         return 2
 
     # signoff's own start-up file holds the thread count, so the steps write none.

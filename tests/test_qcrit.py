@@ -70,17 +70,6 @@ class FakeSteps:
         return output
 
 
-@pytest.fixture
-def under_signoff(tmp_path, monkeypatch):
-    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)), ("VDD", "1.8")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-
-    def fake(steps):
-        monkeypatch.setattr(spice, "run", steps)
-        return steps
-    return fake
-
-
 def test_the_bench_prints_its_figures(under_signoff, capsys):
     steps = under_signoff(FakeSteps(electron=11.0, hole=26.0))
     assert qcrit.main() == 0

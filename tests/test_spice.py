@@ -118,3 +118,30 @@ def test_candidates_with_other_finger_counts_are_refused(tt_room):
     wider_driver = dataclasses.replace(sizing.default(), wpu=0.42)
     with pytest.raises(spice.SpiceError, match="tt_room: the sizings draw MPU with 1 and 2 fingers"):
         spice.batch_deck("hand", tt_room, [sizing.default(), wider_driver], step=hand.TRIP_STEP)
+
+
+def test_a_command_bench_reads_signoffs_environment(under_signoff):
+    assert spice.command_inputs()[3] == 1.8
+
+
+@pytest.mark.parametrize("name, value, message", [("VDD", None, "SIGNOFF_VDD is not set"),
+                                                  ("DIR", None, "SIGNOFF_DIR is not set"),
+                                                  ("VDD", "1.8V", "is not a number")])
+def test_a_command_bench_outside_signoff_fails(under_signoff, monkeypatch, name, value, message):
+    if value is None:
+        monkeypatch.delenv(f"SIGNOFF_{name}")
+    else:
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.command_inputs()
+
+
+@pytest.mark.parametrize("text, message", [("y = 1\n", "0 times"), ("x = 1\nx = 2\n", "2 times"),
+                                           ("x = fast\n", "not a number"), ("x = inf\n", "not finite")])
+def test_a_figure_printed_wrongly_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        spice.printed_once(text, "x")
+
+
+def test_a_figure_printed_once_is_read():
+    assert spice.printed_once("y = 2\nx = -1.5e-3\n", "x") == -1.5e-3

@@ -73,17 +73,6 @@ class FakeSteps:
         return f"state_mv = {self.state:.3f}\n" if "print state_mv" in deck else ""
 
 
-@pytest.fixture
-def under_signoff(tmp_path, monkeypatch):
-    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", str(tmp_path)), ("VDD", "1.8")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-
-    def fake(steps):
-        monkeypatch.setattr(spice, "run", steps)
-        return steps
-    return fake
-
-
 def test_the_bench_prints_its_figures(under_signoff, capsys):
     steps = under_signoff(FakeSteps(boundary=1.1))
     assert srrv.main() == 0
