@@ -103,12 +103,11 @@ def mismatch_column(arguments) -> int:
     limit = mismatch.COLUMN_LIMIT_MV
     print(f"bl_diff_mv of the column bench with mismatch, {arguments.samples} samples a corner, extracted netlists")
     print(f"{'corner':<10}{'mean':>10}{'sigma':>10}{'mean-3s':>10}  at least {limit:.0f} mV")
-    missed = []
+    missed = False
     for corner, result in results.items():
-        verdict = "met" if result.low >= limit else "missed"
-        if verdict == "missed":
-            missed.append(corner)
-        print(f"{corner:<10}{result.mean:>10.1f}{result.sigma:>10.1f}{result.low:>10.1f}  {verdict}")
+        met = result.low >= limit
+        missed = missed or not met
+        print(f"{corner:<10}{result.mean:>10.1f}{result.sigma:>10.1f}{result.low:>10.1f}  {'met' if met else 'missed'}")
     return 1 if missed else 0
 
 

@@ -99,22 +99,10 @@ def batch_deck(corner: Corner, sizing: Sizing, kit_root=None) -> Callable[..., s
 
 
 def main() -> int:
-    try:
-        header, cells, folder, vdd = spice.command_inputs()
-    except spice.SpiceError as error:
-        print(f"aucell.qcrit: error: {error}", file=sys.stderr)
-        return 2
-
     # signoff's own start-up file holds the thread count, so the steps write none.
-    steps = Steps(signoff_deck(header, cells, vdd), folder, vdd, init=False)
-    try:
-        figures = steps.measure()
-    except (spice.SpiceError, ChargeError) as error:
-        print(f"aucell.qcrit: error: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    def measure(header, cells, folder, vdd):
+        return Steps(signoff_deck(header, cells, vdd), folder, vdd, init=False).measure()
+    return spice.command_bench("aucell.qcrit", measure, (ChargeError,))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -78,6 +79,20 @@ def command_inputs() -> tuple[str, str, str, float]:
         return header, cells, folder, float(vdd)
     except ValueError:
         raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a number") from None
+
+
+def command_bench(program: str, measure, errors: tuple = ()) -> int:
+    """Run a command bench under signoff. measure(header, cells, folder, vdd) gives the figures,
+    which go to standard output. Any error of the given kinds exits 2 with a message and no figure."""
+    try:
+        header, cells, folder, vdd = command_inputs()
+        figures = measure(header, cells, folder, vdd)
+    except (SpiceError, *errors) as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
 
 
 def render(name: str, **values) -> str:

@@ -123,22 +123,10 @@ def retention(corner: Corner, sizing: Sizing, supply: float, schematics: str, fo
 
 
 def main() -> int:
-    try:
-        header, cells, folder, vdd = spice.command_inputs()
-    except spice.SpiceError as error:
-        print(f"aucell.srrv: error: {error}", file=sys.stderr)
-        return 2
-
     # signoff's own start-up file holds the thread count, so the steps write none.
-    steps = Steps(signoff_deck(header, cells, vdd), folder, vdd, init=False)
-    try:
-        figures = steps.measure()
-    except (spice.SpiceError, snm.CurveError, RetentionError) as error:
-        print(f"aucell.srrv: error: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    def measure(header, cells, folder, vdd):
+        return Steps(signoff_deck(header, cells, vdd), folder, vdd, init=False).measure()
+    return spice.command_bench("aucell.srrv", measure, (snm.CurveError, RetentionError))
 
 
 if __name__ == "__main__":
