@@ -29,6 +29,7 @@ signoff:
 
 # The pending list is printed even when signoff fails, and its status is kept.
 test: unit build mc-column
+	@echo "signoff runs every check now and prints nothing until its report, several minutes later"
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status

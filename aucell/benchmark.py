@@ -74,16 +74,25 @@ def compare(library: list[dict], batch: list[dict]) -> list[Difference]:
     return differences
 
 
+def _progress(text: str) -> None:
+    print(text, file=sys.stderr, flush=True)
+
+
 def one_by_one(corner, chosen: list[Sizing], folder: Path) -> list[dict]:
     """One ngspice process a candidate, each loading the models with the kit's .lib call."""
-    return [spice.batch("hand", corner, [candidate], folder / f"{index:02d}", hand.HAND_FIGURES,
-                        library=True, step=hand.TRIP_STEP)[0][0]
-            for index, candidate in enumerate(chosen)]
+    figures = []
+    for index, candidate in enumerate(chosen):
+        figures.append(spice.batch("hand", corner, [candidate], folder / f"{index:02d}", hand.HAND_FIGURES,
+                                   library=True, step=hand.TRIP_STEP)[0][0])
+        _progress(f".lib call, candidate {index + 1} of {len(chosen)} done")
+    return figures
 
 
 def together(corner, chosen: list[Sizing], folder: Path) -> list[dict]:
     """One batch deck, which loads the section's includes once and sets each candidate with alterparam."""
+    _progress(f"batch deck of {len(chosen)} candidates started")
     records = spice.batch("hand", corner, chosen, folder, hand.HAND_FIGURES, step=hand.TRIP_STEP)
+    _progress("batch deck done")
     return [found[0] for found in records]
 
 
@@ -100,12 +109,15 @@ def _value(value) -> str:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m aucell.benchmark",
                                      description="Time the hand deck both ways and check that their figures agree.")
-    parser.add_argument("--out", type=Path, default=Path("build/bench"))
+    parser.add_argument("--out", type=Path, default=Path("build/bench"),
+                        help="folder of the runs (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
     try:
         corner = corners.pick([CORNER])[0]
         chosen = candidates()
+        spice.check_kit()
+        spice.check_ngspice()
         library, library_time = _timed(one_by_one, corner, chosen, arguments.out / "library")
         batch, batch_time = _timed(together, corner, chosen, arguments.out / "batch")
     except (SizingError, corners.CornerError, spice.SpiceError) as error:

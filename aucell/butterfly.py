@@ -59,7 +59,7 @@ def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> li
         result = {name: printed[name] for name in PRINTED}
         for name, (pair, margin) in MARGINS.items():
             try:
-                result[name] = 1000 * snm.pair_margin(margin, curve_stem(folder, index, pair))
+                result[name] = 1000 * snm.pair_margin(margin, curve_stem(folder, index, pair), corner.vdd)
             except snm.CurveError as error:
                 raise snm.CurveError(f"{where}, {pair} curves: {error}") from None
         results.append(result)

@@ -1,17 +1,20 @@
 import argparse
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import tempfile
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from aucell import corners, hand, mismatch, netlist, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
+BUTTERFLY_RUNS = Path("build/signoff/sram6t/spec/butterfly")
 
 STARTING_HEADER = (
-    "# Written by aucell size. The cell is at the smallest width and length that the nfet_01v8\n"
-    "# and pfet_01v8 models bin, and the word-line driver is sized against sf_cold from the\n"
-    "# word-line sweep. The last section sizes the column circuit.\n"
+    "# Written by aucell size. The cell is at the least gate width and length, and the word-line\n"
+    "# driver is sized against sf_cold from the word-line sweep. The last section sizes the\n"
+    "# column circuit.\n"
 )
 
 DEVICES = (
@@ -68,29 +71,42 @@ def benches(arguments) -> int:
     return 0
 
 
+def _progress(text: str) -> None:
+    print(text, file=sys.stderr, flush=True)
+
+
+def _needs_kit() -> None:
+    spice.check_kit()
+    spice.check_ngspice()
+
+
 def wordline_sweep(arguments) -> int:
     record = sizing.load(arguments.sizing)
-    chosen = corners.pick(arguments.corners.split(","))
+    chosen = corners.pick(_names(arguments.corners))
+    _needs_kit()
     levels = sweep.LEVELS
 
     # one run folder a corner, one ngspice thread a run
-    def one(corner):
-        return sweep.wordline(corner, levels, record, arguments.out / corner.name)
-
     with ThreadPoolExecutor(arguments.workers) as pool:
-        margins = list(pool.map(one, chosen))
+        jobs = {pool.submit(sweep.wordline, corner, levels, record, arguments.out / corner.name): corner
+                for corner in chosen}
+        margins = {}
+        for job in as_completed(jobs):
+            margins[jobs[job].name] = job.result()
+            _progress(f"{jobs[job].name} done, {len(margins)} of {len(chosen)} corners")
 
     print("read SNM in mV of the cell schematic against a forced word-line level")
     print(f"{'V_WL (V)':>9}" + "".join(f"{corner.name:>9}" for corner in chosen))
     for index, level in enumerate(levels):
-        print(f"{level:>9.2f}" + "".join(f"{1000 * column[index]:>9.0f}" for column in margins))
+        print(f"{level:>9.2f}" + "".join(f"{1000 * margins[corner.name][index]:>9.0f}" for corner in chosen))
     return 0
 
 
 def hand_models(arguments) -> int:
     record = sizing.load(arguments.sizing)
-    chosen = corners.pick(arguments.corners.split(","))
-    results = hand.characterise(chosen, record, arguments.out, workers=arguments.workers)
+    chosen = corners.pick(_names(arguments.corners))
+    _needs_kit()
+    results = hand.characterise(chosen, record, arguments.out, workers=arguments.workers, progress=_progress)
     print(f"Hand models of {arguments.sizing}, fitted at every corner from single devices")
     print()
     print(hand.tables(results))
@@ -98,8 +114,9 @@ def hand_models(arguments) -> int:
 
 
 def mismatch_column(arguments) -> int:
-    chosen = [corner.name for corner in corners.pick(arguments.corners.split(","))]
-    results = mismatch.column(chosen, arguments.samples, arguments.config)
+    chosen = [corner.name for corner in corners.pick(_names(arguments.corners))]
+    spice.check_kit()
+    results = mismatch.column(chosen, arguments.samples, arguments.config, progress=_progress)
     limit = mismatch.COLUMN_LIMIT_MV
     print(f"bl_diff_mv of the column bench with mismatch, {arguments.samples} samples a corner, extracted netlists")
     print(f"{'corner':<10}{'mean':>10}{'sigma':>10}{'mean-3s':>10}  at least {limit:.0f} mV")
@@ -111,58 +128,149 @@ def mismatch_column(arguments) -> int:
     return 1 if missed else 0
 
 
+def replace_file(path: Path, text: str) -> None:
+    """Write through a temporary file and a rename, so that an interrupted write leaves the old file whole."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8") as file:
+            file.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
 def size(arguments) -> int:
-    sizing.dump(sizing.default(), arguments.out, header=STARTING_HEADER)
-    print("The optimiser is not built yet.")
-    print(f"wrote the starting sizing to {arguments.out}, with every cell device at "
-          f"{sizing.MIN_WIDTH_UM}/{sizing.MIN_LENGTH_UM} um and the driver sized from the word-line sweep")
+    text = sizing.dumps(sizing.default(), header=STARTING_HEADER)
+    print("The optimiser is not built yet, so this is the starting sizing.")
+    print()
+    if not arguments.write:
+        print(text, end="")
+        print()
+        print(f"{arguments.out} is left as it is; --write replaces it with this sizing")
+        return 0
+    replace_file(arguments.out, text)
+    print(_table(sizing.default()))
+    print()
+    print(f"wrote the starting sizing to {arguments.out}")
+    return 0
+
+
+def _names(text: str) -> list[str]:
+    return [name.strip() for name in text.split(",")]
+
+
+def count(least: int):
+    """An argparse type: a whole number of at least least."""
+    def parse(text: str) -> int:
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{value} is less than {least}")
+        return value
+    return parse
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument errors in one line, without the usage."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message} (see {self.prog} --help)\n")
+
+
+def plot_butterfly(arguments) -> int:
+    from aucell import plot
+
+    corner = corners.pick([arguments.corner])[0]
+    folder = arguments.folder or BUTTERFLY_RUNS / corner.name
+    out = arguments.out or Path("build/plot") / f"butterfly_{corner.name}.png"
+    plot.butterfly(folder, out, corner.vdd, title=arguments.title or f"butterfly bench at {corner.name}, {folder}")
+    print(f"wrote {out}")
     return 0
 
 
 def _parser() -> argparse.ArgumentParser:
-    parser = argparse.ArgumentParser(prog="aucell", description="Sizing tool for a 6T SRAM bitcell on sky130.")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="aucell", description="Sizing tool for a 6T SRAM bitcell on sky130.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+    every_corner = "every corner of the specification"
+
+    def sizing_option(command):
+        command.add_argument("--sizing", type=Path, default=SIZING, metavar="TOML",
+                             help="sizing to read (default: %(default)s)")
+
+    def corners_option(command, default, shown):
+        command.add_argument("--corners", default=default, metavar="LIST",
+                             help=f"comma-separated corner names, such as tt_room,sf_cold (default: {shown})")
+
+    def workers_option(command):
+        command.add_argument("--workers", type=count(1), default=spice.WORKERS, metavar="N",
+                             help="ngspice runs at once, one thread each (default: %(default)s)")
+
+    def out_option(command, default, what):
+        command.add_argument("--out", type=Path, default=Path(default), metavar="FOLDER",
+                             help=f"folder of the {what} (default: %(default)s)")
 
     command = commands.add_parser("draw", help="draw the layouts and schematics from a sizing")
-    command.add_argument("--sizing", type=Path, default=SIZING)
-    command.add_argument("--out", type=Path, default=Path("build"))
+    sizing_option(command)
+    out_option(command, "build", "gds/ and cells/ folders")
     command.set_defaults(run=draw)
 
     command = commands.add_parser("netlists", help="write only the schematics")
-    command.add_argument("--sizing", type=Path, default=SIZING)
-    command.add_argument("--out", type=Path, default=Path("cells"))
+    sizing_option(command)
+    out_option(command, "build/cells", "schematics; make netlists names cells/")
     command.set_defaults(run=netlists)
 
     command = commands.add_parser("benches", help="render the signoff decks of the benches")
-    command.add_argument("--out", type=Path, default=Path("benches"))
+    out_option(command, "build/benches", "decks; make netlists names benches/")
     command.set_defaults(run=benches)
 
     command = commands.add_parser("sweep", help="studies that are printed, not signed off")
-    studies = command.add_subparsers(dest="study", required=True)
+    studies = command.add_subparsers(dest="study", required=True, parser_class=Parser)
     study = studies.add_parser("wordline", help="read SNM against a forced word-line level at each corner")
-    study.add_argument("--corners", default=",".join(corners.load()))
-    study.add_argument("--sizing", type=Path, default=SIZING)
-    study.add_argument("--out", type=Path, default=Path("build/sweep/wordline"))
-    study.add_argument("--workers", type=int, default=spice.WORKERS)
+    corners_option(study, None, every_corner)
+    sizing_option(study)
+    out_option(study, "build/sweep/wordline", "runs, one a corner")
+    workers_option(study)
     study.set_defaults(run=wordline_sweep)
 
     command = commands.add_parser("hand", help="fit the hand models at each corner and set them beside ngspice")
-    command.add_argument("--sizing", type=Path, default=SIZING)
-    command.add_argument("--corners", default=",".join(corners.load()))
-    command.add_argument("--out", type=Path, default=Path("build/hand"))
-    command.add_argument("--workers", type=int, default=spice.WORKERS)
+    sizing_option(command)
+    corners_option(command, None, every_corner)
+    out_option(command, "build/hand", "runs, one a corner")
+    workers_option(command)
     command.set_defaults(run=hand_models)
 
     command = commands.add_parser("mc", help="mismatch samples of a bench through signoff sim, at corners of its own")
-    kinds = command.add_subparsers(dest="bench", required=True)
+    kinds = command.add_subparsers(dest="bench", required=True, parser_class=Parser)
     kind = kinds.add_parser("column", help="bl_diff_mv with mismatch, mean minus 3 sigma against 100 mV (case S3)")
-    kind.add_argument("--corners", default=",".join(mismatch.COLUMN_CORNERS))
-    kind.add_argument("--samples", type=int, default=mismatch.SAMPLES)
-    kind.add_argument("--config", type=Path, default=mismatch.CONFIG)
+    corners_option(kind, ",".join(mismatch.COLUMN_CORNERS), ",".join(mismatch.COLUMN_CORNERS))
+    kind.add_argument("--samples", type=count(2), default=mismatch.SAMPLES, metavar="N",
+                      help="mismatch samples a corner, at least 2 (default: %(default)s)")
+    kind.add_argument("--config", type=Path, default=mismatch.CONFIG, metavar="TOML",
+                      help="signoff configuration (default: %(default)s)")
     kind.set_defaults(run=mismatch_column)
 
-    command = commands.add_parser("size", help="write the sizing (for now the starting cell and the driver sized from the word-line sweep)")
-    command.add_argument("--out", type=Path, default=SIZING)
+    command = commands.add_parser("plot", help="pictures of a bench's own curves")
+    pictures = command.add_subparsers(dest="picture", required=True, parser_class=Parser)
+    picture = pictures.add_parser("butterfly", help="hold, read and write butterflies of one corner, with their squares")
+    picture.add_argument("--corner", default="tt_room", help="corner of the run (default: %(default)s)")
+    picture.add_argument("--folder", type=Path, metavar="FOLDER",
+                         help=f"run folder of the bench's curves (default: {BUTTERFLY_RUNS}/CORNER, "
+                              "as signoff run leaves it)")
+    picture.add_argument("--out", type=Path, metavar="PNG",
+                         help="picture to write (default: build/plot/butterfly_CORNER.png)")
+    picture.add_argument("--title", help="title over the panels (default: the corner and the folder)")
+    picture.set_defaults(run=plot_butterfly)
+
+    command = commands.add_parser("size", help="print the sizing, or write it with --write "
+                                               "(for now the starting cell and the driver sized from the word-line sweep)")
+    command.add_argument("--out", type=Path, default=SIZING, metavar="TOML",
+                         help="sizing file that --write replaces (default: %(default)s)")
+    command.add_argument("--write", action="store_true",
+                         help="replace --out with the sizing, through a temporary file and a rename (default: print only)")
     command.set_defaults(run=size)
 
     return parser
@@ -170,6 +278,8 @@ def _parser() -> argparse.ArgumentParser:
 
 def main(argv=None) -> int:
     arguments = _parser().parse_args(argv)
+    if getattr(arguments, "corners", "") is None:
+        arguments.corners = ",".join(corners.load())
     try:
         return arguments.run(arguments)
     except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,

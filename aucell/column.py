@@ -13,6 +13,9 @@ from aucell.snm import CurveError, read_table
 SETTINGS = spice.BENCHES["column"]
 FILE = "column.dat"
 
+# The transient must start at 0 and reach the deck's stop time within half a step, in s.
+END_TOLERANCE = spice.number(SETTINGS["step"]) / 2
+
 # The word line counts as settled when its last nanosecond moves less than this, in V.
 SETTLED_V = 5e-3
 SETTLING_S = 1e-9
@@ -36,15 +39,24 @@ class Transient:
     qb: np.ndarray
 
 
-def read_transient(path, rows: int = SETTINGS["rows"]) -> Transient:
+def read_transient(path, rows: int = SETTINGS["rows"], stop: float = spice.number(SETTINGS["stop"])) -> Transient:
     """Time, the selected word line, BL, BLB, the cell supply and every storage node."""
     data = read_table(path, 5 + 2 * rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
         raise CurveError(f"{Path(path)}: the time column does not increase")
+
+    # A run that stops early leaves whole lines, and may still hold the strobe.
+    if abs(time[0]) > END_TOLERANCE:
+        raise CurveError(f"{Path(path)}: the transient starts at {1e9 * time[0]:.5g} ns instead of 0 ns")
+    if time[-1] < stop - END_TOLERANCE:
+        raise CurveError(f"{Path(path)}: the transient stops at {1e9 * time[-1]:.5g} ns, "
+                         f"short of the deck's end at {1e9 * stop:.5g} ns")
+
     supply = data[:, 4]
     if np.ptp(supply) > 1e-9 or supply[0] <= 0:
         raise CurveError(f"{Path(path)}: the cell supply is not one positive level")
-    return Transient(data[:, 0], data[:, 1], data[:, 2], data[:, 3], float(supply[0]),
+    return Transient(time, data[:, 1], data[:, 2], data[:, 3], float(supply[0]),
                      data[:, 5::2].T, data[:, 6::2].T)
 
 

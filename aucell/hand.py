@@ -257,17 +257,30 @@ def fit_corner(corner: Corner, records: list[dict[str, float]]) -> tuple[dict[st
     return devices, leakages
 
 
-def characterise(corners: list[Corner], sizing: Sizing, folder, workers: int = spice.WORKERS) -> list[Characterisation]:
-    """Fit the models at every corner from the devices deck, and run the circuits they are compared with."""
+def characterise(corners: list[Corner], sizing: Sizing, folder, workers: int = spice.WORKERS,
+                 progress=None) -> list[Characterisation]:
+    """Fit the models at every corner from the devices deck, and run the circuits they are compared with.
+
+    progress, if given, is called with one line as each corner's run finishes.
+    """
     folder = Path(folder)
     supplies = {corner.vdd for corner in corners}
     if len(supplies) != 1:
         raise HandError("one devices deck serves one supply, and the corners differ in VDD")
     grid = biases(supplies.pop())
+    def finished(deck):
+        done = []
+
+        def report(corner):
+            done.append(corner)
+            if progress:
+                progress(f"{deck} deck at {corner} done, {len(done)} of {len(corners)} corners")
+        return report
+
     points = spice.batch_corners("devices", corners, [sizing], folder / "devices", ("vgs", "vds", "vsb", *ROLES),
-                                 points=len(grid), workers=workers, biases=grid)
+                                 points=len(grid), workers=workers, progress=finished("devices"), biases=grid)
     circuits = spice.batch_corners("hand", corners, [sizing], folder / "hand", HAND_FIGURES,
-                                   workers=workers, step=TRIP_STEP)
+                                   workers=workers, progress=finished("hand"), step=TRIP_STEP)
 
     results = []
     for corner in corners:
@@ -284,13 +297,16 @@ def characterise(corners: list[Corner], sizing: Sizing, folder, workers: int = s
 def tables(results: list[Characterisation]) -> str:
     """The fitted parameters, and each hand figure beside its simulation."""
     lines = ["Fitted parameters", ""]
-    lines.append(f"{'corner':<9}{'device':<8}{'Vt (V)':>8}{'body':>7}{'DIBL':>7}{'beta (uA)':>11}{'alpha':>7}"
-                 f"{'knee':>7}{'n':>6}{'theta':>7}{'I0 (A)':>11}{'n sub':>7}{'eta':>8}")
+    # Alpha, n and n sub are pure numbers. The knee's factor carries V^(1 - alpha/2).
+    lines.append(f"{'corner':<9}{'device':<8}{'Vt':>8}{'body':>7}{'DIBL':>7}{'beta':>11}{'alpha':>7}"
+                 f"{'knee':>11}{'n':>6}{'theta':>7}{'I0':>11}{'n sub':>7}{'eta':>8}")
+    lines.append(f"{'':<17}{'V':>8}{'V/V':>7}{'V/V':>7}{'uA/V^a':>11}{'1':>7}"
+                 f"{'V^(1-a/2)':>11}{'1':>6}{'1/V':>7}{'A':>11}{'1':>7}{'V/V':>8}")
     for result in results:
         for role in ROLES:
             device, leakage = result.devices[role], result.leakages[role]
             lines.append(f"{result.corner.name:<9}{role.upper():<8}{device.threshold:>8.3f}{device.body:>7.3f}"
-                         f"{device.dibl:>7.3f}{1e6 * device.current:>11.1f}{device.alpha:>7.3f}{device.saturation:>7.3f}"
+                         f"{device.dibl:>7.3f}{1e6 * device.current:>11.1f}{device.alpha:>7.3f}{device.saturation:>11.3f}"
                          f"{device.slope:>6.2f}{device.mobility:>7.3f}{leakage.current:>11.3e}{leakage.slope:>7.3f}"
                          f"{leakage.eta:>8.4f}")
 

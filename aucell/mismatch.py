@@ -73,9 +73,13 @@ def run_samples(bench: str, corner: str, count: int, config: Path = CONFIG) -> P
     return Path("build/signoff") / f"{config.stem}.sim.{bench}" / "spec"
 
 
-def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG) -> dict[str, Statistics]:
+def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, progress=None) -> dict[str, Statistics]:
+    if count < 2:
+        raise MismatchError(f"{count} samples a corner, fewer than the 2 a sigma needs")
     results = {}
-    for corner in corners:
+    for number, corner in enumerate(corners, 1):
+        if progress:
+            progress(f"column bench at {corner}, {count} samples through signoff sim, corner {number} of {len(corners)}")
         root = run_samples("column", corner, count, config)
         values = [sample_figure(folder / "post.log", "bl_diff_mv") for folder in sample_folders(root, "column", corner, count)]
         results[corner] = statistics(values)

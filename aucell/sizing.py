@@ -7,9 +7,20 @@ from pathlib import Path
 
 import tomli_w
 
-# The kit's nfet_01v8 and pfet_01v8 models have no bin below these.
+# Least gate width and length. 0.42 um is the kit's difftap.2 outside standard-cell areas
+# (nfet_01v8 is binned from 0.36 um, pfet_01v8 from 0.42 um), and 0.15 um is the least length
+# that both models bin.
 MIN_WIDTH_UM = 0.42
 MIN_LENGTH_UM = 0.15
+
+# Largest sizes, in um. A cell device at its largest width or length, with the others least,
+# already takes about the specification's 15 um2 of cell area. The driver and the column
+# circuit serve one row and one column of 16 cells, and their generators refuse sooner
+# whatever does not fit the row or column pitch.
+MAX_CELL_WIDTH_UM = 3.0
+MAX_CELL_LENGTH_UM = 1.0
+MAX_PERIPHERY_WIDTH_UM = 5.0
+MAX_PERIPHERY_LENGTH_UM = 2.0
 
 GRID_NM = 5
 
@@ -62,6 +73,19 @@ def _is_width(key: str) -> bool:
     return key.startswith("w")
 
 
+def _part(key: str) -> str:
+    return "cell" if key in CELL_KEYS else "periphery"
+
+
+def bounds(key: str) -> tuple[float, float]:
+    """The least and the largest size of a key, in um."""
+    if key in CELL_KEYS:
+        largest = MAX_CELL_WIDTH_UM if _is_width(key) else MAX_CELL_LENGTH_UM
+    else:
+        largest = MAX_PERIPHERY_WIDTH_UM if _is_width(key) else MAX_PERIPHERY_LENGTH_UM
+    return (MIN_WIDTH_UM if _is_width(key) else MIN_LENGTH_UM), largest
+
+
 def _checked_value(key: str, value) -> float:
     # bool is a subclass of int, so it must be refused by name.
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -69,14 +93,16 @@ def _checked_value(key: str, value) -> float:
     if not math.isfinite(value):
         raise SizingError(f"{key} = {value!r} is not a finite number")
 
-    if _is_width(key) and value < MIN_WIDTH_UM:
-        raise SizingError(
-            f"{key} = {value!r} um is narrower than the smallest binned width of {MIN_WIDTH_UM} um"
-        )
-    if not _is_width(key) and value < MIN_LENGTH_UM:
-        raise SizingError(
-            f"{key} = {value!r} um is shorter than the smallest binned length of {MIN_LENGTH_UM} um"
-        )
+    least, largest = bounds(key)
+    if value < least:
+        size = "narrower" if _is_width(key) else "shorter"
+        reason = ("the least gate width under difftap.2 outside standard-cell areas" if _is_width(key)
+                  else "the least binned length")
+        raise SizingError(f"{key} = {value!r} um is {size} than {reason}, {least} um")
+    if value > largest:
+        size = "wider" if _is_width(key) else "longer"
+        raise SizingError(f"{key} = {value!r} um is {size} than the largest {_part(key)} "
+                          f"{'width' if _is_width(key) else 'length'}, {largest} um")
 
     # A value on the grid is a whole number of nanometres, and that number is a multiple of the grid.
     nanometres = round(value * 1000)
@@ -100,7 +126,7 @@ def check(values: dict) -> Sizing:
 
 
 def starting() -> Sizing:
-    """Every device at the smallest width and length the models bin."""
+    """Every device at the least width and length."""
     return Sizing(**{key: MIN_WIDTH_UM if _is_width(key) else MIN_LENGTH_UM for key in KEYS})
 
 
@@ -113,7 +139,7 @@ COLUMN = {"wpc": 0.84, "lpc": 0.15, "weq": 0.42, "leq": 0.15, "wwe": 0.84, "lwe"
 
 
 def default() -> Sizing:
-    """The cell at the smallest binned sizes, with the driver sized from the word-line sweep."""
+    """The cell at the least sizes, with the driver sized from the word-line sweep."""
     return Sizing(**(starting().as_dict() | DRIVER | COLUMN))
 
 

@@ -7,9 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from aucell import spice
+
 PAIRS = ("hold", "read", "write")
 
-# The two curves of a pair must start and end within this of each other, in V.
+# The butterfly, word-line and srrv decks force the node from this far below VSS to this far above VDD, in V.
+# The srrv deck takes the same value from a setting of its own.
+OVERSHOOT = float(spice.BENCHES["butterfly"]["overshoot"])
+
+# A curve must reach each end of the deck's sweep, and the two curves of a pair each other's ends, within this, in V.
 RANGE_TOLERANCE = 1e-3
 
 # A fall of the write gap smaller than this, in V, is taken as round-off.
@@ -60,13 +66,23 @@ def read_table(path, columns: int) -> np.ndarray:
     return np.array(rows)
 
 
-def read_curve(path) -> tuple[np.ndarray, np.ndarray]:
-    """The forced and output columns of a butterfly curve."""
+def read_curve(path, supply: float) -> tuple[np.ndarray, np.ndarray]:
+    """The forced and output columns of a butterfly curve from a deck that sweeps the forced node
+    from OVERSHOOT below VSS to OVERSHOOT above the supply."""
     data = read_table(path, 3)
     forced, output = data[:, 1], data[:, 2]
     if np.any(np.diff(forced) <= 0):
         step = int(np.argmax(np.diff(forced) <= 0))
         raise CurveError(f"{Path(path)}: the forced axis does not increase after {forced[step]:.6g} V")
+
+    # A run that stops early leaves whole lines, and two curves cut alike still agree at their ends.
+    low, high = -OVERSHOOT, supply + OVERSHOOT
+    if forced[0] > low + RANGE_TOLERANCE:
+        raise CurveError(f"{Path(path)}: the forced axis starts at {forced[0]:.5g} V, "
+                         f"after the sweep's start at {low:.5g} V")
+    if forced[-1] < high - RANGE_TOLERANCE:
+        raise CurveError(f"{Path(path)}: the forced axis stops at {forced[-1]:.5g} V, "
+                         f"short of the sweep's end at {high:.5g} V")
     return forced, output
 
 
@@ -191,11 +207,11 @@ def wnm(curve_a, curve_b) -> float:
     return float(side[neck])
 
 
-def pair_margin(margin, stem: Path) -> float:
-    """A margin in V from the curve files stem_a.dat and stem_b.dat."""
+def pair_margin(margin, stem: Path, supply: float) -> float:
+    """A margin in V from the curve files stem_a.dat and stem_b.dat, swept to OVERSHOOT above the supply."""
     stem = Path(stem)
-    curve_a = read_curve(stem.parent / f"{stem.name}_a.dat")
-    curve_b = read_curve(stem.parent / f"{stem.name}_b.dat")
+    curve_a = read_curve(stem.parent / f"{stem.name}_a.dat", supply)
+    curve_b = read_curve(stem.parent / f"{stem.name}_b.dat", supply)
     try:
         return margin(curve_a, curve_b)
     except CurveError as error:
@@ -205,24 +221,28 @@ def pair_margin(margin, stem: Path) -> float:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="aucell.snm", description="Noise margins from butterfly curves.")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("butterfly", help="hold and read SNM and WNM from the six curves of the deck")
+    command = commands.add_parser(
+        "butterfly", help="hold and read SNM and WNM from the six curves of the deck",
+        description="The supply comes from SIGNOFF_VDD, which signoff sets for the post script.",
+    )
     command.add_argument("folder", metavar="DIR", type=Path)
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder
     files = [folder / f"{pair}_{side}.dat" for pair in PAIRS for side in "ab"]
     try:
+        supply = spice.signoff_vdd()
         if not any(path.exists() for path in files):
             raise CurveError(
                 f"no curve files in {folder}: the deck writes them only when its state_mv is at "
                 f"least VDD/2, so a balanced cell leaves none"
             )
         figures = {
-            "hold_snm_mv": pair_margin(snm, folder / "hold"),
-            "read_snm_mv": pair_margin(snm, folder / "read"),
-            "wnm_mv": pair_margin(wnm, folder / "write"),
+            "hold_snm_mv": pair_margin(snm, folder / "hold", supply),
+            "read_snm_mv": pair_margin(snm, folder / "read", supply),
+            "wnm_mv": pair_margin(wnm, folder / "write", supply),
         }
-    except CurveError as error:
+    except (CurveError, spice.SpiceError) as error:
         print(f"aucell.snm: error: {error}", file=sys.stderr)
         return 2
 

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -50,9 +51,20 @@ COMMANDS = {
     "qcrit": {"rise": 10e-12, "fall": 100e-12, "start": 200e-12, "settle": 2e-9},
 }
 
+# scale factors of the settings
+SCALES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+def number(text) -> float:
+    """A setting such as 9n or 5m, a number with an optional scale and no unit. ValueError for anything else."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", str(text).strip().lower())
+    if not found:
+        raise ValueError(f"{text!r} is not a number with a scale")
+    return float(found[1]) * SCALES.get(found[2], 1.0)
 
 
 def printed_once(text: str, name: str) -> float:
@@ -69,16 +81,28 @@ def printed_once(text: str, name: str) -> float:
     return value
 
 
+def signoff_vdd() -> float:
+    """The supply of the corner that signoff runs a bench at."""
+    try:
+        vdd = os.environ["SIGNOFF_VDD"]
+    except KeyError:
+        raise SpiceError("SIGNOFF_VDD is not set; the bench runs under signoff") from None
+    try:
+        value = float(vdd)
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a positive supply")
+    return value
+
+
 def command_inputs() -> tuple[str, str, str, float]:
     """The header, netlist, run folder and supply that signoff hands a command bench."""
     try:
-        header, cells, folder, vdd = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD"))
+        header, cells, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
     except KeyError as error:
         raise SpiceError(f"{error.args[0]} is not set; the bench runs under signoff") from None
-    try:
-        return header, cells, folder, float(vdd)
-    except ValueError:
-        raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a number") from None
+    return header, cells, folder, signoff_vdd()
 
 
 def command_bench(program: str, measure, errors: tuple = ()) -> int:
@@ -120,6 +144,29 @@ def write_benches(folder) -> list[Path]:
     return written
 
 
+def check_ngspice() -> None:
+    """Fail before the first run when ngspice or stdbuf cannot be started."""
+    for program in ("ngspice", "stdbuf"):
+        if shutil.which(program) is None:
+            raise SpiceError(f"{program} is not on PATH")
+
+
+def check_kit(kit_root=None) -> Path:
+    """The kit's root, from PDK_ROOT unless given, checked to hold the model library."""
+    if kit_root is None:
+        value = os.environ.get("PDK_ROOT", "")
+        if not value:
+            raise SpiceError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+        where = f"PDK_ROOT = {value}"
+    else:
+        value = kit_root
+        where = f"the kit root {value}"
+    root = Path(value)
+    if not (root / KIT_LIBRARY).is_file():
+        raise SpiceError(f"{where} holds no {KIT_LIBRARY}, so it is not the folder that holds sky130A")
+    return root
+
+
 def model_cards(process: str, kit_root=None) -> list[str]:
     """The .param and .include lines of the kit's section for a process, with whole paths.
 
@@ -128,8 +175,7 @@ def model_cards(process: str, kit_root=None) -> list[str]:
     """
     if process not in PROCESSES:
         raise SpiceError(f"process {process!r} is not one of the kit's sections {', '.join(PROCESSES)}")
-    root = Path(kit_root or os.environ.get("PDK_ROOT", ""))
-    library = root / KIT_LIBRARY
+    library = check_kit(kit_root) / KIT_LIBRARY
     try:
         text = library.read_text(encoding="utf-8")
     except OSError as error:
@@ -150,7 +196,7 @@ def model_cards(process: str, kit_root=None) -> list[str]:
 def library_call(process: str, kit_root=None) -> list[str]:
     """The kit's own .lib call for a process, which loads every model file of the combined library."""
     model_cards(process, kit_root)
-    library = Path(kit_root or os.environ.get("PDK_ROOT", "")) / KIT_LIBRARY
+    library = check_kit(kit_root) / KIT_LIBRARY
     return [f".lib {library} {process}"]
 
 
@@ -161,6 +207,7 @@ def _execute(deck: str, folder: Path, name: str, init: bool = True) -> tuple[int
     if init:
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n", encoding="utf-8")
     (folder / f"{name}.sp").write_text(deck, encoding="utf-8")
+    check_ngspice()
 
     # ngspice buffers its standard output in a pipe, so an error on standard error would land
     # out of order. Line buffering keeps each error beside the candidate that made it.
@@ -274,12 +321,21 @@ def batch(name: str, corner: Corner, candidates: list[Sizing], folder, names, po
 
 
 def batch_corners(name: str, corners: list[Corner], candidates: list[Sizing], folder, names, points: int = 1,
-                  workers: int = WORKERS, **values) -> dict[str, list[list[dict[str, float]]]]:
-    """The batch form at several corners, one run folder and one ngspice thread a corner."""
+                  workers: int = WORKERS, progress=None, **values) -> dict[str, list[list[dict[str, float]]]]:
+    """The batch form at several corners, one run folder and one ngspice thread a corner.
+
+    progress, if given, is called with each corner's name as its run finishes.
+    """
     folder = Path(folder)
+
+    def one(corner):
+        records = batch(name, corner, candidates, folder / corner.name, names, points, **values)
+        if progress:
+            progress(corner.name)
+        return records
+
     with ThreadPoolExecutor(workers) as pool:
-        jobs = {corner.name: pool.submit(batch, name, corner, candidates, folder / corner.name, names, points, **values)
-                for corner in corners}
+        jobs = {corner.name: pool.submit(one, corner) for corner in corners}
         return {corner: job.result() for corner, job in jobs.items()}
 
 

@@ -36,9 +36,12 @@ def bisect(keeps: Callable[[float], bool], bottom: float, top: float, steps: int
     return high
 
 
-def keeps_both(stem: Path) -> bool:
-    """Whether the read curves stem_a.dat and stem_b.dat keep both states."""
-    return snm.pair_margin(snm.keeps_both, stem)
+def keeps_both(stem: Path, vdd: float) -> bool:
+    """Whether the read curves stem_a.dat and stem_b.dat keep both states.
+
+    Every step sweeps the forced node to just above the full VDD, whatever its cell supply.
+    """
+    return snm.pair_margin(snm.keeps_both, stem, vdd)
 
 
 def state_mv(output: str) -> float:
@@ -71,7 +74,7 @@ class Steps:
     def keeps(self, supply: float) -> bool:
         if supply not in self.known:
             _, stem = self.run(supply)
-            self.known[supply] = keeps_both(stem)
+            self.known[supply] = keeps_both(stem, self.vdd)
         return self.known[supply]
 
     def measure(self) -> dict[str, float]:
@@ -81,7 +84,7 @@ class Steps:
         if state < 500 * self.vdd:
             raise RetentionError(f"the cell holds no state at full supply (state_mv = {state:.1f} mV, below VDD/2), "
                                  "so the run wrote no curves")
-        self.known[self.vdd] = keeps_both(top)
+        self.known[self.vdd] = keeps_both(top, self.vdd)
         lowest = bisect(self.keeps, BOTTOM_V, self.vdd)
         return {"state_mv": state, "srrv_mv": 1000 * (self.vdd - lowest)}
 

@@ -23,7 +23,7 @@ def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[float]:
     margins = []
     for index, level in enumerate(levels):
         try:
-            margins.append(snm.pair_margin(snm.snm, folder / f"candidate0_read_{index}"))
+            margins.append(snm.pair_margin(snm.snm, folder / f"candidate0_read_{index}", corner.vdd))
         except snm.CurveError as error:
             raise snm.CurveError(f"{corner.name} at a word line of {level} V: {error}") from None
     return margins

@@ -6,22 +6,35 @@ from pathlib import Path
 
 import numpy as np
 
+from aucell import spice
 from aucell.snm import CurveError, read_table
 
-SWEEPS = ("bit_line", "word_line")
+# Each sweep, and whether it falls from the cell supply to 0 or rises from 0 to the cell supply.
+SWEEPS = {"bit_line": True, "word_line": False}
 COLUMNS = 4
 
+# A sweep must reach each of its ends within half a step, in V.
+END_TOLERANCE = spice.number(spice.BENCHES["write"]["step"]) / 2
 
-def read_sweep(path) -> tuple[np.ndarray, np.ndarray, np.ndarray, float]:
+
+def read_sweep(path, falling: bool) -> tuple[np.ndarray, np.ndarray, np.ndarray, float]:
     """The swept level, Q, QB and the cell supply of a write sweep."""
     data = read_table(path, COLUMNS)
-    steps = np.diff(data[:, 0])
+    levels = data[:, 0]
+    steps = np.diff(levels)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise CurveError(f"{Path(path)}: the swept level does not run one way")
     supply = data[:, 3]
     if np.ptp(supply) > 1e-9 or supply[0] <= 0:
         raise CurveError(f"{Path(path)}: the cell supply is not one positive level")
-    return data[:, 0], data[:, 1], data[:, 2], float(supply[0])
+
+    # A run that stops early leaves whole lines, which read as a sweep of their own.
+    start, end = (supply[0], 0.0) if falling else (0.0, supply[0])
+    if abs(levels[0] - start) > END_TOLERANCE:
+        raise CurveError(f"{Path(path)}: the sweep starts at {levels[0]:.5g} V instead of {start:.5g} V")
+    if abs(levels[-1] - end) > END_TOLERANCE:
+        raise CurveError(f"{Path(path)}: the sweep stops at {levels[-1]:.5g} V instead of {end:.5g} V")
+    return levels, data[:, 1], data[:, 2], float(supply[0])
 
 
 def flip_level(levels, q, qb, supply: float) -> float:
@@ -52,8 +65,8 @@ def figures(folder) -> dict[str, float]:
                          "least VDD/2, so a balanced cell leaves none")
 
     results = {}
-    for sweep, path in zip(SWEEPS, paths):
-        levels, q, qb, supply = read_sweep(path)
+    for (sweep, falling), path in zip(SWEEPS.items(), paths):
+        levels, q, qb, supply = read_sweep(path, falling)
         try:
             level = flip_level(levels, q, qb, supply)
         except CurveError as error:

@@ -77,7 +77,7 @@ The deck ``benches/butterfly.sp`` is rendered from ``templates/butterfly.sp.j2``
 
 The write condition sets BL at 0 for inverter A and BLB at VDD for inverter B, as "A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section III.A sets them.
 
-The deck writes the six curves with ``wrdata``, and ``aucell.snm`` reads them as the bench's ``post``. It takes each pair in the plane of QB and Q and measures the distance between the two curves along every line of slope 1, which is the 45-degree rotation of the usual method. The sign changes of that distance are the crossings of the curves, and a lobe lies between two neighbouring crossings. The largest square in a lobe has the largest distance in it as its side. The SNM is the smallest lobe, and a pair with fewer than two lobes gives zero. The output curve may rise or fall anywhere. Only a forced axis that does not increase, a value that is not finite, or a missing, empty, truncated or non-numeric file is refused, and the post script then exits non-zero and prints no figure.
+The deck writes the six curves with ``wrdata``, and ``aucell.snm`` reads them as the bench's ``post``. It takes each pair in the plane of QB and Q and measures the distance between the two curves along every line of slope 1, which is the 45-degree rotation of the usual method. The sign changes of that distance are the crossings of the curves, and a lobe lies between two neighbouring crossings. The largest square in a lobe has the largest distance in it as its side. The SNM is the smallest lobe, and a pair with fewer than two lobes gives zero. The output curve may rise or fall anywhere. Only a forced axis that does not increase, a value that is not finite, or a missing, empty, truncated or non-numeric file is refused, and the post script then exits non-zero and prints no figure. A curve whose forced axis stops more than 1 mV short of either end of the deck's sweep, with VDD taken from signoff's ``SIGNOFF_VDD``, is refused as well, even when both curves of a pair stop at the same line.
 
 The write curves of a writable cell cross once, at the new state. Walking from that crossing along the longer side, the distance first widens over the new state's lobe, then narrows to a neck where the old state was, and may widen again beyond it. The WNM is the least distance after the first fall, the smallest square between the two curves of Section III.A of the reference. A pair with three crossings is a cell that cannot be written, and it gives zero. A distance that never falls, or that still falls at the end of the range, is refused.
 
@@ -149,7 +149,7 @@ The deck ``benches/write.sp`` is rendered from ``templates/write.sp.j2`` by ``au
      - VDD
      - forced through a switch, 0 up to VDD in 1 mV steps
 
-A DC sweep starts each point from the solution of the one before, so it follows the stored state until that state disappears. The deck writes both sweeps with ``wrdata``, and ``aucell.write`` reads them as the bench's ``post``. The flip is the first swept level at which Q - QB has changed sign. The figure therefore lies within one step past the true flip, on the side of less margin. A sweep must start with Q - QB of at least VDD/2 and must stay flipped once it has flipped. A sweep in which the cell never flips gives no figure, because the end of a sweep is not a flip. ``write_trip_mv`` is the BL level of the flip, and ``wlvm_mv`` is VDD minus the word-line level of the flip.
+A DC sweep starts each point from the solution of the one before, so it follows the stored state until that state disappears. The deck writes both sweeps with ``wrdata``, and ``aucell.write`` reads them as the bench's ``post``. The flip is the first swept level at which Q - QB has changed sign. The figure therefore lies within one step past the true flip, on the side of less margin. A sweep must start with Q - QB of at least VDD/2 and must stay flipped once it has flipped. A sweep in which the cell never flips gives no figure, because the end of a sweep is not a flip. A sweep that does not run all the way between VDD and 0 is refused, even when it has already flipped. ``write_trip_mv`` is the BL level of the flip, and ``wlvm_mv`` is VDD minus the word-line level of the flip.
 
 The flip finder is checked against a second simulation. ``tests/cases/write/transient.sp`` writes the cell with the word line from the driver for 100 ns while BL is held at one level. At tt_room on the schematics, BL held 20 mV below the bench's write trip must flip the cell, and BL held 20 mV above it must not.
 
@@ -158,7 +158,7 @@ SRRV
 
 SRRV is VDD minus the lowest cell supply at which the cell keeps both states during a read with assist. The bit lines and the periphery stay at VDD, and the word line comes from the driver with RA high. A symmetric cell loses its states through a pitchfork, so a DC sweep of the cell supply shows no jump. The bench therefore bisects the cell supply and runs the read butterfly at each step. Each step needs the extractor's answer before the next one, and a ``post`` script runs only once after the whole deck. srrv is therefore a signoff ``command`` bench, ``aucell.srrv``. It renders each step's deck from ``templates/srrv.sp.j2`` on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and reads the curves with the functions of ``aucell.snm`` after each step, so no second extractor is written in control language.
 
-The first run is at full supply. It takes ``state_mv`` from the hold operating point with the word line low, and then runs the read butterfly as the top of the bracket. Near the boundary abs(Q - QB) falls far below VDD/2 while the state still holds, so each later step is judged by its butterfly only. The bracket runs from 0.4 V to VDD. If the cell loses a state already at VDD, or keeps both at 0.4 V, the bench exits non-zero rather than print an edge value. Then 11 bisection steps halve the bracket to 0.68 mV. The bench prints ``state_mv`` and ``srrv_mv``. Any ngspice error, any missing or garbled curve file and any failed bracket make it exit non-zero with no figure.
+The first run is at full supply. It takes ``state_mv`` from the hold operating point with the word line low, and then runs the read butterfly as the top of the bracket. Near the boundary abs(Q - QB) falls far below VDD/2 while the state still holds, so each later step is judged by its butterfly only. The bracket runs from 0.4 V to VDD. If the cell loses a state already at VDD, or keeps both at 0.4 V, the bench exits non-zero rather than print an edge value. Then 11 bisection steps halve the bracket to 0.68 mV. The bench prints ``state_mv`` and ``srrv_mv``. Any ngspice error, any missing or garbled curve file and any failed bracket make it exit non-zero with no figure. Note that every step sweeps the forced node to the same end as the first run, above the full VDD whatever its cell supply, and a step whose curves stop short of it is refused.
 
 A step keeps both states when its read butterfly has a stable crossing on each side of the diagonal, one with Q above QB and one with Q below it. The crossings alternate between stable points and saddles, and the outer two are stable because the forced node runs from 0.1 V below VSS to 0.1 V above VDD. The forced node must reach above the cell supply, because the access device lifts the high node above a lowered supply. Note that a count of lobes would not serve here. Below about 1.4 V of cell supply the read butterfly gains a third stable point near Q = QB, as case D5 in "Design review" describes. Once the weaker state has gone, that point and the stronger state still make two lobes.
 
@@ -225,7 +225,7 @@ The column bench reads one cell on a bit-line pair of 16 rows, as the array will
 
 WE, D and DB stay at VSS, so the write stacks are off and load the pair with their junctions and their gate overlap only. This is case S2 in "Design review". The periphery, with the drivers and the column circuit, has its own supply, as in the other benches.
 
-The transient goes to ``aucell.column``, the bench's ``post`` script. It takes the word line's read level as its value at the end of the run, and it fails when the word line still moves more than 5 mV over the last nanosecond. The half point is when the word line first rises through half of that level after 3 ns. The strobe is 2 ns after the half point, and it must lie inside the run. The bench prints four figures.
+The transient goes to ``aucell.column``, the bench's ``post`` script. It takes the word line's read level as its value at the end of the run, and it fails when the word line still moves more than 5 mV over the last nanosecond. The half point is when the word line first rises through half of that level after 3 ns. The strobe is 2 ns after the half point, and it must lie inside the run. A transient that stops short of the end of the run is refused, even when it already holds the strobe. The bench prints four figures.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +327,7 @@ A double-exponential current pulse starts 200 ps into the run, when the cell has
 
 Each step needs the outcome of the one before, so qcrit is a signoff ``command`` bench, ``aucell.qcrit``, like srrv. It renders each step's deck from ``templates/qcrit.sp.j2`` on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The bisection works on the logarithm of the charge between 0.1 fC and 100 fC. The top charge must flip the cell and the bottom charge must not, or the bench exits non-zero with a message that names the mechanism and the charge. Ten steps then narrow the bracket to a ratio of 1000^(1/1024), about 0.7%, and the figure is the lowest charge found to flip the cell. It lies at most 0.7% above the true critical charge.
 
-Every step prints ``state_mv``, abs(Q - QB) one rise time before the pulse. A step whose ``state_mv`` is below VDD/2 prints no end state, so a deck that lost its start state gives nothing to judge. The bench exits non-zero with no figure on such a step, on an end state within VDD/2 of zero, on any ngspice error and on a value that is missing, printed twice or not a number.
+Every step prints ``state_mv``, abs(Q - QB) one rise time before the pulse. A step whose ``state_mv`` is below VDD/2 prints no end state, so a deck that lost its start state gives nothing to judge. The bench exits non-zero with no figure on such a step, on an end state within VDD/2 of zero, on any ngspice error and on a value that is missing, printed twice or not a number. A transient that stops before the end of the run leaves the end state unmeasured, and ngspice's failed measure voids the step.
 
 .. list-table::
    :header-rows: 1

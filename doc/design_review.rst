@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review and our own five. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review, our own seven and the ten of the trial. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - medium
      - None. The fault is kept as written and the design is not made weaker to catch it. It is measured on the extracted design and listed with its numbers if it is not caught.
      - The halved pull-down ``[[fault]]`` entry.
-     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um) still gives an extracted read SNM of 194 mV at sf_hot, the least over the eleven corners, from ``signoff sim signoff/sram6t.toml butterfly --samples 0`` on a copy of commit 8ebc625 with that length.
+     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, below the least gate width of 0.42 um under the kit's difftap.2 outside standard-cell areas, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um) still gives an extracted read SNM of 194 mV at sf_hot, the least over the eleven corners, from ``signoff sim signoff/sram6t.toml butterfly --samples 0`` on a copy of commit 8ebc625 with that length.
    * - E2
      - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
      - medium
@@ -154,6 +154,78 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - A step keeps both states when its read butterfly has a stable crossing on each side of the diagonal. Under an offset the third point moves toward the stronger state's side (to +77 mV at 1.08 V with the 20 mV offset), so it cannot stand in for the lost state. The rule is in "Benches", section SRRV.
      - ``test_two_lobes_without_the_weaker_state_are_not_both`` and ``test_a_third_state_near_the_diagonal_still_keeps_both`` in ``tests/test_snm.py`` on curves written by ``scripts/snm_cases.py``, the SRRV method test, and the ``lobe_count`` ``[[fault]]`` entry.
+     - Built.
+   * - D6
+     - The diffusion jog between pull-down and access device is drawn for a wider pull-down only. With the access device wider (wa = 0.5 um at wn = 0.42 um) the cell fails Magic's poly.7.
+     - medium
+     - None yet. The signed-off cell has wn = wa and no jog. The jog must follow either width before the optimiser draws such cells.
+     - ``test_cell_is_clean_in_magic`` in ``tests/test_layout.py``, whose case ``wide_access`` is a listed miss.
+     - Open, listed in ``signoff/pending``.
+   * - D7
+     - The diffusions of side B have no p-tap between the n-well stripes, so in a column of 16 cells they reach a tap only beyond the stripes' ends. Magic's LU.2 fails there from wp = 0.46 um, wn or wa = 0.50 um, ln = 0.17 um, lp = 0.165 um or la = 0.225 um. The signed-off cell passes.
+     - high
+     - None yet. Side B needs a tap of its own before the array is drawn.
+     - ``test_column_of_16_cells_keeps_its_latch_up_taps`` in ``tests/test_layout.py``, whose case ``wide_pull_up`` is a listed miss.
+     - Open, listed in ``signoff/pending``.
+   * - U1
+     - Both butterfly curves of a pair cut at the same line (200 to 380 of 402 lines) gave a margin of 0 mV and exit 0, because the extractor compared the two curves' ends only. A broken run read as a dead cell. The write, srrv and column readers took a sweep or transient that stopped short in the same way.
+     - high
+     - Each reader refuses a curve whose forced axis, or a transient whose time, stops more than its tolerance short of either end of the deck's sweep or run. The qcrit bench already refused an early end through ngspice's failed measure.
+     - ``test_a_pair_cut_at_the_same_line_is_refused`` and ``test_the_sweep_must_reach_both_ends_within_a_millivolt`` in ``tests/test_snm.py``, ``test_a_pair_cut_at_the_same_line_names_the_candidate`` in ``tests/test_batch_butterfly.py``, ``test_a_sweep_that_stops_short_fails`` in ``tests/test_write.py``, ``test_curves_cut_at_the_same_line_fail_the_bench`` in ``tests/test_srrv.py``, ``test_a_transient_must_run_from_0_to_the_decks_end`` in ``tests/test_column.py`` and ``test_a_step_whose_transient_ends_early_prints_no_figures`` in ``tests/test_qcrit.py``.
+     - Built. The leakage bench is an operating point with no reader, so it has no sweep to cut.
+   * - U2
+     - ``aucell size`` replaced an edited ``design/sizing.toml`` with the starting sizing, with exit 0 and no backup.
+     - high
+     - The command prints the sizing and writes only with ``--write``, through a temporary file and a rename.
+     - ``test_size_leaves_the_sizing_alone_without_write`` and ``test_interrupted_write_leaves_the_old_sizing_whole`` in ``tests/test_cli.py``.
+     - Built.
+   * - U3
+     - ``aucell netlists`` wrote into the committed ``cells/`` by default, so a sizing with a slip of units rewrote ``cells/sram6t_cell.spice``.
+     - medium
+     - ``aucell netlists`` and ``aucell benches`` write into ``build/`` by default. ``make netlists`` names ``cells/`` and ``benches/``.
+     - ``test_netlists_and_benches_write_into_build_by_default`` in ``tests/test_cli.py``.
+     - Built.
+   * - U4
+     - Sizes had no upper bound. wn = 1e9 drew a GDS whose coordinates wrapped, and wn = 42 was taken. The lower bound's message named a model bin that does not exist for nfet_01v8.
+     - high
+     - ``aucell.sizing`` holds a least and a largest size for each key with their reasons, and refuses a size outside them in one line that names the key, the value and the bound. The cell generator was mended so that every shape lies inside the pitch up to the largest sizes, with the signed-off cell unchanged.
+     - ``test_every_bound_refuses_one_grid_step_past_and_takes_the_bound``, ``test_slip_of_units_is_refused_with_its_bound`` and ``test_least_width_names_difftap_2`` in ``tests/test_sizing.py``, ``test_draw_refuses_a_width_past_its_bound_in_one_line`` in ``tests/test_cli.py``, and ``test_cell_lies_within_its_boundary``, ``test_cell_keeps_half_spacing_from_its_edges``, ``test_signed_cell_is_unchanged`` and ``test_periphery_at_each_bound_is_drawn_inside_its_boundary_or_refused`` in ``tests/test_layout_bounds.py``.
+     - Built. D6 and D7 remain open within the bounds.
+   * - U5
+     - Without ngspice on PATH, ``aucell hand`` and ``aucell.benchmark`` reported a count of missing records, and only the run log named the cause.
+     - medium
+     - Each command that simulates checks for ngspice before its first run, and so does every run.
+     - ``test_missing_ngspice_is_named``, ``test_missing_ngspice_is_named_by_the_benchmark`` and ``test_a_run_checks_for_ngspice_first`` in ``tests/test_cli.py``.
+     - Built.
+   * - U6
+     - ``--workers 0`` and ``--workers -1`` ended in a traceback. ``aucell mc column`` with one or fewer samples passed signoff's own message, or ran signoff before it refused.
+     - low
+     - Counts are checked as the arguments are read, with a one-line message.
+     - ``test_bad_counts_are_refused_as_the_arguments_are_read`` and ``test_mismatch_refuses_one_sample_before_signoff`` in ``tests/test_cli.py``.
+     - Built.
+   * - U7
+     - With PDK_ROOT unset, ``sweep`` and ``hand`` failed on the model library without naming PDK_ROOT. With PDK_ROOT at an empty folder, ``mc column`` ended in a long signoff dump about Magic.
+     - medium
+     - Every command that needs the kit checks PDK_ROOT once before any run and names it.
+     - ``test_unset_kit_root_is_named`` and ``test_kit_root_without_the_kit_is_named`` in ``tests/test_cli.py``.
+     - Built.
+   * - U8
+     - No option had a help text or a shown default, the README did not say where the command is, and the hand table gave beta in uA and no units for five parameters.
+     - low
+     - Every option has a help line with its default, the README names ``.venv/bin/aucell``, and the hand table has a row of units.
+     - ``test_every_option_has_a_help_line_with_its_default``, ``test_corners_option_says_comma_separated`` and ``test_hand_table_gives_every_parameter_a_unit`` in ``tests/test_cli.py``.
+     - Built.
+   * - U9
+     - ``make bench`` and the spec check in ``make test`` ran for minutes without a line.
+     - low
+     - aucell's long commands print one progress line on standard error as each corner or job finishes. ``make test`` says before signoff starts that it prints nothing until its report, and the README says so too.
+     - ``test_sweep_prints_a_line_per_finished_corner`` and ``test_hand_prints_a_line_per_finished_corner`` in ``tests/test_cli.py``.
+     - Built.
+   * - U10
+     - Butterfly curves could not be seen as pictures.
+     - low
+     - ``aucell plot butterfly`` draws the hold, read and write pairs of one corner from the bench's own curves with their squares. Two such pictures are in "Benches", section Butterfly.
+     - ``tests/test_plot.py``, which holds each drawn square's side equal to the extractor's figure.
      - Built.
 
 Found sound

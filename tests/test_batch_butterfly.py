@@ -34,8 +34,9 @@ def two_candidates(tmp_path_factory):
     return folder, butterfly.run(TT_ROOM, [sizing.default(), cr2()], folder)
 
 
-def test_batch_agrees_with_the_signoff_deck(tmp_path, capsys):
+def test_batch_agrees_with_the_signoff_deck(tmp_path, capsys, monkeypatch):
     # A second simulation of the same figures, through the committed cells and aucell.snm as signoff runs them.
+    monkeypatch.setenv("SIGNOFF_VDD", str(TT_ROOM.vdd))
     folder = tmp_path / "signoff"
     output = spice.run(spice.standalone(spice.render("butterfly"), "tt", 27, ROOT / "cells"), folder)
     v_wl_mv = printed(output)["v_wl_mv"]
@@ -122,9 +123,20 @@ def test_missing_figure_fails(bench_curves):
         butterfly.figures(TT_ROOM, [[record]], bench_curves)
 
 
+@pytest.mark.parametrize("pair", snm.PAIRS)
+def test_a_pair_cut_at_the_same_line_names_the_candidate(bench_curves, pair):
+    for side in "ab":
+        path = butterfly.curve_file(bench_curves, 0, pair, side)
+        path.write_text("".join(path.read_text().splitlines(keepends=True)[:250]))
+    record = {"state_mv": 1800.0, "v_wl_mv": 1600.0, "driver_read_ua": 60.0}
+    with pytest.raises(snm.CurveError, match=rf"tt_room, candidate 0, {pair} curves: .*candidate0_{pair}_a\.dat: "
+                       r"the forced axis stops at 1\.14 V, short of the sweep's end at 1\.9 V$"):
+        butterfly.figures(TT_ROOM, [[record]], bench_curves)
+
+
 def test_stale_curves_are_removed_before_the_run(tmp_path):
     stale = butterfly.curve_file(tmp_path, 0, "hold", "a")
     stale.write_text("stale\n")
-    with pytest.raises(spice.SpiceError, match="cannot read the kit"):
+    with pytest.raises(spice.SpiceError, match="nokit holds no"):
         butterfly.run(TT_ROOM, [sizing.default()], tmp_path, kit_root=tmp_path / "nokit")
     assert not stale.exists()

@@ -25,7 +25,8 @@ def test_committed_deck_is_fresh():
     assert committed.splitlines()[1] == "* rendered by aucell benches from templates/butterfly.sp.j2; do not edit"
 
 
-def test_bench_at_tt_room(tmp_path, capsys):
+def test_bench_at_tt_room(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     folder, output = run_bench(tmp_path, spice.render("butterfly"))
     printed = figures(output)
     assert printed["state_mv"] > 1700
@@ -38,7 +39,8 @@ def test_bench_at_tt_room(tmp_path, capsys):
     assert margins["wnm_mv"] > 0
 
 
-def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys):
+def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     # A second simulation of the read SNM: the cell alone, with the word line forced to the
     # level that the bench's driver gave.
     folder, output = run_bench(tmp_path, spice.render("butterfly"))
@@ -53,7 +55,8 @@ def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys):
     assert margins[1] < margins[0] - 0.03
 
 
-def test_balanced_cell_prints_no_figures(tmp_path, capsys):
+def test_balanced_cell_prints_no_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     deck = spice.render("butterfly")
     assert ".nodeset" in deck
     balanced = "\n".join(line for line in deck.splitlines() if not line.startswith(".nodeset"))
@@ -83,8 +86,8 @@ def test_unknown_process_fails():
 
 
 def test_missing_kit_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="cannot read"):
-        spice.model_cards("tt", kit_root=tmp_path / "absent")
+    with pytest.raises(spice.SpiceError, match="holds no"):
+        spice.model_cards("tt", kit_root=tmp_path / "nokit")
 
 
 def test_ngspice_error_fails(tmp_path):

@@ -108,10 +108,37 @@ def test_a_word_line_still_moving_at_the_end_fails(tmp_path):
         column.figures(folder)
 
 
-def test_a_run_that_ends_before_the_strobe_fails(tmp_path):
-    folder = write_transient(tmp_path, *synthetic(end=5e-9))
+def test_a_strobe_past_the_end_of_the_run_fails(tmp_path):
+    folder = write_transient(tmp_path, *synthetic())
     with pytest.raises(CurveError, match="past the end"):
-        column.figures(folder)
+        column.figures(folder, strobe=6e-9)
+
+
+# Each limit is half of the deck's 1 ps step away from its start or its end, 9 ns.
+ENDS = {
+    "ends_before_the_strobe": (0.0, 5e-9, True),
+    "ends_after_the_strobe": (0.0, 6e-9, True),
+    "end_short": (0.0, 9e-9 - 0.6e-12, True),
+    "end_within": (0.0, 9e-9 - 0.4e-12, False),
+    "start_late": (0.6e-12, 9e-9, True),
+    "start_within": (0.4e-12, 9e-9, False),
+}
+
+
+@pytest.mark.parametrize("start, end, refused", ENDS.values(), ids=ENDS.keys())
+def test_a_transient_must_run_from_0_to_the_decks_end(tmp_path, start, end, refused):
+    time, *signals = synthetic(end=round(end, 12))
+    time[0], time[-1] = start, end
+    folder = write_transient(tmp_path, time, *signals)
+    if not refused:
+        assert column.figures(folder)["bl_diff_mv"] == pytest.approx(100.0, abs=0.1)
+    elif start:
+        with pytest.raises(CurveError, match=rf"column\.dat: the transient starts at {1e9 * start:g} ns instead of 0 ns$"):
+            column.figures(folder)
+    else:
+        with pytest.raises(CurveError, match=rf"column\.dat: the transient stops at {1e9 * end:g} ns, "
+                                             r"short of the deck's end at 9 ns$"):
+            column.figures(folder)
 
 
 @pytest.mark.parametrize("state, fails", [(0.899, True), (0.901, False)])

@@ -21,6 +21,7 @@ SIZINGS = {
     "starting": starting(),
     "cr2": dataclasses.replace(starting(), wn=0.84),
     "long": dataclasses.replace(starting(), wp=0.63, lp=0.2, la=0.18, ln=0.17),
+    "wide_access": dataclasses.replace(starting(), wa=0.5),
 }
 
 DRIVER_SIZINGS = {
@@ -165,9 +166,12 @@ def test_driver_refuses_what_does_not_fit_the_row(tmp_path):
     assert not (tmp_path / "gds").exists()
 
 
-# Listed miss: at CR = 2 the wider pull-down diffusion jogs 30 nm from the access gate's
-# poly, which Magic's poly.4 refuses. The layout is not fixed yet, and signoff/pending lists it.
-DRC_MISSES = {"cr2": "the pull-down jog lies 30 nm from the access gate (poly.4)"}
+# Listed misses: the diffusion jog between pull-down and access device is drawn for a wider
+# pull-down only. At CR = 2 it lies 30 nm from the access gate's poly (poly.4), and with a wider
+# access device its diffusion overhangs the pull-down's gate by too little (poly.7). Neither
+# layout is fixed yet, and signoff/pending lists both.
+DRC_MISSES = {"cr2": "the pull-down jog lies 30 nm from the access gate (poly.4)",
+              "wide_access": "the jog is drawn for wn above wa only, so wa above wn fails poly.7"}
 
 
 def magic_drc(gds, cell, folder):
@@ -252,4 +256,30 @@ def test_two_column_circuits_under_the_tile_are_clean_in_magic(bottom_row, tmp_p
     library.add(top, *top.dependencies(True))
     library.write_gds(tmp_path / "column_under_tile.gds")
     count, rules_hit = magic_drc(tmp_path / "column_under_tile.gds", "column_under_tile", tmp_path)
+    assert count == 0, rules_hit
+
+
+# Listed miss: the diffusions of side B have no p-tap between the n-well stripes, so in a
+# column of 16 rows they reach a tap only beyond the stripes' ends. The signed-off cell keeps
+# LU.2 there, and a pull-up 40 nm wider does not. signoff/pending lists the case.
+COLUMN_OF_16 = {
+    "signed": SIGNED,
+    "wide_pull_up": pytest.param(dataclasses.replace(SIGNED, wp=0.46), marks=pytest.mark.xfail(
+        reason="side B has no p-tap between the n-well stripes (LU.2)", strict=True)),
+}
+
+
+@pytest.mark.parametrize("record", COLUMN_OF_16.values(), ids=COLUMN_OF_16.keys())
+def test_column_of_16_cells_keeps_its_latch_up_taps(record, tmp_path):
+    write_all(record, tmp_path)
+    tile = next(cell for cell in gdstk.read_gds(tmp_path / "sram6t_tile2x2.gds").top_level()
+                if cell.name == "sram6t_tile2x2")
+    tile_height = 2 * draw_cell(record).height / 1000
+    top = gdstk.Cell("column16")
+    for row in range(8):
+        top.add(gdstk.Reference(tile, (0, row * tile_height)))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(tmp_path / "column16.gds")
+    count, rules_hit = magic_drc(tmp_path / "column16.gds", "column16", tmp_path)
     assert count == 0, rules_hit

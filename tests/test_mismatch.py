@@ -52,7 +52,7 @@ def test_a_missing_sample_fails(tmp_path):
 
 
 def fake_column(low_by_corner):
-    def column(corners, count, config):
+    def column(corners, count, config, progress=None):
         return {corner: mismatch.Statistics(count, low_by_corner[corner] + 30.0, 10.0) for corner in corners}
     return column
 

@@ -162,6 +162,25 @@ def test_a_step_without_its_ic_prints_no_figures(signoff_files, monkeypatch, cap
     assert "end_mv" not in log
 
 
+@pytest.mark.parametrize("short", ["halfway", "by_one_step"])
+def test_a_step_whose_transient_ends_early_prints_no_figures(signoff_files, monkeypatch, capsys, short):
+    # The end state is measured at the deck's stop time, and ngspice fails a measure past the last point.
+    deck = qcrit.signoff_deck(*map(str, signoff_files), VDD)
+    (line,) = [line for line in deck(mechanism="electron", charge="100").splitlines() if line.startswith("tran ")]
+    step, stop = line.split()[1:3]
+    end = float(stop) / 2 if short == "halfway" else float(stop) - float(step)
+    shortened = f"tran {step} {end:.6g} 0 {step}"
+
+    def early(header, cells, vdd):
+        return lambda **values: deck(**values).replace(line, shortened)
+
+    monkeypatch.setattr(qcrit, "signoff_deck", early)
+    assert qcrit.main() == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert re.search(r"electron00\.sp: Error: measure +q_end +find\(AT\) : out of interval$", output.err)
+
+
 @pytest.fixture(scope="module")
 def tt_room_bisection(tmp_path_factory):
     (corner,) = corners.pick(["tt_room"])

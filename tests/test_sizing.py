@@ -33,6 +33,40 @@ def test_limit_just_past_fails(key, value):
     assert str(value) in str(error.value)
 
 
+def _past_and_inside(step_nm):
+    cases = []
+    for key in sizing.KEYS:
+        least, largest = sizing.bounds(key)
+        step = step_nm / 1000
+        cases.append((key, round(least - step, 3), round(least, 3)))
+        cases.append((key, round(largest + step, 3), round(largest, 3)))
+    return cases
+
+
+@pytest.mark.parametrize("key, past, inside", _past_and_inside(5))
+def test_every_bound_refuses_one_grid_step_past_and_takes_the_bound(key, past, inside):
+    with pytest.raises(SizingError) as error:
+        sizing.check(values(**{key: past}))
+    message = str(error.value)
+    assert f"{key} = {past!r} um" in message
+    assert f"{inside} um" in message
+    assert "\n" not in message
+    assert getattr(sizing.check(values(**{key: inside})), key) == inside
+
+
+@pytest.mark.parametrize("key, value, bound", [("wn", 1e9, "3.0"), ("wn", 42, "3.0"), ("la", 1.005, "1.0"),
+                                               ("wpu", 5.005, "5.0"), ("lmas", 2.005, "2.0")])
+def test_slip_of_units_is_refused_with_its_bound(key, value, bound):
+    with pytest.raises(SizingError, match=rf"^{key} = {value!r} um is (wider|longer) than the largest "
+                                          rf"(cell|periphery) (width|length), {bound} um$"):
+        sizing.check(values(**{key: value}))
+
+
+def test_least_width_names_difftap_2():
+    with pytest.raises(SizingError, match="least gate width under difftap.2 outside standard-cell areas, 0.42 um"):
+        sizing.check(values(wn=0.21))
+
+
 def test_limits_themselves_pass():
     record = sizing.check(values(wn=0.42, ln=0.15))
     assert (record.wn, record.ln) == (0.42, 0.15)

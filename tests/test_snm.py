@@ -118,8 +118,8 @@ def test_rising_read_curve_reads_from_a_file(tmp_path):
     write_curve(tmp_path / "read_a.dat", curve)
     write_curve(tmp_path / "read_b.dat", curve, names=("v-sweep", "v(q)", "v(qb)"))
 
-    curve_a = snm.read_curve(tmp_path / "read_a.dat")
-    curve_b = snm.read_curve(tmp_path / "read_b.dat")
+    curve_a = snm.read_curve(tmp_path / "read_a.dat", VDD)
+    curve_b = snm.read_curve(tmp_path / "read_b.dat", VDD)
     assert np.allclose(curve_a, curve, atol=1e-9)
     margin = snm.snm(curve_a, curve_b)
     assert margin == pytest.approx(snm.snm(curve, curve), abs=1e-6)
@@ -127,8 +127,8 @@ def test_rising_read_curve_reads_from_a_file(tmp_path):
 
 
 def test_good_pair_reads():
-    curve_a = snm.read_curve(CASES / "good_a.dat")
-    curve_b = snm.read_curve(CASES / "good_b.dat")
+    curve_a = snm.read_curve(CASES / "good_a.dat", VDD)
+    curve_b = snm.read_curve(CASES / "good_b.dat", VDD)
     assert len(curve_a[0]) == 201
     assert (curve_a[0][0], curve_a[0][-1]) == pytest.approx((-0.1, 1.9))
     assert snm.snm(curve_a, curve_b) == pytest.approx(0.81, abs=2e-3)
@@ -140,10 +140,16 @@ def six_good_files(folder):
             shutil.copy(CASES / f"good_{side}.dat", folder / f"{pair}_{side}.dat")
 
 
+@pytest.fixture
+def signoff_vdd(monkeypatch):
+    """The supply that signoff hands the bench's post script."""
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
 @pytest.mark.parametrize("case", ["truncated", "not_a_number", "steps_back", "empty", "missing"])
-def test_bad_file_is_refused(case, tmp_path, capsys):
+def test_bad_file_is_refused(case, tmp_path, capsys, signoff_vdd):
     with pytest.raises(CurveError, match=f"{case}.dat"):
-        snm.read_curve(CASES / f"{case}.dat")
+        snm.read_curve(CASES / f"{case}.dat", VDD)
 
     six_good_files(tmp_path)
     if case == "missing":
@@ -172,7 +178,7 @@ def test_reader_refuses(tmp_path, text, message):
     path = tmp_path / "curve.dat"
     path.write_text(text)
     with pytest.raises(CurveError, match=message) as caught:
-        snm.read_curve(path)
+        snm.read_curve(path, VDD)
     assert "curve.dat" in str(caught.value)
 
 
@@ -238,7 +244,7 @@ def test_write_pair_that_never_crosses_is_refused():
         snm.wnm(held_low, beyond)
 
 
-def test_main_prints_the_three_figures(tmp_path, capsys):
+def test_main_prints_the_three_figures(tmp_path, capsys, signoff_vdd):
     write_curve(tmp_path / "hold_a.dat", inverter(0.9, 10))
     write_curve(tmp_path / "hold_b.dat", inverter(0.9, 10), names=("v-sweep", "v(q)", "v(qb)"))
     write_curve(tmp_path / "read_a.dat", read_inverter())
@@ -258,7 +264,7 @@ def test_main_prints_the_three_figures(tmp_path, capsys):
     assert figures == pytest.approx([810.0, read_margin, 1000 * WRITE_GAP], abs=1.0)
 
 
-def test_main_on_a_folder_without_curves(tmp_path, capsys):
+def test_main_on_a_folder_without_curves(tmp_path, capsys, signoff_vdd):
     assert snm.main(["butterfly", str(tmp_path)]) == 2
     output = capsys.readouterr()
     assert output.out == ""
@@ -267,10 +273,97 @@ def test_main_on_a_folder_without_curves(tmp_path, capsys):
     assert "VDD/2" in output.err
 
 
+# the deck's sweep
+
+def bench_files(folder):
+    # The hold pair is stood in for by the read pair, which the extractor reads the same way.
+    for pair, case in (("hold", "read"), ("read", "read"), ("write", "write")):
+        for side in "ab":
+            shutil.copyfile(CASES / f"bench_{case}_{side}.dat", folder / f"{pair}_{side}.dat")
+
+
+def cut(path, lines):
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:lines]))
+
+
+def move_forced(path, row, level):
+    """Set the sweep and the forced node of one row of a curve file to a level."""
+    lines = path.read_text().splitlines()
+    index = row + 1 if row >= 0 else len(lines) + row
+    fields = lines[index].split()
+    fields[:2] = [f"{level:.8e}"] * 2
+    lines[index] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_whole_bench_curves_read(tmp_path, capsys, signoff_vdd):
+    bench_files(tmp_path)
+    assert snm.main(["butterfly", str(tmp_path)]) == 0
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("lines", [200, 250, 380, 401])
+@pytest.mark.parametrize("pair", snm.PAIRS)
+def test_a_pair_cut_at_the_same_line_is_refused(tmp_path, capsys, signoff_vdd, pair, lines):
+    # Cut alike, the two curves still start and end together.
+    bench_files(tmp_path)
+    for side in "ab":
+        cut(tmp_path / f"{pair}_{side}.dat", lines)
+    assert snm.main(["butterfly", str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    stop = -0.1 + 0.005 * (lines - 2)
+    assert re.fullmatch(rf"aucell\.snm: error: \S+/{pair}_a\.dat: the forced axis stops at (\S+) V, "
+                        r"short of the sweep's end at 1\.9 V\n", output.err)
+    assert float(output.err.split(" stops at ")[1].split()[0]) == pytest.approx(stop, abs=1e-4)
+
+
+@pytest.mark.parametrize("side", "ab")
+def test_one_curve_cut_is_refused_by_its_own_file(tmp_path, capsys, signoff_vdd, side):
+    bench_files(tmp_path)
+    cut(tmp_path / f"read_{side}.dat", 380)
+    assert snm.main(["butterfly", str(tmp_path)]) == 2
+    assert f"read_{side}.dat: the forced axis stops at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("row, level, vdd, refused", [
+    (-1, 1.8991, "1.8", False),
+    (-1, 1.8989, "1.8", True),
+    (0, -0.0991, "1.8", False),
+    (0, -0.0989, "1.8", True),
+    (-1, 1.9, "1.8009", False),
+    (-1, 1.9, "1.8011", True),
+], ids=["end_within", "end_short", "start_within", "start_late", "supply_within", "supply_above"])
+def test_the_sweep_must_reach_both_ends_within_a_millivolt(tmp_path, capsys, monkeypatch, row, level, vdd, refused):
+    six_good_files(tmp_path)
+    for side in "ab":
+        move_forced(tmp_path / f"hold_{side}.dat", row, level)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert snm.main(["butterfly", str(tmp_path)]) == (2 if refused else 0)
+    error = capsys.readouterr().err
+    if refused:
+        assert "hold_a.dat: the forced axis " + ("stops at" if row else "starts at") in error
+    else:
+        assert error == ""
+
+
+@pytest.mark.parametrize("vdd", [None, "1.8V", "nan", "0", "-1.8"])
+def test_main_needs_the_supply_from_signoff(tmp_path, capsys, monkeypatch, vdd):
+    bench_files(tmp_path)
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert snm.main(["butterfly", str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("aucell.snm: error: SIGNOFF_VDD")
+
+
 def test_bench_write_curves_at_tt_room():
     # Past the neck the gap widens again, to more than the new state's lobe, at the far end.
-    curve_a = snm.read_curve(CASES / "bench_write_a.dat")
-    curve_b = snm.read_curve(CASES / "bench_write_b.dat")
+    curve_a = snm.read_curve(CASES / "bench_write_a.dat", VDD)
+    curve_b = snm.read_curve(CASES / "bench_write_b.dat", VDD)
     forced_a, output_a = curve_a
     forced_b, output_b = curve_b
     lines = np.linspace(-0.5, 0.1, 601)
@@ -283,8 +376,8 @@ def test_bench_write_curves_at_tt_room():
 
 
 def test_bench_read_curves_at_tt_room():
-    curve_a = snm.read_curve(CASES / "bench_read_a.dat")
-    curve_b = snm.read_curve(CASES / "bench_read_b.dat")
+    curve_a = snm.read_curve(CASES / "bench_read_a.dat", VDD)
+    curve_b = snm.read_curve(CASES / "bench_read_b.dat", VDD)
     assert len(snm.lobes(curve_a, curve_b)) == 2
     assert snm.snm(curve_a, curve_b) == pytest.approx(0.3882, abs=1e-3)
 
@@ -309,8 +402,8 @@ def test_curves_that_never_cross_are_refused():
 
 
 def test_a_third_state_near_the_diagonal_still_keeps_both():
-    curve_a = snm.read_curve(CASES / "symmetric_1v20_read_a.dat")
-    curve_b = snm.read_curve(CASES / "symmetric_1v20_read_b.dat")
+    curve_a = snm.read_curve(CASES / "symmetric_1v20_read_a.dat", VDD)
+    curve_b = snm.read_curve(CASES / "symmetric_1v20_read_b.dat", VDD)
     assert len(snm.lobes(curve_a, curve_b)) == 4
     states = snm.stable_states(curve_a, curve_b)
     assert len(states) == 3 and abs(states[1]) < 0.01
@@ -321,8 +414,8 @@ def test_a_third_state_near_the_diagonal_still_keeps_both():
 def test_two_lobes_without_the_weaker_state_are_not_both(mirrored):
     # With a 20 mV offset at 1.08 V the weaker state has gone, and the stronger one with the
     # state near the diagonal still makes two lobes. Swapping the curves mirrors the cell.
-    curve_a = snm.read_curve(CASES / "offset_1v08_read_a.dat")
-    curve_b = snm.read_curve(CASES / "offset_1v08_read_b.dat")
+    curve_a = snm.read_curve(CASES / "offset_1v08_read_a.dat", VDD)
+    curve_b = snm.read_curve(CASES / "offset_1v08_read_b.dat", VDD)
     if mirrored:
         curve_a, curve_b = curve_b, curve_a
     assert len(snm.lobes(curve_a, curve_b)) == 2

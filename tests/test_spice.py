@@ -65,10 +65,10 @@ def test_corner_of_an_unknown_process_fails(tmp_path):
 
 
 def test_missing_kit_path_fails(tmp_path, tt_room):
-    absent = tmp_path / "absent"
-    with pytest.raises(spice.SpiceError, match=f"tt_room: process tt: cannot read the kit's model library {absent}"):
+    absent = tmp_path / "nokit"
+    with pytest.raises(spice.SpiceError, match=f"tt_room: the kit root {absent} holds no {spice.KIT_LIBRARY}"):
         spice.batch_deck("hand", tt_room, [sizing.default()], kit_root=absent, step=hand.TRIP_STEP)
-    with pytest.raises(spice.SpiceError, match="cannot read the kit's model library"):
+    with pytest.raises(spice.SpiceError, match=f"holds no {spice.KIT_LIBRARY}"):
         spice.batch_deck("hand", tt_room, [sizing.default()], kit_root=absent, library=True, step=hand.TRIP_STEP)
 
 
@@ -134,6 +134,35 @@ def test_a_command_bench_outside_signoff_fails(under_signoff, monkeypatch, name,
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     with pytest.raises(spice.SpiceError, match=message):
         spice.command_inputs()
+
+
+@pytest.mark.parametrize("vdd, message", [(None, "SIGNOFF_VDD is not set"), ("1.8V", "is not a number"),
+                                          ("nan", "not a positive supply"), ("0", "not a positive supply"),
+                                          ("-1.8", "not a positive supply")])
+def test_a_missing_or_garbled_signoff_supply_fails(monkeypatch, vdd, message):
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.signoff_vdd()
+
+
+def test_the_signoff_supply_is_read(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert spice.signoff_vdd() == 1.62
+
+
+@pytest.mark.parametrize("text, value", [("9n", 9e-9), ("1p", 1e-12), ("5m", 5e-3), ("1meg", 1e6), ("0.1", 0.1),
+                                         ("2E-9", 2e-9), (".5u", 5e-7), (2e-9, 2e-9)])
+def test_a_setting_reads_with_its_scale(text, value):
+    assert spice.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n", "9 n", "9x", "fast", "1.8V"])
+def test_a_setting_that_is_not_a_number_fails(text):
+    with pytest.raises(ValueError, match="not a number"):
+        spice.number(text)
 
 
 @pytest.mark.parametrize("text, message", [("y = 1\n", "0 times"), ("x = 1\nx = 2\n", "2 times"),

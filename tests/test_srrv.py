@@ -54,10 +54,13 @@ def tanh_curve(supply, boundary, sweep):
 
 
 class FakeSteps:
-    """Stands in for ngspice: writes a step's read curves from a synthetic cell and prints the hold state."""
+    """Stands in for ngspice: writes a step's read curves from a synthetic cell and prints the hold state.
 
-    def __init__(self, boundary, broken=None, state=VDD * 1000):
-        self.boundary, self.broken, self.state, self.calls = boundary, broken, state, 0
+    cut = (step, lines) keeps only the first lines of both curves of that step.
+    """
+
+    def __init__(self, boundary, broken=None, state=VDD * 1000, cut=None):
+        self.boundary, self.broken, self.state, self.cut, self.calls = boundary, broken, state, cut, 0
 
     def __call__(self, deck, folder, name, init=True):
         supply = float(re.search(r"(?m)^\.param supply=(\S+)$", deck)[1])
@@ -68,6 +71,8 @@ class FakeSteps:
             lines = [f" v-sweep {names}"] + [f" {x:.8e} {x:.8e} {y:.8e}" for x, y in zip(sweep, output)]
             if self.calls == self.broken and side == "a":
                 lines = lines[:100] + [lines[100].rsplit(" ", 1)[0]]
+            if self.cut and self.calls == self.cut[0]:
+                lines = lines[:self.cut[1]]
             (Path(folder) / f"{prefix}read_{side}.dat").write_text("\n".join(lines) + "\n")
         self.calls += 1
         return f"state_mv = {self.state:.3f}\n" if "print state_mv" in deck else ""
@@ -98,6 +103,17 @@ def test_a_garbled_curve_at_any_step_fails_the_bench(under_signoff, capsys, step
     printed = capsys.readouterr()
     assert "srrv_mv" not in printed.out
     assert f"step{step:02d}_read_a.dat" in printed.err
+
+
+# Step 1 is at the bottom of the bracket, 0.4 V, and its deck still sweeps to 0.1 V above the full VDD.
+@pytest.mark.parametrize("step, lines", [(0, 200), (0, 380), (1, 160), (7, 380), (7, 401)])
+def test_curves_cut_at_the_same_line_fail_the_bench(under_signoff, capsys, step, lines):
+    under_signoff(FakeSteps(boundary=1.1, cut=(step, lines)))
+    assert srrv.main() == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    message = rf"step{step:02d}_read_a\.dat: the forced axis stops at \S+ V, short of the sweep's end at 1\.9 V$"
+    assert re.search(message, printed.err)
 
 
 def test_a_missing_curve_fails_the_bench(under_signoff, capsys, monkeypatch):
@@ -159,8 +175,8 @@ def test_the_step_deck_at_the_bottom_of_the_bracket_reads_without_error(signoff_
     deck, folder = signoff_steps
     steps = srrv.Steps(deck, folder / "bottom", VDD)
     _, stem = steps.run(srrv.BOTTOM_V)
-    curve_a = snm.read_curve(stem.parent / f"{stem.name}_a.dat")
-    curve_b = snm.read_curve(stem.parent / f"{stem.name}_b.dat")
+    curve_a = snm.read_curve(stem.parent / f"{stem.name}_a.dat", VDD)
+    curve_b = snm.read_curve(stem.parent / f"{stem.name}_b.dat", VDD)
     assert snm.lobes(curve_a, curve_b) == []
     assert not snm.keeps_both(curve_a, curve_b)
 

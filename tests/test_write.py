@@ -19,6 +19,10 @@ def flipping(levels, level, supply=SUPPLY):
     return q, supply - q
 
 
+# the bit-line sweep of the deck, from the supply down to 0 in steps of 1 mV
+FALLING = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+
+
 def write_sweep(path, levels, q, qb, supply=SUPPLY):
     lines = [" v-sweep v(q) v(qb) v(vddc)"]
     lines += [f" {level:.8e} {a:.8e} {b:.8e} {supply:.8e}" for level, a, b in zip(levels, q, qb)]
@@ -109,7 +113,48 @@ def test_a_garbled_sweep_fails(tmp_path, text):
     path = tmp_path / "bit_line.dat"
     path.write_text(text)
     with pytest.raises(CurveError):
-        write.read_sweep(path)
+        write.read_sweep(path, falling=True)
+
+
+def both_sweeps(folder, bit_line=FALLING, word_line=FALLING[::-1]):
+    write_sweep(folder / "bit_line.dat", bit_line, *flipping(bit_line, 0.6504))
+    write_sweep(folder / "word_line.dat", word_line, *flipping(word_line, 1.2003))
+
+
+@pytest.mark.parametrize("sweep", write.SWEEPS)
+def test_a_sweep_that_stops_short_fails(tmp_path, sweep):
+    # Both are cut past the flip, so the flip itself is still in the file.
+    short = {"bit_line": FALLING[FALLING >= 0.3], "word_line": FALLING[::-1][FALLING[::-1] <= 1.5]}
+    both_sweeps(tmp_path, **{sweep: short[sweep]})
+    end = {"bit_line": "0", "word_line": "1.8"}[sweep]
+    message = rf"{sweep}\.dat: the sweep stops at {short[sweep][-1]:g} V instead of {end} V$"
+    with pytest.raises(CurveError, match=message):
+        write.figures(tmp_path)
+
+
+# Each limit is half of the deck's 1 mV step away from the end or the start.
+LIMITS = {
+    "bit_line_end_within": ("bit_line", -1, 0.0004, False),
+    "bit_line_end_short": ("bit_line", -1, 0.0006, True),
+    "bit_line_start_within": ("bit_line", 0, SUPPLY - 0.0004, False),
+    "bit_line_start_late": ("bit_line", 0, SUPPLY - 0.0006, True),
+    "word_line_end_within": ("word_line", -1, SUPPLY - 0.0004, False),
+    "word_line_end_short": ("word_line", -1, SUPPLY - 0.0006, True),
+    "word_line_start_within": ("word_line", 0, 0.0004, False),
+    "word_line_start_late": ("word_line", 0, 0.0006, True),
+}
+
+
+@pytest.mark.parametrize("sweep, row, level, refused", LIMITS.values(), ids=LIMITS.keys())
+def test_a_sweep_must_reach_both_ends_within_half_a_step(tmp_path, sweep, row, level, refused):
+    levels = {"bit_line": FALLING.copy(), "word_line": FALLING[::-1].copy()}
+    levels[sweep][row] = level
+    both_sweeps(tmp_path, **levels)
+    if refused:
+        with pytest.raises(CurveError, match=rf"{sweep}\.dat: the sweep (stops|starts) at {level:g} V"):
+            write.figures(tmp_path)
+    else:
+        assert set(write.figures(tmp_path)) == {"write_trip_mv", "wlvm_mv"}
 
 
 def test_a_missing_sweep_fails(tmp_path, capsys):

@@ -74,6 +74,8 @@ def draw_cell(sizing):
     pd_low = pd_high - ln
     vss_high = pd_low - to_gate
     vss_low = vss_high - contact
+    ptap_low = vss_low - R["licon.7"]
+    ptap_high = vss_high + R["licon.7"]
     n_bottom = vss_low - diff_end
     pg_low = q_high + to_gate
     pg_high = pg_low + la
@@ -196,18 +198,19 @@ def draw_cell(sizing):
     _box(boxes, rules.VIA, centre - via // 2, ntap_contact_low + via_inset, centre + via // 2, ntap_contact_low + contact - via_inset)
 
     # half height: the well must hold the n-tap and the pull-ups, and mirrored neighbours keep their spacings
+    # The p-tap is the lowest shape under the source of PDA. Its term also covers the source end of PDB
+    # at the upper edge, which lies 60 nm nearer the middle.
     half_height = max(
         ntap_high + R["difftap.10"],
         -p_bottom + R["difftap.8"],
         n_top + R["difftap.3"] // 2,
+        -ptap_low + R["difftap.3"] // 2,
         -gate_pad_low + R["poly.2"] // 2,
         b_gate_contact_high + R["li.5"] + R["li.3"] // 2,
     )
     half_height = -(-half_height // rules.GRID) * rules.GRID
 
     # p-tap at the left edge, joined to the source of PDA
-    ptap_low = vss_low - R["licon.7"]
-    ptap_high = vss_high + R["licon.7"]
     _box(boxes, rules.TAP, 0, ptap_low, ptap_right, ptap_high)
     _square(boxes, rules.LICON, ptap_contact_x, vss_low, contact)
     _square(boxes, rules.MCON, ptap_contact_x, vss_low, contact)
@@ -220,7 +223,9 @@ def draw_cell(sizing):
     blb_x = 2 * centre - bl_x
     metal2_half = via // 2 + R["m2.4"]
     right_via_x0 = R["via.2"] // 2
-    width = blb_x + metal2_half + R["m2.2"] + via + right_via_x0 + R["m2.4"]
+    # The implant of PDB and PGB keeps half of nsd.1 from the right edge, which also clears the end of PGB's poly.
+    width = max(blb_x + metal2_half + R["m2.2"] + via + right_via_x0 + R["m2.4"],
+                n_far + R["nsd.5a"] + R["nsd.1"] // 2)
     width = -(-width // rules.GRID) * rules.GRID
     b_source_x = 2 * centre - a_source_x - contact
     _square(boxes, rules.MCON, b_source_x, -vss_high, contact)

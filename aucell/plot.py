@@ -1,0 +1,163 @@
+"""Pictures of the butterfly bench's curves, with the squares that give its noise margins."""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.patches import Rectangle
+
+from aucell import snm
+from aucell.snm import CurveError
+
+SIZE_IN = (9.0, 3.2)
+DPI = 100
+CURVE_A_COLOUR = "tab:blue"
+CURVE_B_COLOUR = "tab:orange"
+SQUARE_COLOUR = "black"
+
+# Squares at least this large, in V, carry their side inside.
+LABEL_INSIDE_V = 0.3
+
+
+@dataclasses.dataclass(frozen=True)
+class Square:
+    """A square in the plane of QB and Q, in V, with (x, y) its corner at the lowest QB and Q."""
+
+    x: float
+    y: float
+    side: float
+
+
+# These use snm's private helpers rather than a copy of them, so that each square lies where
+# snm measured its side. tests/test_plot.py holds the sides equal to snm's figures.
+def _diagonal(curve_a, curve_b) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Offset c of each line y = x + c, the gap x_A - x_B along it, and x_B, as snm samples them."""
+    offset, gap = snm._gap(curve_a, curve_b)
+    forced_b, output_b = (np.asarray(values, dtype=float) for values in curve_b)
+    offset_b, x_b = snm._along_diagonal(forced_b - output_b, output_b, "B")
+    return offset, gap, np.interp(offset, offset_b, x_b)
+
+
+def _square(offset, gap, x_b, index: int) -> Square:
+    # The square's diagonal lies on the line, with one corner on each curve.
+    x = min(x_b[index], x_b[index] + gap[index])
+    return Square(float(x), float(x + offset[index]), float(abs(gap[index])))
+
+
+def lobe_squares(curve_a, curve_b) -> list[Square]:
+    """The largest square of each lobe, in order of c, with the sides of snm.lobes."""
+    offset, gap, x_b = _diagonal(curve_a, curve_b)
+    crossings = snm._crossings(gap)
+    squares = []
+    for (_, start), (end, _) in zip(crossings, crossings[1:]):
+        index = start + int(np.argmax(np.abs(gap[start:end + 1])))
+        squares.append(_square(offset, gap, x_b, index))
+    return squares
+
+
+def write_square(curve_a, curve_b) -> Square | None:
+    """The square at the neck of the old state, with the side of snm.wnm, or None where that is 0."""
+    if snm.wnm(curve_a, curve_b) == 0.0:
+        return None
+
+    # The same walk as snm.wnm, which has already refused a pair without a neck.
+    offset, gap, x_b = _diagonal(curve_a, curve_b)
+    (before, after), = snm._crossings(gap)
+    if offset[-1] - offset[after] >= offset[before] - offset[0]:
+        walk = np.arange(after, len(gap))
+    else:
+        walk = np.arange(before, -1, -1)
+    side = np.abs(gap[walk])
+    falls = np.flatnonzero(np.diff(side) < -snm.NECK_TOLERANCE)
+    neck = int(falls[0]) + int(np.argmin(side[falls[0]:]))
+    return _square(offset, gap, x_b, int(walk[neck]))
+
+
+def read_pairs(folder, supply: float) -> dict[str, tuple]:
+    """The curves A and B of hold, read and write from a run folder of the butterfly bench."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CurveError(f"{folder}: no such folder")
+    files = [folder / f"{pair}_{side}.dat" for pair in snm.PAIRS for side in "ab"]
+    if not any(path.exists() for path in files):
+        raise CurveError(
+            f"no curve files in {folder}: the deck writes them only when its state_mv is at "
+            f"least VDD/2, so a balanced cell leaves none"
+        )
+    return {pair: (snm.read_curve(folder / f"{pair}_a.dat", supply), snm.read_curve(folder / f"{pair}_b.dat", supply))
+            for pair in snm.PAIRS}
+
+
+def _squares(folder: Path, pair: str, curves) -> tuple[float, list[Square]]:
+    """The pair's margin in V and the squares that show it."""
+    try:
+        if pair == "write":
+            square = write_square(*curves)
+            return snm.wnm(*curves), [square] if square else []
+        return snm.snm(*curves), lobe_squares(*curves)
+    except CurveError as error:
+        raise CurveError(f"{folder / pair}_a.dat and {pair}_b.dat: {error}") from None
+
+
+def _label(axes, square: Square) -> None:
+    text = f"{1000 * square.side:.0f} mV"
+    if square.side >= LABEL_INSIDE_V:
+        axes.annotate(text, (square.x + square.side / 2, square.y + square.side / 2), ha="center", va="center",
+                      fontsize=7)
+        return
+
+    # A small square is labelled past its corner farthest from the diagonal, away from the curves.
+    if square.y > square.x:
+        axes.annotate(text, (square.x, square.y + square.side), xytext=(-2, 2), textcoords="offset points",
+                      ha="right", va="bottom", fontsize=7)
+    else:
+        axes.annotate(text, (square.x + square.side, square.y), xytext=(2, -2), textcoords="offset points",
+                      ha="left", va="top", fontsize=7)
+
+
+def draw(folder, supply: float, title=None) -> Figure:
+    """The figure of the three pairs of one run folder, on the Agg canvas."""
+    folder = Path(folder)
+    pairs = read_pairs(folder, supply)
+    panels = {pair: _squares(folder, pair, curves) for pair, curves in pairs.items()}
+
+    figure = Figure(figsize=SIZE_IN, dpi=DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    figure.suptitle(title if title is not None else f"butterfly bench, {folder.name}", fontsize=9)
+    for axes, (pair, ((forced_a, output_a), (forced_b, output_b))) in zip(figure.subplots(1, 3), pairs.items()):
+        margin, squares = panels[pair]
+
+        # Curve A as swept, curve B mirrored into the same plane.
+        axes.plot(forced_a, output_a, color=CURVE_A_COLOUR, linewidth=1, label="A, QB forced")
+        axes.plot(output_b, forced_b, color=CURVE_B_COLOUR, linewidth=1, label="B, Q forced")
+
+        # Squares
+        for square in squares:
+            axes.add_patch(Rectangle((square.x, square.y), square.side, square.side,
+                                     fill=False, edgecolor=SQUARE_COLOUR, linewidth=0.8))
+            _label(axes, square)
+
+        name = "WNM" if pair == "write" else "SNM"
+        axes.set_title(f"{pair}, {name} {1000 * margin:.0f} mV", fontsize=8)
+        axes.set_xlabel("QB (V)", fontsize=8)
+        axes.set_ylabel("Q (V)", fontsize=8)
+        axes.set_aspect("equal")
+        axes.tick_params(labelsize=7)
+        axes.legend(loc="upper right", fontsize=6, frameon=False)
+    return figure
+
+
+def butterfly(folder, out_png, supply: float, title=None) -> Path:
+    """Draw the hold, read and write pairs of one run folder into out_png.
+
+    Every curve is read and every margin found before anything is written, so a missing or
+    garbled curve file, a pair that the extractor refuses and a missing folder raise CurveError
+    and leave no picture.
+    """
+    figure = draw(folder, supply, title)
+    out_png = Path(out_png)
+    out_png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out_png, format="png", dpi=DPI)
+    return out_png

@@ -4,7 +4,18 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all four. For now `aucell size` writes the cell at the smallest width and length that the models bin, with the driver sized from the word-line sweep. Every width must be at least 0.42 um and every length at least 0.15 um, on the 5 nm grid.
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all four. For now `aucell size` gives the cell at the least gate width and length, with the driver sized from the word-line sweep.
+
+Every size lies on the 5 nm grid and within the bounds below, which `aucell.sizing` holds with their reasons. A sizing outside them is refused with one line that names the key, the value and the bound.
+
+| sizes | least | largest |
+|---|---|---|
+| cell widths wn, wp, wa | 0.42 um | 3.0 um |
+| cell lengths ln, lp, la | 0.15 um | 1.0 um |
+| driver and column widths | 0.42 um | 5.0 um |
+| driver and column lengths | 0.15 um | 2.0 um |
+
+The least width is the kit's difftap.2 outside standard-cell areas, and the least length is the models' smallest bin. A cell device at its largest size already takes about the specification's 15 um2 of cell area. The driver and column generators also refuse, with their own one-line message, a size that does not fit the row or column pitch.
 
 The butterfly bench measures the hold and read static noise margins, the write noise margin and the word-line level on the extracted cell and driver. Its deck is rendered from `templates/butterfly.sp.j2` into `benches/`, and signoff runs `aucell.snm` on the curves that it writes. The write bench (`benches/write.sp`, read by `aucell.write`) measures the write trip and WLVM. The srrv bench is the command `aucell.srrv`, which bisects the cell supply on the read butterfly and renders each step's deck from `templates/srrv.sp.j2`. The column bench (`benches/column.sp`, read by `aucell.column`) reads one cell on a bit-line pair of 16 rows with the column circuit at its foot, and gives the bit-line differential at the strobe and the read delay. The leakage bench (`benches/leakage.sp`) gives the hold leakage of one cell and the part of each off device. The qcrit bench is also a command, `aucell.qcrit`, which bisects on the charge of a current pulse and renders each step's deck from `templates/qcrit.sp.j2`. doc/benches.rst describes all six, and doc/column.rst the column circuit.
 
@@ -23,7 +34,7 @@ The optimiser, the pattern and droop benches and the 16 x 16 array are not built
 | KLayout | DRC with the kit's deck, and pictures |
 | `signoff` | the sign-off run, required: only a run whose last line is SIGNOFF PASS is signed off |
 
-PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, numpy, scipy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
+PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, matplotlib, numpy, scipy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
 
 ## Use
 
@@ -36,7 +47,11 @@ make test
 
 `make run` installs the Python environment in `.venv`, draws the cell from `design/sizing.toml` into `build/`, and prints the sizing with its CR and PR.
 
-`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools.
+`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
+
+The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/aucell --help` lists its commands, `.venv/bin/aucell COMMAND --help` gives each option with its default, and `. .venv/bin/activate` puts it on PATH. The long commands print one progress line on standard error as each corner or job finishes, and their tables on standard output. Commands that simulate check first that ngspice is on PATH and that PDK_ROOT holds the kit.
+
+`aucell size` prints the starting sizing and leaves `design/sizing.toml` as it is. With `--write` it replaces the file through a temporary file and a rename, so that an interrupted run leaves the old file whole.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
 
@@ -44,11 +59,13 @@ make test
 
 `aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default.
 
+`aucell plot butterfly --corner CORNER` draws the hold, read and write butterflies of one corner from the curves that the butterfly bench left in `build/signoff/sram6t/spec/butterfly/CORNER` after `signoff run`, with the largest square of each lobe and the WNM square marked. The picture goes to `build/plot/butterfly_CORNER.png`.
+
 `make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it.
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or to the butterfly or srrv template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
-The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, and unit tests and signoff's rebuilt check hold them equal to a fresh render. `make picture` draws `doc/sram6t_cell.png`, `doc/sram6t_wldrv.png` and `doc/sram6t_colckt.png` with KLayout, and `make clean` removes `build/`.
+The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, which names both folders on purpose. Unit tests and signoff's rebuilt check hold them equal to a fresh render. `aucell netlists` and `aucell benches` alone write into `build/cells` and `build/benches`. `make picture` draws `doc/sram6t_cell.png`, `doc/sram6t_wldrv.png` and `doc/sram6t_colckt.png` with KLayout, and `make clean` removes `build/`.
 
 ## Folders
 
