@@ -148,7 +148,7 @@ def size(arguments) -> int:
     if not arguments.write:
         print(text, end="")
         print()
-        print(f"{arguments.out} is left as it is; --write replaces it with this sizing")
+        print(f"{arguments.out} is left as it is. --write replaces it with this sizing.")
         return 0
     replace_file(arguments.out, text)
     print(_table(sizing.default()))

@@ -156,7 +156,7 @@ def check_kit(kit_root=None) -> Path:
     if kit_root is None:
         value = os.environ.get("PDK_ROOT", "")
         if not value:
-            raise SpiceError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+            raise SpiceError("PDK_ROOT is not set. It must name the folder that holds sky130A")
         where = f"PDK_ROOT = {value}"
     else:
         value = kit_root
