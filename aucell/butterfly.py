@@ -9,12 +9,7 @@ from aucell.sizing import Sizing
 
 BENCH = "butterfly"
 PRINTED = ("state_mv", "v_wl_mv", "driver_read_ua")
-MARGINS = {
-    "hold_snm_mv": ("hold", snm.snm),
-    "read_snm_mv": ("read", snm.snm),
-    "wnm_mv": ("write", snm.wnm),
-}
-FIGURES = PRINTED + tuple(MARGINS)
+FIGURES = PRINTED + tuple(snm.FIGURES)
 
 
 def curve_stem(folder, index: int, pair: str) -> Path:
@@ -27,7 +22,7 @@ def curve_file(folder, index: int, pair: str, side: str) -> Path:
 
 
 def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list[dict[str, float]]:
-    """Every figure of each candidate, in mV or uA, from one ngspice run in its own folder."""
+    """Every figure of each candidate, from one ngspice run in its own folder."""
     folder = Path(folder)
 
     # Curves of an earlier run must not stand in for the ones this run did not write.
@@ -40,7 +35,7 @@ def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list
 
 
 def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> list[dict[str, float]]:
-    """Each candidate's printed figures and its noise margins from its curve files.
+    """Each candidate's printed figures, and its noise margins and middle points from its curve files.
 
     The records are those of spice.parse, one a candidate. A candidate without a state, a
     missing figure and a missing or garbled curve file each fail, naming the candidate.
@@ -57,9 +52,9 @@ def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> li
             raise snm.CurveError(f"{where}: the deck printed no {missing[0]}")
 
         result = {name: printed[name] for name in PRINTED}
-        for name, (pair, margin) in MARGINS.items():
+        for name, (pair, margin, factor) in snm.FIGURES.items():
             try:
-                result[name] = 1000 * snm.pair_margin(margin, curve_stem(folder, index, pair), corner.vdd)
+                result[name] = factor * snm.pair_margin(margin, curve_stem(folder, index, pair), corner.vdd)
             except snm.CurveError as error:
                 raise snm.CurveError(f"{where}, {pair} curves: {error}") from None
         results.append(result)

@@ -95,10 +95,15 @@ def wordline_sweep(arguments) -> int:
             margins[jobs[job].name] = job.result()
             _progress(f"{jobs[job].name} done, {len(margins)} of {len(chosen)} corners")
 
+    def entry(margin, middle):
+        return f"{1000 * margin:>8.0f}" + ("*" if middle else " ")
+
     print("read SNM in mV of the cell schematic against a forced word-line level")
-    print(f"{'V_WL (V)':>9}" + "".join(f"{corner.name:>9}" for corner in chosen))
+    print(f"{'V_WL (V)':>9}" + "".join(f"{corner.name:>8} " for corner in chosen))
     for index, level in enumerate(levels):
-        print(f"{level:>9.2f}" + "".join(f"{1000 * margins[corner.name][index]:>9.0f}" for corner in chosen))
+        print(f"{level:>9.2f}" + "".join(entry(*margins[corner.name][index]) for corner in chosen))
+    if any(middle for column in margins.values() for _, middle in column):
+        print("* the butterfly also has a middle stable point, whose lobes hold no data and are left out")
     return 0
 
 
@@ -122,9 +127,23 @@ def mismatch_column(arguments) -> int:
     print(f"{'corner':<10}{'mean':>10}{'sigma':>10}{'mean-3s':>10}  at least {limit:.0f} mV")
     missed = False
     for corner, result in results.items():
-        met = result.low >= limit
+        differential = result.differential
+        met = differential.low >= limit
         missed = missed or not met
-        print(f"{corner:<10}{result.mean:>10.1f}{result.sigma:>10.1f}{result.low:>10.1f}  {'met' if met else 'missed'}")
+        print(f"{corner:<10}{differential.mean:>10.1f}{differential.sigma:>10.1f}{differential.low:>10.1f}  "
+              f"{'met' if met else 'missed'}")
+
+    # The read delay is a figure of the project. It leaves the exit status to bl_diff_mv.
+    print()
+    print("read_delay_ps of the same samples, judged by no row")
+    print(f"{'corner':<10}{'mean':>10}{'sigma':>10}{'mean+3s':>10}  margin to the {mismatch.STROBE_PS:.0f} ps strobe")
+    for corner, result in results.items():
+        delay = result.delay
+        if delay is None:
+            print(f"{corner:<10}  {result.without_delay} of {result.differential.count} samples never reached "
+                  f"{1000 * mismatch.READ_V:.0f} mV and have no read delay, so no statistics are given")
+            continue
+        print(f"{corner:<10}{delay.mean:>10.1f}{delay.sigma:>10.1f}{delay.high:>10.1f}{result.delay_margin:>12.1f}")
     return 1 if missed else 0
 
 
@@ -245,7 +264,7 @@ def _parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("mc", help="mismatch samples of a bench through signoff sim, at corners of its own")
     kinds = command.add_subparsers(dest="bench", required=True, parser_class=Parser)
-    kind = kinds.add_parser("column", help="bl_diff_mv with mismatch, mean minus 3 sigma against 100 mV (case S3)")
+    kind = kinds.add_parser("column", help="bl_diff_mv with mismatch, mean minus 3 sigma against 100 mV (case S3), and the read delay beside it")
     corners_option(kind, ",".join(mismatch.COLUMN_CORNERS), ",".join(mismatch.COLUMN_CORNERS))
     kind.add_argument("--samples", type=count(2), default=mismatch.SAMPLES, metavar="N",
                       help="mismatch samples a corner, at least 2 (default: %(default)s)")

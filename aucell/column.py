@@ -23,6 +23,9 @@ SETTLING_S = 1e-9
 # A read is taken as made when the differential reaches this, in V.
 READ_V = 0.1
 
+# the message on standard error when read_delay_ps is left out, which aucell mc column looks for
+DELAY_LEFT_OUT = "read_delay_ps is not printed"
+
 
 class DelayError(CurveError):
     """The differential never reached READ_V. The bench's other figures still stand."""
@@ -37,11 +40,15 @@ class Transient:
     supply: float
     q: np.ndarray
     qb: np.ndarray
+    row_q: np.ndarray
+    row_qb: np.ndarray
 
 
-def read_transient(path, rows: int = SETTINGS["rows"], stop: float = spice.number(SETTINGS["stop"])) -> Transient:
-    """Time, the selected word line, BL, BLB, the cell supply and every storage node."""
-    data = read_table(path, 5 + 2 * rows)
+def read_transient(path, rows: int = SETTINGS["rows"], columns: int = SETTINGS["columns"],
+                   stop: float = spice.number(SETTINGS["stop"])) -> Transient:
+    """Time, the selected word line, BL, BLB, the cell supply, the storage nodes of the read column
+    and those of the other cells of row 0."""
+    data = read_table(path, 5 + 2 * (rows + columns - 1))
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise CurveError(f"{Path(path)}: the time column does not increase")
@@ -56,8 +63,10 @@ def read_transient(path, rows: int = SETTINGS["rows"], stop: float = spice.numbe
     supply = data[:, 4]
     if np.ptp(supply) > 1e-9 or supply[0] <= 0:
         raise CurveError(f"{Path(path)}: the cell supply is not one positive level")
+    column = data[:, 5:5 + 2 * rows]
+    row = data[:, 5 + 2 * rows:]
     return Transient(time, data[:, 1], data[:, 2], data[:, 3], float(supply[0]),
-                     data[:, 5::2].T, data[:, 6::2].T)
+                     column[:, 0::2].T, column[:, 1::2].T, row[:, 0::2].T, row[:, 1::2].T)
 
 
 def _at(time, values, when):
@@ -82,10 +91,14 @@ def crossing(time, values, level, after):
 
 def state_mv(transient: Transient, when: float) -> float:
     """The least margin of the bench's pattern at a point in time, in mV: abs(Q - QB) of the
-    selected cell, and Q - QB of every other cell taken with the sign of the opposite value."""
-    stored = [_at(transient.time, q, when) - _at(transient.time, qb, when) for q, qb in zip(transient.q, transient.qb)]
-    sense = 1 if stored[0] >= 0 else -1
-    return 1000 * min([abs(stored[0])] + [-sense * value for value in stored[1:]])
+    selected cell, Q - QB of every other cell of the read column taken with the sign of the
+    opposite value, and Q - QB of every other cell of row 0 taken with the sign of the same value."""
+    def stored(q, qb):
+        return [_at(transient.time, node, when) - _at(transient.time, opposite, when) for node, opposite in zip(q, qb)]
+
+    column, row = stored(transient.q, transient.qb), stored(transient.row_q, transient.row_qb)
+    sense = 1 if column[0] >= 0 else -1
+    return 1000 * min([abs(column[0])] + [-sense * value for value in column[1:]] + [sense * value for value in row])
 
 
 def read_level(transient: Transient) -> float:
@@ -136,10 +149,11 @@ def slope(time, difference, low: float = 0.1, high: float = 0.3, after: float = 
     return (high - low) / (second - first)
 
 
-def figures(folder, start: float = SETTINGS["read_start"], strobe: float = SETTINGS["strobe"]) -> dict[str, float]:
+def figures(folder, start: float = SETTINGS["read_start"], strobe: float = SETTINGS["strobe"],
+            stop: float = spice.number(SETTINGS["stop"])) -> dict[str, float]:
     """The column bench's figures from its run folder. read_delay_ps is left out when the read
     never reaches READ_V, and the reason goes in the entry "missing"."""
-    transient = read_transient(Path(folder) / FILE)
+    transient = read_transient(Path(folder) / FILE, stop=stop)
     results = {"state_mv": state_mv(transient, start)}
     if results["state_mv"] < 500 * transient.supply:
         raise CurveError(f"the cells do not hold the bench's pattern at the start of the read "
@@ -152,6 +166,10 @@ def figures(folder, start: float = SETTINGS["read_start"], strobe: float = SETTI
     difference = differential(transient, start)
     results["v_wl_mv"] = 1000 * level
     results["bl_diff_mv"] = 1000 * _at(transient.time, difference, half + strobe)
+
+    # Printed beside bl_diff_mv and judged by no row. Subtracting the offset would ease the row.
+    results["bl_offset_mv"] = 1000 * _at(transient.time, difference, half)
+    results["bl_diff_from_offset_mv"] = results["bl_diff_mv"] - results["bl_offset_mv"]
     try:
         results["read_delay_ps"] = 1e12 * read_delay(transient.time, difference, half)
     except DelayError as error:
@@ -174,7 +192,7 @@ def main(argv=None) -> int:
     for name, value in results.items():
         print(f"{name} = {value:.3f}")
     if missing:
-        print(f"aucell.column: read_delay_ps is not printed: {missing}", file=sys.stderr)
+        print(f"aucell.column: {DELAY_LEFT_OUT}: {missing}", file=sys.stderr)
     return 0
 
 

@@ -1,11 +1,13 @@
 """Mismatch samples of a bench at corners that signoff's sample rows do not reach."""
 
 import math
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from aucell import spice
+from aucell.column import DELAY_LEFT_OUT, READ_V
 
 CONFIG = Path("signoff/sram6t.toml")
 
@@ -13,6 +15,9 @@ CONFIG = Path("signoff/sram6t.toml")
 COLUMN_LIMIT_MV = 100.0
 COLUMN_CORNERS = ("ss_cold", "sf_cold")
 SAMPLES = 40
+
+# The read delay counts from the word line's half point, as the strobe does.
+STROBE_PS = 1e12 * spice.BENCHES["column"]["strobe"]
 
 
 class MismatchError(RuntimeError):
@@ -28,6 +33,26 @@ class Statistics:
     @property
     def low(self) -> float:
         return self.mean - 3 * self.sigma
+
+    @property
+    def high(self) -> float:
+        return self.mean + 3 * self.sigma
+
+
+@dataclass(frozen=True)
+class ColumnRead:
+    """The differential and the read delay of one corner's samples. delay is None when any
+    sample has no read delay, since the slowest reads would be the ones left out."""
+    differential: Statistics
+    delay: Statistics | None
+    without_delay: int
+
+    @property
+    def delay_margin(self) -> float:
+        """From mean plus 3 sigma of the read delay to the strobe, in ps."""
+        if self.delay is None:
+            raise MismatchError(f"{self.without_delay} samples have no read delay, so there is no margin")
+        return STROBE_PS - self.delay.high
 
 
 def statistics(values) -> Statistics:
@@ -55,6 +80,20 @@ def sample_figure(log, figure: str) -> float:
         raise MismatchError(f"{path}: {error}") from None
 
 
+def sample_delay(log) -> float | None:
+    """read_delay_ps of a sample, or None when aucell.column left it out and said why in the log."""
+    path = Path(log)
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except OSError:
+        raise MismatchError(f"{path}: cannot be read, so the sample did not run") from None
+    if re.search(r"^read_delay_ps\b", text, re.M):
+        return sample_figure(path, "read_delay_ps")
+    if DELAY_LEFT_OUT not in text:
+        raise MismatchError(f"{path}: read_delay_ps is missing, and the log does not say why")
+    return None
+
+
 def sample_folders(root, bench: str, corner: str, count: int) -> list[Path]:
     folder = Path(root) / bench
     return [folder / f"{corner}_sample_{index}" for index in range(1, count + 1)]
@@ -73,7 +112,17 @@ def run_samples(bench: str, corner: str, count: int, config: Path = CONFIG) -> P
     return Path("build/signoff") / f"{config.stem}.sim.{bench}" / "spec"
 
 
-def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, progress=None) -> dict[str, Statistics]:
+def column_read(logs) -> ColumnRead:
+    """The statistics of bl_diff_mv and read_delay_ps over the post logs of one corner's samples."""
+    logs = list(logs)
+    differential = statistics([sample_figure(log, "bl_diff_mv") for log in logs])
+    delays = [sample_delay(log) for log in logs]
+    made = [delay for delay in delays if delay is not None]
+    without = len(logs) - len(made)
+    return ColumnRead(differential, None if without else statistics(made), without)
+
+
+def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, progress=None) -> dict[str, ColumnRead]:
     if count < 2:
         raise MismatchError(f"{count} samples a corner, fewer than the 2 a sigma needs")
     results = {}
@@ -81,6 +130,5 @@ def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, 
         if progress:
             progress(f"column bench at {corner}, {count} samples through signoff sim, corner {number} of {len(corners)}")
         root = run_samples("column", corner, count, config)
-        values = [sample_figure(folder / "post.log", "bl_diff_mv") for folder in sample_folders(root, "column", corner, count)]
-        results[corner] = statistics(values)
+        results[corner] = column_read(folder / "post.log" for folder in sample_folders(root, "column", corner, count))
     return results

@@ -16,6 +16,7 @@ DPI = 100
 CURVE_A_COLOUR = "tab:blue"
 CURVE_B_COLOUR = "tab:orange"
 SQUARE_COLOUR = "black"
+MIDDLE_COLOUR = "tab:red"
 
 # Squares at least this large, in V, carry their side inside.
 LABEL_INSIDE_V = 0.3
@@ -23,11 +24,13 @@ LABEL_INSIDE_V = 0.3
 
 @dataclasses.dataclass(frozen=True)
 class Square:
-    """A square in the plane of QB and Q, in V, with (x, y) its corner at the lowest QB and Q."""
+    """A square in the plane of QB and Q, in V, with (x, y) its corner at the lowest QB and Q.
+    A square of a middle point's lobe is drawn dashed and in its own colour."""
 
     x: float
     y: float
     side: float
+    middle: bool = False
 
 
 # These use snm's private helpers rather than a copy of them, so that each square lies where
@@ -40,20 +43,22 @@ def _diagonal(curve_a, curve_b) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return offset, gap, np.interp(offset, offset_b, x_b)
 
 
-def _square(offset, gap, x_b, index: int) -> Square:
+def _square(offset, gap, x_b, index: int, middle: bool = False) -> Square:
     # The square's diagonal lies on the line, with one corner on each curve.
     x = min(x_b[index], x_b[index] + gap[index])
-    return Square(float(x), float(x + offset[index]), float(abs(gap[index])))
+    return Square(float(x), float(x + offset[index]), float(abs(gap[index])), middle)
 
 
 def lobe_squares(curve_a, curve_b) -> list[Square]:
-    """The largest square of each lobe, in order of c, with the sides of snm.lobes."""
+    """The largest square of each lobe, in order of c, with the sides of snm.lobes and the
+    middle points of snm.middle_lobes."""
     offset, gap, x_b = _diagonal(curve_a, curve_b)
     crossings = snm._crossings(gap)
+    middle = snm.middle_lobes(curve_a, curve_b)
     squares = []
-    for (_, start), (end, _) in zip(crossings, crossings[1:]):
+    for lobe, ((_, start), (end, _)) in enumerate(zip(crossings, crossings[1:])):
         index = start + int(np.argmax(np.abs(gap[start:end + 1])))
-        squares.append(_square(offset, gap, x_b, index))
+        squares.append(_square(offset, gap, x_b, index, middle[lobe]))
     return squares
 
 
@@ -101,20 +106,24 @@ def _squares(folder: Path, pair: str, curves) -> tuple[float, list[Square]]:
         raise CurveError(f"{folder / pair}_a.dat and {pair}_b.dat: {error}") from None
 
 
+def _colour(square: Square) -> str:
+    return MIDDLE_COLOUR if square.middle else SQUARE_COLOUR
+
+
 def _label(axes, square: Square) -> None:
     text = f"{1000 * square.side:.0f} mV"
     if square.side >= LABEL_INSIDE_V:
         axes.annotate(text, (square.x + square.side / 2, square.y + square.side / 2), ha="center", va="center",
-                      fontsize=7)
+                      fontsize=7, color=_colour(square))
         return
 
     # A small square is labelled past its corner farthest from the diagonal, away from the curves.
     if square.y > square.x:
         axes.annotate(text, (square.x, square.y + square.side), xytext=(-2, 2), textcoords="offset points",
-                      ha="right", va="bottom", fontsize=7)
+                      ha="right", va="bottom", fontsize=7, color=_colour(square))
     else:
         axes.annotate(text, (square.x + square.side, square.y), xytext=(2, -2), textcoords="offset points",
-                      ha="left", va="top", fontsize=7)
+                      ha="left", va="top", fontsize=7, color=_colour(square))
 
 
 def draw(folder, supply: float, title=None) -> Figure:
@@ -133,10 +142,13 @@ def draw(folder, supply: float, title=None) -> Figure:
         axes.plot(forced_a, output_a, color=CURVE_A_COLOUR, linewidth=1, label="A, QB forced")
         axes.plot(output_b, forced_b, color=CURVE_B_COLOUR, linewidth=1, label="B, Q forced")
 
-        # Squares
+        # Squares, with one legend entry for the middle point's
+        first_middle = next((square for square in squares if square.middle), None)
         for square in squares:
-            axes.add_patch(Rectangle((square.x, square.y), square.side, square.side,
-                                     fill=False, edgecolor=SQUARE_COLOUR, linewidth=0.8))
+            axes.add_patch(Rectangle((square.x, square.y), square.side, square.side, fill=False,
+                                     edgecolor=_colour(square), linewidth=0.8,
+                                     linestyle="--" if square.middle else "-",
+                                     label="middle point's lobes" if square is first_middle else None))
             _label(axes, square)
 
         name = "WNM" if pair == "write" else "SNM"

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -174,10 +175,39 @@ def keeps_both(curve_a, curve_b) -> bool:
     return min(states) < 0 < max(states)
 
 
+def _stored(states: list[float]) -> list[bool]:
+    last = len(states) - 1
+    return [(index == 0 and state < 0) or (index == last and state > 0) for index, state in enumerate(states)]
+
+
+def middle_lobes(curve_a, curve_b) -> list[bool]:
+    """Whether each lobe, in the order of lobes, is a margin of a middle point.
+
+    The stored states are the outermost stable point on each side of the diagonal, and any other
+    stable point is a middle point, which holds no data. A lobe lies between a stable point and a
+    saddle, so lobe i belongs to stable point (i + 1) // 2.
+    """
+    stored = _stored(stable_states(curve_a, curve_b))
+    return [not stored[(index + 1) // 2] for index in range(2 * len(stored) - 2)]
+
+
 def snm(curve_a, curve_b) -> float:
-    """The smaller lobe, or 0 for a monostable cell."""
+    """The smaller of the two lobes next to the stored states, or 0 when the cell does not keep both."""
+    if not keeps_both(curve_a, curve_b):
+        return 0.0
     sides = lobes(curve_a, curve_b)
-    return min(sides) if len(sides) >= 2 else 0.0
+    return min(sides[0], sides[-1])
+
+
+def middle_state(curve_a, curve_b) -> int:
+    """1 when the butterfly has a middle point, else 0."""
+    return int(not all(_stored(stable_states(curve_a, curve_b))))
+
+
+def middle_lobe(curve_a, curve_b) -> float:
+    """The largest lobe of a middle point, or 0 when there is none."""
+    sides = zip(lobes(curve_a, curve_b), middle_lobes(curve_a, curve_b), strict=True)
+    return max((side for side, middle in sides if middle), default=0.0)
 
 
 def wnm(curve_a, curve_b) -> float:
@@ -207,8 +237,22 @@ def wnm(curve_a, curve_b) -> float:
     return float(side[neck])
 
 
+# The figures of the post script and of the batch form, each with its pair, the function of the
+# pair's curves and the factor from V. The middle figures are printed for the record, and no row
+# of the specification reads them.
+FIGURES = {
+    "hold_snm_mv": ("hold", snm, 1000),
+    "read_snm_mv": ("read", snm, 1000),
+    "wnm_mv": ("write", wnm, 1000),
+    "hold_middle_state": ("hold", middle_state, 1),
+    "hold_middle_lobe_mv": ("hold", middle_lobe, 1000),
+    "read_middle_state": ("read", middle_state, 1),
+    "read_middle_lobe_mv": ("read", middle_lobe, 1000),
+}
+
+
 def pair_margin(margin, stem: Path, supply: float) -> float:
-    """A margin in V from the curve files stem_a.dat and stem_b.dat, swept to OVERSHOOT above the supply."""
+    """A margin of the curve files stem_a.dat and stem_b.dat, swept to OVERSHOOT above the supply."""
     stem = Path(stem)
     curve_a = read_curve(stem.parent / f"{stem.name}_a.dat", supply)
     curve_b = read_curve(stem.parent / f"{stem.name}_b.dat", supply)
@@ -222,8 +266,9 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="aucell.snm", description="Noise margins from butterfly curves.")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser(
-        "butterfly", help="hold and read SNM and WNM from the six curves of the deck",
-        description="The supply comes from SIGNOFF_VDD, which signoff sets for the post script.",
+        "butterfly", help="hold and read SNM, their middle points and WNM from the six curves of the deck",
+        description="The cell supply comes from SIGNOFF_CELL_SUPPLY where signoff sets it, "
+                    "and from SIGNOFF_VDD otherwise.",
     )
     command.add_argument("folder", metavar="DIR", type=Path)
     arguments = parser.parse_args(argv)
@@ -231,23 +276,21 @@ def main(argv=None) -> int:
     folder = arguments.folder
     files = [folder / f"{pair}_{side}.dat" for pair in PAIRS for side in "ab"]
     try:
-        supply = spice.signoff_vdd()
+        # signoff sim --at cell_supply=V lowers the cell's supply alone, and the deck sweeps to it.
+        supply = spice.signoff_vdd("CELL_SUPPLY" if "SIGNOFF_CELL_SUPPLY" in os.environ else "VDD")
         if not any(path.exists() for path in files):
             raise CurveError(
                 f"no curve files in {folder}: the deck writes them only when its state_mv is at "
                 f"least VDD/2, so a balanced cell leaves none"
             )
-        figures = {
-            "hold_snm_mv": pair_margin(snm, folder / "hold", supply),
-            "read_snm_mv": pair_margin(snm, folder / "read", supply),
-            "wnm_mv": pair_margin(wnm, folder / "write", supply),
-        }
+        figures = {name: factor * pair_margin(function, folder / pair, supply)
+                   for name, (pair, function, factor) in FIGURES.items()}
     except (CurveError, spice.SpiceError) as error:
         print(f"aucell.snm: error: {error}", file=sys.stderr)
         return 2
 
     for name, value in figures.items():
-        print(f"{name} = {1000 * value:.3f}")
+        print(f"{name} = {value:.3f}" if name.endswith("_mv") else f"{name} = {value}")
     return 0
 
 

@@ -35,8 +35,12 @@ FORCING = {"switch_on_ohm": "1m", "switch_off_ohm": "1e15"}
 BENCHES = {
     "butterfly": FORCING | {"step": "5m", "overshoot": "0.1"},
     "write": FORCING | {"step": "1m"},
-    "column": {"rows": 16, "precharge_end": 2e-9, "read_start": 3e-9, "edge": 50e-12, "strobe": 2e-9,
-               "step": "1p", "stop": "9n", "max_step": "5p"},
+    "column": {"rows": 16, "columns": 16, "precharge_end": 2e-9, "read_start": 3e-9, "edge": 50e-12, "strobe": 2e-9,
+               "step": "1p", "stop": "9n", "max_step": "5p",
+               "precharge_inverter": {"pfet_count": 4, "pfet_width": 1.5, "nfet_count": 2, "nfet_width": 1.5,
+                                      "length": 0.15},
+               "select_inverter": {"pfet_count": 1, "pfet_width": 0.84, "nfet_count": 1, "nfet_width": 0.42,
+                                   "length": 0.15}},
     "leakage": {"gmin": "1e-18", "switch_on_ohm": "1", "switch_off_ohm": "1e15"},
 }
 
@@ -81,18 +85,19 @@ def printed_once(text: str, name: str) -> float:
     return value
 
 
-def signoff_vdd() -> float:
-    """The supply of the corner that signoff runs a bench at."""
+def signoff_vdd(name: str = "VDD") -> float:
+    """The supply of the corner that signoff runs a bench at, or another supply that it sets."""
+    variable = f"SIGNOFF_{name}"
     try:
-        vdd = os.environ["SIGNOFF_VDD"]
+        vdd = os.environ[variable]
     except KeyError:
-        raise SpiceError("SIGNOFF_VDD is not set; the bench runs under signoff") from None
+        raise SpiceError(f"{variable} is not set; the bench runs under signoff") from None
     try:
         value = float(vdd)
     except ValueError:
-        raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a number") from None
+        raise SpiceError(f"{variable} = {vdd!r} is not a number") from None
     if not (math.isfinite(value) and value > 0):
-        raise SpiceError(f"SIGNOFF_VDD = {vdd!r} is not a positive supply")
+        raise SpiceError(f"{variable} = {vdd!r} is not a positive supply")
     return value
 
 

@@ -9,8 +9,9 @@ from aucell.sizing import Sizing
 LEVELS = (1.8, 1.7, 1.6, 1.58, 1.55, 1.5, 1.4, 1.3, 1.2, 1.0)
 
 
-def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[float]:
-    """The read SNM in V at each level, on the sizing's cell schematic in the batch form."""
+def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[tuple[float, int]]:
+    """The read SNM in V at each level, with 1 where the butterfly has a middle point, on the
+    sizing's cell schematic in the batch form."""
     # same sweep as the butterfly bench
     butterfly = spice.BENCHES["butterfly"]
     overshoot = float(butterfly["overshoot"])
@@ -20,10 +21,12 @@ def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[float]:
     spice.batch("wordline", corner, [sizing], folder, (), points=0, levels=levels, low=-overshoot,
                 high=round(corner.vdd + overshoot, 6), step=butterfly["step"])
 
-    margins = []
+    results = []
     for index, level in enumerate(levels):
+        stem = folder / f"candidate0_read_{index}"
         try:
-            margins.append(snm.pair_margin(snm.snm, folder / f"candidate0_read_{index}", corner.vdd))
+            results.append((snm.pair_margin(snm.snm, stem, corner.vdd),
+                            snm.pair_margin(snm.middle_state, stem, corner.vdd)))
         except snm.CurveError as error:
             raise snm.CurveError(f"{corner.name} at a word line of {level} V: {error}") from None
-    return margins
+    return results

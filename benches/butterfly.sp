@@ -5,9 +5,11 @@
 .include ../cells/sram6t_wldrv.spice
 
 .param vdd=1.8
+* The cell's own supply, which signoff sim --at cell_supply=V lowers alone.
+.param cell_supply={vdd}
 
 * supplies, controls and bit lines
-Vcell vddc 0 {vdd}
+Vcell vddc 0 {cell_supply}
 Vperiphery vddp 0 {vdd}
 Vselb selb 0 {vdd}
 Vra ra 0 0

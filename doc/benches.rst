@@ -45,7 +45,7 @@ Every bench prints the settled ``abs(Q - QB)`` as ``state_mv``. When ``state_mv`
 Butterfly
 ---------
 
-The deck ``benches/butterfly.sp`` is rendered from ``templates/butterfly.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. It holds one cell and one driver on separate supplies for the cell and the periphery. One source is joined to Q or to QB by a voltage-controlled switch of 1 mOhm on and 1e15 Ohm off. The deck closes the switch on Q and sweeps the source, then opens it, closes the one on QB and sweeps again, so both halves of each butterfly come from the same instance and carry the same mismatch sample. The forced node is swept from 0.1 V below VSS to 0.1 V above VDD in 5 mV steps, so that both stable crossings lie inside both curves.
+The deck ``benches/butterfly.sp`` is rendered from ``templates/butterfly.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. It holds one cell and one driver on separate supplies for the cell and the periphery. The cell's supply is the parameter ``cell_supply``, which is VDD unless ``signoff sim ... --at cell_supply=V`` lowers it, and the bit lines and the periphery stay at VDD. One source is joined to Q or to QB by a voltage-controlled switch of 1 mOhm on and 1e15 Ohm off. The deck closes the switch on Q and sweeps the source, then opens it, closes the one on QB and sweeps again, so both halves of each butterfly come from the same instance and carry the same mismatch sample. The forced node is swept from 0.1 V below VSS to 0.1 V above VDD in 5 mV steps, so that both stable crossings lie inside both curves.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The deck ``benches/butterfly.sp`` is rendered from ``templates/butterfly.sp.j2``
 
 The write condition sets BL at 0 for inverter A and BLB at VDD for inverter B, as "A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors", Section III.A sets them.
 
-The deck writes the six curves with ``wrdata``, and ``aucell.snm`` reads them as the bench's ``post``. It takes each pair in the plane of QB and Q and measures the distance between the two curves along every line of slope 1, which is the 45-degree rotation of the usual method. The sign changes of that distance are the crossings of the curves, and a lobe lies between two neighbouring crossings. The largest square in a lobe has the largest distance in it as its side. The SNM is the smallest lobe, and a pair with fewer than two lobes gives zero. The output curve may rise or fall anywhere. Only a forced axis that does not increase, a value that is not finite, or a missing, empty, truncated or non-numeric file is refused, and the post script then exits non-zero and prints no figure. A curve whose forced axis stops more than 1 mV short of either end of the deck's sweep, with VDD taken from signoff's ``SIGNOFF_VDD``, is refused as well, even when both curves of a pair stop at the same line.
+The deck writes the six curves with ``wrdata``, and ``aucell.snm`` reads them as the bench's ``post``. It takes each pair in the plane of QB and Q and measures the distance between the two curves along every line of slope 1, which is the 45-degree rotation of the usual method. The sign changes of that distance are the crossings of the curves, and a lobe lies between two neighbouring crossings. The largest square in a lobe has the largest distance in it as its side. The crossings alternate between stable points and saddles, and the stored states are the outermost stable point on each side of the diagonal. The SNM is the smaller of the two lobes next to the stored states, which are the first and the last lobe along the diagonal. A pair that does not keep both states by the srrv bench's own test (section SRRV) gives zero, so one function decides both rows. Any other stable point is a middle point, such as the third point near Q = QB of case D1 in "Design review". It holds no data, and its lobes do not count towards the SNM. The post script prints ``hold_middle_state`` and ``read_middle_state`` as 1 when the pair has a middle point and 0 when it has none, and ``hold_middle_lobe_mv`` and ``read_middle_lobe_mv`` as the largest lobe of a middle point, or 0. No row of the specification reads them. The output curve may rise or fall anywhere. Only a forced axis that does not increase, a value that is not finite, a pair that crosses an even number of times and so misses a stable point, or a missing, empty, truncated or non-numeric file is refused, and the post script then exits non-zero and prints no figure. A curve whose forced axis stops more than 1 mV short of either end of the deck's sweep, with the cell supply taken from ``SIGNOFF_CELL_SUPPLY`` where ``signoff sim --at cell_supply=V`` sets it and from ``SIGNOFF_VDD`` otherwise, is refused as well, even when both curves of a pair stop at the same line.
 
 The write curves of a writable cell cross once, at the new state. Walking from that crossing along the longer side, the distance first widens over the new state's lobe, then narrows to a neck where the old state was, and may widen again beyond it. The WNM is the least distance after the first fall, the smallest square between the two curves of Section III.A of the reference. A pair with three crossings is a cell that cannot be written, and it gives zero. A distance that never falls, or that still falls at the end of the range, is refused.
 
@@ -89,11 +89,15 @@ The write curves of a writable cell cross once, at the new state. Walking from t
    * - ``state_mv``
      - settled abs(Q - QB) of the hold operating point, both switches open
    * - ``hold_snm_mv``
-     - smaller lobe of the hold butterfly
+     - smaller of the two lobes next to the stored states of the hold butterfly
    * - ``read_snm_mv``
-     - smallest lobe of the read butterfly with assist
+     - the same for the read butterfly with assist
    * - ``wnm_mv``
      - WNM of the write curves
+   * - ``hold_middle_state``, ``read_middle_state``
+     - 1 when the butterfly has a stable point between the stored states, else 0, judged by no row
+   * - ``hold_middle_lobe_mv``, ``read_middle_lobe_mv``
+     - largest lobe of that middle point, 0 without one, judged by no row
    * - ``v_wl_mv``
      - word-line level of the read, from the operating point
    * - ``driver_read_ua``
@@ -118,11 +122,11 @@ The table gives the figures on the extracted cell and driver from ``signoff run 
 
 Every row is met with room. The least hold SNM is 630 mV against the limit of 300 mV, and the least read SNM is 259 mV at sf_hot against 100 mV. In the same run the 40 mismatch samples of the read SNM gave a mean of 399.7 mV and a sigma of 37.5 mV at tt_cold, and 301.0 mV and 39.5 mV at tt_hot. The mean minus 3 sigma is 182.6 mV at tt_hot, against the limit of 1 mV.
 
-Note that the read SNM is lowest at the hot corners, where the word line is higher than at any cold corner. At sf_cold the lowest level of the word line keeps the cell clear of the cliff that the full word line would meet there, which "Word-line driver", section Sizing describes.
+Note that the read SNM is lowest at the hot corners, where the word line is higher than at any cold corner. No butterfly of the run has a middle point. At sf_cold the lowest level of the word line keeps the cell clear of the middle point that the full word line would give it there, which "Word-line driver", section Sizing describes.
 
 The template ``templates/butterfly.sp.j2`` also renders a batch form for aucell's own runs, which signoff never sees. It loads the corner's model cards and the schematic made from the sizing once, and repeats the control block for every candidate sizing with ``alterparam`` and ``reset``. Each candidate writes its curves with the prefix ``candidate<N>_`` and reports ``state_mv``, ``v_wl_mv`` and ``driver_read_ua`` on one ``aucell candidate=N`` line. A candidate without a state reports ``state_mv`` alone and writes no curves, and ``aucell.butterfly.run`` then fails, naming the corner and the candidate. The margins come from the same functions of ``aucell.snm`` as signoff's. On ``design/sizing.toml`` at tt_room the batch form gives the figures of the signoff deck, which ``tests/test_batch_butterfly.py`` checks.
 
-The figures below show the curves of the extracted cell and driver at tt_room and at sf_cold, as the bench wrote them in ``signoff run signoff/sram6t.toml`` on a clean clone at commit b7f285d. Curve A is Q against the forced QB, and curve B is QB against the forced Q, drawn mirrored into the same plane. The hold and read panels mark the largest square of each lobe, and the write panel marks the WNM square at the neck of the old state. The squares come from the functions of ``aucell.snm`` that give the bench's figures, and ``tests/test_plot.py`` holds each drawn side equal to them. Each picture was made in that clone with ``.venv/bin/aucell plot butterfly --corner CORNER --out doc/butterfly_CORNER.png`` and a title.
+The figures below show the curves of the extracted cell and driver at tt_room and at sf_cold, as the bench wrote them in ``signoff run signoff/sram6t.toml`` on a clean clone at commit b7f285d. Curve A is Q against the forced QB, and curve B is QB against the forced Q, drawn mirrored into the same plane. The hold and read panels mark the largest square of each lobe, and the write panel marks the WNM square at the neck of the old state. A middle point's lobes would be drawn dashed, and neither picture has one. The squares come from the functions of ``aucell.snm`` that give the bench's figures, and ``tests/test_plot.py`` holds each drawn side equal to them. Each picture was made in that clone with ``.venv/bin/aucell plot butterfly --corner CORNER --out doc/butterfly_CORNER.png`` and a title.
 
 Note that the read butterfly at sf_cold is the bench's read with assist, and it has two lobes. The four lobes of case D1 in "Design review" appear only with the word line at VDD, which ``aucell sweep wordline`` runs.
 
@@ -221,7 +225,31 @@ For context, the reference measured its 65 nm cell with CR = 1 and PR = 1 at a V
 Column
 ------
 
-The column bench reads one cell on a bit-line pair of 16 rows, as the array will. The deck ``benches/column.sp`` is rendered from ``templates/column.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. Every row has its own extracted cell and driver on the pair, and the extracted column circuit sits at its foot. The selected cell, row 0, holds Q at 0 and the 15 others hold Q at 1, so their access devices leak into the bit line that must stay high. Every storage node is set by ``.ic`` without ``uic``.
+The column bench reads one cell on a bit-line pair of 16 rows, and its word line carries a cell in each of the 16 columns, as in the array. The deck ``benches/column.sp`` is rendered from ``templates/column.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. Every row has its own extracted cell and driver on the pair, and the extracted column circuit sits at its foot. The selected cell, row 0, holds Q at 0 and the 15 others hold Q at 1, so their access devices leak into the bit line that must stay high. Every storage node is set by ``.ic`` without ``uic``.
+
+The other 15 cells of row 0 are extracted cells on the same word line, and each of them holds Q at 0 as well. Their bit lines belong to other columns, so each of them sits on a pair of its own with an extracted column circuit of its own on the shared PCB, WE, D and DB. These pairs are precharged and equalised with the read pair and float for the read. We did not hold them at the periphery supply, because a held pair keeps each access device in saturation and leaves out the fall of the other bit lines, which couples into the word line through the access devices. Each of these pairs carries its one cell and not the 15 other rows of its column, so it falls faster than in the array. To see what that costs, we ran the deck once with those 240 cells added on word lines 1 to 15, with the extracted netlists from ``signoff extract`` and the working tree on top of commit 7e674d3. The read delay was then 181.3 ps at ss_cold and 96.9 ps at sf_cold, against 187.1 and 101.7 ps from the bench, and the half point moved by less than 2 ps. The bench therefore errs by about 5 ps on the slow side, and it runs more than ten times faster.
+
+Note that the word line of the bench is one node. The wiring of the word line along the row cannot be had until the array is drawn, so its resistance and capacitance are left out, and a cell far from the driver will read later in the array than here.
+
+PCB and SELB come from inverters of kit devices on the periphery supply, and the sources of the deck drive only the inputs of these inverters with edges of 50 ps. The precharge inverter is sized for the precharge and equaliser gates of all 16 columns, because PCB is shared by all the columns of an array ("Column circuit") and the bench carries 16 column circuits on it. Its input gates are 9 um wide against 33.6 um of precharge and equaliser gates, the usual fan-out of about 4. The select inverter drives the SELB gates of one driver, 1.68 um wide. It is the least inverter with its pfet twice as wide as its nfet. Each finger is an instance of its own, and no device has ``m=``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inverter
+     - drives
+     - pfet
+     - nfet
+   * - precharge_inverter
+     - PCB of 16 column circuits
+     - 4 x 1.5/0.15
+     - 2 x 1.5/0.15
+   * - select_inverter
+     - SELB of the row 0 driver
+     - 0.84/0.15
+     - 0.42/0.15
+
+The sizes are held in ``aucell.spice.BENCHES["column"]``.
 
 .. list-table::
    :header-rows: 1
@@ -229,17 +257,17 @@ The column bench reads one cell on a bit-line pair of 16 rows, as the array will
    * - time
      - event
    * - 0 to 2 ns
-     - PCB is low, and the column circuit precharges and equalises BL and BLB.
+     - PCB is low, and every column circuit precharges and equalises its pair.
    * - 2 ns
-     - PCB rises in 50 ps, and the pair floats.
+     - The input of the precharge inverter falls in 50 ps. PCB rises, in 132 ps from 10 to 90% at ss_cold, and the pairs float.
    * - 3 ns
-     - SELB of row 0 falls in 50 ps. RA is high on every row, and the other 15 drivers hold their word lines at VSS.
+     - The input of the select inverter rises in 50 ps, and SELB of row 0 falls. RA is high on every row, and the other 15 drivers hold their word lines at VSS.
    * - 9 ns
      - end of the run
 
-WE, D and DB stay at VSS, so the write stacks are off and load the pair with their junctions and their gate overlap only. This is case S2 in "Design review". The periphery, with the drivers and the column circuit, has its own supply, as in the other benches.
+WE, D and DB stay at VSS, so the write stacks are off and load the pairs with their junctions and their gate overlap only. This is case S2 in "Design review". The periphery, with the drivers, the inverters and the column circuits, has its own supply, as in the other benches.
 
-The transient goes to ``aucell.column``, the bench's ``post`` script. It takes the word line's read level as its value at the end of the run, and it fails when the word line still moves more than 5 mV over the last nanosecond. The half point is when the word line first rises through half of that level after 3 ns. The strobe is 2 ns after the half point, and it must lie inside the run. A transient that stops short of the end of the run is refused, even when it already holds the strobe. The bench prints four figures.
+The transient goes to ``aucell.column``, the bench's ``post`` script. It takes the word line's read level as its value at the end of the run, and it fails when the word line still moves more than 5 mV over the last nanosecond. The half point is when the word line first rises through half of that level after 3 ns. The strobe is 2 ns after the half point, and it must lie inside the run. A transient that stops short of the end of the run is refused, even when it already holds the strobe. The bench prints six figures.
 
 .. list-table::
    :header-rows: 1
@@ -247,51 +275,61 @@ The transient goes to ``aucell.column``, the bench's ``post`` script. It takes t
    * - figure
      - meaning
    * - ``state_mv``
-     - the least margin of the pattern at 3 ns, abs(Q - QB) of the selected cell and Q - QB of every other cell taken with the sign of the opposite value
+     - the least margin of the pattern at 3 ns, abs(Q - QB) of the selected cell, Q - QB of every other cell of the read column taken with the sign of the opposite value, and Q - QB of every other cell of row 0 taken with the sign of the same value
    * - ``v_wl_mv``
      - the word line's settled read level
    * - ``bl_diff_mv``
      - the differential at the strobe, positive for the value that the selected cell holds
+   * - ``bl_offset_mv``
+     - the differential at the half point, with the same sign
+   * - ``bl_diff_from_offset_mv``
+     - ``bl_diff_mv`` minus ``bl_offset_mv``
    * - ``read_delay_ps``
      - the time from the half point until the differential reaches 100 mV
 
-When ``state_mv`` is below VDD/2, also where only one unselected cell has taken the selected value, the script prints nothing and exits non-zero. A word line that never rises, or that is already above half its level at 3 ns, fails in the same way. A read that never reaches 100 mV still prints its ``bl_diff_mv`` and leaves out ``read_delay_ps`` with a message. That measure is used by no other figure and is listed in the bench's ``may_fail`` (case B4), so a slow read cannot void the bl_diff row at every corner.
+The bl_diff row judges ``bl_diff_mv``, the actual differential at the strobe, as the specification defines it. ``bl_offset_mv`` and ``bl_diff_from_offset_mv`` are judged by no row. The rising PCB couples through the gate overlap of the precharge devices and lifts both floating bit lines, BL by about 7 mV more than BLB, so the read can start against itself. Subtracting that offset would give the lost millivolts back and ease the row, so it is never used for the row. Note that at the hot and fast corners the access device already conducts before the half point, so there the offset also holds the start of the read. ``read_delay_ps`` is measured on the actual differential as well.
 
-The table gives the figures on the extracted blocks from ``signoff sim signoff/sram6t.toml column --samples 0`` at commit 20c9f78. ``state_mv`` was 1799.9 mV at fs_hot and 1800.0 mV at every other corner.
+When ``state_mv`` is below VDD/2, also where only one other cell has taken the wrong value, the script prints nothing and exits non-zero. A word line that never rises, or that is already above half its level at 3 ns, fails in the same way. A read that never reaches 100 mV still prints its ``bl_diff_mv`` and the offset figures and leaves out ``read_delay_ps`` with a message. That measure is used by no other figure and is listed in the bench's ``may_fail`` (case B4), so a slow read cannot void the bl_diff row at every corner.
+
+The table gives the figures on the extracted blocks from ``signoff sim signoff/sram6t.toml column --corner tt_cold,tt_room,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0`` on the working tree on top of commit 7e674d3, in mV and ps. ``state_mv`` was 1799.9 mV at fs_hot and 1800.0 mV at every other corner.
 
 .. csv-table::
-   :header: corner, v_wl_mv, bl_diff_mv, read_delay_ps
+   :header: corner, v_wl_mv, bl_diff_mv, bl_offset_mv, bl_diff_from_offset_mv, read_delay_ps
 
-   tt_cold, 1532.7, 1897.6, 36.8
-   tt_room, 1603.6, 1903.7, 32.8
-   tt_hot, 1658.7, 1905.9, 31.3
-   ss_cold, 1514.9, 1892.2, 53.9
-   ss_hot, 1661.0, 1904.2, 42.9
-   ff_cold, 1545.4, 1903.6, 25.8
-   ff_hot, 1658.2, 1900.6, 23.3
-   sf_cold, 1430.2, 1894.3, 39.4
-   sf_hot, 1627.7, 1908.8, 26.8
-   fs_cold, 1592.1, 1900.2, 38.7
-   fs_hot, 1681.4, 1893.1, 36.8
+   tt_cold, 1532.7, 1891.4, -7.0, 1898.4, 113.3
+   tt_room, 1603.6, 1896.2, -1.4, 1897.7, 82.1
+   tt_hot, 1658.6, 1896.6, 7.3, 1889.3, 63.7
+   ss_cold, 1514.9, 1886.5, -8.4, 1894.9, 187.1
+   ss_hot, 1660.9, 1895.3, -0.6, 1895.9, 98.2
+   ff_cold, 1545.4, 1896.2, -1.8, 1897.9, 68.4
+   ff_hot, 1658.0, 1891.0, 21.0, 1869.9, 38.8
+   sf_cold, 1430.2, 1888.5, 2.9, 1885.6, 101.7
+   sf_hot, 1627.6, 1899.2, 41.3, 1858.0, 33.2
+   fs_cold, 1592.1, 1893.9, -8.5, 1902.3, 124.9
+   fs_hot, 1681.3, 1885.0, -3.6, 1888.6, 88.4
 
-The bl_diff row is met at every corner, and it is least at ss_cold, where the read is also slowest. At the strobe the low bit line has long reached VSS at every corner, so ``bl_diff_mv`` is the whole swing. It exceeds VDD because the rising PCB couples through the gate overlap of the precharge devices and lifts both floating bit lines by about 90 mV. The figures are therefore a weak guide to the read's strength, and the read delay is the better one.
+The bl_diff row is met at every corner. At the strobe the low bit line has long reached VSS at every corner, so ``bl_diff_mv`` is the whole swing. It exceeds VDD because PCB lifts both bit lines by 71 to 90 mV before the read. The figures are therefore a weak guide to the read's strength, and the read delay is the better one. The read is slowest at ss_cold.
 
-A hand check of the differential at the strobe as I t / C cannot work on a saturated read (case B3). ``test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance`` in ``tests/test_column.py`` therefore extracts the cell, the driver and the column circuit with ``signoff extract`` and runs the bench at tt_room. It takes the mean slope of the differential between 100 and 300 mV. The read current comes from an ``.op`` of one extracted cell with the word line at the bench's read level and BL at its level halfway through that window (``tests/cases/column/read_current.sp``). The bit-line capacitance comes from a small-signal run of the same column at that BL level, with precharge off and every row deselected. The slope must lie within 15% of the current over the capacitance. At commit 404c24f the capacitance is 14.06 fF, the current 87.5 uA and their ratio 6.22 V/ns, and the bench's slope is 5.96 V/ns, 0.958 of it. BL then sits at 1.708 V.
+The 16 cells slow the word line. Its rise from 10 to 90% of its level takes from 380 ps at ff_hot to 876 ps at sf_cold, and its half point comes 188 to 318 ps after 3 ns. The latest strobe is therefore at 5.32 ns, well inside the run of 9 ns, and the word line moves less than 25 uV over the last nanosecond at every corner, so the stop time of 9 ns stands.
+
+A hand check of the differential at the strobe as I t / C cannot work on a saturated read (case B3). ``test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance`` in ``tests/test_column.py`` therefore extracts the cell, the driver and the column circuit with ``signoff extract`` and runs the bench at tt_room. It takes the mean slope of the differential between 100 and 300 mV. The read current comes from an ``.op`` of one extracted cell with the word line and BL at their levels halfway through that window (``tests/cases/column/read_current.sp``). The word line is still rising through the window, so its settled level would overstate the current by more than a factor of 2. The bit-line capacitance comes from a small-signal run of the same column at that BL level, with precharge off and every row deselected. The slope must lie within 15% of the current over the capacitance. On the working tree on top of commit 7e674d3 the capacitance is 14.06 fF, the current 36.8 uA with the word line at 1.137 V and BL at 1.694 V, and their ratio 2.62 V/ns. The bench's slope is 2.58 V/ns, 0.987 of it.
 
 Mismatch of the read
 ^^^^^^^^^^^^^^^^^^^^
 
-Mismatch in MPU and MAS moves the word line of a whole row, and a high access threshold in the selected cell cuts its current. signoff's mismatch rows run at the typical corners only, so ``aucell mc column`` runs the column bench with mismatch at ss_cold and sf_cold through ``signoff sim``, every device of the extracted cells, drivers and column circuit included. It takes 40 samples at each corner with signoff's fixed seeds, and it prints the mean, the sigma and the mean minus 3 sigma of ``bl_diff_mv``. It exits non-zero when the mean minus 3 sigma is below 100 mV at either corner or when any sample lacks its figure. ``make test`` runs it as ``make mc-column``, so CI fails if it misses.
+Mismatch in MPU and MAS moves the word line of a whole row, and a high access threshold in the selected cell cuts its current. signoff's mismatch rows run at the typical corners only, so ``aucell mc column`` runs the column bench with mismatch at ss_cold and sf_cold through ``signoff sim``, every device of the extracted cells, drivers and column circuits and of the two inverters included. It takes 40 samples at each corner with signoff's fixed seeds, and it prints the mean, the sigma and the mean minus 3 sigma of ``bl_diff_mv``. It exits non-zero when the mean minus 3 sigma is below 100 mV at either corner or when any sample lacks its figure. ``make test`` runs it as ``make mc-column``, so CI fails if it misses.
 
-The table gives its figures from ``aucell mc column --corners ss_cold,sf_cold --samples 40`` at commit 404c24f, in mV.
+Because ``bl_diff_mv`` is the whole swing long before the strobe, the command also prints the mean, the sigma and the mean plus 3 sigma of ``read_delay_ps`` from the same samples, and the margin from the mean plus 3 sigma to the strobe, 2000 ps after the half point. Both sets of statistics come from ``aucell.mismatch.statistics``. The read delay is a figure of the project and no row of the specification, so it does not change the exit status. A sample whose post script left out ``read_delay_ps`` is counted. The slowest reads are the ones left out, so the command then gives no read-delay statistics for that corner and prints how many samples never reached 100 mV instead. A sample whose log lacks ``read_delay_ps`` without the post script's message, or prints it twice or garbled, stops the command with an error.
+
+The table gives its figures from ``.venv/bin/aucell mc column``, which runs ``--corners ss_cold,sf_cold --samples 40``, on the working tree on top of commit 7e674d3. Every sample gave its read delay.
 
 .. csv-table::
-   :header: corner, mean, sigma, mean minus 3 sigma
+   :header: corner, bl_diff_mv mean, sigma, mean minus 3 sigma, read_delay_ps mean, sigma, mean plus 3 sigma, margin to the strobe
 
-   ss_cold, 1892.1, 0.6, 1890.2
-   sf_cold, 1894.2, 0.7, 1892.2
+   ss_cold, 1886.4, 0.3, 1885.3, 196.1, 42.3, 322.8, 1677.2
+   sf_cold, 1888.4, 0.4, 1887.2, 111.3, 43.5, 241.7, 1758.3
 
-The sigma is small because the differential at the strobe is the whole swing in every sample. The mismatch does reach the read. In the same samples the word line has a sigma of 7.7 mV at ss_cold and 11.9 mV at sf_cold, and the read delay ranges from 41 to 64 ps at ss_cold and from 28 to 48 ps at sf_cold.
+The sigma of the differential is small because the differential at the strobe is the whole swing in every sample. The spread of the read delay follows the offset at the half point, which holds both the uneven lift of the pair and, at sf_cold, the start of the read. In the samples at sf_cold the offset ran from -9.3 to 30.3 mV and the read delay from 270 to 52 ps, the longest delay with the most negative offset.
 
 Hold leakage
 ------------

@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the six of the bench review, our own seven and the ten of the trial. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the nine of the bench reviews, our own seven and the ten of the trial. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -64,13 +64,13 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - medium
      - None. The fault is kept as written and the design is not made weaker to catch it. It is measured on the extracted design and listed with its numbers if it is not caught.
      - The halved pull-down ``[[fault]]`` entry.
-     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, below the least gate width of 0.42 um under the kit's difftap.2 outside standard-cell areas, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um) still gives an extracted read SNM of 194 mV at sf_hot, the least over the eleven corners, from ``signoff sim signoff/sram6t.toml butterfly --samples 0`` on a copy of commit 8ebc625 with that length.
+     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, below the least gate width of 0.42 um under the kit's difftap.2 outside standard-cell areas, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um, ``tests/cases/sizing/halved_pulldown_length.toml``) still gives an extracted read SNM of 194.4 mV at sf_hot, the least over the eleven corners, with no middle point at any corner. That run drew the sizing with ``aucell draw --sizing tests/cases/sizing/halved_pulldown_length.toml --out build/halved_pulldown_length`` and judged it with ``signoff sim signoff/sram6t.toml butterfly --samples 0 -D build=build/halved_pulldown_length -D schematics=build/halved_pulldown_length/cells`` on the working tree of commit 7e674d3 with the outer-lobe rule of case B7.
    * - E2
      - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
      - medium
      - None, as for E1.
      - The ``assist_removed`` ``[[fault]]`` entry, and ``assist_removed_read`` on the same patch with ``fails = "spec:read_snm"``.
-     - Built and run. ``assist_removed`` is a listed miss in ``signoff/pending``. Without MAS the extracted SRRV is 558.5, 566.7 and 572.2 mV at tt_cold, tt_room and tt_hot, against 762.9, 715.0 and 685.0 mV with it, from ``signoff sim signoff/sram6t.toml srrv --samples 0`` on a patched copy of e6460f5. The same patch drops the read SNM at sf_cold to 18.4 mV, the cliff of case D1, so ``assist_removed_read`` catches it.
+     - Built and run. ``assist_removed`` is a listed miss in ``signoff/pending``. Without MAS the extracted SRRV is 558.5, 566.7 and 572.2 mV at tt_cold, tt_room and tt_hot, against 762.9, 715.0 and 685.0 mV with it, from ``signoff sim signoff/sram6t.toml srrv --samples 0`` on a patched copy of e6460f5. The same patch gives the read butterfly at sf_cold a middle point with lobes of 18.4 mV. While the read SNM took the smallest lobe, ``assist_removed_read`` caught the patch there. Under the outer-lobe rule of case B7 the read SNM is 230.6 mV at sf_cold and 189.6 mV at sf_hot, so ``assist_removed_read`` is a listed miss as well, from ``signoff sim signoff/sram6t.toml butterfly --corner sf_cold,sf_hot --samples 0`` on a patched copy of the working tree of 7e674d3.
    * - S1
      - The droop depth has no measurement window. If the aggressor switches as SELB falls, VDDC can dip to 1.5 V and recover before the word line reaches its 50% point. droop_mv then reads 300 and passes, the read happens at 1.8 V with droop_errors at 0, and no read under droop took place.
      - high
@@ -125,12 +125,30 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The deck copies the section's ``.param`` lines with its includes.
      - ``test_model_cards_carry_the_section_parameters`` in ``tests/test_butterfly.py`` for the model cards, and ``test_every_corner_runs_on_its_section_cards`` and ``test_includes_without_the_section_parameters_fail`` in ``tests/test_spice.py`` for the batch engine.
      - Built. The batch deck of the hand models runs at all eleven corners, and the same deck without the section's ``.param`` lines fails on an undefined parameter.
-   * - D1
-     - At sf_cold with the word line at VDD, the minimum cell has a third stable point near the middle of its read butterfly. The extractor finds four lobes of 231, 18, 18 and 231 mV, and the read SNM is 18 mV. Between a word line of 1.60 V and 1.58 V the middle point goes and the read SNM jumps to 318 mV.
+   * - B7
+     - The read SNM took the smallest of all lobes, so at sf_cold with the word line at VDD the two 18 mV lobes of the middle point of case D1 set it, although that point holds no data. With a forced word line on the extracted cell the outer lobes shrank smoothly from 314.5 to 290.9 mV between 1.59 and 1.65 V, while the figure fell from 314.5 to 0 mV. The srrv bench already judged a step by the stored states (case D5), so the two rows used opposite rules.
      - high
-     - The driver is sized against sf_cold, with its level there about 160 mV below the cliff. The SNM is the smallest of all lobes, not of the outer two.
+     - The hold and read SNM are the smaller of the two lobes next to the stored states, and zero when the pair does not keep both states by the srrv bench's own test. A middle point and its largest lobe are printed apart and judged by no row. The word-line sweep marks the levels with a middle point.
+     - ``test_four_lobes_of_case_d1_give_the_outer_lobe``, ``test_unequal_outer_lobes_around_a_middle_point_report_the_smaller``, ``test_the_stronger_state_alone_gives_zero``, ``test_two_lobes_without_the_weaker_state_are_not_both``, ``test_two_lobe_cases_keep_their_figures`` and ``test_main_reports_the_middle_point_apart`` in ``tests/test_snm.py``, on curves that ``scripts/snm_cases.py`` writes, and the larger-lobe ``[[fault]]`` entry.
+     - Built. No signed-off figure moved. The word-line sweep at sf_cold now reads 231, 271 and 310 mV at 1.8, 1.7 and 1.6 V, marked for their middle point ("Word-line driver", section Sizing). ``assist_removed_read`` is no longer caught and is listed in ``signoff/pending`` (case E2).
+   * - B8
+     - In the column bench the selected word line carried one cell where the array's carries 16, and PCB and SELB were ideal 50 ps edges. With 15 more cells the word line's rise grew from 72 to 615 ps at ss_cold, and the uneven lift of the bit lines by the PCB edge left the read starting 10 mV against itself.
+     - high
+     - The word line carries the other 15 extracted cells of its row, each on a pair of its own with its own column circuit, and PCB and SELB come through inverters of kit devices. ``bl_diff_mv`` stays the actual differential at the strobe, and the offset at the half point is printed beside it, judged by no row. ``aucell mc column`` also prints the statistics of the read delay and their margin to the strobe.
+     - ``test_pcb_and_selb_come_from_inverters_of_kit_devices``, ``test_every_cell_of_row_0_has_a_pair_and_a_column_circuit_of_its_own`` and ``test_the_offset_at_the_half_point_is_printed_beside_the_actual_differential`` in ``tests/test_column.py``, and ``test_read_delay_statistics_against_a_hand_calculation`` and ``test_samples_without_a_read_delay_are_named_in_the_table`` in ``tests/test_mismatch.py``.
+     - Built. The bl_diff row is met at every corner. The read delay is longest at ss_cold, and the figures are in "Benches", sections Column and Mismatch of the read. The word line's wiring along the row is left out until the array is drawn.
+   * - B9
+     - Two guards of the column's post script held no test. The check that the strobe lies inside the run survived ``half + strobe`` changed to ``half - strobe``, and the settling window survived ``time[-1]`` changed to ``time[-6]``.
+     - medium
+     - Each guard has a test just either side of its bound.
+     - ``test_a_run_that_ends_before_the_strobe_fails`` and ``test_the_settling_guard_sits_at_5_mv_in_the_last_nanosecond`` in ``tests/test_column.py``. Each mutant, applied by hand to a copy, fails its test.
+     - Built.
+   * - D1
+     - At sf_cold with the word line at VDD, the minimum cell has a third stable point near the middle of its read butterfly. The extractor finds four lobes of 231, 18, 18 and 231 mV, and the read SNM under the smallest-lobe rule was 18 mV. Between a word line of 1.60 V and 1.58 V the middle point goes.
+     - high
+     - The driver is sized against sf_cold, with its level there about 160 mV below the word line at which the middle point appears. Since case B7 the SNM is the smaller of the two lobes next to the stored states, and the middle point is printed apart.
      - ``aucell sweep wordline`` with ``test_wordline_sweep_agrees_with_the_bench`` in ``tests/test_butterfly.py``, and the read_snm row at every corner.
-     - Built. The extracted read SNM at sf_cold is 376 mV.
+     - Built. The extracted read SNM at sf_cold is 376 mV, with no middle point. The sweep marks the levels with a middle point, and ``test_sweep_marks_a_level_with_a_middle_point`` in ``tests/test_cli.py`` covers the mark.
    * - D2
      - The cell drawn at CR = 2 (wn = 0.84 um) puts the jog of the wider pull-down diffusion 30 nm from the access gate's poly. Magic's poly.4 asks for 75 nm and reports it twice. The kit's KLayout deck does not.
      - medium

@@ -72,14 +72,14 @@ Sizing
 
 For now the driver is sized from the word-line sweep below, and the optimiser takes this over later. A ratioed level does not track over corners. MPU works in its linear region and loses overdrive in the cold, while MAS is saturated and gets stronger there, and the kit's sf section has the faster nfet and the slower pfet. So the word line is lowest at sf_cold.
 
-That is also where the minimum cell needs the assist. The table gives the read SNM of the cell schematic with the word line forced by a source, from ``aucell sweep wordline`` at commit f483798, in mV. It is the sweep of Fig. 8 of the reference.
+That is also where the minimum cell needs the assist. The table gives the read SNM of the cell schematic with the word line forced by a source, from ``aucell sweep wordline`` on the working tree of commit 7e674d3 with the rule of "Benches", section Butterfly, in mV. It is the sweep of Fig. 8 of the reference. An entry marked * has a middle stable point besides the two stored states.
 
 .. csv-table::
    :header: V_WL (V), tt_cold, tt_room, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot
 
-   1.80, 321, 303, 281, 352, 318, 279, 234, 18, 190, 400, 357
-   1.70, 364, 347, 324, 396, 361, 322, 275, 8, 230, 446, 399
-   1.60, 408, 390, 365, 440, 404, 364, 316, 0, 270, 492, 441
+   1.80, 321, 303, 281, 352, 318, 279, 234, 231*, 190, 400, 357
+   1.70, 364, 347, 324, 396, 361, 322, 275, 271*, 230, 446, 399
+   1.60, 408, 390, 365, 440, 404, 364, 316, 310*, 270, 492, 441
    1.58, 417, 398, 374, 449, 413, 373, 323, 318, 278, 501, 449
    1.55, 430, 411, 386, 463, 426, 386, 336, 330, 290, 515, 462
    1.50, 452, 433, 407, 485, 447, 407, 356, 350, 309, 538, 482
@@ -88,9 +88,24 @@ That is also where the minimum cell needs the assist. The table gives the read S
    1.20, 582, 561, 527, 619, 571, 536, 473, 462, 427, 672, 595
    1.00, 667, 641, 600, 706, 643, 620, 546, 536, 503, 744, 651
 
-At sf_cold and full word line the extractor finds four lobes, 231 mV at the two stable states and a pair of 18 mV about a third stable point near the middle. Between 1.60 V and 1.58 V the middle point goes, and the read SNM jumps from 0 to 318 mV. Every other corner keeps at least 190 mV at full word line. The sweep is checked against the butterfly bench by a unit test at tt_room, where the two agree within 1 mV at the driver's level.
+At sf_cold and full word line the read butterfly has four lobes, 231 mV at the two stored states and a pair of 18 mV about a third stable point near the middle (case D1 in "Design review"). The middle point holds no data, so its lobes do not count, and the read SNM there is 231 mV. Between 1.60 V and 1.58 V the middle point goes. Every corner keeps at least 190 mV at full word line. The sweep is checked against the butterfly bench by a unit test at tt_room, where the two agree within 1 mV at the driver's level.
 
-We therefore sized the ratio against sf_cold, with the drawn level there about 160 mV below the cliff to leave room for the mismatch of MPU and MAS, which moves the level of a whole row. Given that, the word line stays as high as it can at the other corners, which the column read needs. MPU is 1.26 um wide so that it also charges a row of 16 cells quickly, and MAS is long (0.90 um) so that the static current stays below 90 uA.
+We sized the ratio against sf_cold, with the drawn level there about 160 mV below the word line at which the middle point appears, to leave room for the mismatch of MPU and MAS, which moves the level of a whole row. Under the earlier rule, which took the smallest of all lobes, the middle point was a cliff of the read SNM. It is no longer one, but a disturbance could leave a cell with a third stable point at that point, which holds no data, so we keep the level below it until the optimiser sets the word line. Given that, the word line stays as high as it can at the other corners, which the column read needs. MPU is 1.26 um wide so that it also charges a row of 16 cells quickly, and MAS is long (0.90 um) so that the static current stays below 90 uA.
+
+Low cell supply
+---------------
+
+A cell supply 10% low lifts the word line relative to the cell, because the driver runs from the periphery supply. The table gives the extracted cell and driver at sf_cold with the cell supply lowered alone, from ``signoff sim signoff/sram6t.toml butterfly --corner sf_cold --samples 0 --at cell_supply=1.62,1.64,1.71,1.8`` on the working tree of commit 7e674d3, in mV. Below 1.71 V the write pair has no neck, because the bit lines stay at VDD above the cell, so the bench's post script refuses those runs. Their hold and read figures come from ``.venv/bin/python scripts/read_margins.py RUN_FOLDER CELL_SUPPLY`` on the same curves.
+
+.. csv-table::
+   :header: cell supply (V), V_WL, read SNM, middle point, middle lobe
+
+   1.80, 1430, 376, no, 0
+   1.71, 1483, 315, no, 0
+   1.64, 1521, 265, yes, 8.4
+   1.62, 1531, 251, yes, 11.9
+
+With the cell supply 10% low the drawn driver still gives a read SNM of 251 mV at sf_cold, 151 mV above the read_snm row. The middle point appears between 1.71 V and 1.64 V. Under the earlier rule that point would have set the read SNM to its lobe of 11.9 mV.
 
 Corner table
 ------------

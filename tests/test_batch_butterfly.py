@@ -45,7 +45,8 @@ def test_batch_agrees_with_the_signoff_deck(tmp_path, capsys, monkeypatch):
 
     (batch,) = butterfly.run(TT_ROOM, [sizing.load(ROOT / "design" / "sizing.toml")], tmp_path / "batch")
     assert batch["v_wl_mv"] == pytest.approx(v_wl_mv, abs=AGREEMENT_MV)
-    for name in ("hold_snm_mv", "read_snm_mv", "wnm_mv"):
+    assert set(margins) == set(snm.FIGURES)
+    for name in snm.FIGURES:
         assert batch[name] == pytest.approx(margins[name], abs=AGREEMENT_MV), name
 
 
@@ -109,6 +110,20 @@ def test_state_at_half_the_supply_is_kept(bench_curves):
     assert result["state_mv"] == 900.0
     assert result["read_snm_mv"] == result["hold_snm_mv"] > 100
     assert result["wnm_mv"] > 0
+    assert [result[f"{pair}_middle_{name}"] for pair in ("hold", "read") for name in ("state", "lobe_mv")] == [0] * 4
+
+
+def test_a_middle_point_is_reported_apart(bench_curves):
+    # The read pair of case D1, at sf_cold with the word line at VDD.
+    for side in "ab":
+        shutil.copyfile(CASES / f"wordline_1v80_sf_cold_read_{side}.dat",
+                        butterfly.curve_file(bench_curves, 0, "read", side))
+    record = {"state_mv": 1800.0, "v_wl_mv": 1800.0, "driver_read_ua": 60.0}
+    (result,) = butterfly.figures(TT_ROOM, [[record]], bench_curves)
+    assert result["read_snm_mv"] == pytest.approx(230.679, abs=1e-3)
+    assert result["read_middle_state"] == 1
+    assert result["read_middle_lobe_mv"] == pytest.approx(18.389, abs=1e-3)
+    assert (result["hold_middle_state"], result["hold_middle_lobe_mv"]) == (0, 0.0)
 
 
 def test_state_just_below_half_the_supply_fails(bench_curves):

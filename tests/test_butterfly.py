@@ -37,6 +37,8 @@ def test_bench_at_tt_room(tmp_path, capsys, monkeypatch):
     margins = figures(capsys.readouterr().out)
     assert margins["hold_snm_mv"] > margins["read_snm_mv"] > 100
     assert margins["wnm_mv"] > 0
+    assert margins["hold_middle_state"] == margins["read_middle_state"] == 0
+    assert margins["hold_middle_lobe_mv"] == margins["read_middle_lobe_mv"] == 0
 
 
 def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys, monkeypatch):
@@ -50,9 +52,10 @@ def test_wordline_sweep_agrees_with_the_bench(tmp_path, capsys, monkeypatch):
 
     (tt_room,) = corners.pick(["tt_room"])
     record = sizing.load(ROOT / "design" / "sizing.toml")
-    margins = sweep.wordline(tt_room, [level, 1.8], record, tmp_path / "sweep")
-    assert margins[0] == pytest.approx(read_snm, abs=1e-3)
-    assert margins[1] < margins[0] - 0.03
+    (margin, middle), (full_margin, full_middle) = sweep.wordline(tt_room, [level, 1.8], record, tmp_path / "sweep")
+    assert margin == pytest.approx(read_snm, abs=1e-3)
+    assert full_margin < margin - 0.03
+    assert middle == full_middle == 0
 
 
 def test_balanced_cell_prints_no_figures(tmp_path, capsys, monkeypatch):

@@ -51,9 +51,13 @@ def test_a_missing_sample_fails(tmp_path):
         mismatch.sample_figure(tmp_path / "post.log", "bl_diff_mv")
 
 
-def fake_column(low_by_corner):
+def fake_column(low_by_corner, delay=mismatch.Statistics(40, 190.0, 10.0), without_delay=0):
     def column(corners, count, config, progress=None):
-        return {corner: mismatch.Statistics(count, low_by_corner[corner] + 30.0, 10.0) for corner in corners}
+        results = {}
+        for corner in corners:
+            differential = mismatch.Statistics(count, low_by_corner[corner] + 30.0, 10.0)
+            results[corner] = mismatch.ColumnRead(differential, delay, without_delay)
+        return results
     return column
 
 
@@ -66,3 +70,85 @@ def test_the_check_sits_at_100_mv_at_either_corner(monkeypatch, capsys, lows, st
     monkeypatch.setattr(mismatch, "column", fake_column(lows))
     assert cli.main(["mc", "column", "--samples", "40"]) == status
     assert ("missed" in capsys.readouterr().out) == bool(status)
+
+
+# read delay of the same samples
+
+SLOW_READ = "aucell.column: read_delay_ps is not printed: the differential never reaches 100 mV; it ends at 80.0 mV\n"
+
+
+def sample_logs(folder, delays, differential=1886.5):
+    logs = []
+    for index, delay in enumerate(delays, 1):
+        text = f"state_mv = 1800.000\nbl_diff_mv = {differential:.3f}\n"
+        text += SLOW_READ if delay is None else f"read_delay_ps = {delay:.3f}\n"
+        logs.append(write_log(folder / f"sample_{index}" / "post.log", text))
+    return logs
+
+
+def test_read_delay_statistics_against_a_hand_calculation(tmp_path):
+    # mean 195, sample variance (225 + 25 + 25 + 225) / 3 = 500/3, sigma 12.910,
+    # mean plus 3 sigma 233.730 and margin 2000 - 233.730 = 1766.270 ps
+    result = mismatch.column_read(sample_logs(tmp_path, [180.0, 190.0, 200.0, 210.0]))
+    assert result.without_delay == 0
+    assert result.delay.mean == pytest.approx(195.0)
+    assert result.delay.sigma == pytest.approx(12.910, abs=1e-3)
+    assert result.delay.high == pytest.approx(233.730, abs=1e-3)
+    assert result.delay_margin == pytest.approx(1766.270, abs=1e-3)
+    assert result.differential.mean == pytest.approx(1886.5)
+
+
+def test_a_sample_without_a_read_delay_is_counted_and_withholds_the_statistics(tmp_path):
+    result = mismatch.column_read(sample_logs(tmp_path, [180.0, None, 200.0, 210.0]))
+    assert result.without_delay == 1
+    assert result.delay is None
+    assert result.differential.count == 4
+    with pytest.raises(MismatchError, match="1 samples have no read delay"):
+        result.delay_margin
+
+
+def test_a_missing_read_delay_without_its_reason_fails(tmp_path):
+    logs = sample_logs(tmp_path, [180.0, 190.0])
+    logs[1].write_text("state_mv = 1800.000\nbl_diff_mv = 1886.500\n")
+    with pytest.raises(MismatchError, match="does not say why"):
+        mismatch.column_read(logs)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("read_delay_ps = slow\n", "not a number"),
+    ("read_delay_ps = 180.0\nread_delay_ps = 190.0\n", "2 times"),
+    ("read_delay_ps =\n", "0 times"),
+])
+def test_a_garbled_read_delay_fails(tmp_path, line, message):
+    logs = sample_logs(tmp_path, [180.0, 190.0])
+    logs[1].write_text("bl_diff_mv = 1886.500\n" + line + SLOW_READ)
+    with pytest.raises(MismatchError, match=message):
+        mismatch.column_read(logs)
+
+
+def test_the_read_delay_and_its_margin_are_printed(monkeypatch, capsys):
+    monkeypatch.setattr(mismatch, "column", fake_column({"ss_cold": 250.0, "sf_cold": 250.0}))
+    assert cli.main(["mc", "column", "--samples", "40"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    title = printed.index("read_delay_ps of the same samples, judged by no row")
+    assert "margin to the 2000 ps strobe" in printed[title + 1]
+    assert printed[-2].split() == ["ss_cold", "190.0", "10.0", "220.0", "1780.0"]
+
+
+@pytest.mark.parametrize("lows, status", [
+    ({"ss_cold": 100.1, "sf_cold": 250.0}, 0),
+    ({"ss_cold": 99.9, "sf_cold": 250.0}, 1),
+])
+def test_the_read_delay_leaves_the_exit_status_to_the_differential(monkeypatch, capsys, lows, status):
+    # mean plus 3 sigma of 2030 ps lies past the strobe
+    monkeypatch.setattr(mismatch, "column", fake_column(lows, delay=mismatch.Statistics(40, 2000.0, 10.0)))
+    assert cli.main(["mc", "column", "--samples", "40"]) == status
+    assert "-30.0" in capsys.readouterr().out
+
+
+def test_samples_without_a_read_delay_are_named_in_the_table(monkeypatch, capsys):
+    lows = {"ss_cold": 250.0, "sf_cold": 250.0}
+    monkeypatch.setattr(mismatch, "column", fake_column(lows, delay=None, without_delay=3))
+    assert cli.main(["mc", "column", "--samples", "40"]) == 0
+    out = capsys.readouterr().out
+    assert out.count("3 of 40 samples never reached 100 mV and have no read delay") == 2

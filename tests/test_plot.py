@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.colors import to_rgba
 from matplotlib.patches import Rectangle
 
 from aucell import cli, plot, snm
@@ -61,13 +62,33 @@ def test_drawn_squares_have_the_extractor_sides(folder):
     assert [axes.get_title() for axes in figure.axes] == ["hold, SNM 810 mV", "read, SNM 388 mV", "write, WNM 705 mV"]
 
 
-@pytest.mark.parametrize("source", ["good", "bench_read", "symmetric_1v20_read", "offset_1v08_read"])
+@pytest.mark.parametrize("source", ["good", "bench_read", "symmetric_1v20_read", "offset_1v08_read", "offset_1v15_read",
+                                    "wordline_1v80_sf_cold_read"])
 def test_lobe_squares_touch_both_curves(source):
     curve_a, curve_b = pair(source)
     squares = plot.lobe_squares(curve_a, curve_b)
     assert [square.side for square in squares] == pytest.approx(snm.lobes(curve_a, curve_b), abs=1e-12)
+    assert [square.middle for square in squares] == snm.middle_lobes(curve_a, curve_b)
     for square in squares:
         assert_on_the_curves(square, curve_a, curve_b)
+
+
+def test_middle_lobes_are_dashed_and_named(folder):
+    # The read pair of case D1, at sf_cold with the word line at VDD.
+    for side in "ab":
+        shutil.copy(CASES / f"wordline_1v80_sf_cold_read_{side}.dat", folder / f"read_{side}.dat")
+    figure = plot.draw(folder, SUPPLY)
+    hold, read, _ = figure.axes
+    rectangles = [patch for patch in read.patches if isinstance(patch, Rectangle)]
+    sides = snm.lobes(*pair("wordline_1v80_sf_cold_read"))
+    assert [rectangle.get_width() for rectangle in rectangles] == pytest.approx(sides, abs=1e-9)
+    assert [rectangle.get_linestyle() for rectangle in rectangles] == ["-", "--", "--", "-"]
+    colours = [plot.SQUARE_COLOUR, plot.MIDDLE_COLOUR, plot.MIDDLE_COLOUR, plot.SQUARE_COLOUR]
+    assert [rectangle.get_edgecolor() for rectangle in rectangles] == [to_rgba(colour) for colour in colours]
+    assert read.get_title() == "read, SNM 231 mV"
+
+    legends = [[text.get_text() for text in axes.get_legend().get_texts()] for axes in (hold, read)]
+    assert legends == [["A, QB forced", "B, Q forced"], ["A, QB forced", "B, Q forced", "middle point's lobes"]]
 
 
 @pytest.mark.parametrize("mirrored", [False, True])

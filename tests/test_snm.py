@@ -9,8 +9,9 @@ from aucell import snm
 from aucell.snm import CurveError
 
 # The files under tests/cases/snm were written for these tests. The bench_* ones are the
-# curves of the butterfly deck at tt_room on the schematics, and the *_1v08 and *_1v20 ones
-# the read curves of srrv steps at tt_room, all written by scripts/snm_cases.py.
+# curves of the butterfly deck at tt_room on the schematics, the *_1v08, *_1v15, *_1v20 and
+# *_1v40 ones the read curves of srrv steps at tt_room, and the wordline_* ones the read curves
+# of case D1, all written by scripts/snm_cases.py.
 CASES = Path(__file__).resolve().parent / "cases" / "snm"
 
 VDD = 1.8
@@ -44,6 +45,10 @@ def hand_lobe(first, second):
 
 def hand_lobes(inverter_a, inverter_b):
     return [hand_lobe(inverter_b, inverter_a), hand_lobe(inverter_a, inverter_b)]
+
+
+def case_pair(case):
+    return snm.read_curve(CASES / f"{case}_a.dat", VDD), snm.read_curve(CASES / f"{case}_b.dat", VDD)
 
 
 def write_curve(path, curve, names=("v-sweep", "v(qb)", "v(q)")):
@@ -106,10 +111,27 @@ def test_unequal_lobes_report_the_smaller(inverter_a, inverter_b, larger_first):
     assert snm.snm(inverter(*inverter_a), inverter(*inverter_b)) == pytest.approx(min(expected), abs=1e-3)
 
 
+@pytest.mark.parametrize("mirrored", [False, True], ids=["larger_last", "larger_first"])
+def test_unequal_outer_lobes_around_a_middle_point_report_the_smaller(mirrored):
+    # With a 20 mV offset at 1.15 V, one middle lobe is larger than the smaller outer lobe.
+    curve_a, curve_b = case_pair("offset_1v15_read")
+    if mirrored:
+        curve_a, curve_b = curve_b, curve_a
+    sides = snm.lobes(curve_a, curve_b)
+    assert len(sides) == 4
+    assert (sides[0] > sides[-1]) == mirrored
+    assert abs(sides[0] - sides[-1]) > 0.01
+    assert max(sides[1:3]) > min(sides[0], sides[-1]) > min(sides[1:3])
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.0308212, abs=1e-6)
+    assert snm.middle_lobe(curve_a, curve_b) == pytest.approx(0.0360045, abs=1e-6)
+
+
 def test_single_lobe_reports_zero():
     curve_a, curve_b = inverter(0.9, 10), inverter(1.85, 10)
     assert snm.lobes(curve_a, curve_b) == []
     assert snm.snm(curve_a, curve_b) == 0.0
+    assert snm.middle_state(curve_a, curve_b) == 0
+    assert snm.middle_lobe(curve_a, curve_b) == 0.0
 
 
 def test_rising_read_curve_reads_from_a_file(tmp_path):
@@ -244,7 +266,7 @@ def test_write_pair_that_never_crosses_is_refused():
         snm.wnm(held_low, beyond)
 
 
-def test_main_prints_the_three_figures(tmp_path, capsys, signoff_vdd):
+def test_main_prints_the_margins_and_the_middle_points(tmp_path, capsys, signoff_vdd):
     write_curve(tmp_path / "hold_a.dat", inverter(0.9, 10))
     write_curve(tmp_path / "hold_b.dat", inverter(0.9, 10), names=("v-sweep", "v(q)", "v(qb)"))
     write_curve(tmp_path / "read_a.dat", read_inverter())
@@ -256,12 +278,30 @@ def test_main_prints_the_three_figures(tmp_path, capsys, signoff_vdd):
     output = capsys.readouterr()
     assert output.err == ""
     lines = output.out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["hold_snm_mv", "read_snm_mv", "wnm_mv"]
-    assert all(re.fullmatch(r"\w+ = \d+\.\d{3}", line) for line in lines)
+    assert [line.split(" = ")[0] for line in lines] == [
+        "hold_snm_mv", "read_snm_mv", "wnm_mv",
+        "hold_middle_state", "hold_middle_lobe_mv", "read_middle_state", "read_middle_lobe_mv",
+    ]
+    assert all(re.fullmatch(r"\w+_mv = \d+\.\d{3}|\w+_state = [01]", line) for line in lines)
 
     figures = [float(line.split(" = ")[1]) for line in lines]
     read_margin = 1000 * snm.snm(read_inverter(), read_inverter())
-    assert figures == pytest.approx([810.0, read_margin, 1000 * WRITE_GAP], abs=1.0)
+    assert figures == pytest.approx([810.0, read_margin, 1000 * WRITE_GAP, 0, 0, 0, 0], abs=1.0)
+
+
+def test_main_reports_the_middle_point_apart(tmp_path, capsys, signoff_vdd):
+    six_good_files(tmp_path)
+    for side in "ab":
+        shutil.copyfile(CASES / f"wordline_1v80_sf_cold_read_{side}.dat", tmp_path / f"read_{side}.dat")
+    assert snm.main(["butterfly", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    assert output.err == ""
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert figures["read_snm_mv"] == "230.679"
+    assert figures["read_middle_state"] == "1"
+    assert figures["read_middle_lobe_mv"] == "18.389"
+    assert figures["hold_snm_mv"] == "810.000"
+    assert (figures["hold_middle_state"], figures["hold_middle_lobe_mv"]) == ("0", "0.000")
 
 
 def test_main_on_a_folder_without_curves(tmp_path, capsys, signoff_vdd):
@@ -360,6 +400,20 @@ def test_main_needs_the_supply_from_signoff(tmp_path, capsys, monkeypatch, vdd):
     assert output.err.startswith("aucell.snm: error: SIGNOFF_VDD")
 
 
+@pytest.mark.parametrize("cell_supply, status", [("1.8", 0), ("1.62", 0), ("1.802", 2), ("low", 2)])
+def test_main_takes_a_lowered_cell_supply_in_place_of_vdd(tmp_path, capsys, monkeypatch, cell_supply, status):
+    # The bench curves run to 1.9 V, so a cell supply 2 mV above VDD wants more than they hold.
+    bench_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CELL_SUPPLY", cell_supply)
+    assert snm.main(["butterfly", str(tmp_path)]) == status
+    error = capsys.readouterr().err
+    if status:
+        assert "SIGNOFF_CELL_SUPPLY" in error or "short of the sweep's end at 1.902 V" in error
+    else:
+        assert error == ""
+
+
 def test_bench_write_curves_at_tt_room():
     # Past the neck the gap widens again, to more than the new state's lobe, at the far end.
     curve_a = snm.read_curve(CASES / "bench_write_a.dat", VDD)
@@ -382,6 +436,35 @@ def test_bench_read_curves_at_tt_room():
     assert snm.snm(curve_a, curve_b) == pytest.approx(0.3882, abs=1e-3)
 
 
+# The figures of the smaller lobe, before the SNM was taken from the lobes of the stored states.
+@pytest.mark.parametrize("case, figure", [("good", 0.81), ("bench_read", 0.38816126)])
+@pytest.mark.parametrize("mirrored", [False, True], ids=["as_written", "mirrored"])
+def test_two_lobe_cases_keep_their_figures(case, figure, mirrored):
+    curve_a, curve_b = case_pair(case)
+    if mirrored:
+        curve_a, curve_b = curve_b, curve_a
+    assert snm.middle_lobes(curve_a, curve_b) == [False, False]
+    assert snm.snm(curve_a, curve_b) == pytest.approx(figure, abs=1e-8)
+    assert snm.snm(curve_a, curve_b) == min(snm.lobes(curve_a, curve_b))
+    assert snm.middle_state(curve_a, curve_b) == 0
+    assert snm.middle_lobe(curve_a, curve_b) == 0.0
+
+
+# middle points
+
+@pytest.mark.parametrize("mirrored", [False, True], ids=["as_written", "mirrored"])
+def test_four_lobes_of_case_d1_give_the_outer_lobe(mirrored):
+    # At sf_cold with the word line at VDD, the two lobes of 18 mV belong to the middle point.
+    curve_a, curve_b = case_pair("wordline_1v80_sf_cold_read")
+    if mirrored:
+        curve_a, curve_b = curve_b, curve_a
+    assert snm.lobes(curve_a, curve_b) == pytest.approx([0.2307, 0.0184, 0.0184, 0.2307], abs=1e-4)
+    assert snm.middle_lobes(curve_a, curve_b) == [False, True, True, False]
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.2306791, abs=1e-6)
+    assert snm.middle_state(curve_a, curve_b) == 1
+    assert snm.middle_lobe(curve_a, curve_b) == pytest.approx(0.0183889, abs=1e-6)
+
+
 # states kept during a read
 
 def test_stable_states_of_ideal_inverters():
@@ -399,6 +482,9 @@ def test_curves_that_never_cross_are_refused():
     beyond = SWEEP, np.full_like(SWEEP, 2.0)
     with pytest.raises(CurveError, match="even count"):
         snm.stable_states(inverter(0.9, 10), beyond)
+    for figure in (snm.snm, snm.middle_state, snm.middle_lobe):
+        with pytest.raises(CurveError, match="even count"):
+            figure(inverter(0.9, 10), beyond)
 
 
 def test_a_third_state_near_the_diagonal_still_keeps_both():
@@ -408,6 +494,8 @@ def test_a_third_state_near_the_diagonal_still_keeps_both():
     states = snm.stable_states(curve_a, curve_b)
     assert len(states) == 3 and abs(states[1]) < 0.01
     assert snm.keeps_both(curve_a, curve_b)
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.0690374, abs=1e-6)
+    assert snm.middle_lobe(curve_a, curve_b) == pytest.approx(0.0224894, abs=1e-6)
 
 
 @pytest.mark.parametrize("mirrored", [False, True], ids=["weak_q_low", "weak_q_high"])
@@ -423,3 +511,23 @@ def test_two_lobes_without_the_weaker_state_are_not_both(mirrored):
     assert len(states) == 2
     assert all((state < 0) == mirrored for state in states)
     assert not snm.keeps_both(curve_a, curve_b)
+
+    # The state near the diagonal is the middle point, and its lobe is the larger one.
+    assert snm.middle_lobes(curve_a, curve_b) == [not mirrored, mirrored]
+    assert snm.snm(curve_a, curve_b) == 0.0
+    assert snm.middle_state(curve_a, curve_b) == 1
+    assert snm.middle_lobe(curve_a, curve_b) == pytest.approx(0.024333, abs=1e-6)
+
+
+@pytest.mark.parametrize("mirrored", [False, True], ids=["weak_q_low", "weak_q_high"])
+def test_the_stronger_state_alone_gives_zero(mirrored):
+    # With a 500 mV offset at 1.4 V only the stronger state is left, far from the diagonal.
+    curve_a, curve_b = case_pair("large_offset_1v40_read")
+    if mirrored:
+        curve_a, curve_b = curve_b, curve_a
+    assert snm.lobes(curve_a, curve_b) == []
+    (state,) = snm.stable_states(curve_a, curve_b)
+    assert abs(state) > 1.0 and (state < 0) == mirrored
+    assert snm.snm(curve_a, curve_b) == 0.0
+    assert snm.middle_state(curve_a, curve_b) == 0
+    assert snm.middle_lobe(curve_a, curve_b) == 0.0
