@@ -103,7 +103,7 @@ The write curves of a writable cell cross once, at the new state. Walking from t
    * - ``driver_read_ua``
      - current from the periphery supply during the read
 
-The table gives the figures on the extracted cell and driver from ``signoff run signoff/sram6t.toml`` on a clean clone at commit 243256a, in mV. The word-line level and the driver current at each corner are in "Word-line driver", section Corner table.
+The table gives the figures on the extracted cell and driver from ``signoff run signoff/sram6t.toml`` in ``.ci/run`` on a clean clone at commit a75b9be, in mV. The word-line level and the driver current at each corner are in "Word-line driver", section Corner table.
 
 .. csv-table::
    :header: corner, hold SNM, read SNM, WNM
@@ -227,7 +227,7 @@ Column
 
 The column bench reads one cell on a bit-line pair of 16 rows, and its word line carries a cell in each of the 16 columns, as in the array. The deck ``benches/column.sp`` is rendered from ``templates/column.sp.j2`` by ``aucell benches``, and signoff's rebuilt check holds it equal to a fresh render. Every row has its own extracted cell and driver on the pair, and the extracted column circuit sits at its foot. The selected cell, row 0, holds Q at 0 and the 15 others hold Q at 1, so their access devices leak into the bit line that must stay high. Every storage node is set by ``.ic`` without ``uic``.
 
-The other 15 cells of row 0 are extracted cells on the same word line, and each of them holds Q at 0 as well. Their bit lines belong to other columns, so each of them sits on a pair of its own with an extracted column circuit of its own on the shared PCB, WE, D and DB. These pairs are precharged and equalised with the read pair and float for the read. We did not hold them at the periphery supply, because a held pair keeps each access device in saturation and leaves out the fall of the other bit lines, which couples into the word line through the access devices. Each of these pairs carries its one cell and not the 15 other rows of its column, so it falls faster than in the array. To see what that costs, we ran the deck once with those 240 cells added on word lines 1 to 15, with the extracted netlists from ``signoff extract`` and the working tree on top of commit 7e674d3. The read delay was then 181.3 ps at ss_cold and 96.9 ps at sf_cold, against 187.1 and 101.7 ps from the bench, and the half point moved by less than 2 ps. The bench therefore errs by about 5 ps on the slow side, and it runs more than ten times faster.
+The other 15 cells of row 0 are extracted cells on the same word line, and each of them holds Q at 0 as well. Their bit lines belong to other columns, so each of them sits on a pair of its own with an extracted column circuit of its own on the shared PCB, WE, D and DB. These pairs are precharged and equalised with the read pair and float for the read. We did not hold them at the periphery supply, because a held pair keeps each access device in saturation and leaves out the fall of the other bit lines, which couples into the word line through the access devices. Each of these pairs carries its one cell and not the 15 other rows of its column, so it falls faster than in the array. To see what that costs, we ran the deck once with those 240 cells added on word lines 1 to 15, with the extracted netlists from ``signoff extract`` and the code of commit a75b9be. That deck was built for this one check and is not committed, so the figures cannot be repeated from the repository. The read delay was then 181.3 ps at ss_cold and 96.9 ps at sf_cold, against 187.1 and 101.7 ps from the bench, and the half point moved by less than 2 ps. The bench therefore errs by about 5 ps on the slow side, and it runs more than ten times faster.
 
 Note that the word line of the bench is one node. The wiring of the word line along the row cannot be had until the array is drawn, so its resistance and capacitance are left out, and a cell far from the driver will read later in the array than here.
 
@@ -291,7 +291,7 @@ The bl_diff row judges ``bl_diff_mv``, the actual differential at the strobe, as
 
 When ``state_mv`` is below VDD/2, also where only one other cell has taken the wrong value, the script prints nothing and exits non-zero. A word line that never rises, or that is already above half its level at 3 ns, fails in the same way. A read that never reaches 100 mV still prints its ``bl_diff_mv`` and the offset figures and leaves out ``read_delay_ps`` with a message. That measure is used by no other figure and is listed in the bench's ``may_fail`` (case B4), so a slow read cannot void the bl_diff row at every corner.
 
-The table gives the figures on the extracted blocks from ``signoff sim signoff/sram6t.toml column --corner tt_cold,tt_room,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot --samples 0`` on the working tree on top of commit 7e674d3, in mV and ps. ``state_mv`` was 1799.9 mV at fs_hot and 1800.0 mV at every other corner.
+The table gives the figures on the extracted blocks from ``signoff run signoff/sram6t.toml`` in ``.ci/run`` on a clean clone at commit a75b9be, in mV and ps. ``signoff sim signoff/sram6t.toml column --samples 0`` gives the same figures. ``state_mv`` was 1799.9 mV at fs_hot and 1800.0 mV at every other corner.
 
 .. csv-table::
    :header: corner, v_wl_mv, bl_diff_mv, bl_offset_mv, bl_diff_from_offset_mv, read_delay_ps
@@ -312,7 +312,7 @@ The bl_diff row is met at every corner. At the strobe the low bit line has long 
 
 The 16 cells slow the word line. Its rise from 10 to 90% of its level takes from 380 ps at ff_hot to 876 ps at sf_cold, and its half point comes 188 to 318 ps after 3 ns. The latest strobe is therefore at 5.32 ns, well inside the run of 9 ns, and the word line moves less than 25 uV over the last nanosecond at every corner, so the stop time of 9 ns stands.
 
-A hand check of the differential at the strobe as I t / C cannot work on a saturated read (case B3). ``test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance`` in ``tests/test_column.py`` therefore extracts the cell, the driver and the column circuit with ``signoff extract`` and runs the bench at tt_room. It takes the mean slope of the differential between 100 and 300 mV. The read current comes from an ``.op`` of one extracted cell with the word line and BL at their levels halfway through that window (``tests/cases/column/read_current.sp``). The word line is still rising through the window, so its settled level would overstate the current by more than a factor of 2. The bit-line capacitance comes from a small-signal run of the same column at that BL level, with precharge off and every row deselected. The slope must lie within 15% of the current over the capacitance. On the working tree on top of commit 7e674d3 the capacitance is 14.06 fF, the current 36.8 uA with the word line at 1.137 V and BL at 1.694 V, and their ratio 2.62 V/ns. The bench's slope is 2.58 V/ns, 0.987 of it.
+A hand check of the differential at the strobe as I t / C cannot work on a saturated read (case B3). ``test_the_read_slope_agrees_with_the_read_current_over_the_bit_line_capacitance`` in ``tests/test_column.py`` therefore extracts the cell, the driver and the column circuit with ``signoff extract`` and runs the bench at tt_room. It takes the mean slope of the differential between 100 and 300 mV. The read current comes from an ``.op`` of one extracted cell with the word line and BL at their levels halfway through that window (``tests/cases/column/read_current.sp``). The word line is still rising through the window, so its settled level would overstate the current by more than a factor of 2. The bit-line capacitance comes from a small-signal run of the same column at that BL level, with precharge off and every row deselected. The slope must lie within 15% of the current over the capacitance. With the code of commit a75b9be the capacitance is 14.06 fF, the current 36.8 uA with the word line at 1.137 V and BL at 1.694 V, and their ratio 2.62 V/ns. The bench's slope is 2.58 V/ns, 0.987 of it.
 
 Mismatch of the read
 ^^^^^^^^^^^^^^^^^^^^
@@ -321,7 +321,7 @@ Mismatch in MPU and MAS moves the word line of a whole row, and a high access th
 
 Because ``bl_diff_mv`` is the whole swing long before the strobe, the command also prints the mean, the sigma and the mean plus 3 sigma of ``read_delay_ps`` from the same samples, and the margin from the mean plus 3 sigma to the strobe, 2000 ps after the half point. Both sets of statistics come from ``aucell.mismatch.statistics``. The read delay is a figure of the project and no row of the specification, so it does not change the exit status. A sample whose post script left out ``read_delay_ps`` is counted. The slowest reads are the ones left out, so the command then gives no read-delay statistics for that corner and prints how many samples never reached 100 mV instead. A sample whose log lacks ``read_delay_ps`` without the post script's message, or prints it twice or garbled, stops the command with an error.
 
-The table gives its figures from ``.venv/bin/aucell mc column``, which runs ``--corners ss_cold,sf_cold --samples 40``, on the working tree on top of commit 7e674d3. Every sample gave its read delay.
+The table gives its figures from ``.venv/bin/aucell mc column``, which runs ``--corners ss_cold,sf_cold --samples 40``, in ``.ci/run`` on a clean clone at commit a75b9be. Every sample gave its read delay.
 
 .. csv-table::
    :header: corner, bl_diff_mv mean, sigma, mean minus 3 sigma, read_delay_ps mean, sigma, mean plus 3 sigma, margin to the strobe

@@ -64,13 +64,13 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - medium
      - None. The fault is kept as written and the design is not made weaker to catch it. It is measured on the extracted design and listed with its numbers if it is not caught.
      - The halved pull-down ``[[fault]]`` entry.
-     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, below the least gate width of 0.42 um under the kit's difftap.2 outside standard-cell areas, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um, ``tests/cases/sizing/halved_pulldown_length.toml``) still gives an extracted read SNM of 194.4 mV at sf_hot, the least over the eleven corners, with no middle point at any corner. That run drew the sizing with ``aucell draw --sizing tests/cases/sizing/halved_pulldown_length.toml --out build/halved_pulldown_length`` and judged it with ``signoff sim signoff/sram6t.toml butterfly --samples 0 -D build=build/halved_pulldown_length -D schematics=build/halved_pulldown_length/cells`` on the working tree of commit 7e674d3 with the outer-lobe rule of case B7.
+     - Built and run, and a listed miss in ``signoff/pending``. Halved, wn is 0.21 um, below the least gate width of 0.42 um under the kit's difftap.2 outside standard-cell areas, which the sizing check refuses, so the fault's build stops and signoff counts it as an error. Halving W/L by the length instead (ln = 0.30 um, ``tests/cases/sizing/halved_pulldown_length.toml``) still gives an extracted read SNM of 194.4 mV at sf_hot, the least over the eleven corners, with no middle point at any corner. That run drew the sizing with ``aucell draw --sizing tests/cases/sizing/halved_pulldown_length.toml --out build/halved_pulldown_length`` and judged it with ``signoff sim signoff/sram6t.toml butterfly --samples 0 -D build=build/halved_pulldown_length -D schematics=build/halved_pulldown_length/cells`` at commit a75b9be, with the outer-lobe rule of case B7.
    * - E2
      - The assist removed fault must fail ``spec:srrv``. SRRV at full word line was about 600 mV at tt, far above the row's limit.
      - medium
      - None, as for E1.
      - The ``assist_removed`` ``[[fault]]`` entry, and ``assist_removed_read`` on the same patch with ``fails = "spec:read_snm"``.
-     - Built and run. ``assist_removed`` is a listed miss in ``signoff/pending``. Without MAS the extracted SRRV is 558.5, 566.7 and 572.2 mV at tt_cold, tt_room and tt_hot, against 762.9, 715.0 and 685.0 mV with it, from ``signoff sim signoff/sram6t.toml srrv --samples 0`` on a patched copy of e6460f5. The same patch gives the read butterfly at sf_cold a middle point with lobes of 18.4 mV. While the read SNM took the smallest lobe, ``assist_removed_read`` caught the patch there. Under the outer-lobe rule of case B7 the read SNM is 230.6 mV at sf_cold and 189.6 mV at sf_hot, so ``assist_removed_read`` is a listed miss as well, from ``signoff sim signoff/sram6t.toml butterfly --corner sf_cold,sf_hot --samples 0`` on a patched copy of the working tree of 7e674d3.
+     - Built and run. ``assist_removed`` is a listed miss in ``signoff/pending``. Without MAS the extracted SRRV is 558.5, 566.7 and 572.2 mV at tt_cold, tt_room and tt_hot, against 762.9, 715.0 and 685.0 mV with it, from ``signoff sim signoff/sram6t.toml srrv --samples 0`` on a patched copy of e6460f5. The same patch gives the read butterfly at sf_cold a middle point with lobes of 18.4 mV. While the read SNM took the smallest lobe, ``assist_removed_read`` caught the patch there. Under the outer-lobe rule of case B7 the read SNM is 230.6 mV at sf_cold and 189.6 mV at sf_hot, so ``assist_removed_read`` is a listed miss as well, from ``signoff sim signoff/sram6t.toml butterfly --corner sf_cold,sf_hot --samples 0`` on a patched copy of a75b9be.
    * - S1
      - The droop depth has no measurement window. If the aggressor switches as SELB falls, VDDC can dip to 1.5 V and recover before the word line reaches its 50% point. droop_mv then reads 300 and passes, the read happens at 1.8 V with droop_errors at 0, and no read under droop took place.
      - high

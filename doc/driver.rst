@@ -72,7 +72,7 @@ Sizing
 
 For now the driver is sized from the word-line sweep below, and the optimiser takes this over later. A ratioed level does not track over corners. MPU works in its linear region and loses overdrive in the cold, while MAS is saturated and gets stronger there, and the kit's sf section has the faster nfet and the slower pfet. So the word line is lowest at sf_cold.
 
-That is also where the minimum cell needs the assist. The table gives the read SNM of the cell schematic with the word line forced by a source, from ``aucell sweep wordline`` on the working tree of commit 7e674d3 with the rule of "Benches", section Butterfly, in mV. It is the sweep of Fig. 8 of the reference. An entry marked * has a middle stable point besides the two stored states.
+That is also where the minimum cell needs the assist. The table gives the read SNM of the cell schematic with the word line forced by a source, from ``aucell sweep wordline`` at commit a75b9be, with the rule of "Benches", section Butterfly, in mV. It is the sweep of Fig. 8 of the reference. An entry marked * has a middle stable point besides the two stored states.
 
 .. csv-table::
    :header: V_WL (V), tt_cold, tt_room, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot, sf_cold, sf_hot, fs_cold, fs_hot
@@ -95,7 +95,7 @@ We sized the ratio against sf_cold, with the drawn level there about 160 mV belo
 Low cell supply
 ---------------
 
-A cell supply 10% low lifts the word line relative to the cell, because the driver runs from the periphery supply. The table gives the extracted cell and driver at sf_cold with the cell supply lowered alone, from ``signoff sim signoff/sram6t.toml butterfly --corner sf_cold --samples 0 --at cell_supply=1.62,1.64,1.71,1.8`` on the working tree of commit 7e674d3, in mV. Below 1.71 V the write pair has no neck, because the bit lines stay at VDD above the cell, so the bench's post script refuses those runs. Their hold and read figures come from ``.venv/bin/python scripts/read_margins.py RUN_FOLDER CELL_SUPPLY`` on the same curves.
+A cell supply 10% low lifts the word line relative to the cell, because the driver runs from the periphery supply. The table gives the extracted cell and driver at sf_cold with the cell supply lowered alone, from ``signoff sim signoff/sram6t.toml butterfly --corner sf_cold --samples 0 --at cell_supply=1.62,1.64,1.71,1.8`` at commit a75b9be, in mV. Below 1.71 V the write pair has no neck, because the bit lines stay at VDD above the cell, so the bench's post script refuses those runs. Their hold and read figures come from ``.venv/bin/python scripts/read_margins.py RUN_FOLDER CELL_SUPPLY`` on the same curves.
 
 .. csv-table::
    :header: cell supply (V), V_WL, read SNM, middle point, middle lobe
@@ -110,7 +110,7 @@ With the cell supply 10% low the drawn driver still gives a read SNM of 251 mV a
 Corner table
 ------------
 
-The word-line level and the static current of the periphery supply during a read (SELB low, RA high) come from the butterfly bench, on the extracted cell and driver. The run was ``signoff sim signoff/sram6t.toml butterfly`` at commit 70a6010, and ``signoff run signoff/sram6t.toml`` at commit 243256a gave the same figures. The read SNM at each corner is in "Benches", section Butterfly.
+The word-line level and the static current of the periphery supply during a read (SELB low, RA high) come from the butterfly bench, on the extracted cell and driver. The run was ``signoff sim signoff/sram6t.toml butterfly`` at commit 70a6010, and ``signoff run signoff/sram6t.toml`` at commits 243256a and a75b9be gave the same figures. The read SNM at each corner is in "Benches", section Butterfly.
 
 .. csv-table::
    :header: corner, V_WL (mV), read current (uA)
