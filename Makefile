@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run netlists build unit mc-column signoff test bench picture clean
+.PHONY: env run netlists build unit cr-views cr2-views cr-figures cr-sweep mc-column signoff test bench picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -20,6 +20,30 @@ build: env
 unit: env
 	$(PYTHON) -m pytest -q tests
 
+# The CR sweep's points at PR = 1, each drawn into build/cr/POINT and judged by signoff as the
+# variant sram6t-POINT, whose report goes to build/signoff/sram6t-POINT.
+CR_POINTS = cr1_00 cr1_25 cr1_50 cr1_75 cr2_00 cr2_25 cr2_50
+
+define cr_view
+$(PYTHON) -m aucell.cli draw --sizing tests/cases/sizing/$(1).toml --out build/cr/$(1) && \
+signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-$(1) -D build=build/cr/$(1) -D schematics=build/cr/$(1)/cells
+endef
+
+# Every point is judged, and the target fails after the last if any point failed.
+cr-views: env
+	status=0; for point in $(CR_POINTS); do $(call cr_view,$$point) || status=1; done; exit $$status
+
+cr2-views: env
+	$(call cr_view,cr2_00)
+
+# The cell-ratio sweep at every corner on three workers, and the pictures of doc/cr_sweep.rst.
+cr-figures: env
+	$(PYTHON) -m aucell.cli sweep cr --workers 3 --out build/sweep/cr
+	$(PYTHON) scripts/cr_plots.py build/sweep/cr/cr.json doc
+
+# The whole study outside CI: the views of every point, then the figures.
+cr-sweep: cr-views cr-figures
+
 # The read's mismatch check at the cold corners, which signoff's sample rows do not reach (case S3).
 mc-column: env
 	$(PYTHON) -m aucell.cli mc column --corners ss_cold,sf_cold --samples 40
@@ -28,7 +52,7 @@ signoff:
 	signoff run signoff/sram6t.toml
 
 # The pending list is printed even when signoff fails, and its status is kept.
-test: unit build mc-column
+test: unit build cr2-views mc-column
 	@echo "signoff runs every check now and prints nothing until its report, several minutes later"
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \

@@ -5,7 +5,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from aucell import corners, hand, mismatch, netlist, sizing, snm, spice, sweep
+from aucell import corners, cr, hand, mismatch, netlist, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -105,6 +105,47 @@ def wordline_sweep(arguments) -> int:
     if any(middle for column in margins.values() for _, middle in column):
         print("* the butterfly also has a middle stable point, whose lobes hold no data and are left out")
     return 0
+
+
+def cr_sweep(arguments) -> int:
+    record = sizing.load(arguments.sizing)
+    chosen = corners.pick(_names(arguments.corners))
+    try:
+        ratios = cr.check_ratios(arguments.ratios)
+        _needs_kit()
+        cr.check_signoff()
+        areas = cr.areas_um2(ratios, record)
+        results = cr.run(chosen, ratios, record, arguments.out, workers=arguments.workers, progress=_progress)
+        path = cr.save(results, arguments.out / cr.RESULTS)
+        comparison = cr.compare(results, record, arguments.out, workers=arguments.workers, progress=_progress)
+        print(cr.area_table(ratios, record, areas))
+        for result in results:
+            print()
+            print(cr.corner_table(result))
+        print()
+        print(cr.equal_read_table(cr.equal_reads(results)))
+        print()
+        summary = [result for result in results if result.corner.name == cr.SUMMARY_CORNER]
+        if summary:
+            print(cr.summary_table(summary[0]))
+        else:
+            print(f"The summary is made at {cr.SUMMARY_CORNER}, which this run left out.")
+        print()
+        print(cr.comparison_table(comparison))
+    except cr.SweepError as error:
+        print(f"aucell sweep cr: {error}", file=sys.stderr)
+        return 2
+    print()
+    print(f"results in {path}")
+    return 0
+
+
+def ratios_list(text: str) -> list[float]:
+    """An argparse type: comma-separated cell ratios."""
+    try:
+        return [float(ratio) for ratio in _names(text)]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of numbers") from None
 
 
 def hand_models(arguments) -> int:
@@ -254,6 +295,19 @@ def _parser() -> argparse.ArgumentParser:
     out_option(study, "build/sweep/wordline", "runs, one a corner")
     workers_option(study)
     study.set_defaults(run=wordline_sweep)
+    study = studies.add_parser("cr", help="the reference's cell-ratio study: every figure at each CR and corner, "
+                                          "its trends at tt_room beside the reference's, and CR = 1 and 2 beside "
+                                          "their extracted cells")
+    corners_option(study, None, every_corner)
+    study.add_argument("--ratios", type=ratios_list, default=list(cr.RATIOS), metavar="LIST",
+                       help="comma-separated cell ratios wn/wa, which must hold 1 and 2 "
+                            f"(default: {','.join(f'{ratio:g}' for ratio in cr.RATIOS)})")
+    study.add_argument("--sizing", type=Path, default=SIZING, metavar="TOML",
+                       help="sizing of the driver and the column circuit (default: %(default)s)")
+    out_option(study, "build/sweep/cr", "runs, one a corner, the drawn points in views/, their signoff runs in "
+                                        "signoff/, and the results file")
+    workers_option(study)
+    study.set_defaults(run=cr_sweep)
 
     command = commands.add_parser("hand", help="fit the hand models at each corner and set them beside ngspice")
     sizing_option(command)

@@ -150,10 +150,11 @@ def slope(time, difference, low: float = 0.1, high: float = 0.3, after: float = 
 
 
 def figures(folder, start: float = SETTINGS["read_start"], strobe: float = SETTINGS["strobe"],
-            stop: float = spice.number(SETTINGS["stop"])) -> dict[str, float]:
-    """The column bench's figures from its run folder. read_delay_ps is left out when the read
-    never reaches READ_V, and the reason goes in the entry "missing"."""
-    transient = read_transient(Path(folder) / FILE, stop=stop)
+            stop: float = spice.number(SETTINGS["stop"]), name: str = FILE) -> dict[str, float]:
+    """The column bench's figures from its run folder, read from column.dat unless name gives a
+    batch candidate's file. read_delay_ps is left out when the read never reaches READ_V, and the
+    reason goes in the entry "missing"."""
+    transient = read_transient(Path(folder) / name, stop=stop)
     results = {"state_mv": state_mv(transient, start)}
     if results["state_mv"] < 500 * transient.supply:
         raise CurveError(f"the cells do not hold the bench's pattern at the start of the read "

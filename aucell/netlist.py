@@ -1,4 +1,4 @@
-"""Schematics of the cell, its 2x2 tile, the word-line driver and the column circuit, made from a sizing."""
+"""Schematics of the cell, its 2x2 tile and 16-row column, the word-line driver and the column circuit, made from a sizing."""
 
 from pathlib import Path
 
@@ -127,6 +127,25 @@ def colckt(sizing: Sizing) -> str:
     return "\n".join(_header(COLUMN) + _column_subckt(sizing)) + "\n"
 
 
+COLUMN16 = "sram6t_column16"
+COLUMN16_TILES = 8
+COLUMN16_PORTS = ("BL0", "BLB0", "BL1", "BLB1", *(f"WL{row}" for row in range(ROWS * COLUMN16_TILES)), "VDD", "VSS")
+
+
+def _column16_subckt() -> list[str]:
+    lines = [f".subckt {COLUMN16} {' '.join(COLUMN16_PORTS)}"]
+    for tile in range(COLUMN16_TILES):
+        word_lines = " ".join(f"WL{ROWS * tile + row}" for row in range(ROWS))
+        lines.append(f"X_t{tile} BL0 BLB0 BL1 BLB1 {word_lines} VDD VSS {TILE}")
+    lines.append(f".ends {COLUMN16}")
+    return lines
+
+
+def column16(sizing: Sizing) -> str:
+    lines = _header(COLUMN16) + _cell_subckt(sizing) + [""] + _tile_subckt() + [""] + _column16_subckt()
+    return "\n".join(lines) + "\n"
+
+
 def parameterised(sizings: list[Sizing]) -> str:
     """The cell, the driver and the column circuit with every size a deck parameter, for a batch deck over these sizings.
 
@@ -147,8 +166,8 @@ def write_all(sizing: Sizing, folder) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
 
     written = []
-    for name, text in ((CELL, cell(sizing)), (TILE, tile2x2(sizing)), (DRIVER, wldrv(sizing)),
-                       (COLUMN, colckt(sizing))):
+    for name, text in ((CELL, cell(sizing)), (TILE, tile2x2(sizing)), (COLUMN16, column16(sizing)),
+                       (DRIVER, wldrv(sizing)), (COLUMN, colckt(sizing))):
         path = folder / f"{name}.spice"
         path.write_text(text, encoding="utf-8")
         written.append(path)

@@ -77,7 +77,7 @@ class Steps:
             self.known[supply] = keeps_both(stem, self.vdd)
         return self.known[supply]
 
-    def measure(self) -> dict[str, float]:
+    def measure(self, bottom: float = BOTTOM_V) -> dict[str, float]:
         """state_mv from hold at full supply, and srrv_mv. The hold run's read curves are the bracket's top."""
         output, top = self.run(self.vdd, hold=True)
         state = state_mv(output)
@@ -85,7 +85,7 @@ class Steps:
             raise RetentionError(f"the cell holds no state at full supply (state_mv = {state:.1f} mV, below VDD/2), "
                                  "so the run wrote no curves")
         self.known[self.vdd] = keeps_both(top, self.vdd)
-        lowest = bisect(self.keeps, BOTTOM_V, self.vdd)
+        lowest = bisect(self.keeps, bottom, self.vdd)
         return {"state_mv": state, "srrv_mv": 1000 * (self.vdd - lowest)}
 
 
@@ -95,11 +95,15 @@ def signoff_deck(header: str, cells: str, vdd: float) -> Callable[..., str]:
     return deck
 
 
-def batch_deck(corner: Corner, sizing: Sizing, schematics: str | None = None, kit_root=None) -> Callable[..., str]:
-    """Step decks in the batch form, for a sizing's schematic or for other schematics of the same cells."""
+def batch_deck(corner: Corner, sizing: Sizing, schematics: str | None = None, kit_root=None,
+               full_word_line: bool = False) -> Callable[..., str]:
+    """Step decks in the batch form, for a sizing's schematic or for other schematics of the same cells.
+
+    full_word_line=True forces the word line at VDD by a source and leaves the driver out.
+    """
     def deck(supply, prefix, hold):
         return spice.batch_deck(TEMPLATE, corner, [sizing], kit_root=kit_root, schematics=schematics,
-                                supply=f"{supply:.6f}", prefix=prefix, hold=hold)
+                                supply=f"{supply:.6f}", prefix=prefix, hold=hold, full_word_line=full_word_line)
     return deck
 
 

@@ -89,11 +89,22 @@ The width is set by the taps and the metal lines, not by the transistors. The p-
 Other sizings
 -------------
 
-The unit tests draw two more sizings, check their pitch and run each cell through Magic's full rules. One has CR = 2 (wn = 0.84 um), drawn with the jog under the pull-down. The other has wp = 0.63 um and longer devices (ln = 0.17, lp = 0.20, la = 0.18 um).
+Where wn and wa differ, the strip jogs from the wider width to the narrower one. The jog must lie 250 nm past the gate of the wider device (poly.7), and its corner must keep 75 nm from the poly of the other gate (poly.4). That needs 325 nm between the two gates, where the stack of contact and gate clearances gives 280 nm. So when wn and wa differ, the access gate and the bit-line contact above it move 45 nm further from the storage node, and the jog sits 250 nm past the wider gate on either side. The n-tap sets the cell's height and leaves room above the bit-line contact, so the row pitch stays 1.550 um at the least lengths. Only the width grows, by twice the difference of wn and wa. The storage-node contact is centred in the narrower of the two widths. The drawing gives the jog's overhang and clearance, which ``tests/test_layout_cr.py`` holds against poly.7 and poly.4 at each point.
 
-The CR = 2 cell is not clean. Its wider pull-down diffusion ends 250 nm above the pull-down gate, as poly.7 asks, but that leaves the corner of the jog 30 nm from the poly of the access gate, where poly.4 asks for 75 nm. Magic reports it twice, once on each side. The kit's KLayout deck, run on this cell outside signoff with its front-end, back-end and off-grid checks, reports nothing there. The test of this case is a listed miss, and ``signoff/pending`` holds it until the jog is moved, which will cost the cell about 45 nm of height at any CR other than 1.
+The seven cells of the CR sweep (wn from 0.42 to 1.05 um at wa = wp = 0.42 um) are judged by signoff as variants of the configuration. ``make cr-views`` draws each sizing of ``tests/cases/sizing/cr*.toml`` into ``build/cr/POINT`` and runs ``signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-POINT -D build=build/cr/POINT -D schematics=build/cr/POINT/cells``, and ``make test`` runs the CR = 2 point in the same way. Every point passes drc, lvs and pex on the cell, the tile, the driver and the column circuit. Above CR = 1 the block ``sram6t_column16`` fails LU.2, which is case D7 in "Design review" and is listed in ``signoff/pending``.
 
-The cell with longer devices is clean in Magic, and it was run once through the kit's KLayout deck outside signoff with no violation. A third sizing with widths that are odd multiples of the grid (wp = wa = 0.425 um, wn = 0.635 um, la = 0.155 um) was run through the same two decks as a cell and as a 2x2 tile, also with no violation. Only the signed-off sizing is judged by signoff in CI.
+.. csv-table::
+   :header: CR, wn (um), cell (um), area (um2)
+
+   1.00, 0.420, 4.695 x 1.550, 7.277
+   1.25, 0.525, 4.905 x 1.550, 7.603
+   1.50, 0.630, 5.115 x 1.550, 7.928
+   1.75, 0.735, 5.325 x 1.550, 8.254
+   2.00, 0.840, 5.535 x 1.550, 8.579
+   2.25, 0.945, 5.745 x 1.550, 8.905
+   2.50, 1.050, 5.955 x 1.550, 9.230
+
+The unit tests judge three more sizings in the same way, each as a variant run of drc, lvs and pex. One has longer devices (wp = 0.63 um, ln = 0.17, lp = 0.20, la = 0.18 um), one is the CR = 2 cell, and one has a wider access device (wa = 0.5 um at wn = 0.42 um), which is case D6. All three are clean in the cell and the tile, and the tests judge those items. Each of them also fails LU.2 in ``sram6t_column16``, as any cell device a few grid steps above the signed-off sizing does (case D7).
 
 Faults
 ------

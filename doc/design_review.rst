@@ -150,11 +150,11 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ``aucell sweep wordline`` with ``test_wordline_sweep_agrees_with_the_bench`` in ``tests/test_butterfly.py``, and the read_snm row at every corner.
      - Built. The extracted read SNM at sf_cold is 376 mV, with no middle point. The sweep marks the levels with a middle point, and ``test_sweep_marks_a_level_with_a_middle_point`` in ``tests/test_cli.py`` covers the mark.
    * - D2
-     - The cell drawn at CR = 2 (wn = 0.84 um) puts the jog of the wider pull-down diffusion 30 nm from the access gate's poly. Magic's poly.4 asks for 75 nm and reports it twice. The kit's KLayout deck does not.
+     - The cell drawn at CR = 2 (wn = 0.84 um) put the jog of the wider pull-down diffusion 30 nm from the access gate's poly. Magic's poly.4 asks for 75 nm and reported it twice. The kit's KLayout deck did not.
      - medium
-     - None yet. The signed-off cell has CR = 1 and no jog. The jog must move before the CR sweep study draws cells with CR above 1.
-     - ``test_cell_is_clean_in_magic`` in ``tests/test_layout.py``, whose case ``cr2`` is a listed miss.
-     - Open, listed in ``signoff/pending``.
+     - When wn and wa differ, the access gate and the bit-line contact move 45 nm further from the storage node, and the jog sits 250 nm past the wider gate. The row pitch is unchanged, and the signed-off cell is identical. The rule is in "Bitcell layout", section Other sizings.
+     - ``test_jog_keeps_its_spacings`` in ``tests/test_layout_cr.py`` at the seven CR points, ``test_cell_variant_is_clean_in_signoff`` in ``tests/test_layout.py`` with its case ``cr2``, and ``make cr-views``, which judges the seven points with signoff. ``make test`` runs the CR = 2 point.
+     - Fixed. The cell, the tile, the driver and the column circuit pass drc, lvs and pex at every CR point. The block ``sram6t_column16`` fails LU.2 above CR = 1, which is case D7.
    * - D3
      - The models bin a 0.63 um finger apart from a 1.26 um device. With MPU as one device in the schematic, the schematic's word line at sf_cold is 34 mV above the extracted one, and LVS still matches because it merges the fingers.
      - medium
@@ -174,17 +174,17 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ``test_two_lobes_without_the_weaker_state_are_not_both`` and ``test_a_third_state_near_the_diagonal_still_keeps_both`` in ``tests/test_snm.py`` on curves written by ``scripts/snm_cases.py``, the SRRV method test, and the ``lobe_count`` ``[[fault]]`` entry.
      - Built.
    * - D6
-     - The diffusion jog between pull-down and access device is drawn for a wider pull-down only. With the access device wider (wa = 0.5 um at wn = 0.42 um) the cell fails Magic's poly.7.
+     - The diffusion jog between pull-down and access device was drawn for a wider pull-down only. With the access device wider (wa = 0.5 um at wn = 0.42 um) the cell failed Magic's poly.7.
      - medium
-     - None yet. The signed-off cell has wn = wa and no jog. The jog must follow either width before the optimiser draws such cells.
-     - ``test_cell_is_clean_in_magic`` in ``tests/test_layout.py``, whose case ``wide_access`` is a listed miss.
-     - Open, listed in ``signoff/pending``.
+     - The jog follows either width, as for D2.
+     - ``test_jog_keeps_its_spacings`` in ``tests/test_layout_cr.py`` with its case ``wide_access``, and ``test_cell_variant_is_clean_in_signoff`` in ``tests/test_layout.py`` with the same case.
+     - Fixed.
    * - D7
-     - The diffusions of side B have no p-tap between the n-well stripes, so in a column of 16 cells they reach a tap only beyond the stripes' ends. Magic's LU.2 fails there from wp = 0.46 um, wn or wa = 0.50 um, ln = 0.17 um, lp = 0.165 um or la = 0.225 um. The signed-off cell passes.
+     - The diffusions of side B have no p-tap between the n-well stripes, so in a column of 16 cells they reach a tap only beyond the stripes' ends. Magic's LU.2 fails there from wp = 0.46 um, wn or wa = 0.50 um, ln = 0.17 um, lp = 0.165 um or la = 0.225 um, and at every CR point above 1. The signed-off cell passes.
      - high
-     - None yet. Side B needs a tap of its own before the array is drawn.
-     - ``test_column_of_16_cells_keeps_its_latch_up_taps`` in ``tests/test_layout.py``, whose case ``wide_pull_up`` is a listed miss.
-     - Open, listed in ``signoff/pending``.
+     - None yet. Side B needs a tap of its own before the array is drawn. The block ``sram6t_column16``, eight tiles stacked, lets signoff judge the case on every run.
+     - signoff's drc of ``sram6t_column16`` on every run, ``test_column_of_16_cells_keeps_its_latch_up_taps`` and ``test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps`` in ``tests/test_layout.py``, whose second test is a listed miss, and ``make cr-views``.
+     - Open, listed in ``signoff/pending`` with a row for each CR point above 1.
    * - U1
      - Both butterfly curves of a pair cut at the same line (200 to 380 of 402 lines) gave a margin of 0 mV and exit 0, because the extractor compared the two curves' ends only. A broken run read as a dead cell. The write, srrv and column readers took a sweep or transient that stopped short in the same way.
      - high
@@ -208,7 +208,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - ``aucell.sizing`` holds a least and a largest size for each key with their reasons, and refuses a size outside them in one line that names the key, the value and the bound. The cell generator was mended so that every shape lies inside the pitch up to the largest sizes, with the signed-off cell unchanged.
      - ``test_every_bound_refuses_one_grid_step_past_and_takes_the_bound``, ``test_slip_of_units_is_refused_with_its_bound`` and ``test_least_width_names_difftap_2`` in ``tests/test_sizing.py``, ``test_draw_refuses_a_width_past_its_bound_in_one_line`` in ``tests/test_cli.py``, and ``test_cell_lies_within_its_boundary``, ``test_cell_keeps_half_spacing_from_its_edges``, ``test_signed_cell_is_unchanged`` and ``test_periphery_at_each_bound_is_drawn_inside_its_boundary_or_refused`` in ``tests/test_layout_bounds.py``.
-     - Built. D6 and D7 remain open within the bounds.
+     - Built. D7 remains open within the bounds.
    * - U5
      - Without ngspice on PATH, ``aucell hand`` and ``aucell.benchmark`` reported a count of missing records, and only the run log named the cause.
      - medium

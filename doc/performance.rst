@@ -51,3 +51,24 @@ Use in the search
 The ratio comes from the model load. The ``.lib`` call reads every model file of the combined library, and that load takes most of the time of each process, because a whole candidate in the batch deck, analyses included, takes an eighth of it. In the search each corner therefore loads its models once, and a corner costs one load and the analyses of its candidates instead of one load a candidate.
 
 Note that the ratio belongs to this deck. What is left per candidate in the batch deck is mostly the trip sweep of 1801 DC points, so a deck with longer analyses gains less from the batch form and one with shorter analyses gains more.
+
+Cell-ratio sweep
+----------------
+
+``aucell sweep cr`` ("Cell-ratio sweep") runs seven cells at each corner on their schematics, and the read delay of each cell on its extracted cells through ``signoff sim``. Four decks a corner load the models once for all seven cells, and a fifth sweeps the word line of the cell of CR = 1. The bisections of SRRV and of the equal read level run one deck a step, and they make up most of the runs. At tt_room the sweep ran 206 ngspice decks on schematics, these five, 188 SRRV steps and 13 steps of the equal read level, and the eleven corners ran 2089, from 139 at sf_hot to 208 at sf_cold. signoff ran the column bench 77 times, once a point and corner, in seven ``signoff sim`` runs of one tool at a time. The comparison with the extracted cells at CR = 1 and 2 adds eight more.
+
+The time was taken with the shell's ``time`` on a machine of 8 cores, with three workers and one ngspice thread a run, on the working tree on top of commit 88d0663.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - corners
+     - wall time
+     - user time
+   * - ``make cr-figures``, which runs ``.venv/bin/aucell sweep cr --workers 3 --out build/sweep/cr`` and ``scripts/cr_plots.py``
+     - 11
+     - 8 min 3 s
+     - 20 min 25 s
+
+One ``signoff sim`` of the column bench at all eleven corners with ``-j 1``, on the view of CR = 2.5, took 61 s on its own. The sweep starts the seven of them first, and the eleven corners on schematics follow as the workers come free.

@@ -1,10 +1,15 @@
 * column bench of {{ rows }} sram6t_cell on one bit-line pair with sram6t_wldrv and sram6t_colckt, and {{ columns - 1 }} more cells on row 0
+{% if batch %}
+* batch form at {{ corner }}, rendered by aucell from {{ template }}
+{% else %}
 * rendered by aucell benches from {{ template }}; do not edit
+{% endif %}
+{% import "candidates.j2" as candidates_ %}
 
 {% set cells = ["sram6t_cell", "sram6t_wldrv", "sram6t_colckt"] %}
 {% include "models.j2" %}
 
-.param vdd=1.8
+.param vdd={{ vdd if batch else 1.8 }}
 
 {% macro inverter(name, sizes) %}
 .subckt {{ name }} IN OUT VDD VSS
@@ -59,9 +64,15 @@ Xcell0_{{ other }} bl{{ other }} blb{{ other }} wl0 q0_{{ other }} qb0_{{ other 
 .control
 set wr_singlescale
 set wr_vecnames
-tran {{ step }} {{ stop }} 0 {{ max_step }}
-wrdata column.dat v(wl0) v(bl) v(blb) v(vddc){% for row in range(rows) %} v(q{{ row }}) v(qb{{ row }}){% endfor %}{% for other in range(1, columns) %} v(q0_{{ other }}) v(qb0_{{ other }}){% endfor %}
+{% for candidate in (candidates if batch else [none]) %}
+{% if batch %}
 
+{{ candidates_.start(loop.index0, candidate) | trim }}
+{% endif %}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+wrdata {{ "candidate%d_" % loop.index0 if batch else "" }}column.dat v(wl0) v(bl) v(blb) v(vddc){% for row in range(rows) %} v(q{{ row }}) v(qb{{ row }}){% endfor %}{% for other in range(1, columns) %} v(q0_{{ other }}) v(qb0_{{ other }}){% endfor %}
+
+{% endfor %}
 .endc
 
 .end

@@ -1,10 +1,15 @@
 * leakage bench of sram6t_cell in hold
+{% if batch %}
+* batch form at {{ corner }}, rendered by aucell from {{ template }}
+{% else %}
 * rendered by aucell benches from {{ template }}; do not edit
+{% endif %}
+{% import "candidates.j2" as candidates_ %}
 
 {% set cells = ["sram6t_cell"] %}
 {% include "models.j2" %}
 
-.param vdd=1.8
+.param vdd={{ vdd if batch else 1.8 }}
 
 * ngspice's default gmin of 1e-12 S across every junction would add 1.8 pA a junction at VDD,
 * more than the channel currents at the cold corners (case D4).
@@ -30,17 +35,30 @@ Slow low qb hold 0 holding_switch
 .nodeset v(q)={vdd} v(qb)=0
 
 .control
+{% for candidate in (candidates if batch else [none]) %}
+{% if batch %}
+
+{{ candidates_.start(loop.index0, candidate) | trim }}
+{% endif %}
 
 * hold state, the cell free
 op
 let supply = v(vddc)
 let state_mv = 1000 * abs(v(q) - v(qb))
+{% if batch %}
+{{ candidates_.keep(("state_mv",)) | trim }}
+{% else %}
 print state_mv
+{% endif %}
 
 * A balanced cell gets no figures, so the run fails.
 if state_mv >= 500 * supply
   let hold_leak_pa = -1e12 * (i(vcell) + i(vbl) + i(vblb))
+{% if batch %}
+  {{ candidates_.keep(("hold_leak_pa",)) | trim }}
+{% else %}
   print hold_leak_pa
+{% endif %}
 
   * parts, with Q and QB held at their levels
   * Each source then feeds one off device: PUB from the cell supply, PDA from the source on Q,
@@ -51,8 +69,18 @@ if state_mv >= 500 * supply
   let pda_pa = -1e12 * i(vhigh)
   let pga_pa = -1e12 * i(vbl)
   let pgb_pa = -1e12 * i(vblb)
+{% if batch %}
+  {{ candidates_.keep(("pub_pa", "pda_pa", "pga_pa", "pgb_pa")) | trim | indent(2) }}
+  {{ candidates_.report(loop.index0, ("state_mv", "hold_leak_pa", "pub_pa", "pda_pa", "pga_pa", "pgb_pa")) | trim }}
+else
+
+  * The state alone goes out, so that the candidate's failure can quote it.
+  {{ candidates_.report(loop.index0, ("state_mv",)) | trim }}
+{% else %}
   print pub_pa pda_pa pga_pa pgb_pa
+{% endif %}
 end
+{% endfor %}
 .endc
 
 .end

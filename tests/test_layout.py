@@ -1,8 +1,10 @@
 import dataclasses
+import json
 import math
 import os
 import subprocess
 import re
+import sys
 from pathlib import Path
 
 import gdstk
@@ -13,7 +15,7 @@ from aucell.layout import rules, write_all
 from aucell.layout.cell import draw_cell
 from aucell.layout.column import draw_column
 from aucell.layout.driver import draw_driver
-from aucell.sizing import SizingError, load, starting
+from aucell.sizing import SizingError, dump, load, starting
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -166,14 +168,6 @@ def test_driver_refuses_what_does_not_fit_the_row(tmp_path):
     assert not (tmp_path / "gds").exists()
 
 
-# Listed misses: the diffusion jog between pull-down and access device is drawn for a wider
-# pull-down only. At CR = 2 it lies 30 nm from the access gate's poly (poly.4), and with a wider
-# access device its diffusion overhangs the pull-down's gate by too little (poly.7). Neither
-# layout is fixed yet, and signoff/pending lists both.
-DRC_MISSES = {"cr2": "the pull-down jog lies 30 nm from the access gate (poly.4)",
-              "wide_access": "the jog is drawn for wn above wa only, so wa above wn fails poly.7"}
-
-
 def magic_drc(gds, cell, folder):
     magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     script = ROOT / "tests/cases/layout/drc_count.tcl"
@@ -187,14 +181,47 @@ def magic_drc(gds, cell, folder):
     return int(counts[0]), rules_hit
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param(case, marks=pytest.mark.xfail(reason=DRC_MISSES[case], strict=True)) if case in DRC_MISSES else case
-    for case in SIZINGS
-])
-def test_cell_is_clean_in_magic(case, tmp_path):
-    write_all(SIZINGS[case], tmp_path)
+# Another sizing is judged as the project judges a variant: drawn by aucell draw into a folder of
+# its own, then signoff run on that folder. Each run reports into its own folder too, so that
+# two test sessions never share one.
+VARIANT_CHECKS = ("drc", "lvs", "pex")
+
+
+def judged(sizing, variant, folder):
+    dump(sizing, folder / "sizing.toml")
+    drawn = subprocess.run([sys.executable, "-m", "aucell.cli", "draw", "--sizing", str(folder / "sizing.toml"),
+                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert drawn.returncode == 0, drawn.stderr
+    run = subprocess.run(["signoff", "run", "signoff/sram6t.toml", "--only", ",".join(VARIANT_CHECKS),
+                          "-D", f"variant=-{variant}", "-D", f"build={folder}", "-D", f"schematics={folder / 'cells'}",
+                          "--out", str(folder / "signoff")],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    report = folder / "signoff/report.json"
+    assert report.exists(), run.stdout[-2000:] + run.stderr[-2000:]
+    return json.loads(report.read_text())
+
+
+def misses(report, cell):
+    """What of one cell did not pass in the variant's checks. An item left open by a pending row is a miss too."""
+    found = []
+    for check in VARIANT_CHECKS:
+        items = [item for item in report["checks"][check]["items"] if item["name"].split("/")[0] == cell]
+        if not items:
+            found.append(f"{check}: signoff judged nothing of {cell}")
+        found += [f"{check} {item['name']}: {item['text']}" for item in items if item["status"] != "pass"]
+    return found
+
+
+def test_cell_is_clean_in_magic(tmp_path):
+    write_all(SIZINGS["starting"], tmp_path)
     count, rules_hit = magic_drc(tmp_path / "sram6t_cell.gds", "sram6t_cell", tmp_path)
     assert count == 0, rules_hit
+
+
+@pytest.mark.parametrize("case", [case for case in SIZINGS if case != "starting"])
+def test_cell_variant_is_clean_in_signoff(case, tmp_path):
+    found = misses(judged(SIZINGS[case], case, tmp_path), "sram6t_cell")
+    assert not found, "\n".join(found)
 
 
 @pytest.mark.parametrize("case", COLUMN_SIZINGS)
@@ -228,11 +255,16 @@ def test_column_circuit_refuses_what_does_not_fit_the_pitch(tmp_path):
     assert not (tmp_path / "gds").exists()
 
 
-@pytest.mark.parametrize("case", COLUMN_SIZINGS)
-def test_column_circuit_is_clean_in_magic(case, tmp_path):
-    write_all(COLUMN_SIZINGS[case], tmp_path)
+def test_column_circuit_is_clean_in_magic(tmp_path):
+    write_all(SIGNED, tmp_path)
     count, rules_hit = magic_drc(tmp_path / "sram6t_colckt.gds", "sram6t_colckt", tmp_path)
     assert count == 0, rules_hit
+
+
+@pytest.mark.parametrize("case", [case for case in COLUMN_SIZINGS if case != "signed"])
+def test_column_circuit_variant_is_clean_in_signoff(case, tmp_path):
+    found = misses(judged(COLUMN_SIZINGS[case], case, tmp_path), "sram6t_colckt")
+    assert not found, "\n".join(found)
 
 
 @pytest.mark.parametrize("bottom_row", ["as_drawn", "mirrored"])
@@ -259,27 +291,17 @@ def test_two_column_circuits_under_the_tile_are_clean_in_magic(bottom_row, tmp_p
     assert count == 0, rules_hit
 
 
+# The library's block sram6t_column16 stacks eight tiles into two columns of 16 rows.
+def test_column_of_16_cells_keeps_its_latch_up_taps(tmp_path):
+    write_all(SIGNED, tmp_path)
+    count, rules_hit = magic_drc(tmp_path / "sram6t_column16.gds", "sram6t_column16", tmp_path)
+    assert count == 0, rules_hit
+
+
 # Listed miss: the diffusions of side B have no p-tap between the n-well stripes, so in a
 # column of 16 rows they reach a tap only beyond the stripes' ends. The signed-off cell keeps
 # LU.2 there, and a pull-up 40 nm wider does not. signoff/pending lists the case.
-COLUMN_OF_16 = {
-    "signed": SIGNED,
-    "wide_pull_up": pytest.param(dataclasses.replace(SIGNED, wp=0.46), marks=pytest.mark.xfail(
-        reason="side B has no p-tap between the n-well stripes (LU.2)", strict=True)),
-}
-
-
-@pytest.mark.parametrize("record", COLUMN_OF_16.values(), ids=COLUMN_OF_16.keys())
-def test_column_of_16_cells_keeps_its_latch_up_taps(record, tmp_path):
-    write_all(record, tmp_path)
-    tile = next(cell for cell in gdstk.read_gds(tmp_path / "sram6t_tile2x2.gds").top_level()
-                if cell.name == "sram6t_tile2x2")
-    tile_height = 2 * draw_cell(record).height / 1000
-    top = gdstk.Cell("column16")
-    for row in range(8):
-        top.add(gdstk.Reference(tile, (0, row * tile_height)))
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(tmp_path / "column16.gds")
-    count, rules_hit = magic_drc(tmp_path / "column16.gds", "column16", tmp_path)
-    assert count == 0, rules_hit
+@pytest.mark.xfail(reason="side B has no p-tap between the n-well stripes (LU.2)", strict=True)
+def test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps(tmp_path):
+    found = misses(judged(dataclasses.replace(SIGNED, wp=0.46), "wide_pull_up", tmp_path), "sram6t_column16")
+    assert not found, "\n".join(found)

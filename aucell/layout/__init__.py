@@ -10,6 +10,8 @@ from .driver import draw_driver
 
 CELL = "sram6t_cell"
 TILE = "sram6t_tile2x2"
+COLUMN16 = "sram6t_column16"
+COLUMN16_TILES = 8
 
 
 def _gds_cell(drawing):
@@ -50,6 +52,28 @@ def tile2x2(drawing, cell):
     return tile
 
 
+def column16(drawing, tile):
+    """Eight tiles stacked without a flip: two columns of 16 rows, tile t on WL2t and WL2t+1."""
+    width, height = drawing.width / 1000, drawing.height / 1000
+    column = gdstk.Cell(COLUMN16)
+    for index in range(COLUMN16_TILES):
+        column.add(gdstk.Reference(tile, (0, 2 * index * height)))
+    column.add(gdstk.rectangle((0, 0), (2 * width, 2 * COLUMN16_TILES * height),
+                               layer=rules.BOUNDARY[0], datatype=rules.BOUNDARY[1]))
+
+    # Bit lines and rails run through the column, so the lowest tile's labels name them. Each row has its own word line.
+    for label in tile.labels:
+        if not label.text.startswith("WL"):
+            column.add(label.copy())
+            continue
+        row = int(label.text[2:])
+        x_um, y_um = label.origin
+        for index in range(COLUMN16_TILES):
+            column.add(gdstk.Label(f"WL{2 * index + row}", (x_um, y_um + 2 * index * height),
+                                   layer=label.layer, texttype=label.texttype))
+    return column
+
+
 def write_all(sizing, folder):
     # All are drawn before anything is written, so that a sizing the driver or the column circuit refuses writes nothing.
     drawing = draw_cell(sizing)
@@ -58,8 +82,9 @@ def write_all(sizing, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = _gds_cell(drawing)
+    tile = tile2x2(drawing, cell)
     written = []
-    for top in (cell, tile2x2(drawing, cell), _gds_cell(driver), _gds_cell(column)):
+    for top in (cell, tile, column16(drawing, tile), _gds_cell(driver), _gds_cell(column)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         path = folder / f"{top.name}.gds"

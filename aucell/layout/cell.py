@@ -40,6 +40,16 @@ class Label:
     y: int
 
 
+@dataclasses.dataclass(frozen=True)
+class Jog:
+    """The step in side A's n-diffusion, in nm: the wider device, how far its diffusion runs past its
+    own gate, and the clearance of the step's corner to the other gate's poly."""
+    y: int
+    wider: str
+    overhang: int
+    to_poly: int
+
+
 @dataclasses.dataclass
 class CellDrawing:
     name: str
@@ -48,6 +58,7 @@ class CellDrawing:
     boxes: list
     labels: list
     places: dict
+    jog: Jog | None = None
 
 
 def _box(boxes, layer, x0, y0, x1, y1):
@@ -77,7 +88,14 @@ def draw_cell(sizing):
     ptap_low = vss_low - R["licon.7"]
     ptap_high = vss_high + R["licon.7"]
     n_bottom = vss_low - diff_end
-    pg_low = q_high + to_gate
+
+    # A strip whose pull-down and access device differ in width steps at poly.7 past the wider one's
+    # gate, and the step's corner must keep poly.4 from the other gate's poly. The access gate and the
+    # bit-line contact move up by the 45 nm that this lacks. At the least lengths the n-tap already
+    # sets the height with more room than that above the contact, so the pitch holds.
+    between = 2 * to_gate + contact
+    rise = max(R["poly.7"] + R["poly.4"] - between, 0) if wn != wa else 0
+    pg_low = q_high + to_gate + rise
     pg_high = pg_low + la
     bl_low = pg_high + to_gate
     bl_high = bl_low + contact
@@ -135,15 +153,25 @@ def draw_cell(sizing):
 
     # storage side A: strips, gates and node wiring
     a_contact_x = n_left + centred(0, wa, contact)
+    # The step may cross the storage-node contact, which therefore sits within the narrower width.
+    q_contact_x = n_left + centred(0, min(wn, wa), contact)
     a_source_x = n_left + centred(0, wn, contact)
     p_contact_x = p_left + p_offset
     pb_contact_x = 2 * centre - p_contact_x - contact
-    jog = pd_high + R["poly.7"]
-    _box(half, rules.DIFF, n_left, n_bottom, n_left + wn, jog if wn != wa else n_top)
-    if wn != wa:
-        _box(half, rules.DIFF, n_left, jog, n_left + wa, n_top)
+    jog = None
+    if wn == wa:
+        _box(half, rules.DIFF, n_left, n_bottom, n_left + wn, n_top)
+    else:
+        if wn > wa:
+            step = pd_high + R["poly.7"]
+            jog = Jog(step, "PDA", overhang=step - pd_high, to_poly=pg_low - step)
+        else:
+            step = pg_low - R["poly.7"]
+            jog = Jog(step, "PGA", overhang=pg_low - step, to_poly=step - pd_high)
+        _box(half, rules.DIFF, n_left, n_bottom, n_left + wn, step)
+        _box(half, rules.DIFF, n_left, step, n_left + wa, n_top)
     _box(half, rules.DIFF, p_left, p_bottom, p_right, p_top)
-    for x, y in [(a_contact_x, q_low), (a_contact_x, bl_low), (a_source_x, vss_low), (p_contact_x, q_low), (p_contact_x, vdd_low)]:
+    for x, y in [(q_contact_x, q_low), (a_contact_x, bl_low), (a_source_x, vss_low), (p_contact_x, q_low), (p_contact_x, vdd_low)]:
         _square(half, rules.LICON, x, y, contact)
 
     # gate of PDA and PUA, run on to its contact under PUB
@@ -164,7 +192,7 @@ def draw_cell(sizing):
 
     # node Q from both drains to the gate contact of side B
     b_gate_contact_high = -gate_contact_low
-    _box(half, rules.LI, a_contact_x - R["li.5"], q_low, p_contact_x + contact + R["li.5"], q_high)
+    _box(half, rules.LI, q_contact_x - R["li.5"], q_low, p_contact_x + contact + R["li.5"], q_high)
     _box(half, rules.LI, p_contact_x, q_low, p_contact_x + contact, b_gate_contact_high + R["li.5"])
 
     # bit-line contact: li, mcon, met1 and via up to BL
@@ -257,7 +285,7 @@ def draw_cell(sizing):
               2 * centre - pb_contact_x + R["licon.15"], half_height)
     boxes += [npc, npc.reflected(centre)]
 
-    q_x = (a_contact_x + p_contact_x + contact) // 2
+    q_x = (q_contact_x + p_contact_x + contact) // 2
     labels += [
         Label(rules.MET2_LABEL, "BL", bl_x, 0),
         Label(rules.MET2_LABEL, "BLB", blb_x, 0),
@@ -273,4 +301,6 @@ def draw_cell(sizing):
               "VSS_left": (left_via_x + via) // 2}
     boxes = [box.moved(half_height) for box in boxes]
     labels = [dataclasses.replace(label, y=label.y + half_height) for label in labels]
-    return CellDrawing("sram6t_cell", width, 2 * half_height, boxes, labels, places)
+    if jog:
+        jog = dataclasses.replace(jog, y=jog.y + half_height)
+    return CellDrawing("sram6t_cell", width, 2 * half_height, boxes, labels, places, jog)

@@ -4,7 +4,7 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all four. For now `aucell size` gives the cell at the least gate width and length, with the driver sized from the word-line sweep.
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the column of 16 rows `sram6t_column16` (eight tiles stacked), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all five. For now `aucell size` gives the cell at the least gate width and length, with the driver sized from the word-line sweep.
 
 Every size lies on the 5 nm grid and within the bounds below, which `aucell.sizing` holds with their reasons. A sizing outside them is refused with one line that names the key, the value and the bound.
 
@@ -47,7 +47,7 @@ make test
 
 `make run` installs the Python environment in `.venv`, draws the cell from `design/sizing.toml` into `build/`, and prints the sizing with its CR and PR.
 
-`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
+`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, judges the CR = 2 cell as a variant (below), runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
 
 The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/aucell --help` lists its commands, `.venv/bin/aucell COMMAND --help` gives each option with its default, and `. .venv/bin/activate` puts it on PATH. The long commands print one progress line on standard error as each corner or job finishes, and their tables on standard output. Commands that simulate check first that ngspice is on PATH and that PDK_ROOT holds the kit.
 
@@ -55,11 +55,15 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table, with a mark where the butterfly has a middle stable point. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
 
+`aucell sweep cr` runs the cell-ratio study of doc/cr_sweep.rst: seven cells from CR = 1 to 2.5 at PR = 1 through the butterfly, write, srrv, column and leakage benches at every corner, with tables a corner, a summary at tt_room beside the reference's 65 nm trends, and the word-line level at which the CR = 1 cell reads like the CR = 2 cell at full word line. The read delay comes from the extracted cells. The sweep draws each point into `views/` of its folder and runs the column bench on it with `signoff sim`, so it also needs signoff on PATH. At CR = 1 and 2 it then sets the schematic figures beside signoff's benches on the extracted cells. It writes `cr.json` into its folder, `build/sweep/cr`, and `make cr-sweep` runs it whole with the views of every point (`make cr-views`) and the pictures. The whole sweep runs outside CI, and the unit tests run a short form.
+
 `aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
 
 `aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. Beside it, it prints the mean, the sigma and the mean plus 3 sigma of the read delay of the same samples and their margin to the 2 ns strobe, which no row judges. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default.
 
 `aucell plot butterfly --corner CORNER` draws the hold, read and write butterflies of one corner from the curves that the butterfly bench left in `build/signoff/sram6t/spec/butterfly/CORNER` after `signoff run`, with the largest square of each lobe and the WNM square marked. The picture goes to `build/plot/butterfly_CORNER.png`.
+
+A sizing other than `design/sizing.toml` is judged by signoff as a variant of the configuration. It is drawn into a folder of its own with `aucell draw --sizing FILE --out build/NAME`, and `signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-NAME -D build=build/NAME -D schematics=build/NAME/cells` judges it and reports into `build/signoff/sram6t-NAME`. `make cr-views` does this for the seven sizings of the CR sweep in `tests/cases/sizing/`, and `make cr2-views` for CR = 2 alone.
 
 `make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it.
 
