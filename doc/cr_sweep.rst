@@ -60,7 +60,7 @@ A figure that cannot be had stops the whole sweep with a message that names the 
 Results
 -------
 
-The figures below come from ``make cr-figures`` on the working tree on top of commit 88d0663, which runs these two commands at all eleven corners:
+The figures below come from ``make cr-figures`` on a clean clone at commit 474eccc, which runs these two commands at all eleven corners:
 
 .. code-block:: text
 

@@ -57,7 +57,7 @@ Cell-ratio sweep
 
 ``aucell sweep cr`` ("Cell-ratio sweep") runs seven cells at each corner on their schematics, and the read delay of each cell on its extracted cells through ``signoff sim``. Four decks a corner load the models once for all seven cells, and a fifth sweeps the word line of the cell of CR = 1. The bisections of SRRV and of the equal read level run one deck a step, and they make up most of the runs. At tt_room the sweep ran 206 ngspice decks on schematics, these five, 188 SRRV steps and 13 steps of the equal read level, and the eleven corners ran 2089, from 139 at sf_hot to 208 at sf_cold. signoff ran the column bench 77 times, once a point and corner, in seven ``signoff sim`` runs of one tool at a time. The comparison with the extracted cells at CR = 1 and 2 adds eight more.
 
-The time was taken with the shell's ``time`` on a machine of 8 cores, with three workers and one ngspice thread a run, on the working tree on top of commit 88d0663.
+The times were taken with ``time`` and three workers of one ngspice thread each. The first run used the machine's 8 cores, with the code that became commit 474eccc. The second ran on a clean clone at 474eccc, held to two cores with ``taskset -c 2,3`` while other runs used the rest of the machine, and it gave the same figures and pictures.
 
 .. list-table::
    :header-rows: 1
@@ -70,5 +70,9 @@ The time was taken with the shell's ``time`` on a machine of 8 cores, with three
      - 11
      - 8 min 3 s
      - 20 min 25 s
+   * - the same on two cores
+     - 11
+     - 11 min 34 s
+     - 21 min 20 s
 
 One ``signoff sim`` of the column bench at all eleven corners with ``-j 1``, on the view of CR = 2.5, took 61 s on its own. The sweep starts the seven of them first, and the eleven corners on schematics follow as the workers come free.
