@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run netlists build unit cr-views cr2-views cr-figures cr-sweep mc-column signoff test bench picture clean
+.PHONY: env run netlists build unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test bench picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -47,6 +47,14 @@ cr-sweep: cr-views cr-figures
 # The read's mismatch check at the cold corners, which signoff's sample rows do not reach (case S3).
 mc-column: env
 	$(PYTHON) -m aucell.cli mc column --corners ss_cold,sf_cold --samples 40
+
+# 500 mismatch samples of the read SNM, SRRV and bit-line differential rows, SRRV at full word line,
+# and 200 of the hand deck's trip point and V_READ, with the histograms of doc/monte_carlo.rst.
+# It runs outside CI, one signoff run at a time on every core that taskset leaves it.
+mc: env
+	$(PYTHON) -m aucell.cli mc study --samples 500 --out build/mc
+	$(PYTHON) scripts/mc_plots.py build/mc/mc.json doc
+	$(PYTHON) -m aucell.cli mc hand --samples 200 --out build/mc/hand
 
 signoff:
 	signoff run signoff/sram6t.toml

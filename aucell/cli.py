@@ -5,7 +5,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from aucell import corners, cr, hand, mismatch, netlist, sizing, snm, spice, sweep
+from aucell import corners, cr, hand, mismatch, netlist, ser, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -140,6 +140,30 @@ def cr_sweep(arguments) -> int:
     return 0
 
 
+def soft_errors(arguments) -> int:
+    chosen = corners.pick(_names(arguments.corners))
+    base = sizing.default()
+    try:
+        coefficients = ser.load(arguments.coefficients)
+        model = ser.model_points(arguments.ratios, base, coefficients)
+        _needs_kit()
+        measured = ser.measure(chosen, arguments.ratios, base, coefficients, arguments.out,
+                               workers=arguments.workers, progress=_progress)
+    except (ser.CoefficientError, ser.SerError, cr.SweepError) as error:
+        print(f"aucell ser: {error}", file=sys.stderr)
+        return 2
+    print(ser.model_table(model, coefficients))
+    for name, points in measured.items():
+        print()
+        print(ser.measured_table(name, points))
+    print()
+    print(ser.summary_table({"Table I": model} | {f"sky130 {name}": points for name, points in measured.items()}))
+    if len(measured) > 1:
+        print()
+        print(ser.worst_line(measured))
+    return 0
+
+
 def ratios_list(text: str) -> list[float]:
     """An argparse type: comma-separated cell ratios."""
     try:
@@ -185,6 +209,93 @@ def mismatch_column(arguments) -> int:
                   f"{1000 * mismatch.READ_V:.0f} mV and have no read delay, so no statistics are given")
             continue
         print(f"{corner:<10}{delay.mean:>10.1f}{delay.sigma:>10.1f}{delay.high:>10.1f}{result.delay_margin:>12.1f}")
+    return 1 if missed else 0
+
+
+def _tail(fraction: float) -> str:
+    # Below about 1e-300 the normal tail underflows to zero.
+    return f"{fraction:.2e}" if fraction > 0 else "< 1e-300"
+
+
+def mismatch_study(arguments) -> int:
+    spice.check_kit()
+    results = mismatch.study(count=arguments.samples, config=arguments.config, out=arguments.out,
+                             jobs=arguments.jobs, progress=_progress)
+    path = mismatch.save(results, arguments.out / mismatch.RESULTS)
+    print(f"Mismatch samples through signoff sim, {arguments.samples} a corner, extracted netlists, in mV")
+    print()
+    print(f"{'figure':<33}{'corner':<9}{'nominal':>8}{'mean':>8}{'sigma':>7}{'mean-3s':>9}{'least':>8}"
+          f"{'limit':>7}{'P(< limit)':>12}  row")
+    missed = False
+    for result in results:
+        figures = result.statistics
+        if result.study.judged:
+            verdict = f"{result.study.row}, {'met' if result.met else 'missed'}"
+            missed = missed or not result.met
+        else:
+            verdict = f"beside {result.study.row}, not judged"
+        print(f"{result.study.title:<33}{result.corner:<9}{result.nominal:>8.1f}{figures.mean:>8.1f}"
+              f"{figures.sigma:>7.1f}{figures.low:>9.1f}{figures.least:>8.1f}{result.limit:>7g}"
+              f"{_tail(figures.below(result.limit)):>12}  {verdict}")
+
+    assisted = mismatch.find(results, "srrv", mismatch.REFERENCE_CORNER)
+    full = mismatch.find(results, "srrv_full", mismatch.REFERENCE_CORNER)
+    if assisted and full:
+        print()
+        print(reference_srrv(assisted, full))
+    print()
+    print(f"samples in {path}")
+    return 1 if missed else 0
+
+
+def reference_srrv(assisted, full) -> str:
+    """SRRV with and without assist beside the reference's two word-line levels, with the normal
+    tails at a full cell supply and at one 10% low."""
+    corner = corners.pick([assisted.corner])[0]
+    low = mismatch.LOW_CELL_SUPPLY
+    lines = [f"SRRV at {corner.name} beside the 65 nm reference, measured at {mismatch.REFERENCE_VDD:g} V "
+             "(Section VI), in mV", ""]
+    lines.append(f"{'condition':<40}{'mean':>8}{'sigma':>7}{'P(SRRV < 0)':>13}{'P(SRRV < 10% VDD)':>19}")
+    ours = {"word line at VDD": ("sky130, RA low, word line at VDD", full),
+            "word line at 1.0 V": ("sky130, RA high, word line from MAS", assisted)}
+    for condition, (mean, sigma, at_zero, at_low) in mismatch.REFERENCE_SRRV.items():
+        lines.append(f"{'65 nm, ' + condition:<40}{mean:>8.1f}{sigma:>7.1f}{_tail(at_zero):>13}{_tail(at_low):>19}")
+        title, result = ours[condition]
+        figures = result.statistics
+        lines.append(f"{title:<40}{figures.mean:>8.1f}{figures.sigma:>7.1f}{_tail(figures.below(0.0)):>13}"
+                     f"{_tail(figures.below(1000 * low * corner.vdd)):>19}")
+    lines.append("")
+    lines.append(f"10% of VDD is {1000 * low * mismatch.REFERENCE_VDD:.0f} mV at 65 nm and "
+                 f"{1000 * low * corner.vdd:.0f} mV here. The reference's tails are its own, as printed.")
+    gain = assisted.statistics.mean - full.statistics.mean
+    spread = assisted.statistics.sigma - full.statistics.sigma
+    lines.append(f"The assist moves the mean by {gain:+.1f} mV and the sigma by {spread:+.1f} mV.")
+    return "\n".join(lines)
+
+
+LEVEL_NAMES = {"trip": "V_TRIP", "read_level": "V_READ"}
+
+
+def mismatch_hand(arguments) -> int:
+    record = sizing.load(arguments.sizing)
+    corner = corners.pick([arguments.corner])[0]
+    _needs_kit()
+    levels = mismatch.hand_levels(corner, record, arguments.samples, arguments.out, arguments.workers,
+                                  progress=_progress)
+    tolerance = mismatch.MEAN_TOLERANCE_MV
+    print(f"Trip point and V_READ of the hand deck's circuits at {corner.name} with mismatch, "
+          f"{arguments.samples} samples (seeds 1 to {arguments.samples}), in mV")
+    print()
+    print(f"{'level':<8}{'nominal':>9}{'mean':>9}{'shift':>8}{'sigma':>8}{'least':>9}{'65 nm sigma':>13}"
+          f"  mean within {tolerance:g} mV")
+    missed = False
+    for name, label in LEVEL_NAMES.items():
+        figures = levels.statistics(name)
+        shift = levels.shift(name)
+        near = abs(shift) <= tolerance
+        missed = missed or not near
+        print(f"{label:<8}{levels.nominal[name]:>9.1f}{figures.mean:>9.1f}{shift:>+8.1f}{figures.sigma:>8.1f}"
+              f"{figures.least:>9.1f}{mismatch.REFERENCE_LEVEL_SIGMA[name]:>13.0f}  {'yes' if near else 'no'}")
     return 1 if missed else 0
 
 
@@ -309,6 +420,19 @@ def _parser() -> argparse.ArgumentParser:
     workers_option(study)
     study.set_defaults(run=cr_sweep)
 
+    command = commands.add_parser("ser", help="soft-error rate against CR by Eqs. (1) to (3) of the reference, "
+                                              "with its 65 nm Table I and with sky130 critical charges")
+    corners_option(command, ",".join(ser.CORNERS), ",".join(ser.CORNERS))
+    command.add_argument("--ratios", type=ratios_list, default=list(cr.RATIOS), metavar="LIST",
+                         help="comma-separated cell ratios wn/wa at PR = 1, which must hold 1 and 2 "
+                              f"(default: {','.join(f'{ratio:g}' for ratio in cr.RATIOS)})")
+    command.add_argument("--coefficients", type=Path, default=ser.COEFFICIENTS, metavar="TOML",
+                         help="coefficients of Eqs. (1) to (3) with their units (default: Table I of the "
+                              "reference, aucell/ser_coefficients.toml)")
+    out_option(command, "build/ser", "qcrit runs, one a corner and CR")
+    workers_option(command)
+    command.set_defaults(run=soft_errors)
+
     command = commands.add_parser("hand", help="fit the hand models at each corner and set them beside ngspice")
     sizing_option(command)
     corners_option(command, None, every_corner)
@@ -325,6 +449,26 @@ def _parser() -> argparse.ArgumentParser:
     kind.add_argument("--config", type=Path, default=mismatch.CONFIG, metavar="TOML",
                       help="signoff configuration (default: %(default)s)")
     kind.set_defaults(run=mismatch_column)
+    kind = kinds.add_parser("study", help="500 samples of the read SNM, SRRV and bit-line differential rows at their "
+                                          "corners, SRRV at full word line beside them, and the normal tails")
+    kind.add_argument("--samples", type=count(2), default=mismatch.STUDY_SAMPLES, metavar="N",
+                      help="mismatch samples a corner, at least 2 (default: %(default)s)")
+    kind.add_argument("--config", type=Path, default=mismatch.CONFIG, metavar="TOML",
+                      help="signoff configuration (default: %(default)s)")
+    out_option(kind, mismatch.STUDY_OUT, "signoff runs, one a study, and the samples file")
+    kind.add_argument("--jobs", type=count(1), default=mismatch.default_jobs(), metavar="N",
+                      help="signoff sim -j, runs at once (default: the cores this process may use, %(default)s)")
+    kind.set_defaults(run=mismatch_study)
+    kind = kinds.add_parser("hand", help="sigma of the trip point and V_READ from the hand deck's circuits with mismatch")
+    sizing_option(kind)
+    kind.add_argument("--corner", default=mismatch.HAND_CORNER, help="corner of the samples (default: %(default)s)")
+    kind.add_argument("--samples", type=count(2), default=mismatch.HAND_SAMPLES, metavar="N",
+                      help="mismatch samples, seeds 1 to N, at least 2 (default: %(default)s)")
+    out_option(kind, mismatch.HAND_OUT, "runs, one a sample")
+    kind.add_argument("--workers", type=count(1), default=mismatch.default_jobs(), metavar="N",
+                      help="ngspice runs at once, one thread each (default: the cores this process may use, "
+                           "%(default)s)")
+    kind.set_defaults(run=mismatch_hand)
 
     command = commands.add_parser("plot", help="pictures of a bench's own curves")
     pictures = command.add_subparsers(dest="picture", required=True, parser_class=Parser)

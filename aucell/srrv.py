@@ -1,5 +1,7 @@
 """Static read retention voltage, by bisection of the cell supply on the read butterfly."""
 
+import math
+import os
 import sys
 from collections.abc import Callable
 from pathlib import Path
@@ -89,10 +91,31 @@ class Steps:
         return {"state_mv": state, "srrv_mv": 1000 * (self.vdd - lowest)}
 
 
-def signoff_deck(header: str, cells: str, vdd: float) -> Callable[..., str]:
+def signoff_deck(header: str, cells: str, vdd: float, read_ra: float | None = None) -> Callable[..., str]:
+    """Step decks in the signoff form. read_ra sets RA during the read in place of VDD."""
+    level = None if read_ra is None else f"{read_ra:g}"
+
     def deck(supply, prefix, hold):
-        return spice.render(TEMPLATE, header=header, netlist=cells, vdd=vdd, supply=f"{supply:.6f}", prefix=prefix, hold=hold)
+        return spice.render(TEMPLATE, header=header, netlist=cells, vdd=vdd, supply=f"{supply:.6f}", prefix=prefix,
+                            hold=hold, read_ra=level)
     return deck
+
+
+def signoff_ra(vdd: float) -> float | None:
+    """The RA level that signoff sim --at ra=V exports as SIGNOFF_RA, or None without it.
+
+    RA at 0 leaves MAS off, so the driver gives the full word line.
+    """
+    text = os.environ.get("SIGNOFF_RA")
+    if text is None:
+        return None
+    try:
+        level = float(text)
+    except ValueError:
+        raise RetentionError(f"SIGNOFF_RA = {text!r} is not a number") from None
+    if not (math.isfinite(level) and 0 <= level <= vdd):
+        raise RetentionError(f"SIGNOFF_RA = {text!r} lies outside 0 to VDD ({vdd:g} V)")
+    return level
 
 
 def batch_deck(corner: Corner, sizing: Sizing, schematics: str | None = None, kit_root=None,
@@ -132,7 +155,7 @@ def retention(corner: Corner, sizing: Sizing, supply: float, schematics: str, fo
 def main() -> int:
     # signoff's own start-up file holds the thread count, so the steps write none.
     def measure(header, cells, folder, vdd):
-        return Steps(signoff_deck(header, cells, vdd), folder, vdd, init=False).measure()
+        return Steps(signoff_deck(header, cells, vdd, signoff_ra(vdd)), folder, vdd, init=False).measure()
     return spice.command_bench("aucell.srrv", measure, (snm.CurveError, RetentionError))
 
 

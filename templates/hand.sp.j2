@@ -2,6 +2,12 @@
 * rendered by aucell from {{ template }}
 {% import "candidates.j2" as candidates_ %}
 {% include "models.j2" %}
+{% if seed is defined %}
+
+* local mismatch of the kit's devices, one draw an instance, and the sample's seed
+.param MC_MM_SWITCH=1
+.option seed={{ seed }}
+{% endif %}
 
 Vsupply vdd 0 {{ vdd }}
 

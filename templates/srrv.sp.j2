@@ -1,4 +1,6 @@
 {% set forced = full_word_line | default(false) %}
+{# RA of the read from the driver, VDD unless given. RA at 0 leaves MAS off and the word line at VDD. #}
+{% set read_ra = read_ra | default(none) %}
 {% if forced %}
 * srrv step of sram6t_cell with its word line at VDD, cell supply {{ supply }} V
 {% else %}
@@ -36,7 +38,7 @@ Vselb selb 0 {vdd}
 Vra ra 0 0
 {% else %}
 Vselb selb 0 0
-Vra ra 0 {vdd}
+Vra ra 0 {{ "{vdd}" if read_ra is none else read_ra }}
 {% endif %}
 Vbl bl 0 {vdd}
 Vblb blb 0 {vdd}
@@ -68,7 +70,7 @@ if state_mv >= 500 * periphery
   alter vwordline dc = $periphery
 {% else %}
   alter vselb dc = 0
-  alter vra dc = $periphery
+  alter vra dc = {{ "$periphery" if read_ra is none else read_ra }}
 {% endif %}
 {% endif %}
 

@@ -10,6 +10,32 @@ def test_statistics_against_a_hand_calculation():
     assert result.mean == pytest.approx(2.5)
     assert result.sigma == pytest.approx((5 / 3) ** 0.5)
     assert result.low == pytest.approx(2.5 - 3 * (5 / 3) ** 0.5)
+    assert result.least == 1
+
+
+@pytest.mark.parametrize("values", [[412.5, 398.25], [398.25, 412.5]], ids=["falling", "rising"])
+def test_the_least_sample_is_found_in_either_order(values):
+    assert mismatch.statistics(values).least == 398.25
+
+
+def test_the_tail_against_a_hand_calculation():
+    # Phi(-1) = 0.158655 below the mean, and Phi(2) = 0.977250 for a limit 2 sigma above it
+    assert mismatch.Statistics(500, 10.0, 2.0).below(8.0) == pytest.approx(0.158655, abs=1e-6)
+    assert mismatch.Statistics(500, 10.0, 2.0).below(14.0) == pytest.approx(0.977250, abs=1e-6)
+
+
+# The reference printed its tails with its mean and sigma rounded, so they agree to a few percent.
+@pytest.mark.parametrize("mean, sigma, limit, printed", [
+    (309.8, 51.6, 0.0, 1.00e-9), (309.8, 51.6, 120.0, 1.19e-4),
+    (451.4, 47.8, 0.0, 1.893e-21), (451.4, 47.8, 120.0, 2.1e-12),
+])
+def test_the_tail_gives_the_reference_s_probabilities(mean, sigma, limit, printed):
+    assert mismatch.Statistics(500, mean, sigma).below(limit) == pytest.approx(printed, rel=0.06)
+
+
+def test_a_tail_needs_a_spread():
+    with pytest.raises(MismatchError, match="no normal tail"):
+        mismatch.statistics([250.0, 250.0]).below(1.0)
 
 
 def test_signoffs_two_sample_figure_is_matched():
@@ -17,9 +43,15 @@ def test_signoffs_two_sample_figure_is_matched():
     assert mismatch.statistics([452.44, 504.68]).low == pytest.approx(367.74, abs=0.02)
 
 
-@pytest.mark.parametrize("values", [[], [120.0], [100.0, float("nan")]])
-def test_too_few_or_broken_samples_fail(values):
-    with pytest.raises(MismatchError):
+@pytest.mark.parametrize("values, message", [
+    ([], "0 samples"),
+    ([120.0], "1 samples"),
+    ([100.0, "fast"], "not a number"),
+    ([100.0, None], "not a number"),
+    ([100.0, float("nan")], "not finite"),
+], ids=["empty", "one", "text", "none", "nan"])
+def test_too_few_or_broken_samples_fail(values, message):
+    with pytest.raises(MismatchError, match=message):
         mismatch.statistics(values)
 
 

@@ -59,6 +59,12 @@ class CellDrawing:
     labels: list
     places: dict
     jog: Jog | None = None
+    # drain diffusion of each storage node, by node and "n" or "p", kept out of boxes so that the GDS is unchanged
+    drains: dict = dataclasses.field(default_factory=dict)
+
+    def drain_area_um2(self, node, kind):
+        """The n or p drain diffusion of a storage node between its gates, in um2."""
+        return sum((box.x1 - box.x0) * (box.y1 - box.y0) for box in self.drains[node][kind]) / 1e6
 
 
 def _box(boxes, layer, x0, y0, x1, y1):
@@ -67,6 +73,12 @@ def _box(boxes, layer, x0, y0, x1, y1):
 
 def _square(boxes, layer, x, y, size):
     _box(boxes, layer, x, y, x + size, y + size)
+
+
+def _between(boxes, low, high):
+    """The parts of the boxes between two heights."""
+    return [Box(box.layer, box.x0, max(box.y0, low), box.x1, min(box.y1, high))
+            for box in boxes if box.y0 < high and box.y1 > low]
 
 
 def draw_cell(sizing):
@@ -171,6 +183,12 @@ def draw_cell(sizing):
         _box(half, rules.DIFF, n_left, n_bottom, n_left + wn, step)
         _box(half, rules.DIFF, n_left, step, n_left + wa, n_top)
     _box(half, rules.DIFF, p_left, p_bottom, p_right, p_top)
+
+    # drains of node Q, which the mirror gives node QB
+    n_strip = [box for box in half if box.layer == rules.DIFF and box.x0 == n_left]
+    p_strip = [box for box in half if box.layer == rules.DIFF and box.x0 == p_left]
+    drains = {"n": _between(n_strip, pd_high, pg_low), "p": _between(p_strip, pu_high, p_top)}
+
     for x, y in [(q_contact_x, q_low), (a_contact_x, bl_low), (a_source_x, vss_low), (p_contact_x, q_low), (p_contact_x, vdd_low)]:
         _square(half, rules.LICON, x, y, contact)
 
@@ -303,4 +321,6 @@ def draw_cell(sizing):
     labels = [dataclasses.replace(label, y=label.y + half_height) for label in labels]
     if jog:
         jog = dataclasses.replace(jog, y=jog.y + half_height)
-    return CellDrawing("sram6t_cell", width, 2 * half_height, boxes, labels, places, jog)
+    drains = {"Q": {kind: [box.moved(half_height) for box in parts] for kind, parts in drains.items()},
+              "QB": {kind: [box.reflected(centre).moved(half_height) for box in parts] for kind, parts in drains.items()}}
+    return CellDrawing("sram6t_cell", width, 2 * half_height, boxes, labels, places, jog, drains)

@@ -57,6 +57,8 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `aucell sweep cr` runs the cell-ratio study of doc/cr_sweep.rst: seven cells from CR = 1 to 2.5 at PR = 1 through the butterfly, write, srrv, column and leakage benches at every corner, with tables a corner, a summary at tt_room beside the reference's 65 nm trends, and the word-line level at which the CR = 1 cell reads like the CR = 2 cell at full word line. The read delay comes from the extracted cells. The sweep draws each point into `views/` of its folder and runs the column bench on it with `signoff sim`, so it also needs signoff on PATH. At CR = 1 and 2 it then sets the schematic figures beside signoff's benches on the extracted cells. It writes `cr.json` into its folder, `build/sweep/cr`, and `make cr-sweep` runs it whole with the views of every point (`make cr-views`) and the pictures. The whole sweep runs outside CI, and the unit tests run a short form.
 
+`aucell ser` prints the soft-error model of Eqs. (1) to (3) of the reference against CR, with the coefficients of its Table I (65 nm values, context only) and, beside them, the same equation with the critical charges that the qcrit bench measures on sky130 at tt_room and sf_cold. doc/ser.rst gives the tables.
+
 `aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
 
 `aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. Beside it, it prints the mean, the sigma and the mean plus 3 sigma of the read delay of the same samples and their margin to the 2 ns strobe, which no row judges. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default.
