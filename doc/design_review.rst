@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the nine of the bench reviews, our own seven and the ten of the trial. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own seven and the ten of the trial. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,12 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - Each guard has a test just either side of its bound.
      - ``test_a_run_that_ends_before_the_strobe_fails`` and ``test_the_settling_guard_sits_at_5_mv_in_the_last_nanosecond`` in ``tests/test_column.py``. Each mutant, applied by hand to a copy, fails its test.
      - Built.
+   * - B10
+     - The 500-sample Monte Carlo must be counted before it runs. Each SRRV sample is about 13 bisection steps, so 500 samples at three conditions come to about 19,500 short runs, which the review put at 3.5 core-hours.
+     - medium
+     - ``make mc`` runs outside CI, and CI keeps its 40-sample rows. A 50-sample run of its studies, ``taskset -c 4-7 .venv/bin/python -m aucell.cli mc study --samples 50 --out build/mc50`` on the working tree just before commit 1c196f5, took 530 s of wall time on four cores and 1900 s of user time. The same on two cores (``taskset -c 4,5``) took 900 s. Scaled by the count, the 500-sample studies need about 5.3 core-hours, 1.5 hours on four cores or 2.5 hours on two. Those are estimates, not runs.
+     - ``tests/test_monte_carlo.py`` and ``tests/test_mismatch.py`` for the statistics.
+     - Open. No 500-sample run of ``make mc`` is recorded yet, and ``signoff/pending`` lists it.
    * - D1
      - At sf_cold with the word line at VDD, the minimum cell has a third stable point near the middle of its read butterfly. The extractor finds four lobes of 231, 18, 18 and 231 mV, and the read SNM under the smallest-lobe rule was 18 mV. Between a word line of 1.60 V and 1.58 V the middle point goes.
      - high

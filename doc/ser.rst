@@ -51,7 +51,7 @@ The command prints the Table I model, one sky130 table a corner, the comparison 
 Results
 -------
 
-The figures come from this command on the working tree on top of commit 474eccc, which took 50 s on four cores:
+The figures come from this command on a clean clone at commit 1c196f5, which took 52 s on two cores (``taskset -c 2,3``, ``--workers 2``) and gives the same figures with three workers:
 
 .. code-block:: text
 
@@ -90,7 +90,7 @@ The check of the worst corner comes from the same command at every corner of the
    .venv/bin/aucell ser --workers 3 --out build/ser/every \
        --corners tt_cold,tt_room,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot
 
-The schematic figures of signoff's bench come from this run on the same tree:
+The schematic figures of signoff's bench come from this run on the same clone:
 
 .. code-block:: text
 
@@ -150,4 +150,4 @@ Checks
 
 ``test_the_drain_areas_at_cr_1_by_hand`` holds the two areas above against the rules, and ``test_the_drains_are_drawn_diffusion_between_the_gates`` holds at every CR that each drain lies on a drawn diffusion shape and under no poly, with equal areas at Q and QB. ``test_the_batch_qcrit_at_cr_1_and_tt_room_meets_the_signoff_bench`` runs the batch bisection at CR = 1 and tt_room. It requires both charges within 1% of signoff's bench on the schematic, and between 0.75 and 1.0 of the extracted cell's figures in "Benches", so a charge that was doubled or halved fails. The other tests hold the verdicts and the course on made-up points, the worst corner with its values in either order, a failed bisection that names the corner and the CR, a corner given twice, and the command's labels and failures.
 
-In ``taskset -c 4 .venv/bin/pytest -q -p no:cacheprovider tests/test_ser.py --durations=3`` on the working tree on top of commit 474eccc, on one core, the file took 9.3 s, of which the batch bisection took 8.3 s. Other jobs shared the machine.
+In ``taskset -c 4 .venv/bin/pytest -q -p no:cacheprovider tests/test_ser.py --durations=3`` with the code of commit 1c196f5, on one core, the file took 9.3 s, of which the batch bisection took 8.3 s. Other jobs shared the machine.
