@@ -55,9 +55,9 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table, with a mark where the butterfly has a middle stable point. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
 
-`aucell sweep cr` runs the cell-ratio study of doc/cr_sweep.rst: seven cells from CR = 1 to 2.5 at PR = 1 through the butterfly, write, srrv, column and leakage benches at every corner, with tables a corner, a summary at tt_room beside the reference's 65 nm trends, and the word-line level at which the CR = 1 cell reads like the CR = 2 cell at full word line. The read delay comes from the extracted cells. The sweep draws each point into `views/` of its folder and runs the column bench on it with `signoff sim`, so it also needs signoff on PATH. At CR = 1 and 2 it then sets the schematic figures beside signoff's benches on the extracted cells. It writes `cr.json` into its folder, `build/sweep/cr`, and `make cr-sweep` runs it whole with the views of every point (`make cr-views`) and the pictures. The whole sweep runs outside CI, and the unit tests run a short form.
+`aucell sweep cr` runs the study of the "Cell-ratio sweep" note: seven cells from CR = 1 to 2.5 at PR = 1 through the butterfly, write, srrv, column and leakage benches at every corner, with tables a corner, a summary at tt_room beside the reference's 65 nm trends, and the word-line level at which the CR = 1 cell reads like the CR = 2 cell at full word line. The read delay comes from the extracted cells. The sweep draws each point into `views/` of its folder and runs the column bench on it with `signoff sim`, so it also needs signoff on PATH. At CR = 1 and 2 it then sets the schematic figures beside signoff's benches on the extracted cells. It writes `cr.json` into its folder, `build/sweep/cr`, and `make cr-sweep` runs it whole with the views of every point (`make cr-views`) and the pictures. The whole sweep runs outside CI, and the unit tests run a short form.
 
-`aucell ser` prints the soft-error model of Eqs. (1) to (3) of the reference against CR, with the coefficients of its Table I (65 nm values, context only) and, beside them, the same equation with the critical charges that the qcrit bench measures on sky130 at tt_room and sf_cold. doc/ser.rst gives the tables.
+`aucell ser` prints the soft-error model of Eqs. (1) to (3) of the reference against CR, with the coefficients of its Table I (65 nm values, context only) and, beside them, the same equation with the critical charges that the qcrit bench measures on sky130 at tt_room and sf_cold. The "Soft-error rate" note gives the tables.
 
 `aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
 
