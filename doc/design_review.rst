@@ -146,9 +146,9 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
    * - B10
      - The 500-sample Monte Carlo must be counted before it runs. Each SRRV sample is about 13 bisection steps, so 500 samples at three conditions come to about 19,500 short runs, which the review put at 3.5 core-hours.
      - medium
-     - ``make mc`` runs outside CI, and CI keeps its 40-sample rows. A 50-sample run of its studies, ``taskset -c 4-7 .venv/bin/python -m aucell.cli mc study --samples 50 --out build/mc50`` on the working tree just before commit 1c196f5, took 530 s of wall time on four cores and 1900 s of user time. The same on two cores (``taskset -c 4,5``) took 900 s. Scaled by the count, the 500-sample studies need about 5.3 core-hours, 1.5 hours on four cores or 2.5 hours on two. Those are estimates, not runs.
-     - ``tests/test_monte_carlo.py`` and ``tests/test_mismatch.py`` for the statistics.
-     - Open. No 500-sample run of ``make mc`` is recorded yet, and ``signoff/pending`` lists it.
+     - ``make mc`` runs outside CI, and CI keeps its 40-sample rows. A 50-sample run of its studies on two cores (``taskset -c 4,5``) took 900 s, so the whole run was estimated at about 2.5 hours on two cores before it was started. The 500-sample run then made 19,539 SRRV steps with assist at the three typical corners, as the review counted, and 6,513 more at full word line.
+     - ``time make mc`` at commit 3aefcab took 3170 s of wall time and 21,362 s of user time on 8 cores ("Monte Carlo", section Run). ``tests/test_monte_carlo.py`` and ``tests/test_mismatch.py`` hold the statistics.
+     - Built.
    * - D1
      - At sf_cold with the word line at VDD, the minimum cell has a third stable point near the middle of its read butterfly. The extractor finds four lobes of 231, 18, 18 and 231 mV, and the read SNM under the smallest-lobe rule was 18 mV. Between a word line of 1.60 V and 1.58 V the middle point goes.
      - high

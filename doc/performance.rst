@@ -76,3 +76,8 @@ The times were taken with ``time`` and three workers of one ngspice thread each.
      - 21 min 20 s
 
 One ``signoff sim`` of the column bench at all eleven corners with ``-j 1``, on the view of CR = 2.5, took 61 s on its own. The sweep starts the seven of them first, and the eleven corners on schematics follow as the workers come free.
+
+Monte Carlo
+-----------
+
+``make mc`` ("Monte Carlo") ran 28,257 ngspice decks through ``signoff sim`` and the hand deck, most of them the 26,052 steps of the SRRV bisections. ``time make mc`` at commit 3aefcab took 3170 s of wall time and 21,362 s of user time on the machine's 8 cores, while short tests and a bench ran on two of them for part of that time. On 2 cores it would take about 2.5 hours. This is an estimate, scaled by the count of samples from a 50-sample run of the studies held to two cores, which took 900 s.

@@ -63,6 +63,8 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. Beside it, it prints the mean, the sigma and the mean plus 3 sigma of the read delay of the same samples and their margin to the 2 ns strobe, which no row judges. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default.
 
+`make mc` runs the long Monte Carlo of the "Monte Carlo" note outside CI: `aucell mc study` with 500 samples of the read SNM, SRRV and bit-line differential through `signoff sim`, the histograms, and `aucell mc hand` with 200 samples of the hand deck's trip point and V_READ. It takes about an hour on this machine's 8 cores.
+
 `aucell plot butterfly --corner CORNER` draws the hold, read and write butterflies of one corner from the curves that the butterfly bench left in `build/signoff/sram6t/spec/butterfly/CORNER` after `signoff run`, with the largest square of each lobe and the WNM square marked. The picture goes to `build/plot/butterfly_CORNER.png`.
 
 A sizing other than `design/sizing.toml` is judged by signoff as a variant of the configuration. It is drawn into a folder of its own with `aucell draw --sizing FILE --out build/NAME`, and `signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-NAME -D build=build/NAME -D schematics=build/NAME/cells` judges it and reports into `build/signoff/sram6t-NAME`. `make cr-views` does this for the seven sizings of the CR sweep in `tests/cases/sizing/`, and `make cr2-views` for CR = 2 alone.
