@@ -1,13 +1,19 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run netlists build unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test bench picture clean
+.PHONY: env run size netlists build unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test bench search-bench picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
 	$(PYTHON) -m pip install -q -e '.[test]'
 
+# A short search on the default target, which draws its answer into build/size-short/views and
+# leaves design/sizing.toml as it is.
 run: env
-	$(PYTHON) -m aucell.cli draw
+	$(PYTHON) -m aucell.cli size --screened 8 --full 1 --mc-samples 4 --runs build/size-short
+
+# The default search, printed. aucell size --write replaces design/sizing.toml with its answer.
+size: env
+	$(PYTHON) -m aucell.cli size --workers $(shell nproc) --runs build/size
 
 netlists:
 	$(PYTHON) -m aucell.cli netlists --out cells
@@ -68,6 +74,9 @@ test: unit build cr2-views mc-column
 
 bench: env
 	$(PYTHON) -m aucell.benchmark
+
+search-bench: env
+	$(PYTHON) -m aucell.search_bench
 
 picture: build
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_cell.gds -rd cell=sram6t_cell -rd png=doc/sram6t_cell.png

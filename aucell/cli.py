@@ -5,17 +5,11 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from aucell import corners, cr, hand, mismatch, netlist, ser, sizing, snm, spice, sweep
+from aucell import corners, cr, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
 BUTTERFLY_RUNS = Path("build/signoff/sram6t/spec/butterfly")
-
-STARTING_HEADER = (
-    "# Written by aucell size. The cell is at the least gate width and length, and the word-line\n"
-    "# driver is sized against sf_cold from the word-line sweep. The last section sizes the\n"
-    "# column circuit.\n"
-)
 
 DEVICES = (
     ("pull-down PD", "wn", "ln"),
@@ -312,19 +306,98 @@ def replace_file(path: Path, text: str) -> None:
         raise
 
 
+def _answer_header(settings) -> str:
+    bounds = ", ".join(f"{row} {bound:g}" for row, bound in settings.bounds.items())
+    mc_bounds = ", ".join(f"{row} {bound:g}" for row, bound in settings.mc_bounds.items())
+    return ("# Written by aucell size --write from the search for the least cell. Target, in mV: "
+            f"{bounds}.\n# Mean minus 3 sigma with mismatch, in mV: {mc_bounds}. Seed {settings.seed}, "
+            f"{settings.screened} candidates screened and {settings.full} in full.\n")
+
+
+def _answer_table(answer, settings) -> str:
+    candidate = answer.candidate
+    lines = [_table(candidate.sizing), "", f"cell area = {candidate.area_um2:.3f} um2", ""]
+
+    lines.append(f"{'corner':<10}{'V_WL (mV)':>10}")
+    for corner in settings.corners:
+        lines.append(f"{corner.name:<10}{candidate.figures[corner.name]['v_wl_mv']:>10.1f}")
+
+    lines += ["", f"{'row':<13}{'worst corner':<14}{'least (mV)':>11}{'bound (mV)':>11}"]
+    for row, bound in settings.bounds.items():
+        figure, names = optimise.ROWS[row]
+        worst = candidate.worst(figure, names)
+        if worst is not None:
+            lines.append(f"{row:<13}{worst[0]:<14}{worst[1]:>11.1f}{bound:>11g}")
+
+    samples = settings.mc_samples
+    lines += ["", f"with mismatch, {samples} samples a corner through signoff sim on the candidate's own views",
+              f"{'row':<13}{'corner':<10}{'mean':>8}{'sigma':>8}{'mean-3s':>9}{'bound':>7}"]
+    for (row, name), figures in answer.mismatch.items():
+        lines.append(f"{row:<13}{name:<10}{figures.mean:>8.1f}{figures.sigma:>8.1f}{figures.low:>9.1f}"
+                     f"{settings.mc_bounds[row]:>7g}")
+
+    lines += ["", "second simulation, butterfly bench through signoff sim on the candidate's own views",
+              f"{'corner':<10}{'hold SNM':>9}{'read SNM':>9}"]
+    for name, figures in answer.proof.items():
+        lines.append(f"{name:<10}{figures['hold_snm_mv']:>9.1f}{figures['read_snm_mv']:>9.1f}")
+
+    lines += ["", f"{len(answer.screened)} candidates screened at {','.join(c.name for c in settings.screen)}, "
+                  f"{len(answer.full)} at every corner, {answer.decks} ngspice decks in the batch form, "
+                  f"and {answer.signoff_runs} signoff sim runs of {answer.signoff_decks} decks"]
+    return "\n".join(lines)
+
+
 def size(arguments) -> int:
-    text = sizing.dumps(sizing.default(), header=STARTING_HEADER)
-    print("The optimiser is not built yet, so this is the starting sizing.")
+    # Every input is checked before any run, so a refused one writes nothing.
+    try:
+        bounds = optimise.parse_bounds(arguments.target, optimise.default_bounds())
+        mc_bounds = optimise.parse_bounds(arguments.mc_target, optimise.default_mc_bounds())
+        chosen = optimise.pick_corners(_names(arguments.corners))
+        screen = optimise.pick_corners(_names(arguments.screen))
+    except optimise.SearchError as error:
+        print(f"aucell size: {error}", file=sys.stderr)
+        return 2
+    base = sizing.load(arguments.base)
+    _needs_kit()
+    settings = optimise.Search(bounds=bounds, mc_bounds=mc_bounds, corners=chosen, screen=screen,
+                               screened=arguments.screened, full=arguments.full, tries=arguments.tries,
+                               seed=arguments.seed, batch=arguments.batch, mc_samples=arguments.mc_samples,
+                               workers=arguments.workers, scheduler=arguments.scheduler, out=arguments.runs,
+                               base=base)
+
+    from tqdm import tqdm
+
+    bar = tqdm(total=None, file=sys.stderr, dynamic_ncols=True, disable=arguments.quiet)
+
+    def progress(text):
+        bar.set_description_str(text, refresh=False)
+        bar.update(1)
+
+    try:
+        answer = optimise.search(settings, progress)
+    except optimise.Unreachable as error:
+        bar.close()
+        print(f"aucell size: {error}", file=sys.stderr)
+        print(f"{'row':<13}{'best (mV)':>10}{'bound (mV)':>11}  candidate", file=sys.stderr)
+        for row, (reached, index) in error.best.items():
+            print(f"{row:<13}{reached:>10.1f}{bounds[row]:>11g}  {index}", file=sys.stderr)
+        print(f"{arguments.out} is left as it is.", file=sys.stderr)
+        return 1
+    except optimise.SearchError as error:
+        bar.close()
+        print(f"aucell size: {error}", file=sys.stderr)
+        return 2
+    bar.close()
+
+    print(_answer_table(answer, settings))
     print()
+    view = Path(settings.out) / "views" / f"candidate{answer.candidate.index}"
+    print(f"schematics in {view / 'cells'}, layouts in {view / 'gds'}")
     if not arguments.write:
-        print(text, end="")
-        print()
         print(f"{arguments.out} is left as it is. --write replaces it with this sizing.")
         return 0
-    replace_file(arguments.out, text)
-    print(_table(sizing.default()))
-    print()
-    print(f"wrote the starting sizing to {arguments.out}")
+    replace_file(arguments.out, sizing.dumps(answer.candidate.sizing, header=_answer_header(settings)))
+    print(f"wrote the sizing to {arguments.out}")
     return 0
 
 
@@ -482,12 +555,42 @@ def _parser() -> argparse.ArgumentParser:
     picture.add_argument("--title", help="title over the panels (default: the corner and the folder)")
     picture.set_defaults(run=plot_butterfly)
 
-    command = commands.add_parser("size", help="print the sizing, or write it with --write "
-                                               "(for now the starting cell and the driver sized from the word-line sweep)")
+    command = commands.add_parser("size", help="search for the least cell that meets a margin target, check the "
+                                               "winner with mismatch and a second simulation, and print it")
+    command.add_argument("--target", metavar="LIST",
+                         help="lower bounds in mV that replace the default ones, such as read_snm=150,hold_snm=350; "
+                              "the rows are " + ", ".join(optimise.ROWS) + " (default: the specification's rows, "
+                              "and cr2_read=0)")
+    command.add_argument("--mc-target", metavar="LIST",
+                         help="bounds in mV on mean minus 3 sigma, of read_snm_mc, srrv_mc and bl_diff_mc "
+                              "(default: the specification's, 1, 1 and 100)")
+    corners_option(command, None, every_corner)
+    command.add_argument("--screen", default=",".join(optimise.SCREEN_CORNERS), metavar="LIST",
+                         help="corners of the screen (default: %(default)s)")
+    command.add_argument("--screened", type=count(1), default=optimise.SCREENED, metavar="N",
+                         help="candidates screened (default: %(default)s)")
+    command.add_argument("--full", type=count(1), default=optimise.FULL, metavar="N",
+                         help="best screened candidates run at every corner (default: %(default)s)")
+    command.add_argument("--tries", type=count(1), default=optimise.TRIES, metavar="N",
+                         help="winners checked with mismatch in turn before the search gives up (default: %(default)s)")
+    command.add_argument("--seed", type=count(0), default=optimise.SEED, metavar="N",
+                         help="seed of the sampler (default: %(default)s)")
+    command.add_argument("--batch", type=count(1), default=optimise.BATCH, metavar="N",
+                         help="candidates asked of the sampler at once (default: %(default)s)")
+    command.add_argument("--mc-samples", type=count(2), default=optimise.MC_SAMPLES, metavar="N",
+                         help="mismatch samples a corner of each winner (default: %(default)s)")
+    workers_option(command)
+    command.add_argument("--scheduler", metavar="ADDRESS",
+                         help="address of a running Dask scheduler to send the runs to (default: local workers)")
+    command.add_argument("--base", type=Path, default=SIZING, metavar="TOML",
+                         help="sizing of the devices that the search keeps (default: %(default)s)")
+    command.add_argument("--runs", type=Path, default=Path("build/size"), metavar="FOLDER",
+                         help="folder of the runs and of each winner's views (default: %(default)s)")
     command.add_argument("--out", type=Path, default=SIZING, metavar="TOML",
                          help="sizing file that --write replaces (default: %(default)s)")
     command.add_argument("--write", action="store_true",
-                         help="replace --out with the sizing, through a temporary file and a rename (default: print only)")
+                         help="replace --out with the answer, through a temporary file and a rename (default: print only)")
+    command.add_argument("--quiet", action="store_true", help="no progress line (default: a line on stderr)")
     command.set_defaults(run=size)
 
     return parser
@@ -500,7 +603,7 @@ def main(argv=None) -> int:
     try:
         return arguments.run(arguments)
     except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,
-            mismatch.MismatchError) as error:
+            mismatch.MismatchError, optimise.SearchError) as error:
         print(f"aucell {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -26,25 +26,38 @@ def _edited(project):
     return path, text
 
 
-# aucell size
+# aucell size, with the search replaced by a made-up answer
 
-def test_size_leaves_the_sizing_alone_without_write(project, capsys):
+@pytest.fixture
+def searched(monkeypatch):
+    from aucell import optimise
+
+    def search(settings, progress=None):
+        chosen = sizing.default()
+        figures = {corner.name: {"v_wl_mv": 1500.0} for corner in settings.corners}
+        winner = optimise.Candidate(0, chosen, 7.3, 4.695, figures)
+        return optimise.Answer(winner, {}, {}, [winner], [winner], 1, 0, 0)
+    monkeypatch.setattr(optimise, "search", search)
+    monkeypatch.setattr(cli, "_needs_kit", lambda: None)
+
+
+def test_size_leaves_the_sizing_alone_without_write(project, searched, capsys):
     path, text = _edited(project)
-    assert cli.main(["size"]) == 0
+    assert cli.main(["size", "--quiet"]) == 0
     assert path.read_text() == text
     printed = capsys.readouterr().out
-    assert "wn = 0.42" in printed
+    assert "pull-down PD" in printed
     assert "--write" in printed
 
 
-def test_size_with_write_replaces_the_sizing(project):
+def test_size_with_write_replaces_the_sizing(project, searched):
     path, _ = _edited(project)
-    assert cli.main(["size", "--write"]) == 0
+    assert cli.main(["size", "--quiet", "--write"]) == 0
     assert sizing.load(path) == sizing.default()
     assert [entry.name for entry in path.parent.iterdir()] == ["sizing.toml"]
 
 
-def test_interrupted_write_leaves_the_old_sizing_whole(project, monkeypatch):
+def test_interrupted_write_leaves_the_old_sizing_whole(project, searched, monkeypatch):
     path, text = _edited(project)
 
     def interrupted(source, target):
@@ -52,7 +65,7 @@ def test_interrupted_write_leaves_the_old_sizing_whole(project, monkeypatch):
 
     monkeypatch.setattr(os, "replace", interrupted)
     with pytest.raises(KeyboardInterrupt):
-        cli.main(["size", "--write"])
+        cli.main(["size", "--quiet", "--write"])
     assert path.read_text() == text
     assert [entry.name for entry in path.parent.iterdir()] == ["sizing.toml"]
 

@@ -1,0 +1,621 @@
+"""The search for the least cell that meets a margin target."""
+
+import dataclasses
+import math
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from aucell import butterfly, column, corners, cr_benches, mismatch, netlist, sizing, snm, spice, write
+from aucell import srrv as srrv_bench
+from aucell.corners import Corner
+from aucell.sizing import GRID_NM, Sizing, SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = Path("signoff/sram6t.toml")
+
+# The searched sizes and their ranges in um. The driver's pull-down and every length but the
+# assist's stay at the committed sizing, as do the column circuit's devices.
+SPACE = {
+    "wn": (0.42, 1.26),
+    "ln": (0.15, 0.30),
+    "wp": (0.42, 0.84),
+    "lp": (0.15, 0.30),
+    "wa": (0.42, 0.84),
+    "la": (0.15, 0.30),
+    "wpu": (0.42, 2.52),
+    "wmas": (0.42, 1.26),
+    "lmas": (0.15, 1.50),
+}
+
+# Default counts. The screen runs every candidate at the deciding corners, and the full set of
+# corners, SRRV, the mismatch check and the second simulation go to the best few only.
+SCREENED = 48
+FULL = 4
+TRIES = 3
+SEED = 1
+BATCH = 8
+WORKERS = 2
+STARTUP = 16
+SCREEN_CORNERS = ("sf_cold", "ss_cold", "fs_hot", "tt_hot")
+MC_SAMPLES = 40
+MC_CELL_CORNERS = ("tt_cold", "tt_hot")
+MC_COLUMN_CORNERS = mismatch.COLUMN_CORNERS
+
+# Lower bounds of the search, each a figure at some corners. None takes every searched corner.
+ROWS = {
+    "hold_snm": ("hold_snm_mv", None),
+    "read_snm": ("read_snm_mv", None),
+    "write_trip": ("write_trip_mv", None),
+    "bl_diff": ("bl_diff_mv", None),
+    "srrv": ("srrv_mv", ("tt_cold", "tt_room", "tt_hot")),
+    "cr2_read": ("cr2_read_margin_mv", None),
+}
+
+# The criterion of Section III.B of the reference: the read SNM with assist must reach that of
+# the cell with CR = 2 at full word line. It is no row of the specification, so its bound is ours.
+CR2_BOUND_MV = 0.0
+CR2_RATIO = 2
+
+# Statistical bounds on mean minus 3 sigma, from the rows read_snm_mc and srrv_mc and from the
+# column check of the second review's case S3.
+MC_ROWS = {
+    "read_snm_mc": ("butterfly", "read_snm_mv", "post.log", MC_CELL_CORNERS),
+    "srrv_mc": ("srrv", "srrv_mv", "command.log", MC_CELL_CORNERS),
+    "bl_diff_mc": ("column", "bl_diff_mv", "post.log", MC_COLUMN_CORNERS),
+}
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+class TargetError(SearchError):
+    pass
+
+
+class Unreachable(SearchError):
+    def __init__(self, message: str, best: dict):
+        super().__init__(message)
+        self.best = best
+
+
+# target
+
+def default_bounds(config: Path = corners.LIMITS) -> dict[str, float]:
+    rows = mismatch.spec_rows(config)
+    bounds = {name: mismatch.row_limit(rows, name) for name in ROWS if name != "cr2_read"}
+    return bounds | {"cr2_read": CR2_BOUND_MV}
+
+
+def default_mc_bounds(config: Path = corners.LIMITS) -> dict[str, float]:
+    rows = mismatch.spec_rows(config)
+    return {"read_snm_mc": mismatch.row_limit(rows, "read_snm_mc"), "srrv_mc": mismatch.row_limit(rows, "srrv_mc"),
+            "bl_diff_mc": mismatch.COLUMN_LIMIT_MV}
+
+
+def parse_bounds(text: str | None, defaults: dict[str, float]) -> dict[str, float]:
+    """NAME=MV pairs, comma-separated, each replacing the default bound of its row."""
+    bounds = dict(defaults)
+    if not text:
+        return bounds
+    for pair in text.split(","):
+        name, equals, value = (part.strip() for part in pair.partition("="))
+        if name not in defaults:
+            raise TargetError(f"{name or pair!r} is not a row of the target; the rows are {', '.join(defaults)}")
+        if not equals:
+            raise TargetError(f"{pair.strip()!r} gives no bound, as in {name}=150")
+        try:
+            bound = float(value)
+        except ValueError:
+            raise TargetError(f"the bound of {name}, {value!r}, is not a number") from None
+        if not math.isfinite(bound) or bound < 0:
+            raise TargetError(f"the bound of {name}, {value}, must be a finite number of mV, zero or more")
+        bounds[name] = bound
+    return bounds
+
+
+def pick_corners(names) -> list[Corner]:
+    try:
+        return corners.pick(names)
+    except corners.CornerError as error:
+        raise TargetError(str(error)) from None
+
+
+# candidates
+
+@dataclass
+class Candidate:
+    index: int
+    sizing: Sizing
+    area_um2: float
+    side_um: float
+    figures: dict[str, dict[str, float]] = field(default_factory=dict)
+    failure: str | None = None
+
+    def worst(self, figure: str, names=None) -> tuple[str, float] | None:
+        """The corner of the least value of a figure, and the value. A tie goes to the first corner."""
+        found = [(corner, values[figure]) for corner, values in self.figures.items()
+                 if figure in values and (names is None or corner in names)]
+        if not found:
+            return None
+        return min(found, key=lambda item: item[1])
+
+    @property
+    def v_wl_mv(self) -> float:
+        worst = self.worst("v_wl_mv")
+        if worst is None:
+            raise SearchError(f"candidate {self.index} has no V_WL")
+        return worst[1]
+
+    def shortfalls(self, bounds: dict[str, float]) -> dict[str, float]:
+        """For each row with a figure, the bound minus the least value, positive where it is missed."""
+        found = {}
+        for row, bound in bounds.items():
+            figure, names = ROWS[row]
+            worst = self.worst(figure, names)
+            if worst is not None:
+                found[row] = bound - worst[1]
+        return found
+
+    def meets(self, bounds: dict[str, float]) -> bool:
+        return self.failure is None and all(short <= 0 for short in self.shortfalls(bounds).values())
+
+
+def tie_um2(candidate: Candidate) -> float:
+    """The area of one grid step of the cell's longer side."""
+    return GRID_NM / 1000 * candidate.side_um
+
+
+def pick(candidates: list[Candidate]) -> Candidate:
+    """The least area, and among the candidates within one grid step of it the highest V_WL at
+    its worst corner. A tie of both goes to the first candidate."""
+    if not candidates:
+        raise SearchError("no candidate to pick from")
+    least = min(candidates, key=lambda candidate: candidate.area_um2)
+    near = [candidate for candidate in candidates
+            if candidate.area_um2 <= least.area_um2 + tie_um2(least) + 1e-9]
+    return max(near, key=lambda candidate: candidate.v_wl_mv)
+
+
+def ranked(candidates: list[Candidate]) -> list[Candidate]:
+    """The candidates in the order in which pick takes them."""
+    left, order = list(candidates), []
+    while left:
+        chosen = pick(left)
+        order.append(chosen)
+        left.remove(chosen)
+    return order
+
+
+def reference(sizing: Sizing) -> Sizing:
+    """The cell with CR = 2 that the criterion sets beside a candidate: the same access, pull-up
+    and lengths, with the pull-down twice the access width."""
+    return dataclasses.replace(sizing, wn=round(CR2_RATIO * sizing.wa, 3))
+
+
+def on_grid(value: float) -> float:
+    return round(round(value * 1000 / GRID_NM) * GRID_NM / 1000, 3)
+
+
+def drawn(index: int, sizing: Sizing) -> Candidate:
+    """A candidate with its cell's area, or with the reason that the generators refuse it."""
+    from aucell.layout import draw_cell
+    from aucell.layout.driver import draw_driver
+
+    try:
+        cell = draw_cell(sizing)
+        draw_driver(sizing)
+    except (SizingError, ValueError) as error:
+        return Candidate(index, sizing, math.inf, 0.0, failure=f"not drawn: {error}")
+    return Candidate(index, sizing, cell.width * cell.height / 1e6, max(cell.width, cell.height) / 1000)
+
+
+# jobs
+
+@dataclass(frozen=True)
+class Job:
+    """One corner of one group of candidates that share the driver's finger count, in a run folder
+    of its own. The figures are those of the screen, and srrv adds the SRRV bisection."""
+    corner: Corner
+    sizings: tuple[Sizing, ...]
+    folder: str
+    srrv: bool = False
+
+
+def _screen(corner: Corner, sizings: list[Sizing], folder: Path) -> list[dict[str, float]]:
+    results = [dict() for _ in sizings]
+
+    for result, figures in zip(results, butterfly.run(corner, sizings, folder / "butterfly")):
+        result.update({name: figures[name] for name in ("hold_snm_mv", "read_snm_mv", "v_wl_mv")})
+
+    # write bench, each candidate's sweeps in a folder of its own
+    write_folder = folder / "write"
+    for index in range(len(sizings)):
+        (write_folder / f"candidate{index}").mkdir(parents=True, exist_ok=True)
+        for stale in (write_folder / f"candidate{index}").glob("*.dat"):
+            stale.unlink()
+    records = spice.batch("write", corner, sizings, write_folder, ("state_mv",))
+    for index, (result, (record,)) in enumerate(zip(results, records)):
+        if record["state_mv"] < 500 * corner.vdd:
+            raise snm.CurveError(f"{corner.name}, candidate {index}: the write bench's cell holds no state")
+        result["write_trip_mv"] = write.figures(write_folder / f"candidate{index}")["write_trip_mv"]
+
+    # read of the CR = 2 cells at full word line
+    word_line = folder / "cr2_read"
+    for stale in word_line.glob("candidate*_read_*.dat"):
+        stale.unlink()
+    settings = spice.BENCHES["butterfly"]
+    overshoot = float(settings["overshoot"])
+    spice.batch("wordline", corner, [reference(sizing) for sizing in sizings], word_line, (), points=0,
+                levels=(corner.vdd,), low=-overshoot, high=round(corner.vdd + overshoot, 6), step=settings["step"])
+    for index, result in enumerate(results):
+        result["cr2_read_snm_mv"] = 1000 * snm.pair_margin(snm.snm, word_line / f"candidate{index}_read_0", corner.vdd)
+        result["cr2_read_margin_mv"] = result["read_snm_mv"] - result["cr2_read_snm_mv"]
+
+    # column read
+    column_folder = folder / "column"
+    cr_benches.run_column(corner, sizings, column_folder)
+    for index, result in enumerate(results):
+        result["bl_diff_mv"] = column.figures(column_folder, name=f"candidate{index}_{column.FILE}")["bl_diff_mv"]
+    return results
+
+
+def _srrv(corner: Corner, sizing: Sizing, folder: Path) -> float:
+    """SRRV with assist in mV. A cell that keeps both states at the bottom of the bracket gets the
+    bracket's bound, which is a lower bound, and one that loses a state at VDD gets zero."""
+    try:
+        return cr_benches.srrv(corner, sizing, folder, full_word_line=False)
+    except cr_benches.OutsideBracket as error:
+        return error.bound_mv
+
+
+def run_job(job: Job) -> list[dict[str, float] | str]:
+    """Each candidate's figures, or the reason that it has none. A batch that fails is run again
+    one candidate at a time, so that one failing candidate does not take the others with it."""
+    folder = Path(job.folder)
+    sizings = list(job.sizings)
+    failures = (spice.SpiceError, snm.CurveError, cr_benches.BenchError, srrv_bench.RetentionError)
+
+    def one_group(group, where):
+        results = _screen(job.corner, group, where)
+        if job.srrv:
+            for index, (sizing, result) in enumerate(zip(group, results)):
+                result["srrv_mv"] = _srrv(job.corner, sizing, where / f"srrv{index}")
+        return results
+
+    try:
+        return one_group(sizings, folder)
+    except failures as error:
+        if len(sizings) == 1:
+            return [f"{job.corner.name}: {error}"]
+    found = []
+    for index, sizing in enumerate(sizings):
+        try:
+            found += one_group([sizing], folder / f"alone{index}")
+        except failures as error:
+            found.append(f"{job.corner.name}: {error}")
+    return found
+
+
+def groups(candidates: list[Candidate]) -> list[list[Candidate]]:
+    """The drawn candidates in groups of one driver finger count, in their first order."""
+    from aucell.layout.driver import pull_up_fingers
+
+    found: dict[int, list[Candidate]] = {}
+    for candidate in candidates:
+        if candidate.failure is None:
+            found.setdefault(pull_up_fingers(candidate.sizing)[0], []).append(candidate)
+    return list(found.values())
+
+
+def execute(jobs: list[Job], workers: int = WORKERS, scheduler: str | None = None, progress=None) -> list:
+    """Run jobs on local workers, or on a Dask cluster at scheduler, with the results in job order."""
+    if scheduler is None:
+        with ThreadPoolExecutor(workers) as pool:
+            futures = [pool.submit(run_job, job) for job in jobs]
+            results = []
+            for job, future in zip(jobs, futures):
+                results.append(future.result())
+                if progress:
+                    progress(job)
+            return results
+
+    from distributed import Client
+
+    with Client(scheduler, set_as_default=False) as client:
+        futures = client.map(run_job, jobs, pure=False)
+        results = []
+        for job, future in zip(jobs, futures):
+            results.append(future.result())
+            if progress:
+                progress(job)
+        return results
+
+
+def evaluate(candidates: list[Candidate], chosen: list[Corner], folder: Path, srrv_corners=(), workers: int = WORKERS,
+             scheduler: str | None = None, progress=None) -> int:
+    """Add each corner's figures to the drawn candidates, and return the ngspice decks that ran."""
+    jobs, owners = [], []
+    for number, group in enumerate(groups(candidates)):
+        for corner in chosen:
+            jobs.append(Job(corner, tuple(candidate.sizing for candidate in group),
+                            str(folder / f"group{number}" / corner.name), srrv=corner.name in srrv_corners))
+            owners.append(group)
+    results = execute(jobs, workers, scheduler, progress)
+    for job, group, found in zip(jobs, owners, results):
+        for candidate, figures in zip(group, found):
+            if isinstance(figures, str):
+                candidate.failure = candidate.failure or figures
+            else:
+                candidate.figures[job.corner.name] = figures
+    return decks(folder)
+
+
+def decks(folder: Path) -> int:
+    """The ngspice decks under a folder, SRRV steps included."""
+    return sum(1 for _ in Path(folder).rglob("*.sp"))
+
+
+# search
+
+@dataclass
+class Search:
+    bounds: dict[str, float]
+    mc_bounds: dict[str, float]
+    corners: list[Corner]
+    screen: list[Corner]
+    screened: int = SCREENED
+    full: int = FULL
+    tries: int = TRIES
+    seed: int = SEED
+    batch: int = BATCH
+    mc_samples: int = MC_SAMPLES
+    workers: int = WORKERS
+    scheduler: str | None = None
+    out: Path = Path("build/size")
+    base: Sizing | None = None
+
+
+@dataclass
+class Answer:
+    candidate: Candidate
+    mismatch: dict[tuple[str, str], mismatch.Statistics]
+    proof: dict[str, dict[str, float]]
+    screened: list[Candidate]
+    full: list[Candidate]
+    decks: int
+    signoff_runs: int
+    signoff_decks: int
+
+
+# The screen starts from these cells before the sampler takes over: the least cell with the
+# committed driver and with stronger assist devices, and the least cell at higher CR. A sampler
+# alone would seldom draw every cell size at its least at once.
+STARTING_POINTS = (
+    {},
+    {"lmas": 0.6},
+    {"lmas": 0.45},
+    {"lmas": 0.3},
+    {"wmas": 0.63, "lmas": 0.3},
+    {"wn": 0.525},
+    {"wn": 0.63},
+    {"wn": 0.84},
+)
+
+
+def steps(key: str, value: float) -> int:
+    low, high = SPACE[key]
+    value = min(max(value, low), high)
+    return round((value - low) * 1000 / GRID_NM)
+
+
+def starting_points(base: Sizing) -> list[dict[str, int]]:
+    """The starting cells as the sampler's grid steps, the cell at its least sizes and the driver
+    at the base's, each with its changes."""
+    least = {key: SPACE[key][0] for key in ("wn", "ln", "wp", "lp", "wa", "la")}
+    driver = {key: getattr(base, key) for key in ("wpu", "wmas", "lmas")}
+    return [{key: steps(key, value) for key, value in (least | driver | changes).items()} for changes in STARTING_POINTS]
+
+
+def propose(trial, base: Sizing) -> Sizing:
+    values = base.as_dict()
+    for key, (low, high) in SPACE.items():
+        steps = trial.suggest_int(key, 0, round((high - low) * 1000 / GRID_NM))
+        values[key] = on_grid(low + steps * GRID_NM / 1000)
+    return Sizing(**values)
+
+
+def _objective(candidate: Candidate, bounds: dict[str, float]) -> tuple[float, dict[str, float]]:
+    """The value that the sampler minimises and a constraint a row, each at most 0 when met. V_WL
+    enters the value only a little, so that it orders cells of about the same area."""
+    if candidate.failure is not None or not candidate.figures:
+        return 1e3, {row: 1.0 for row in bounds}
+    shortfalls = candidate.shortfalls(bounds)
+    constraints = {row: shortfalls.get(row, 0.0) / max(bounds[row], 100.0) for row in bounds}
+    return candidate.area_um2 - 1e-5 * candidate.v_wl_mv, constraints
+
+
+def _teller(progress, stage: str, screened: list[Candidate], bounds: dict[str, float]):
+    """A progress line for each finished job, with the least area that has met the bounds so far."""
+    if progress is None:
+        return None
+
+    def tell(job):
+        areas = [candidate.area_um2 for candidate in screened if candidate.figures and candidate.meets(bounds)]
+        best = f"least area met {min(areas):.3f} um2" if areas else "no candidate met yet"
+        progress(f"{stage}, {job.corner.name}, {best}")
+    return tell
+
+
+def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candidate], int]:
+    """The screen and the full stage: every candidate screened, and the full figures of the best
+    few that meet the bounds at the screen's corners. Returns both lists and the decks run."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    base = search.base or sizing.default()
+    sampler = optuna.samplers.TPESampler(seed=search.seed, n_startup_trials=min(STARTUP, search.screened),
+                                         constant_liar=True)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    for point in starting_points(base)[:search.screened]:
+        study.enqueue_trial(point)
+
+    # Dask workers may start in another folder, so every run folder is a whole path.
+    out = Path(search.out).resolve()
+    for stale in ("screen", "full", "views"):
+        shutil.rmtree(out / stale, ignore_errors=True)
+    screened: list[Candidate] = []
+    count = 0
+
+    while len(screened) < search.screened:
+        size = min(search.batch, search.screened - len(screened))
+        trials = [study.ask() for _ in range(size)]
+        batch = [drawn(len(screened) + number, propose(trial, base)) for number, trial in enumerate(trials)]
+        first = len(screened) + 1
+        stage = f"screen, candidates {first} to {first + size - 1} of {search.screened}"
+        told = _teller(progress, stage, screened, search.bounds)
+        count += evaluate(batch, search.screen, out / "screen" / f"batch{len(screened) // search.batch:03d}",
+                          workers=search.workers, scheduler=search.scheduler, progress=told)
+        for trial, candidate in zip(trials, batch):
+            value, constraints = _objective(candidate, search.bounds)
+            for row, value in constraints.items():
+                trial.set_constraint(row, value)
+            study.tell(trial, value)
+        screened += batch
+
+    passing = [candidate for candidate in screened if candidate.meets(search.bounds)]
+    chosen = [dataclasses.replace(candidate, figures={}) for candidate in ranked(passing)[:search.full]]
+    if chosen:
+        srrv_corners = [corner.name for corner in search.corners if corner.name in ROWS["srrv"][1]]
+        count += evaluate(chosen, search.corners, out / "full", srrv_corners=srrv_corners, workers=search.workers,
+                          scheduler=search.scheduler,
+                          progress=_teller(progress, f"full, {len(chosen)} candidates", screened, search.bounds))
+    return screened, chosen, count
+
+
+def best_figures(candidates: list[Candidate], bounds: dict[str, float]) -> dict[str, tuple[float, int]]:
+    """For each row, the highest least value that any candidate reached, and that candidate."""
+    best = {}
+    for candidate in candidates:
+        if candidate.failure is not None:
+            continue
+        for row, short in candidate.shortfalls(bounds).items():
+            reached = bounds[row] - short
+            if row not in best or reached > best[row][0]:
+                best[row] = (reached, candidate.index)
+    return best
+
+
+def views(candidate: Candidate, folder: Path) -> Path:
+    """The candidate's layouts and schematics in a folder of its own, as aucell draw writes them."""
+    from aucell import layout
+
+    view = Path(folder) / f"candidate{candidate.index}"
+    if view.exists():
+        shutil.rmtree(view)
+    layout.write_all(candidate.sizing, view / "gds")
+    netlist.write_all(candidate.sizing, view / "cells")
+    return view
+
+
+def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs: int) -> Path:
+    """signoff sim on the extracted netlists of a candidate's own views, never the committed cells."""
+    view, out = Path(view).resolve(), Path(out).resolve()
+    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(corner_names), "--samples", str(samples),
+               "-j", str(jobs), "--out", str(out), "-D", f"variant=-{view.name}", "-D", f"build={view}",
+               "-D", f"schematics={view / 'cells'}"]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SearchError("signoff is not on PATH, and the answer is proved through signoff sim") from None
+    if done.returncode:
+        raise SearchError(f"{view.name}: signoff sim {' '.join(benches)} stopped with exit code {done.returncode}:\n"
+                          f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return out / "spec"
+
+
+def check_mismatch(candidate: Candidate, view: Path, samples: int, jobs: int) -> dict[tuple[str, str], mismatch.Statistics]:
+    """Mean and sigma of each statistical row's figure at its corners, from samples of the
+    candidate's extracted views with the kit's mismatch and signoff's fixed seeds."""
+    found = {}
+    runs = {
+        MC_CELL_CORNERS: signoff_sim(view, ["butterfly", "srrv"], MC_CELL_CORNERS, samples, view / "mc_cell", jobs),
+        MC_COLUMN_CORNERS: signoff_sim(view, ["column"], MC_COLUMN_CORNERS, samples, view / "mc_column", jobs),
+    }
+    for row, (bench, figure, log, names) in MC_ROWS.items():
+        for name in names:
+            values = [mismatch.sample_figure(runs[names] / bench / f"{name}_sample_{index}" / log, figure)
+                      for index in range(1, samples + 1)]
+            found[(row, name)] = mismatch.statistics(values)
+    return found
+
+
+def mismatch_misses(found: dict[tuple[str, str], mismatch.Statistics], bounds: dict[str, float]) -> list[str]:
+    """The rows and corners whose mean minus 3 sigma lies below its bound."""
+    return [f"{row} at {name}: {statistics.low:.1f} mV below {bounds[row]:g}"
+            for (row, name), statistics in found.items() if statistics.low < bounds[row]]
+
+
+def prove(candidate: Candidate, view: Path, chosen: list[Corner], jobs: int) -> dict[str, dict[str, float]]:
+    """Hold and read SNM of the butterfly bench in its signoff form on the candidate's own views."""
+    runs = signoff_sim(view, ["butterfly"], [corner.name for corner in chosen], 0, view / "proof", jobs)
+    proof = {}
+    for corner in chosen:
+        log = runs / "butterfly" / corner.name / "post.log"
+        try:
+            text = log.read_text(encoding="utf-8", errors="replace")
+            proof[corner.name] = {name: spice.printed_once(text, name) for name in ("hold_snm_mv", "read_snm_mv")}
+        except (OSError, ValueError) as error:
+            raise SearchError(f"candidate {candidate.index}, {corner.name}: the second simulation gave no figures: {error}") from None
+    return proof
+
+
+def proof_shortfalls(proof: dict[str, dict[str, float]], bounds: dict[str, float]) -> list[str]:
+    missed = []
+    for name, figures in proof.items():
+        for row in ("hold_snm", "read_snm"):
+            if figures[f"{row}_mv"] < bounds[row]:
+                missed.append(f"{row} at {name}: {figures[f'{row}_mv']:.1f} mV below {bounds[row]:g}")
+    return missed
+
+
+def search(settings: Search, progress=None) -> Answer:
+    """The screen, the full stage, and the mismatch check and second simulation of the winners in
+    turn, up to settings.tries of them."""
+    if settings.screened < 1 or settings.full < 1 or settings.tries < 1 or settings.batch < 1:
+        raise SearchError("the counts of screened, full and tried candidates and the batch must be at least 1")
+    if settings.mc_samples < 2:
+        raise SearchError(f"{settings.mc_samples} mismatch samples, fewer than the 2 a sigma needs")
+    screened, full, count = explore(settings, progress)
+    passing = [candidate for candidate in full if candidate.meets(settings.bounds)]
+    runs = signoff_decks = 0
+    dropped = []
+    for candidate in ranked(passing)[:settings.tries]:
+        view = views(candidate, Path(settings.out).resolve() / "views")
+        if progress:
+            progress(f"mismatch check of candidate {candidate.index}")
+        found = check_mismatch(candidate, view, settings.mc_samples, settings.workers)
+        runs += 2
+        signoff_decks += decks(view)
+        missed = mismatch_misses(found, settings.mc_bounds)
+        if missed:
+            dropped.append(f"candidate {candidate.index}: {missed[0]}")
+            continue
+        if progress:
+            progress(f"second simulation of candidate {candidate.index}")
+        proof = prove(candidate, view, settings.corners, settings.workers)
+        runs += 1
+        signoff_decks += decks(view / "proof")
+        missed = proof_shortfalls(proof, settings.bounds)
+        if missed:
+            dropped.append(f"candidate {candidate.index}, second simulation: {missed[0]}")
+            continue
+        return Answer(candidate, found, proof, screened, full, count, runs, signoff_decks)
+
+    best = best_figures(full or screened, settings.bounds)
+    reasons = "; ".join(dropped) if dropped else "no candidate met every bound at every corner"
+    raise Unreachable(f"the target is not reached: {reasons}", best)

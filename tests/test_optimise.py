@@ -1,0 +1,263 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from aucell import cli, mismatch, optimise, sizing
+from aucell.optimise import Candidate
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAST = sizing.default()
+
+
+def candidate(index, area, v_wl, figures=None, side=4.695, failure=None):
+    """A made-up candidate with V_WL at one corner and any other figures given."""
+    at = {"v_wl_mv": v_wl} | (figures or {})
+    return Candidate(index, LEAST, area, side, {"tt_room": at}, failure)
+
+
+# target
+
+def test_the_default_bounds_are_the_specifications_rows():
+    bounds = optimise.default_bounds()
+    assert bounds == {"hold_snm": 300, "read_snm": 100, "write_trip": 200, "bl_diff": 100, "srrv": 250, "cr2_read": 0}
+    assert optimise.default_mc_bounds() == {"read_snm_mc": 1, "srrv_mc": 1, "bl_diff_mc": 100}
+
+
+def test_a_target_replaces_only_the_bounds_it_names():
+    bounds = optimise.parse_bounds("read_snm=150, hold_snm=350", optimise.default_bounds())
+    assert bounds["read_snm"] == 150 and bounds["hold_snm"] == 350
+    assert bounds["write_trip"] == 200
+
+
+@pytest.mark.parametrize("text, message", [
+    ("read_margin=150", "'read_margin' is not a row of the target"),
+    ("read_snm=-1", "must be a finite number of mV, zero or more"),
+    ("read_snm=many", "the bound of read_snm, 'many', is not a number"),
+    ("read_snm=nan", "must be a finite number"),
+    ("read_snm", "gives no bound"),
+], ids=["unknown_row", "negative", "non_numeric", "not_finite", "no_bound"])
+def test_a_bad_target_is_refused(text, message):
+    with pytest.raises(optimise.TargetError, match=message):
+        optimise.parse_bounds(text, optimise.default_bounds())
+
+
+def test_an_unknown_corner_is_refused():
+    with pytest.raises(optimise.TargetError, match="unknown corner nokit_cold"):
+        optimise.pick_corners(["tt_room", "nokit_cold"])
+
+
+# objective and pick
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["smaller_first", "smaller_second"])
+def test_the_smaller_area_wins_whatever_its_word_line(order):
+    found = [candidate(0, 7.0, 1200.0), candidate(1, 7.5, 1600.0)]
+    found = [found[index] for index in order]
+    assert optimise.pick(found).index == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["lower_first", "lower_second"])
+def test_among_equal_areas_the_higher_word_line_wins(order):
+    found = [candidate(0, 7.0, 1200.0), candidate(1, 7.0, 1300.0)]
+    found = [found[index] for index in order]
+    assert optimise.pick(found).index == 1
+
+
+def test_a_larger_cell_within_one_grid_step_wins_on_its_word_line():
+    step = optimise.tie_um2(candidate(0, 7.0, 1200.0))
+    assert step == pytest.approx(0.005 * 4.695)
+    found = [candidate(0, 7.0, 1200.0), candidate(1, 7.0 + step - 1e-6, 1300.0)]
+    assert optimise.pick(found).index == 1
+
+
+def test_a_larger_cell_just_past_one_grid_step_loses_on_its_area():
+    step = optimise.tie_um2(candidate(0, 7.0, 1200.0))
+    found = [candidate(0, 7.0, 1200.0), candidate(1, 7.0 + step + 1e-6, 1300.0)]
+    assert optimise.pick(found).index == 0
+
+
+def test_the_worst_corner_sets_the_word_line():
+    low_cold = Candidate(0, LEAST, 7.0, 4.695, {"tt_hot": {"v_wl_mv": 1700.0}, "sf_cold": {"v_wl_mv": 1100.0}})
+    even = Candidate(1, LEAST, 7.0, 4.695, {"tt_hot": {"v_wl_mv": 1500.0}, "sf_cold": {"v_wl_mv": 1200.0}})
+    for found in ([low_cold, even], [even, low_cold]):
+        assert optimise.pick(found).index == 1
+
+
+def test_ranked_takes_the_candidates_in_picking_order():
+    found = [candidate(0, 7.5, 1600.0), candidate(1, 7.0, 1200.0), candidate(2, 7.0, 1300.0)]
+    assert [entry.index for entry in optimise.ranked(found)] == [2, 1, 0]
+
+
+def test_pick_of_nothing_fails():
+    with pytest.raises(optimise.SearchError, match="no candidate"):
+        optimise.pick([])
+
+
+def test_a_candidate_just_below_a_bound_is_rejected():
+    bounds = optimise.default_bounds()
+    below = candidate(0, 7.0, 1200.0, {"read_snm_mv": 99.99})
+    at = candidate(1, 7.0, 1200.0, {"read_snm_mv": 100.0})
+    assert not below.meets(bounds)
+    assert at.meets(bounds)
+    assert below.shortfalls(bounds)["read_snm"] == pytest.approx(0.01)
+
+
+def test_the_least_value_over_corners_is_judged_in_either_order():
+    bounds = optimise.default_bounds()
+    for order in (("tt_hot", "sf_cold"), ("sf_cold", "tt_hot")):
+        values = {"tt_hot": 250.0, "sf_cold": 90.0}
+        entry = Candidate(0, LEAST, 7.0, 4.695, {name: {"read_snm_mv": values[name]} for name in order})
+        assert entry.worst("read_snm_mv") == ("sf_cold", 90.0)
+        assert not entry.meets(bounds)
+
+
+def test_srrv_is_judged_only_at_its_corners():
+    bounds = optimise.default_bounds()
+    entry = Candidate(0, LEAST, 7.0, 4.695, {"tt_room": {"srrv_mv": 300.0}, "sf_cold": {"srrv_mv": 10.0}})
+    assert entry.meets(bounds)
+
+
+def test_a_failed_candidate_meets_nothing_and_is_told_so():
+    failed = candidate(0, 7.0, 1200.0, failure="tt_room: no state")
+    assert not failed.meets(optimise.default_bounds())
+    value, constraints = optimise._objective(failed, optimise.default_bounds())
+    assert all(limit > 0 for limit in constraints.values())
+
+
+def test_the_objective_orders_by_area_and_then_by_word_line():
+    bounds = optimise.default_bounds()
+    small, large = candidate(0, 7.0, 1200.0), candidate(1, 7.1, 1800.0)
+    assert optimise._objective(small, bounds)[0] < optimise._objective(large, bounds)[0]
+    low, high = candidate(0, 7.0, 1200.0), candidate(1, 7.0, 1300.0)
+    assert optimise._objective(high, bounds)[0] < optimise._objective(low, bounds)[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["better_first", "better_second"])
+def test_the_best_figure_of_each_row_names_its_candidate(order):
+    found = [candidate(0, 7.0, 1200.0, {"hold_snm_mv": 700.0}), candidate(1, 7.0, 1200.0, {"hold_snm_mv": 650.0})]
+    found = [found[index] for index in order]
+    best = optimise.best_figures(found, {"hold_snm": 1000.0})
+    assert best["hold_snm"] == (pytest.approx(700.0), 0)
+
+
+def test_the_reference_cell_has_twice_the_access_width_in_its_pull_down():
+    wide = dataclasses.replace(LEAST, wa=0.63, wn=0.42)
+    assert optimise.reference(wide).wn == 1.26
+    assert optimise.reference(wide).wa == 0.63
+
+
+def test_the_starting_points_lie_in_the_space_and_start_from_the_least_cell():
+    points = optimise.starting_points(LEAST)
+    first = points[0]
+    assert all(first[key] == 0 for key in ("wn", "ln", "wp", "lp", "wa", "la"))
+    assert first["lmas"] == optimise.steps("lmas", LEAST.lmas)
+    for point in points:
+        for key, value in point.items():
+            low, high = optimise.SPACE[key]
+            assert 0 <= value <= round((high - low) * 1000 / 5)
+
+
+def test_a_sizing_that_the_driver_refuses_is_not_simulated():
+    refused = optimise.drawn(0, dataclasses.replace(LEAST, wpd=2.0, wmas=2.0))
+    assert refused.failure.startswith("not drawn:")
+    assert optimise.groups([refused]) == []
+
+
+def test_a_drawn_candidate_has_its_cells_area():
+    from aucell import cr
+
+    assert optimise.drawn(0, LEAST).area_um2 == pytest.approx(cr.cell_area_um2(LEAST))
+
+
+@pytest.mark.parametrize("low, message", [(1.1, None), (0.9, "0.9 mV below 1")], ids=["just_met", "just_missed"])
+def test_the_mismatch_bound_sits_on_mean_minus_3_sigma(low, message):
+    figures = mismatch.Statistics(40, 100.0 + low, 100.0 / 3)
+    missed = optimise.mismatch_misses({("srrv_mc", "tt_hot"): figures}, {"srrv_mc": 1.0})
+    assert (missed == []) if message is None else message in missed[0]
+
+
+def test_a_second_simulation_below_a_bound_is_a_miss():
+    proof = {"tt_room": {"hold_snm_mv": 300.0, "read_snm_mv": 99.9}}
+    missed = optimise.proof_shortfalls(proof, optimise.default_bounds())
+    assert missed == ["read_snm at tt_room: 99.9 mV below 100"]
+
+
+# aucell size, with the search replaced
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "design").mkdir()
+    path = tmp_path / "design" / "sizing.toml"
+    path.write_text((ROOT / "design" / "sizing.toml").read_text())
+    monkeypatch.chdir(tmp_path)
+    return path
+
+
+def _answer(settings):
+    chosen = dataclasses.replace(LEAST, lmas=0.6)
+    figures = {corner.name: {"v_wl_mv": 1500.0, "hold_snm_mv": 700.0, "read_snm_mv": 400.0, "write_trip_mv": 700.0,
+                             "bl_diff_mv": 2000.0, "cr2_read_margin_mv": 5.0} for corner in settings.corners}
+    winner = Candidate(3, chosen, 7.3, 4.695, figures)
+    statistics = {(row, "tt_hot"): mismatch.Statistics(40, 400.0, 30.0) for row in optimise.MC_ROWS}
+    proof = {corner.name: {"hold_snm_mv": 700.0, "read_snm_mv": 400.0} for corner in settings.corners}
+    return optimise.Answer(winner, statistics, proof, [winner], [winner], 12, 3, 100)
+
+
+@pytest.fixture
+def searched(monkeypatch):
+    calls = []
+
+    def search(settings, progress=None):
+        calls.append(settings)
+        return _answer(settings)
+    monkeypatch.setattr(optimise, "search", search)
+    monkeypatch.setattr(cli, "_needs_kit", lambda: None)
+    return calls
+
+
+def test_size_prints_the_answer_and_leaves_the_sizing_alone(project, searched, capsys):
+    text = project.read_text()
+    assert cli.main(["size", "--quiet", "--corners", "tt_room,sf_cold"]) == 0
+    assert project.read_text() == text
+    printed = capsys.readouterr().out
+    assert "CR = wn/wa = 1.000" in printed
+    assert "cr2_read" in printed and "--write" in printed
+
+
+def test_size_with_write_writes_the_answer_with_its_target(project, searched):
+    assert cli.main(["size", "--quiet", "--write", "--target", "read_snm=200"]) == 0
+    assert sizing.load(project).lmas == 0.6
+    assert "read_snm 200" in project.read_text().splitlines()[0]
+    assert [entry.name for entry in project.parent.iterdir()] == ["sizing.toml"]
+    assert searched[0].bounds["read_snm"] == 200
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--target", "read_margin=1"], "is not a row of the target"),
+    (["--target", "read_snm=-5"], "zero or more"),
+    (["--target", "read_snm=x"], "is not a number"),
+    (["--mc-target", "srrv_mc=x"], "is not a number"),
+    (["--corners", "tt_room,nokit_cold"], "unknown corner nokit_cold"),
+    (["--screen", "nokit_cold"], "unknown corner nokit_cold"),
+], ids=["unknown_row", "negative", "non_numeric", "mc_non_numeric", "corner", "screen_corner"])
+def test_size_refuses_bad_input_in_one_line_and_writes_nothing(project, searched, capsys, options, message):
+    text = project.read_text()
+    assert cli.main(["size", "--quiet", "--write", *options]) != 0
+    error = capsys.readouterr().err.strip()
+    assert message in error and "\n" not in error
+    assert project.read_text() == text
+    assert not searched
+    assert not (project.parent.parent / "build").exists()
+
+
+def test_an_unreachable_target_prints_the_best_figures_and_writes_nothing(project, monkeypatch, capsys):
+    def search(settings, progress=None):
+        raise optimise.Unreachable("the target is not reached: no candidate met every bound at every corner",
+                                   {"hold_snm": (723.8, 5)})
+    monkeypatch.setattr(optimise, "search", search)
+    monkeypatch.setattr(cli, "_needs_kit", lambda: None)
+    text = project.read_text()
+    assert cli.main(["size", "--quiet", "--write", "--target", "hold_snm=1000"]) == 1
+    error = capsys.readouterr().err
+    assert "hold_snm" in error and "723.8" in error and "1000" in error
+    assert project.read_text() == text

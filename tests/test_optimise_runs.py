@@ -1,0 +1,79 @@
+from pathlib import Path
+
+import pytest
+
+from aucell import cli, optimise, sizing
+
+LEAST = sizing.default()
+
+
+def settings(out, bounds=None, screened=2, full=1, corners=("tt_room",), scheduler=None):
+    return optimise.Search(bounds=bounds or optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
+                           corners=optimise.pick_corners(corners), screen=optimise.pick_corners(["tt_room"]),
+                           screened=screened, full=full, batch=screened, mc_samples=2, workers=2,
+                           scheduler=scheduler, out=Path(out), base=LEAST)
+
+
+def summary(found):
+    screened, full, _ = found
+    return [(entry.index, entry.sizing, entry.failure, entry.figures) for entry in screened + full]
+
+
+@pytest.fixture(scope="module")
+def explored(tmp_path_factory):
+    return optimise.explore(settings(tmp_path_factory.mktemp("first")))
+
+
+def test_two_runs_with_the_same_seed_give_the_same_answer(explored, tmp_path):
+    again = optimise.explore(settings(tmp_path))
+    assert summary(again) == summary(explored)
+    assert explored[2] == again[2] > 0
+
+
+def test_a_dask_cluster_gives_the_answer_of_the_local_workers(explored, tmp_path):
+    from distributed import LocalCluster
+
+    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None,
+                      local_directory=str(tmp_path / "dask")) as cluster:
+        remote = optimise.explore(settings(tmp_path / "runs", scheduler=cluster.scheduler_address))
+    assert summary(remote) == summary(explored)
+
+
+def test_the_least_cell_with_a_stronger_assist_meets_the_default_target(tmp_path):
+    answer = optimise.search(settings(tmp_path))
+    least_area = optimise.drawn(0, LEAST).area_um2
+    assert answer.candidate.area_um2 <= least_area
+    assert answer.candidate.meets(optimise.default_bounds())
+    assert set(answer.mismatch) == {(row, corner) for row, (_, _, _, corners) in optimise.MC_ROWS.items()
+                                    for corner in corners}
+    assert answer.candidate.sizing.lmas < LEAST.lmas
+
+
+def test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views(tmp_path):
+    # The committed sizing reads with 388 mV at tt_room, and 420 mV with its assist at 0.6 um.
+    bounds = optimise.parse_bounds("read_snm=450", optimise.default_bounds())
+    answer = optimise.search(settings(tmp_path, bounds=bounds, screened=3))
+    chosen = answer.candidate
+    committed = optimise.drawn(0, LEAST)
+    optimise.evaluate([committed], optimise.pick_corners(["tt_room"]), tmp_path / "committed")
+
+    assert chosen.sizing.cr > LEAST.cr or chosen.v_wl_mv < committed.v_wl_mv
+    proved = answer.proof["tt_room"]["read_snm_mv"]
+    assert proved >= 450
+    assert proved == pytest.approx(chosen.figures["tt_room"]["read_snm_mv"], abs=5)
+    assert proved > committed.figures["tt_room"]["read_snm_mv"] + 50
+    assert (tmp_path / f"views/candidate{chosen.index}/proof/spec/butterfly/tt_room/post.log").is_file()
+
+
+def test_an_unreachable_target_exits_non_zero_with_the_best_figures(tmp_path, monkeypatch, capsys):
+    sizing_file = tmp_path / "sizing.toml"
+    sizing_file.write_text(sizing.dumps(LEAST))
+    text = sizing_file.read_text()
+    code = cli.main(["size", "--quiet", "--write", "--target", "hold_snm=1000", "--screened", "1", "--full", "1",
+                     "--corners", "tt_room", "--screen", "tt_room", "--runs", str(tmp_path / "runs"),
+                     "--base", str(sizing_file), "--out", str(sizing_file)])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "the target is not reached" in error
+    assert any(line.startswith("hold_snm") and "1000" in line for line in error.splitlines())
+    assert sizing_file.read_text() == text
