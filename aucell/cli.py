@@ -341,6 +341,8 @@ def _answer_table(answer, settings) -> str:
     for name, figures in answer.proof.items():
         lines.append(f"{name:<10}{figures['hold_snm_mv']:>9.1f}{figures['read_snm_mv']:>9.1f}")
 
+    for reason in answer.dropped:
+        lines.append(f"dropped before the answer: {reason}")
     lines += ["", f"{len(answer.screened)} candidates screened at {','.join(c.name for c in settings.screen)}, "
                   f"{len(answer.full)} at every corner, {answer.decks} ngspice decks in the batch form, "
                   f"and {answer.signoff_runs} signoff sim runs of {answer.signoff_decks} decks"]

@@ -1,6 +1,7 @@
 """The search for the least cell that meets a margin target."""
 
 import dataclasses
+import json
 import math
 import re
 import shutil
@@ -40,7 +41,8 @@ SEED = 1
 BATCH = 8
 WORKERS = 2
 STARTUP = 16
-SCREEN_CORNERS = ("sf_cold", "ss_cold", "fs_hot", "tt_hot")
+# ff_hot is where the criterion of the reference binds, and sf_cold where the word line falls lowest.
+SCREEN_CORNERS = ("sf_cold", "ss_cold", "fs_hot", "ff_hot")
 MC_SAMPLES = 40
 MC_CELL_CORNERS = ("tt_cold", "tt_hot")
 MC_COLUMN_CORNERS = mismatch.COLUMN_CORNERS
@@ -390,6 +392,7 @@ class Answer:
     decks: int
     signoff_runs: int
     signoff_decks: int
+    dropped: list[str] = field(default_factory=list)
 
 
 # The screen starts from these cells before the sampler takes over: the least cell with the
@@ -522,6 +525,9 @@ def views(candidate: Candidate, folder: Path) -> Path:
     return view
 
 
+MISSED = re.compile(r"^row \S+, missed:", re.M)
+
+
 def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs: int) -> Path:
     """signoff sim on the extracted netlists of a candidate's own views, never the committed cells."""
     view, out = Path(view).resolve(), Path(out).resolve()
@@ -532,7 +538,9 @@ def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SearchError("signoff is not on PATH, and the answer is proved through signoff sim") from None
-    if done.returncode:
+    # signoff sim exits with 1 when a figure misses a row, which the checks below judge themselves.
+    missed = done.returncode == 1 and MISSED.search(done.stdout)
+    if done.returncode and not missed:
         raise SearchError(f"{view.name}: signoff sim {' '.join(benches)} stopped with exit code {done.returncode}:\n"
                           f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return out / "spec"
@@ -598,9 +606,16 @@ def search(settings: Search, progress=None) -> Answer:
         view = views(candidate, Path(settings.out).resolve() / "views")
         if progress:
             progress(f"mismatch check of candidate {candidate.index}")
-        found = check_mismatch(candidate, view, settings.mc_samples, settings.workers)
+        # A sample without its figure, such as a cell that lost its state, drops the candidate.
+        try:
+            found = check_mismatch(candidate, view, settings.mc_samples, settings.workers)
+        except mismatch.MismatchError as error:
+            found = None
+            dropped.append(f"candidate {candidate.index}, mismatch: {error}")
         runs += 2
         signoff_decks += decks(view)
+        if found is None:
+            continue
         missed = mismatch_misses(found, settings.mc_bounds)
         if missed:
             dropped.append(f"candidate {candidate.index}: {missed[0]}")
@@ -614,8 +629,32 @@ def search(settings: Search, progress=None) -> Answer:
         if missed:
             dropped.append(f"candidate {candidate.index}, second simulation: {missed[0]}")
             continue
-        return Answer(candidate, found, proof, screened, full, count, runs, signoff_decks)
+        save(settings, screened, full, dropped, candidate.index)
+        return Answer(candidate, found, proof, screened, full, count, runs, signoff_decks, dropped)
 
+    save(settings, screened, full, dropped, None)
     best = best_figures(full or screened, settings.bounds)
     reasons = "; ".join(dropped) if dropped else "no candidate met every bound at every corner"
     raise Unreachable(f"the target is not reached: {reasons}", best)
+
+
+RECORD = "search.json"
+
+
+def save(settings: Search, screened: list[Candidate], full: list[Candidate], dropped: list[str],
+         answer: int | None) -> Path:
+    """Every candidate of a search with its sizes, area, figures or failure, in the runs folder."""
+    def entry(candidate):
+        return {"index": candidate.index, "sizing": candidate.sizing.as_dict(),
+                "area_um2": None if math.isinf(candidate.area_um2) else candidate.area_um2,
+                "failure": candidate.failure, "figures": candidate.figures}
+
+    record = {"bounds": settings.bounds, "mc_bounds": settings.mc_bounds, "seed": settings.seed,
+              "corners": [corner.name for corner in settings.corners],
+              "screen": [corner.name for corner in settings.screen],
+              "screened": [entry(candidate) for candidate in screened], "full": [entry(candidate) for candidate in full],
+              "dropped": dropped, "answer": answer}
+    path = Path(settings.out) / RECORD
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n", encoding="utf-8")
+    return path

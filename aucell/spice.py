@@ -176,7 +176,8 @@ def model_cards(process: str, kit_root=None) -> list[str]:
     """The .param and .include lines of the kit's section for a process, with whole paths.
 
     The included files use the section's parameters (corner_factor, the mismatch switches), so
-    the .param lines must come too. The includes load about ten times faster than a .lib call.
+    the .param lines must come too. The includes load far faster than a .lib call, 0.18 s against
+    5.11 s in the search bench of doc/performance.rst.
     """
     if process not in PROCESSES:
         raise SpiceError(f"process {process!r} is not one of the kit's sections {', '.join(PROCESSES)}")

@@ -261,3 +261,49 @@ def test_an_unreachable_target_prints_the_best_figures_and_writes_nothing(projec
     error = capsys.readouterr().err
     assert "hold_snm" in error and "723.8" in error and "1000" in error
     assert project.read_text() == text
+
+
+# signoff sim of a candidate's views
+
+class Done:
+    def __init__(self, code, stdout):
+        self.returncode, self.stdout, self.stderr = code, stdout, ""
+
+
+@pytest.mark.parametrize("code, stdout, fails", [
+    (0, "column sf_cold: bl_diff_mv=1888\n", False),
+    (1, "row bl_diff, missed: 51.14 mV (at least 100) at sf_cold\nNot a sign-off.\n", False),
+    (1, "column sf_cold: ngspice failed\n", True),
+    (2, "row bl_diff, missed: 51.14 mV (at least 100) at sf_cold\n", True),
+], ids=["passed", "row_missed", "failed_run", "error"])
+def test_only_a_missed_row_lets_the_run_through(tmp_path, monkeypatch, code, stdout, fails):
+    monkeypatch.setattr(optimise.subprocess, "run", lambda *arguments, **options: Done(code, stdout))
+    if fails:
+        with pytest.raises(optimise.SearchError, match=f"exit code {code}"):
+            optimise.signoff_sim(tmp_path / "candidate0", ["column"], ["sf_cold"], 2, tmp_path / "out", 1)
+    else:
+        assert optimise.signoff_sim(tmp_path / "candidate0", ["column"], ["sf_cold"], 2, tmp_path / "out", 1) \
+            == (tmp_path / "out" / "spec").resolve()
+
+
+def test_a_winner_whose_samples_lack_a_figure_is_dropped_for_the_next(tmp_path, monkeypatch):
+    first = candidate(0, 7.0, 1400.0)
+    second = candidate(1, 7.0, 1300.0)
+    settings = optimise.Search(bounds=optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
+                               corners=optimise.pick_corners(["tt_room"]), screen=optimise.pick_corners(["tt_room"]),
+                               mc_samples=2, out=tmp_path)
+    monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: ([first, second], [first, second], 10))
+    monkeypatch.setattr(optimise, "views", lambda chosen, folder: tmp_path / f"candidate{chosen.index}")
+
+    def check(chosen, view, samples, jobs):
+        if chosen.index == 0:
+            raise mismatch.MismatchError("sample 2 printed no bl_diff_mv")
+        return {("srrv_mc", "tt_hot"): mismatch.Statistics(2, 500.0, 10.0)}
+    monkeypatch.setattr(optimise, "check_mismatch", check)
+    monkeypatch.setattr(optimise, "prove", lambda chosen, view, chosen_corners, jobs:
+                        {"tt_room": {"hold_snm_mv": 700.0, "read_snm_mv": 400.0}})
+    answer = optimise.search(settings)
+    assert answer.candidate.index == 1
+    assert answer.dropped == ["candidate 0, mismatch: sample 2 printed no bl_diff_mv"]
+    record = (tmp_path / optimise.RECORD).read_text()
+    assert '"answer": 1' in record
