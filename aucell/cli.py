@@ -343,7 +343,8 @@ def _answer_table(answer, settings) -> str:
 
     for reason in answer.dropped:
         lines.append(f"dropped before the answer: {reason}")
-    lines += ["", f"{len(answer.screened)} candidates screened at {','.join(c.name for c in settings.screen)}, "
+    lines += ["", f"{answer.refused} proposals refused by the generators, "
+                  f"{len(answer.screened)} candidates screened at {','.join(c.name for c in settings.screen)}, "
                   f"{len(answer.full)} at every corner, {answer.decks} ngspice decks in the batch form, "
                   f"and {answer.signoff_runs} signoff sim runs of {answer.signoff_decks} decks"]
     return "\n".join(lines)

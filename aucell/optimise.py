@@ -392,22 +392,28 @@ class Answer:
     decks: int
     signoff_runs: int
     signoff_decks: int
+    refused: int = 0
     dropped: list[str] = field(default_factory=list)
 
 
 # The screen starts from these cells before the sampler takes over: the least cell with the
-# committed driver and with stronger assist devices, and the least cell at higher CR. A sampler
+# committed driver and with shorter assist devices, and the least cell at higher CR. A sampler
 # alone would seldom draw every cell size at its least at once.
 STARTING_POINTS = (
     {},
     {"lmas": 0.6},
     {"lmas": 0.45},
+    {"lmas": 0.4},
+    {"lmas": 0.35},
     {"lmas": 0.3},
-    {"wmas": 0.63, "lmas": 0.3},
     {"wn": 0.525},
     {"wn": 0.63},
     {"wn": 0.84},
 )
+
+# A proposal that the generators refuse is told to the sampler as failed and asked again, up to
+# this many times a place in the screen, so that the screen's count is one of simulated cells.
+ASKS = 25
 
 
 def steps(key: str, value: float) -> int:
@@ -454,9 +460,10 @@ def _teller(progress, stage: str, screened: list[Candidate], bounds: dict[str, f
     return tell
 
 
-def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candidate], int]:
+def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candidate], int, list[Candidate]]:
     """The screen and the full stage: every candidate screened, and the full figures of the best
-    few that meet the bounds at the screen's corners. Returns both lists and the decks run."""
+    few that meet the bounds at the screen's corners. Returns both lists, the batch decks run and
+    the proposals that the generators refused."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -474,20 +481,33 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
     screened: list[Candidate] = []
     count = 0
 
+    def ask(index):
+        for _ in range(ASKS):
+            trial = study.ask()
+            candidate = drawn(index, propose(trial, base))
+            if candidate.failure is None:
+                return trial, candidate
+            refused.append(candidate)
+            tell(trial, candidate)
+        return trial, candidate
+
+    def tell(trial, candidate):
+        value, constraints = _objective(candidate, search.bounds)
+        for row, shortfall in constraints.items():
+            trial.set_constraint(row, shortfall)
+        study.tell(trial, value)
+
+    refused: list[Candidate] = []
     while len(screened) < search.screened:
         size = min(search.batch, search.screened - len(screened))
-        trials = [study.ask() for _ in range(size)]
-        batch = [drawn(len(screened) + number, propose(trial, base)) for number, trial in enumerate(trials)]
+        trials, batch = zip(*(ask(len(screened) + number) for number in range(size)))
         first = len(screened) + 1
         stage = f"screen, candidates {first} to {first + size - 1} of {search.screened}"
         told = _teller(progress, stage, screened, search.bounds)
         count += evaluate(batch, search.screen, out / "screen" / f"batch{len(screened) // search.batch:03d}",
                           workers=search.workers, scheduler=search.scheduler, progress=told)
         for trial, candidate in zip(trials, batch):
-            value, constraints = _objective(candidate, search.bounds)
-            for row, value in constraints.items():
-                trial.set_constraint(row, value)
-            study.tell(trial, value)
+            tell(trial, candidate)
         screened += batch
 
     passing = [candidate for candidate in screened if candidate.meets(search.bounds)]
@@ -497,7 +517,30 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
         count += evaluate(chosen, search.corners, out / "full", srrv_corners=srrv_corners, workers=search.workers,
                           scheduler=search.scheduler,
                           progress=_teller(progress, f"full, {len(chosen)} candidates", screened, search.bounds))
-    return screened, chosen, count
+        for candidate in chosen:
+            if candidate.failure is None:
+                if progress:
+                    progress(f"full, extracted column of candidate {candidate.index}")
+                extracted_column(candidate, out / "views", search.corners, search.workers)
+    return screened, chosen, count, refused
+
+
+def extracted_column(candidate: Candidate, folder: Path, chosen: list[Corner], jobs: int) -> None:
+    """Replace the bit-line differential of the schematic by that of signoff's column bench on the
+    candidate's extracted views. The schematic carries no junction or wiring capacitance on its
+    bit lines, and with a low word line it reads hundreds of mV more than the extracted column."""
+    view = views(candidate, folder)
+    runs = signoff_sim(view, ["column"], [corner.name for corner in chosen], 0, view / "column", jobs)
+    for corner in chosen:
+        log = runs / "column" / corner.name / "post.log"
+        try:
+            value = spice.printed_once(log.read_text(encoding="utf-8", errors="replace"), "bl_diff_mv")
+        except (OSError, ValueError) as error:
+            candidate.failure = f"{corner.name}: the extracted column gave no bl_diff_mv: {error}"
+            return
+        figures = candidate.figures[corner.name]
+        figures["bl_diff_schematic_mv"] = figures["bl_diff_mv"]
+        figures["bl_diff_mv"] = value
 
 
 def best_figures(candidates: list[Candidate], bounds: dict[str, float]) -> dict[str, tuple[float, int]]:
@@ -518,10 +561,9 @@ def views(candidate: Candidate, folder: Path) -> Path:
     from aucell import layout
 
     view = Path(folder) / f"candidate{candidate.index}"
-    if view.exists():
-        shutil.rmtree(view)
-    layout.write_all(candidate.sizing, view / "gds")
-    netlist.write_all(candidate.sizing, view / "cells")
+    if not (view / "cells").exists():
+        layout.write_all(candidate.sizing, view / "gds")
+        netlist.write_all(candidate.sizing, view / "cells")
     return view
 
 
@@ -598,9 +640,8 @@ def search(settings: Search, progress=None) -> Answer:
         raise SearchError("the counts of screened, full and tried candidates and the batch must be at least 1")
     if settings.mc_samples < 2:
         raise SearchError(f"{settings.mc_samples} mismatch samples, fewer than the 2 a sigma needs")
-    screened, full, count = explore(settings, progress)
+    screened, full, count, refused = explore(settings, progress)
     passing = [candidate for candidate in full if candidate.meets(settings.bounds)]
-    runs = signoff_decks = 0
     dropped = []
     for candidate in ranked(passing)[:settings.tries]:
         view = views(candidate, Path(settings.out).resolve() / "views")
@@ -610,11 +651,7 @@ def search(settings: Search, progress=None) -> Answer:
         try:
             found = check_mismatch(candidate, view, settings.mc_samples, settings.workers)
         except mismatch.MismatchError as error:
-            found = None
             dropped.append(f"candidate {candidate.index}, mismatch: {error}")
-        runs += 2
-        signoff_decks += decks(view)
-        if found is None:
             continue
         missed = mismatch_misses(found, settings.mc_bounds)
         if missed:
@@ -623,16 +660,15 @@ def search(settings: Search, progress=None) -> Answer:
         if progress:
             progress(f"second simulation of candidate {candidate.index}")
         proof = prove(candidate, view, settings.corners, settings.workers)
-        runs += 1
-        signoff_decks += decks(view / "proof")
         missed = proof_shortfalls(proof, settings.bounds)
         if missed:
             dropped.append(f"candidate {candidate.index}, second simulation: {missed[0]}")
             continue
-        save(settings, screened, full, dropped, candidate.index)
-        return Answer(candidate, found, proof, screened, full, count, runs, signoff_decks, dropped)
+        save(settings, screened, full, refused, dropped, candidate.index)
+        runs, signoff_decks = signoff_counts(Path(settings.out).resolve() / "views")
+        return Answer(candidate, found, proof, screened, full, count, runs, signoff_decks, len(refused), dropped)
 
-    save(settings, screened, full, dropped, None)
+    save(settings, screened, full, refused, dropped, None)
     best = best_figures(full or screened, settings.bounds)
     reasons = "; ".join(dropped) if dropped else "no candidate met every bound at every corner"
     raise Unreachable(f"the target is not reached: {reasons}", best)
@@ -641,8 +677,14 @@ def search(settings: Search, progress=None) -> Answer:
 RECORD = "search.json"
 
 
-def save(settings: Search, screened: list[Candidate], full: list[Candidate], dropped: list[str],
-         answer: int | None) -> Path:
+def signoff_counts(folder: Path) -> tuple[int, int]:
+    """The signoff sim runs under the candidates' views, one a spec folder, and their decks."""
+    runs = list(Path(folder).glob("candidate*/*/spec"))
+    return len(runs), sum(decks(run) for run in runs)
+
+
+def save(settings: Search, screened: list[Candidate], full: list[Candidate], refused: list[Candidate],
+         dropped: list[str], answer: int | None) -> Path:
     """Every candidate of a search with its sizes, area, figures or failure, in the runs folder."""
     def entry(candidate):
         return {"index": candidate.index, "sizing": candidate.sizing.as_dict(),
@@ -653,6 +695,7 @@ def save(settings: Search, screened: list[Candidate], full: list[Candidate], dro
               "corners": [corner.name for corner in settings.corners],
               "screen": [corner.name for corner in settings.screen],
               "screened": [entry(candidate) for candidate in screened], "full": [entry(candidate) for candidate in full],
+              "refused": [entry(candidate) for candidate in refused],
               "dropped": dropped, "answer": answer}
     path = Path(settings.out) / RECORD
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -36,7 +36,7 @@ def searched(monkeypatch):
         chosen = sizing.default()
         figures = {corner.name: {"v_wl_mv": 1500.0} for corner in settings.corners}
         winner = optimise.Candidate(0, chosen, 7.3, 4.695, figures)
-        return optimise.Answer(winner, {}, {}, [winner], [winner], 1, 0, 0)
+        return optimise.Answer(winner, {}, {}, [winner], [winner], 1, 0, 0, 0)
     monkeypatch.setattr(optimise, "search", search)
     monkeypatch.setattr(cli, "_needs_kit", lambda: None)
 

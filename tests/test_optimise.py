@@ -200,7 +200,7 @@ def _answer(settings):
     winner = Candidate(3, chosen, 7.3, 4.695, figures)
     statistics = {(row, "tt_hot"): mismatch.Statistics(40, 400.0, 30.0) for row in optimise.MC_ROWS}
     proof = {corner.name: {"hold_snm_mv": 700.0, "read_snm_mv": 400.0} for corner in settings.corners}
-    return optimise.Answer(winner, statistics, proof, [winner], [winner], 12, 3, 100)
+    return optimise.Answer(winner, statistics, proof, [winner], [winner], 12, 3, 100, 5)
 
 
 @pytest.fixture
@@ -292,7 +292,7 @@ def test_a_winner_whose_samples_lack_a_figure_is_dropped_for_the_next(tmp_path, 
     settings = optimise.Search(bounds=optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
                                corners=optimise.pick_corners(["tt_room"]), screen=optimise.pick_corners(["tt_room"]),
                                mc_samples=2, out=tmp_path)
-    monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: ([first, second], [first, second], 10))
+    monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: ([first, second], [first, second], 10, []))
     monkeypatch.setattr(optimise, "views", lambda chosen, folder: tmp_path / f"candidate{chosen.index}")
 
     def check(chosen, view, samples, jobs):

@@ -15,7 +15,7 @@ def settings(out, bounds=None, screened=2, full=1, corners=("tt_room",), schedul
 
 
 def summary(found):
-    screened, full, _ = found
+    screened, full = found[0], found[1]
     return [(entry.index, entry.sizing, entry.failure, entry.figures) for entry in screened + full]
 
 

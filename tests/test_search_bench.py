@@ -127,9 +127,9 @@ def test_garbled_log_of_a_run_fails_the_screen(monkeypatch, tmp_path):
         search_bench.screen(CORNER, [[sizing.default()] * 2], [tmp_path], library=False)
 
 
-def test_candidates_are_the_eight_starting_points_with_one_finger_count():
+def test_candidates_are_the_starting_points_with_one_finger_count():
     chosen = search_bench.candidates()
-    assert len(set(chosen)) == len(optimise.STARTING_POINTS) == 8
+    assert len(set(chosen)) == len(optimise.STARTING_POINTS)
     assert chosen[0].wn == chosen[0].wa == 0.42 and chosen[0].lmas == sizing.default().lmas
 
 
