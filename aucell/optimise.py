@@ -36,7 +36,7 @@ SPACE = {
 # corners, SRRV, the mismatch check and the second simulation go to the best few only.
 SCREENED = 48
 FULL = 4
-TRIES = 3
+TRIES = 4
 SEED = 1
 BATCH = 8
 WORKERS = 2
@@ -397,15 +397,13 @@ class Answer:
 
 
 # The screen starts from these cells before the sampler takes over: the least cell with the
-# committed driver and with shorter assist devices, and the least cell at higher CR. A sampler
-# alone would seldom draw every cell size at its least at once.
+# committed driver, the same with MAS shortened in 25 nm steps from 0.6 to 0.3 um, and the least
+# cell at higher CR. A sampler alone would seldom draw every cell size at its least at once, and
+# the assist's window between the criterion at ff_hot and the column's cliff at the cold corners
+# is only a few tens of nm of MAS wide.
 STARTING_POINTS = (
     {},
-    {"lmas": 0.6},
-    {"lmas": 0.45},
-    {"lmas": 0.4},
-    {"lmas": 0.35},
-    {"lmas": 0.3},
+    *({"lmas": round(0.6 - 0.025 * step, 3)} for step in range(13)),
     {"wn": 0.525},
     {"wn": 0.63},
     {"wn": 0.84},

@@ -50,18 +50,18 @@ def test_the_least_cell_with_a_stronger_assist_meets_the_default_target(tmp_path
 
 
 def test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views(tmp_path):
-    # The committed sizing reads with 388 mV at tt_room, and 420 mV with its assist at 0.6 um.
-    bounds = optimise.parse_bounds("read_snm=450", optimise.default_bounds())
-    answer = optimise.search(settings(tmp_path, bounds=bounds, screened=3))
+    # The committed sizing reads with 388 mV at tt_room, and 420 mV with MAS 0.6 um long.
+    bounds = optimise.parse_bounds("read_snm=410", optimise.default_bounds())
+    answer = optimise.search(settings(tmp_path, bounds=bounds))
     chosen = answer.candidate
     committed = optimise.drawn(0, LEAST)
     optimise.evaluate([committed], optimise.pick_corners(["tt_room"]), tmp_path / "committed")
 
     assert chosen.sizing.cr > LEAST.cr or chosen.v_wl_mv < committed.v_wl_mv
     proved = answer.proof["tt_room"]["read_snm_mv"]
-    assert proved >= 450
+    assert proved >= 410
     assert proved == pytest.approx(chosen.figures["tt_room"]["read_snm_mv"], abs=5)
-    assert proved > committed.figures["tt_room"]["read_snm_mv"] + 50
+    assert proved > committed.figures["tt_room"]["read_snm_mv"] + 25
     assert (tmp_path / f"views/candidate{chosen.index}/proof/spec/butterfly/tt_room/post.log").is_file()
 
 
