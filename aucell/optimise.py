@@ -35,8 +35,8 @@ SPACE = {
 # Default counts. The screen runs every candidate at the deciding corners, and the full set of
 # corners, SRRV, the mismatch check and the second simulation go to the best few only.
 SCREENED = 48
-FULL = 4
-TRIES = 4
+FULL = 8
+TRIES = 8
 SEED = 1
 BATCH = 8
 WORKERS = 2
@@ -77,6 +77,10 @@ class SearchError(RuntimeError):
 
 class TargetError(SearchError):
     pass
+
+
+class CandidateFailure(SearchError):
+    """A run of a candidate's own views gave no figure, which fails that candidate alone."""
 
 
 class Unreachable(SearchError):
@@ -565,9 +569,6 @@ def views(candidate: Candidate, folder: Path) -> Path:
     return view
 
 
-MISSED = re.compile(r"^row \S+, missed:", re.M)
-
-
 def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs: int) -> Path:
     """signoff sim on the extracted netlists of a candidate's own views, never the committed cells."""
     view, out = Path(view).resolve(), Path(out).resolve()
@@ -578,28 +579,38 @@ def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SearchError("signoff is not on PATH, and the answer is proved through signoff sim") from None
-    # signoff sim exits with 1 when a figure misses a row, which the checks below judge themselves.
-    missed = done.returncode == 1 and MISSED.search(done.stdout)
-    if done.returncode and not missed:
+    # signoff sim exits with 1 when a figure misses a row or a run fails. The readers judge each
+    # run's figures themselves, and a run without its figure fails the candidate.
+    if done.returncode not in (0, 1):
         raise SearchError(f"{view.name}: signoff sim {' '.join(benches)} stopped with exit code {done.returncode}:\n"
                           f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return out / "spec"
 
 
-def check_mismatch(candidate: Candidate, view: Path, samples: int, jobs: int) -> dict[tuple[str, str], mismatch.Statistics]:
+def check_mismatch(candidate: Candidate, view: Path, samples: int, jobs: int,
+                   bounds: dict[str, float]) -> dict[tuple[str, str], mismatch.Statistics]:
     """Mean and sigma of each statistical row's figure at its corners, from samples of the
-    candidate's extracted views with the kit's mismatch and signoff's fixed seeds."""
-    found = {}
-    runs = {
-        MC_CELL_CORNERS: signoff_sim(view, ["butterfly", "srrv"], MC_CELL_CORNERS, samples, view / "mc_cell", jobs),
-        MC_COLUMN_CORNERS: signoff_sim(view, ["column"], MC_COLUMN_CORNERS, samples, view / "mc_column", jobs),
-    }
-    for row, (bench, figure, log, names) in MC_ROWS.items():
-        for name in names:
-            values = [mismatch.sample_figure(runs[names] / bench / f"{name}_sample_{index}" / log, figure)
-                      for index in range(1, samples + 1)]
-            found[(row, name)] = mismatch.statistics(values)
-    return found
+    candidate's extracted views with the kit's mismatch and signoff's fixed seeds.
+
+    The column runs first, since it is the shorter run and the one that fails near the cold
+    cliff. A candidate that misses its bound there is not run further.
+    """
+    def read(runs, rows):
+        found = {}
+        for row in rows:
+            bench, figure, log, names = MC_ROWS[row]
+            for name in names:
+                values = [mismatch.sample_figure(runs / bench / f"{name}_sample_{index}" / log, figure)
+                          for index in range(1, samples + 1)]
+                found[(row, name)] = mismatch.statistics(values)
+        return found
+
+    runs = signoff_sim(view, ["column"], MC_COLUMN_CORNERS, samples, view / "mc_column", jobs)
+    found = read(runs, ["bl_diff_mc"])
+    if mismatch_misses(found, bounds):
+        return found
+    runs = signoff_sim(view, ["butterfly", "srrv"], MC_CELL_CORNERS, samples, view / "mc_cell", jobs)
+    return read(runs, ["read_snm_mc", "srrv_mc"]) | found
 
 
 def mismatch_misses(found: dict[tuple[str, str], mismatch.Statistics], bounds: dict[str, float]) -> list[str]:
@@ -618,7 +629,7 @@ def prove(candidate: Candidate, view: Path, chosen: list[Corner], jobs: int) -> 
             text = log.read_text(encoding="utf-8", errors="replace")
             proof[corner.name] = {name: spice.printed_once(text, name) for name in ("hold_snm_mv", "read_snm_mv")}
         except (OSError, ValueError) as error:
-            raise SearchError(f"candidate {candidate.index}, {corner.name}: the second simulation gave no figures: {error}") from None
+            raise CandidateFailure(f"{corner.name}: the second simulation gave no figures: {error}") from None
     return proof
 
 
@@ -647,7 +658,7 @@ def search(settings: Search, progress=None) -> Answer:
             progress(f"mismatch check of candidate {candidate.index}")
         # A sample without its figure, such as a cell that lost its state, drops the candidate.
         try:
-            found = check_mismatch(candidate, view, settings.mc_samples, settings.workers)
+            found = check_mismatch(candidate, view, settings.mc_samples, settings.workers, settings.mc_bounds)
         except mismatch.MismatchError as error:
             dropped.append(f"candidate {candidate.index}, mismatch: {error}")
             continue
@@ -657,7 +668,11 @@ def search(settings: Search, progress=None) -> Answer:
             continue
         if progress:
             progress(f"second simulation of candidate {candidate.index}")
-        proof = prove(candidate, view, settings.corners, settings.workers)
+        try:
+            proof = prove(candidate, view, settings.corners, settings.workers)
+        except CandidateFailure as error:
+            dropped.append(f"candidate {candidate.index}, second simulation: {error}")
+            continue
         missed = proof_shortfalls(proof, settings.bounds)
         if missed:
             dropped.append(f"candidate {candidate.index}, second simulation: {missed[0]}")

@@ -270,20 +270,30 @@ class Done:
         self.returncode, self.stdout, self.stderr = code, stdout, ""
 
 
-@pytest.mark.parametrize("code, stdout, fails", [
-    (0, "column sf_cold: bl_diff_mv=1888\n", False),
-    (1, "row bl_diff, missed: 51.14 mV (at least 100) at sf_cold\nNot a sign-off.\n", False),
-    (1, "column sf_cold: ngspice failed\n", True),
-    (2, "row bl_diff, missed: 51.14 mV (at least 100) at sf_cold\n", True),
-], ids=["passed", "row_missed", "failed_run", "error"])
-def test_only_a_missed_row_lets_the_run_through(tmp_path, monkeypatch, code, stdout, fails):
-    monkeypatch.setattr(optimise.subprocess, "run", lambda *arguments, **options: Done(code, stdout))
+@pytest.mark.parametrize("code, fails", [(0, False), (1, False), (2, True), (-9, True)],
+                         ids=["passed", "failed_verdict", "error", "killed"])
+def test_the_readers_judge_a_failed_verdict_and_an_error_stops(tmp_path, monkeypatch, code, fails):
+    monkeypatch.setattr(optimise.subprocess, "run", lambda *arguments, **options: Done(code, "row bl_diff, missed\n"))
     if fails:
         with pytest.raises(optimise.SearchError, match=f"exit code {code}"):
             optimise.signoff_sim(tmp_path / "candidate0", ["column"], ["sf_cold"], 2, tmp_path / "out", 1)
     else:
         assert optimise.signoff_sim(tmp_path / "candidate0", ["column"], ["sf_cold"], 2, tmp_path / "out", 1) \
             == (tmp_path / "out" / "spec").resolve()
+
+
+def test_a_sample_without_its_figure_fails_the_check(tmp_path, monkeypatch):
+    runs = tmp_path / "spec"
+    for index in (1, 2):
+        folder = runs / "column" / f"ss_cold_sample_{index}"
+        folder.mkdir(parents=True)
+        text = "bl_diff_mv = 900\n" if index == 1 else "aucell.column: error: the word line has not settled\n"
+        (folder / "post.log").write_text(text)
+    monkeypatch.setattr(optimise, "signoff_sim", lambda *arguments: runs)
+    monkeypatch.setattr(optimise, "MC_COLUMN_CORNERS", ("ss_cold",))
+    monkeypatch.setitem(optimise.MC_ROWS, "bl_diff_mc", ("column", "bl_diff_mv", "post.log", ("ss_cold",)))
+    with pytest.raises(mismatch.MismatchError):
+        optimise.check_mismatch(candidate(0, 7.0, 1200.0), tmp_path, 2, 1, optimise.default_mc_bounds())
 
 
 def test_a_winner_whose_samples_lack_a_figure_is_dropped_for_the_next(tmp_path, monkeypatch):
@@ -295,7 +305,7 @@ def test_a_winner_whose_samples_lack_a_figure_is_dropped_for_the_next(tmp_path, 
     monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: ([first, second], [first, second], 10, []))
     monkeypatch.setattr(optimise, "views", lambda chosen, folder: tmp_path / f"candidate{chosen.index}")
 
-    def check(chosen, view, samples, jobs):
+    def check(chosen, view, samples, jobs, bounds):
         if chosen.index == 0:
             raise mismatch.MismatchError("sample 2 printed no bl_diff_mv")
         return {("srrv_mc", "tt_hot"): mismatch.Statistics(2, 500.0, 10.0)}
