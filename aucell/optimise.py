@@ -40,7 +40,7 @@ TRIES = 8
 SEED = 1
 BATCH = 8
 WORKERS = 2
-STARTUP = 16
+STARTUP = 24
 # ff_hot is where the criterion of the reference binds, and sf_cold where the word line falls lowest.
 SCREEN_CORNERS = ("sf_cold", "ss_cold", "fs_hot", "ff_hot")
 MC_SAMPLES = 40
@@ -384,6 +384,7 @@ class Search:
     scheduler: str | None = None
     out: Path = Path("build/size")
     base: Sizing | None = None
+    starting: tuple[dict[str, float], ...] | None = None
 
 
 @dataclass
@@ -401,16 +402,17 @@ class Answer:
 
 
 # The screen starts from these cells before the sampler takes over: the least cell with the
-# committed driver, the same with MAS shortened in 25 nm steps from 0.6 to 0.3 um, and the least
-# cell at higher CR. A sampler alone would seldom draw every cell size at its least at once, and
-# the assist's window between the criterion at ff_hot and the column's cliff at the cold corners
-# is only a few tens of nm of MAS wide.
+# committed driver, the least cell at CR = 2, 1.5 and 1.25, and the least cell with MAS shortened
+# in 25 nm steps from 0.6 to 0.3 um. A sampler alone would seldom draw every cell size at its least
+# at once, and the assist's window between the criterion at ff_hot and the column's cliff at the
+# cold corners is only a few tens of nm of MAS wide. The cell at CR = 2 meets the criterion with
+# any assist, so a short search starts with an answer in reach.
 STARTING_POINTS = (
     {},
-    *({"lmas": round(0.6 - 0.025 * step, 3)} for step in range(13)),
-    {"wn": 0.525},
-    {"wn": 0.63},
     {"wn": 0.84},
+    {"wn": 0.63},
+    {"wn": 0.525},
+    *({"lmas": round(0.6 - 0.025 * step, 3)} for step in range(13)),
 )
 
 # A proposal that the generators refuse is told to the sampler as failed and asked again, up to
@@ -424,12 +426,12 @@ def steps(key: str, value: float) -> int:
     return round((value - low) * 1000 / GRID_NM)
 
 
-def starting_points(base: Sizing) -> list[dict[str, int]]:
+def starting_points(base: Sizing, changes=STARTING_POINTS) -> list[dict[str, int]]:
     """The starting cells as the sampler's grid steps, the cell at its least sizes and the driver
     at the base's, each with its changes."""
     least = {key: SPACE[key][0] for key in ("wn", "ln", "wp", "lp", "wa", "la")}
     driver = {key: getattr(base, key) for key in ("wpu", "wmas", "lmas")}
-    return [{key: steps(key, value) for key, value in (least | driver | changes).items()} for changes in STARTING_POINTS]
+    return [{key: steps(key, value) for key, value in (least | driver | change).items()} for change in changes]
 
 
 def propose(trial, base: Sizing) -> Sizing:
@@ -473,7 +475,7 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
     sampler = optuna.samplers.TPESampler(seed=search.seed, n_startup_trials=min(STARTUP, search.screened),
                                          constant_liar=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    for point in starting_points(base)[:search.screened]:
+    for point in starting_points(base, search.starting or STARTING_POINTS)[:search.screened]:
         study.enqueue_trial(point)
 
     # Dask workers may start in another folder, so every run folder is a whole path.

@@ -6,12 +6,15 @@ from aucell import cli, optimise, sizing
 
 LEAST = sizing.default()
 
+# The least cell with the committed driver and with MAS 0.6 um long, both at tt_room.
+STARTING = ({}, {"lmas": 0.6})
+
 
 def settings(out, bounds=None, screened=2, full=1, corners=("tt_room",), scheduler=None):
     return optimise.Search(bounds=bounds or optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
                            corners=optimise.pick_corners(corners), screen=optimise.pick_corners(["tt_room"]),
                            screened=screened, full=full, batch=screened, mc_samples=2, workers=2,
-                           scheduler=scheduler, out=Path(out), base=LEAST)
+                           scheduler=scheduler, out=Path(out), base=LEAST, starting=STARTING)
 
 
 def summary(found):
