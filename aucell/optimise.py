@@ -36,7 +36,8 @@ SPACE = {
 # corners, SRRV, the mismatch check and the second simulation go to the best few only.
 SCREENED = 48
 FULL = 8
-TRIES = 8
+TRIES = 12
+ROUNDS = 3
 SEED = 1
 BATCH = 8
 WORKERS = 2
@@ -480,8 +481,8 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
 
     # Dask workers may start in another folder, so every run folder is a whole path.
     out = Path(search.out).resolve()
-    for stale in ("screen", "full", "views"):
-        shutil.rmtree(out / stale, ignore_errors=True)
+    for stale in [out / "screen", out / "views", *out.glob("full*")]:
+        shutil.rmtree(stale, ignore_errors=True)
     screened: list[Candidate] = []
     count = 0
 
@@ -516,17 +517,25 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
 
     passing = [candidate for candidate in screened if candidate.meets(search.bounds)]
     chosen = [dataclasses.replace(candidate, figures={}) for candidate in ranked(passing)[:search.full]]
-    if chosen:
-        srrv_corners = [corner.name for corner in search.corners if corner.name in ROWS["srrv"][1]]
-        count += evaluate(chosen, search.corners, out / "full", srrv_corners=srrv_corners, workers=search.workers,
-                          scheduler=search.scheduler,
-                          progress=_teller(progress, f"full, {len(chosen)} candidates", screened, search.bounds))
-        for candidate in chosen:
-            if candidate.failure is None:
-                if progress:
-                    progress(f"full, extracted column of candidate {candidate.index}")
-                extracted_column(candidate, out / "views", search.corners, search.workers)
+    count += full_stage(search, chosen, out / "full", screened, progress)
     return screened, chosen, count, refused
+
+
+def full_stage(search: Search, chosen: list[Candidate], folder: Path, screened: list[Candidate], progress=None) -> int:
+    """Every corner and SRRV for the chosen candidates, and the differential of their extracted
+    column. Returns the batch decks run."""
+    if not chosen:
+        return 0
+    srrv_corners = [corner.name for corner in search.corners if corner.name in ROWS["srrv"][1]]
+    count = evaluate(chosen, search.corners, folder, srrv_corners=srrv_corners, workers=search.workers,
+                     scheduler=search.scheduler,
+                     progress=_teller(progress, f"full, {len(chosen)} candidates", screened, search.bounds))
+    for candidate in chosen:
+        if candidate.failure is None:
+            if progress:
+                progress(f"full, extracted column of candidate {candidate.index}")
+            extracted_column(candidate, Path(search.out).resolve() / "views", search.corners, search.workers)
+    return count
 
 
 def extracted_column(candidate: Candidate, folder: Path, chosen: list[Corner], jobs: int) -> None:
@@ -644,47 +653,72 @@ def proof_shortfalls(proof: dict[str, dict[str, float]], bounds: dict[str, float
     return missed
 
 
+def accept(candidate: Candidate, settings: Search, progress=None):
+    """The mismatch check and the second simulation of a candidate on its own views. Returns the
+    reason that it is dropped, or None, with the statistics and the second simulation's figures."""
+    view = views(candidate, Path(settings.out).resolve() / "views")
+    if progress:
+        progress(f"mismatch check of candidate {candidate.index}")
+
+    # A sample without its figure, such as a cell that lost its state, drops the candidate.
+    try:
+        found = check_mismatch(candidate, view, settings.mc_samples, settings.workers, settings.mc_bounds)
+    except mismatch.MismatchError as error:
+        return f", mismatch: {error}", None, None
+    missed = mismatch_misses(found, settings.mc_bounds)
+    if missed:
+        return f": {missed[0]}", found, None
+
+    if progress:
+        progress(f"second simulation of candidate {candidate.index}")
+    try:
+        proof = prove(candidate, view, settings.corners, settings.workers)
+    except CandidateFailure as error:
+        return f", second simulation: {error}", found, None
+    missed = proof_shortfalls(proof, settings.bounds)
+    if missed:
+        return f", second simulation: {missed[0]}", found, proof
+    return None, found, proof
+
+
 def search(settings: Search, progress=None) -> Answer:
     """The screen, the full stage, and the mismatch check and second simulation of the winners in
-    turn, up to settings.tries of them."""
+    turn, up to settings.tries of them. When every candidate of a full stage is dropped, the next
+    ones of the screen's order run in full, up to ROUNDS full stages."""
     if settings.screened < 1 or settings.full < 1 or settings.tries < 1 or settings.batch < 1:
         raise SearchError("the counts of screened, full and tried candidates and the batch must be at least 1")
     if settings.mc_samples < 2:
         raise SearchError(f"{settings.mc_samples} mismatch samples, fewer than the 2 a sigma needs")
     screened, full, count, refused = explore(settings, progress)
-    passing = [candidate for candidate in full if candidate.meets(settings.bounds)]
+    order = ranked([candidate for candidate in screened if candidate.meets(settings.bounds)])
+    every_full = list(full)
     dropped = []
-    for candidate in ranked(passing)[:settings.tries]:
-        view = views(candidate, Path(settings.out).resolve() / "views")
-        if progress:
-            progress(f"mismatch check of candidate {candidate.index}")
-        # A sample without its figure, such as a cell that lost its state, drops the candidate.
-        try:
-            found = check_mismatch(candidate, view, settings.mc_samples, settings.workers, settings.mc_bounds)
-        except mismatch.MismatchError as error:
-            dropped.append(f"candidate {candidate.index}, mismatch: {error}")
-            continue
-        missed = mismatch_misses(found, settings.mc_bounds)
-        if missed:
-            dropped.append(f"candidate {candidate.index}: {missed[0]}")
-            continue
-        if progress:
-            progress(f"second simulation of candidate {candidate.index}")
-        try:
-            proof = prove(candidate, view, settings.corners, settings.workers)
-        except CandidateFailure as error:
-            dropped.append(f"candidate {candidate.index}, second simulation: {error}")
-            continue
-        missed = proof_shortfalls(proof, settings.bounds)
-        if missed:
-            dropped.append(f"candidate {candidate.index}, second simulation: {missed[0]}")
-            continue
-        save(settings, screened, full, refused, dropped, candidate.index)
-        runs, signoff_decks = signoff_counts(Path(settings.out).resolve() / "views")
-        return Answer(candidate, found, proof, screened, full, count, runs, signoff_decks, len(refused), dropped)
+    tried = 0
+    for round_number in range(1, ROUNDS + 1):
+        for candidate in ranked([candidate for candidate in full if candidate.meets(settings.bounds)]):
+            if tried == settings.tries:
+                break
+            tried += 1
+            reason, found, proof = accept(candidate, settings, progress)
+            if reason:
+                dropped.append(f"candidate {candidate.index}{reason}")
+                continue
+            save(settings, screened, every_full, refused, dropped, candidate.index)
+            runs, signoff_decks = signoff_counts(Path(settings.out).resolve() / "views")
+            return Answer(candidate, found, proof, screened, every_full, count, runs, signoff_decks, len(refused),
+                          dropped)
 
-    save(settings, screened, full, refused, dropped, None)
-    best = best_figures(full or screened, settings.bounds)
+        # the next candidates of the screen's order
+        following = order[round_number * settings.full:(round_number + 1) * settings.full]
+        if tried == settings.tries or not following or round_number == ROUNDS:
+            break
+        full = [dataclasses.replace(candidate, figures={}) for candidate in following]
+        count += full_stage(settings, full, Path(settings.out).resolve() / f"full{round_number + 1}", screened,
+                            progress)
+        every_full += full
+
+    save(settings, screened, every_full, refused, dropped, None)
+    best = best_figures(every_full or screened, settings.bounds)
     reasons = "; ".join(dropped) if dropped else "no candidate met every bound at every corner"
     raise Unreachable(f"the target is not reached: {reasons}", best)
 
