@@ -317,3 +317,39 @@ def test_a_winner_whose_samples_lack_a_figure_is_dropped_for_the_next(tmp_path, 
     assert answer.dropped == ["candidate 0, mismatch: sample 2 printed no bl_diff_mv"]
     record = (tmp_path / optimise.RECORD).read_text()
     assert '"answer": 1' in record
+
+
+def test_when_every_winner_is_dropped_the_next_of_the_screen_runs_in_full(tmp_path, monkeypatch):
+    screened = [candidate(index, 7.0 + index, 1400.0) for index in range(5)]
+    settings = optimise.Search(bounds=optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
+                               corners=optimise.pick_corners(["tt_room"]), screen=optimise.pick_corners(["tt_room"]),
+                               full=2, mc_samples=2, out=tmp_path)
+    monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: (screened, screened[:2], 10, []))
+    rounds = []
+
+    def full_stage(settings, chosen, folder, screened, progress=None):
+        rounds.append([entry.index for entry in chosen])
+        for entry in chosen:
+            entry.figures = {"tt_room": {"v_wl_mv": 1400.0}}
+        return 3
+    monkeypatch.setattr(optimise, "full_stage", full_stage)
+    monkeypatch.setattr(optimise, "accept", lambda chosen, settings, progress=None:
+                        (None, {}, {}) if chosen.index == 3 else (": bl_diff_mc at sf_cold", None, None))
+    answer = optimise.search(settings)
+    assert answer.candidate.index == 3
+    assert rounds == [[2, 3]]
+    assert answer.dropped == ["candidate 0: bl_diff_mc at sf_cold", "candidate 1: bl_diff_mc at sf_cold",
+                              "candidate 2: bl_diff_mc at sf_cold"]
+    assert answer.decks == 13
+
+
+def test_the_tries_stop_the_rounds(tmp_path, monkeypatch):
+    screened = [candidate(index, 7.0 + index, 1400.0) for index in range(5)]
+    settings = optimise.Search(bounds=optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
+                               corners=optimise.pick_corners(["tt_room"]), screen=optimise.pick_corners(["tt_room"]),
+                               full=2, tries=2, mc_samples=2, out=tmp_path)
+    monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: (screened, screened[:2], 10, []))
+    monkeypatch.setattr(optimise, "full_stage", lambda *arguments, **options: pytest.fail("no second round"))
+    monkeypatch.setattr(optimise, "accept", lambda chosen, settings, progress=None: (": dropped", None, None))
+    with pytest.raises(optimise.Unreachable, match="candidate 0: dropped; candidate 1: dropped"):
+        optimise.search(settings)
