@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own seven and the ten of the trial. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own eight, the ten of the trial and the two of the review of the later issues. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - medium
      - The column bench runs with mismatch at ss_cold and sf_cold, driver included, and the search requires the mean minus 3 sigma of bl_diff_mv to be at least 100 mV. The rule is in Benches, section Column.
      - ``aucell mc column``, which ``make test`` runs as ``make mc-column``. Its statistics are checked by ``test_statistics_against_a_hand_calculation`` and ``test_signoffs_two_sample_figure_is_matched``, and its limit by ``test_the_check_sits_at_100_mv_at_either_corner``, in ``tests/test_mismatch.py``.
-     - Built for the signed-off sizing. The mean minus 3 sigma of ``bl_diff_mv`` is 1890.2 mV at ss_cold and 1892.2 mV at sf_cold, from ``aucell mc column --corners ss_cold,sf_cold --samples 40`` at commit 404c24f. The search that must hold it for every sizing is not built yet, and ``signoff/pending`` lists it.
+     - Built for the signed-off sizing and for every answer of the search. The mean minus 3 sigma of ``bl_diff_mv`` is 1890.2 mV at ss_cold and 1892.2 mV at sf_cold, from ``aucell mc column --corners ss_cold,sf_cold --samples 40`` at commit 404c24f. The search runs the same check on each winner's own views first ("Optimiser", section Search), and in the default search it dropped nine candidates near the cold cliff.
    * - B1
      - The extractor was to reject a curve that is not monotonic. With the bit lines at VDD and a lowered cell supply, the access device lifts the high node above the supply, and the read curve rises by about 1.3 mV a step at 0.5 V. The srrv bench would fail at every tt corner.
      - high
@@ -191,6 +191,12 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - None yet. Side B needs a tap of its own before the array is drawn. The block ``sram6t_column16``, eight tiles stacked, lets signoff judge the case on every run.
      - signoff's drc of ``sram6t_column16`` on every run, ``test_column_of_16_cells_keeps_its_latch_up_taps`` and ``test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps`` in ``tests/test_layout.py``, whose second test is a listed miss, and ``make cr-views``.
      - Open, listed in ``signoff/pending`` with a row for each CR point above 1.
+   * - D8
+     - The column bench on schematics, which the search's batch form runs, reads far faster than on the extracted cells when the word line is low. For the least cell with MAS 0.3 um long it gives 326 mV of differential at sf_cold against 51 mV extracted, and 2035 mV against 592 mV at ss_cold. The schematic has no junction or wiring capacitance on its bit lines.
+     - high
+     - The full stage replaces the schematic's differential by that of signoff's column bench on the candidate's extracted views, and the mismatch check runs the extracted column first.
+     - ``time make size`` at commit 7cc4a76, whose nine dropped candidates all had met the schematic's bound ("Optimiser", section Default search).
+     - Built. The screen still reads the schematic column, so near the cliff it passes candidates that the full stage then drops.
    * - U1
      - Both butterfly curves of a pair cut at the same line (200 to 380 of 402 lines) gave a margin of 0 mV and exit 0, because the extractor compared the two curves' ends only. A broken run read as a dead cell. The write, srrv and column readers took a sweep or transient that stopped short in the same way.
      - high
@@ -250,6 +256,18 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - low
      - ``aucell plot butterfly`` draws the hold, read and write pairs of one corner from the bench's own curves with their squares. Two such pictures are in "Benches", section Butterfly.
      - ``tests/test_plot.py``, which holds each drawn square's side equal to the extractor's figure.
+     - Built.
+   * - N3
+     - The optimiser's mismatch check and second simulation would run ``signoff sim`` on the committed ``cells/`` and ``build/gds``. A winner drawn there with other sizes fails LVS against the committed schematics, and one not drawn leaves the check measuring the old design.
+     - high
+     - Each winner is drawn into a views folder of its own, and ``signoff sim`` judges it with ``-D build`` and ``-D schematics`` pointing there, so signoff extracts the candidate's own layout ("Optimiser", section Search).
+     - ``test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views`` in ``tests/test_optimise_runs.py``, whose answer reads more than 25 mV above the committed sizing in the second simulation, within 5 mV of its own batch figure.
+     - Built.
+   * - N4
+     - One full evaluation is about 80 ngspice analyses, about 45 core-seconds, so 200 of them would take over an hour on 2 cores, and a ``make run`` built on the search would take as long.
+     - medium
+     - The search screens every candidate at four corners and runs only the best four at every corner, with fixed default counts. ``make run`` runs a short search of eight candidates.
+     - ``time make size`` at commit 7cc4a76 ran 48 screened and 16 full candidates in 1000 batch decks and 28 ``signoff sim`` runs, in 1453 s on 8 cores ("Performance", section Default search). ``make run`` is timed on two cores in the same section.
      - Built.
 
 Found sound

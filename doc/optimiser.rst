@@ -26,9 +26,9 @@ The search varies nine sizes on the 5 nm grid, inside the ranges below. The driv
    * - lmas
      - 0.15 to 1.50
 
-Each candidate is first drawn by the cell and driver generators. A candidate that either generator refuses, for instance a driver that does not fit the row pitch, is not simulated and counts as failed. The cell's area is the bounding box of the drawn cell.
+Each candidate is first drawn by the cell and driver generators. A proposal that either generator refuses, for instance a driver that does not fit the row pitch, is not simulated. The sampler is told that it failed and is asked again (section Counts). The cell's area is the bounding box of the drawn cell.
 
-Optuna's TPE sampler proposes the candidates, with a fixed seed. The first 17 are fixed. They are the least cell with the committed driver, the least cell with CR of 2, 1.5 and 1.25, and the least cell with MAS shortened in steps of 25 nm from 0.6 to 0.3 um. The cell with CR = 2 meets the criterion below with any assist, so even a short search starts with an answer in reach. A sampler alone would seldom draw all six cell sizes at their least at once, and the least cell is the answer whenever some driver makes it meet the target. The sampler then takes over and is told each candidate's area as the value to minimise, with each bound as a constraint.
+Optuna's TPE sampler proposes the candidates, with a fixed seed. The first 17 are fixed. They are the least cell with the committed driver, the least cell with CR of 2, 1.5 and 1.25, and the least cell with MAS shortened in steps of 25 nm from 0.6 to 0.3 um. The cell with CR = 2 meets the criterion below with any assist, so even a short search starts with an answer in reach. A sampler alone would seldom draw all six cell sizes at their least at once, and the least cell is the answer whenever some driver makes it meet the target. The sampler then takes over. It is told each candidate's objective (section Objective) as the value to minimise, with each bound as a constraint.
 
 Candidates run in the batch form of the templates, with the drawn driver's schematic (MPU finger by finger) and never an ideal word-line source. The sampler is asked for eight candidates at a time. These are grouped by MPU's finger count, and each group runs in one deck a bench and corner, so that each corner loads its models once a group. A deck that fails is run again one candidate at a time, so that a candidate without a stable state fails alone.
 
@@ -54,7 +54,7 @@ The screen's corners are those where the rows bind on the least cell. The word l
 
 In the full stage the bit-line differential is then taken again from signoff's column bench on the candidate's extracted views, through ``signoff sim``, and it replaces the schematic's figure. The schematic carries no junction or wiring capacitance on its bit lines. With a low word line it reads hundreds of mV more than the extracted column, 326 mV against 51 mV at sf_cold for the least cell with MAS 0.3 um long, so near the cold cliff its figure says nothing.
 
-The full candidates that meet every bound at every corner are then taken in the order of the objective below. Each one in turn is drawn into a views folder of its own and checked with mismatch and a second simulation, both through ``signoff sim`` with ``-D build`` and ``-D schematics`` pointing at those views. signoff extracts them, so the checks see the candidate's own layout and never the committed ``cells/`` or ``build/gds``. The first candidate that passes both is the answer. A candidate that fails either, or whose runs give no figure, is dropped and the next is tried, up to eight.
+The full candidates that meet every bound at every corner are then taken in the order of the objective below. Each one in turn is drawn into a views folder of its own and checked with mismatch and a second simulation, both through ``signoff sim`` with ``-D build`` and ``-D schematics`` pointing at those views. signoff extracts them, so the checks see the candidate's own layout and never the committed ``cells/`` or ``build/gds``. The first candidate that passes both is the answer. A candidate that fails either, or whose runs give no figure, is dropped and the next is tried. When every candidate of the full stage has been dropped, the next eight of the screen's order run in full, up to three full stages and twelve candidates checked with mismatch.
 
 The mismatch check runs 40 samples a corner with signoff's fixed seeds. It takes the bit-line differential at ss_cold and sf_cold first, as ``aucell mc column`` does for the second review's case S3, and then the read SNM with assist and SRRV at tt_cold and tt_hot, as the rows read_snm_mc and srrv_mc do. The mean minus 3 sigma of each must reach its bound. The column goes first because it is the shorter run and the one that fails near the cold cliff, and a candidate that misses there is not run further. The second simulation runs the butterfly bench at every searched corner without mismatch, and its hold and read SNM must meet the target again.
 
@@ -111,17 +111,152 @@ Counts
 
 One screened candidate takes four analyses a corner, the butterfly, write, CR = 2 read and column decks, so 16 at the four corners of the screen. The candidates of a group share each deck, so a corner costs four model loads a group. A full candidate takes the same four analyses at all eleven corners and about 13 SRRV steps at each of the three typical corners, about 83 analyses, and then signoff's column bench on its extracted views at the eleven corners. The mismatch check of one winner is the largest part. Its 40 samples at two corners take about 1,200 signoff decks, most of them SRRV steps, and the second simulation adds eleven butterfly runs.
 
-The default counts are fixed in ``aucell.optimise``: 48 candidates screened in batches of eight, the best eight run in full, and up to eight of those checked with mismatch in turn. They are no limit in time. A proposal that the generators refuse is told to the sampler as failed and asked again, up to 25 times a place, so the 48 are all simulated. The refused proposals are counted apart.
+The default counts are fixed in ``aucell.optimise``: 48 candidates screened in batches of eight, eight run in full at a time in up to three full stages, and up to twelve checked with mismatch in turn. They are no limit in time. A proposal that the generators refuse is told to the sampler as failed and asked again, up to 25 times a place, so the 48 are all simulated. The refused proposals are counted apart.
 
 Default search
 --------------
 
-DEFAULT_SEARCH
+The default search ran as ``time make size`` at commit 7cc4a76, which runs ``aucell size`` on the machine's 8 cores with the default target and counts. Its answer is the cell with CR = 2, wn = 0.84 um and every other cell device at its least, with the committed driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - answer
+     - committed sizing
+   * - wn, wp, wa (um)
+     - 0.84, 0.42, 0.42
+     - 0.42, 0.42, 0.42
+   * - ln, lp, la (um)
+     - 0.15, 0.15, 0.15
+     - 0.15, 0.15, 0.15
+   * - wpu, wmas, lmas (um)
+     - 1.26, 0.42, 0.90
+     - 1.26, 0.42, 0.90
+   * - CR, PR
+     - 2.00, 1.00
+     - 1.00, 1.00
+   * - cell area (um2)
+     - 8.579
+     - 7.277
+   * - V_WL at its worst corner, sf_cold (mV)
+     - 1430.2
+     - 1430.2
+   * - least read SNM with assist, sf_hot (mV)
+     - 365.9
+     - 259
+   * - least cr2_read, fs_hot for the answer and ff_hot for the committed sizing (mV)
+     - 33.0
+     - -66.0
+
+The committed sizing's figures are those of candidate 0 of the same search, the least cell with the committed driver, but for its read SNM at sf_hot, which is that of the "Cell-ratio sweep" note.
+
+The answer's mismatch figures, mean minus 3 sigma of 40 samples, are 442.7 mV and 350.3 mV of read SNM at tt_cold and tt_hot, 687.6 mV and 634.6 mV of SRRV, and 1887.1 mV and 1889.4 mV of bit-line differential at ss_cold and sf_cold. The second simulation on its extracted views gives a least hold SNM of 630.7 mV and a least read SNM of 365.8 mV, both at sf_hot.
+
+The search screened 48 candidates, and the driver's generator refused 43 other proposals. In 25 of them MPU could not be split into fingers of equal width that fit the row pitch, and in 18 MAS left no room for the gate bar or a contact. 16 candidates met every bound at the screen's corners. The first full stage ran the eight smallest of them, all least cells or close to them with a short MAS. Six of these met every bound at every corner and were then dropped by the mismatch check. The second full stage ran the other eight, and three more were dropped before the cell with CR = 2 passed. All nine were dropped on the column at the cold corners, seven on the mean minus 3 sigma of the differential, at sf_cold in six of them, and two because a sample's word line had not settled at ss_cold and its post script gave no figure.
+
+The answer differs from the committed sizing because of the criterion. The least cell meets it only with an assist strong enough to lower the word line at ff_hot, and the ratioed driver then lowers it much more at the cold corners. With the committed MPU and MAS width, the least cell with MAS 0.375 um long meets the criterion at ff_hot by 5.8 mV, and with MAS 0.4 um long it misses by 3 mV, but its word line is at 795 mV at sf_cold, where its extracted column gives 696 mV of differential without mismatch and a mean minus 3 sigma of -655 mV with it. This is the cliff of review case R3. No assist length lies between the two, so the search grows the cell instead. The table gives the ladder of the screen, the least cell with the committed MPU and MAS width, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lmas (um)
+     - V_WL at sf_cold (mV)
+     - cr2_read at ff_hot (mV)
+   * - 0.900
+     - 1430
+     - -66.0
+   * - 0.600
+     - 1258
+     - -43.7
+   * - 0.500
+     - 1154
+     - -29.5
+   * - 0.450
+     - 1032
+     - -17.7
+   * - 0.400
+     - 877
+     - -3.0
+   * - 0.375
+     - 795
+     - 5.8
+   * - 0.350
+     - 717
+     - 15.6
+   * - 0.300
+     - 584
+     - 38.8
+
+The committed sizing stays signed off. It meets every row of the specification, and the criterion is the reference's, not a row. The answer cannot be signed off as drawn either. Its wider pull-down makes the 16-row column fail Magic's LU.2 on side B (case D7), as every cell of the CR sweep above CR = 1 does. ``signoff/pending`` keeps the finding as the case assist_window. A word-line level that follows the nfet threshold, which review case R3 names as the alternative to the ratioed pair, is what would let the least cell meet the criterion.
 
 Proof run
 ---------
 
-PROOF_RUN
+The proof of an answer is the sign-off run. With ``--write`` the answer replaces ``design/sizing.toml``, and ``make test`` then judges it. An answer that is not to be signed off is judged as a variant instead. It is drawn into a folder of its own and ``signoff run`` reads it through ``-D``, as the points of the CR sweep are.
+
+We ran the proof for a read SNM of 200 mV at every corner, with a short search of eight candidates, at commit 320b3f7:
+
+.. code-block:: text
+
+   .venv/bin/aucell size --target read_snm=200 --screened 8 --full 1 --workers 6 \
+       --runs build/proof-runs --out build/proof/sizing.toml --write
+   .venv/bin/aucell draw --sizing build/proof/sizing.toml --out build/proof
+   signoff run signoff/sram6t.toml -j 6 --only drc,lvs,pex,spec -D variant=-read200 \
+       -D build=build/proof -D schematics=build/proof/cells
+
+The answer is again the cell with CR = 2 and the committed driver, since the least cell needs the assist window that the default search did not find. The search took 257 s on six cores. signoff's verdict is SIGNOFF PARTIAL, since the run was limited to drc, lvs, pex and spec. lvs and pex pass. drc fails only Magic's LU.2 in the block sram6t_column16, the known case D7, which ``signoff/pending`` lists for this variant. spec is open only on the pattern and droop rows, whose array and benches are not built. Its table gives the rows below, on the answer's extracted views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - search
+   * - hold_snm (mV)
+     - at least 300
+     - 630.68
+     - sf_hot
+     - 630.7
+   * - read_snm (mV)
+     - at least 100, and 200 in the target
+     - 365.84
+     - sf_hot
+     - 365.9
+   * - read_snm_mc (mV)
+     - at least 1
+     - 350.26
+     - tt_hot, 40 samples
+     - 350.3
+   * - write_trip (mV)
+     - at least 200
+     - 468
+     - fs_hot
+     - 468.0
+   * - srrv (mV)
+     - at least 250
+     - 803.22
+     - tt_room
+     - 803.2
+   * - srrv_mc (mV)
+     - at least 1
+     - 634.64
+     - tt_hot, 40 samples
+     - 634.6
+   * - bl_diff (mV)
+     - at least 100
+     - 1885.6
+     - fs_hot
+     - 1885.6
+   * - cell_area (um2)
+     - at most 15
+     - 8.5793
+     - the cell's bounding box
+     - 8.579
+
+The last column gives the search's own figure. The read SNM, write trip and SRRV of the search come from the schematic in the batch form, and the rest from signoff sim on the answer's views, and all agree with signoff within 0.1 mV. The faults check was left out because the fault builds redraw ``design/sizing.toml`` into ``build/``, not into the variant's folder, so in a variant run they judge the committed cell.
 
 Bad input and tests
 -------------------

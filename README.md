@@ -4,7 +4,7 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the column of 16 rows `sram6t_column16` (eight tiles stacked), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all five. For now `aucell size` gives the cell at the least gate width and length, with the driver sized from the word-line sweep.
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the column of 16 rows `sram6t_column16` (eight tiles stacked), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all five. `aucell size` searches for the least cell that meets a margin target, with the read-assist level that goes with it, and checks its answer with mismatch and a second simulation on its own drawn views (doc/optimiser.rst).
 
 Every size lies on the 5 nm grid and within the bounds below, which `aucell.sizing` holds with their reasons. A sizing outside them is refused with one line that names the key, the value and the bound.
 
@@ -21,7 +21,7 @@ The butterfly bench measures the hold and read static noise margins, the write n
 
 aucell runs its own simulations in the batch form of the templates. Each such deck loads the corner's models once and repeats its analysis for every candidate sizing with `alterparam` and `reset`. On it rest the hand models of the trip point, V_READ and the subthreshold leakage, which `aucell hand` fits and sets beside ngspice (doc/hand_models.rst).
 
-The optimiser, the pattern and droop benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
+The pattern and droop benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -34,7 +34,7 @@ The optimiser, the pattern and droop benches and the 16 x 16 array are not built
 | KLayout | DRC with the kit's deck, and pictures |
 | `signoff` | the sign-off run, required: only a run whose last line is SIGNOFF PASS is signed off |
 
-PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are gdstk, jinja2, matplotlib, numpy, scipy and tomli-w, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
+PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are distributed (Dask), gdstk, jinja2, matplotlib, numpy, optuna, scipy, tomli-w and tqdm, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
 
 ## Use
 
@@ -45,13 +45,13 @@ make run
 make test
 ```
 
-`make run` installs the Python environment in `.venv`, draws the cell from `design/sizing.toml` into `build/`, and prints the sizing with its CR and PR.
+`make run` installs the Python environment in `.venv` and runs a short search on the default target, with 8 candidates screened, one run in full and 4 mismatch samples a corner. It draws the answer into `build/size-short/views/` and prints it, and leaves `design/sizing.toml` as it is. `make build` draws the committed sizing into `build/`.
 
 `make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, judges the CR = 2 cell as a variant (below), runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
 
 The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/aucell --help` lists its commands, `.venv/bin/aucell COMMAND --help` gives each option with its default, and `. .venv/bin/activate` puts it on PATH. The long commands print one progress line on standard error as each corner or job finishes, and their tables on standard output. Commands that simulate check first that ngspice is on PATH and that PDK_ROOT holds the kit.
 
-`aucell size` prints the starting sizing and leaves `design/sizing.toml` as it is. With `--write` it replaces the file through a temporary file and a rename, so that an interrupted run leaves the old file whole.
+`aucell size` runs the search of doc/optimiser.rst and prints its answer: W and L of every device, CR and PR, V_WL at every corner, each margin at its worst corner with its bound, the mismatch figures, the second simulation and the counts of runs. It leaves `design/sizing.toml` as it is. With `--write` it replaces the file through a temporary file and a rename, so that an interrupted run leaves the old file whole. `--target read_snm=150,hold_snm=350` replaces the bounds that it names, in the search only. A target that no candidate reaches exits with status 1 and prints the best figure of each row. `make size` runs the default search on every core, which took 24 minutes on this machine's 8 cores. `--scheduler ADDRESS` sends the search's runs to a Dask cluster that is already running, and the same seed gives the same answer. Note that the default target's answer is the cell of CR = 2 and that the committed least cell stays signed off, for the reasons that doc/optimiser.rst gives.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table, with a mark where the butterfly has a middle stable point. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
 
@@ -69,7 +69,7 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 A sizing other than `design/sizing.toml` is judged by signoff as a variant of the configuration. It is drawn into a folder of its own with `aucell draw --sizing FILE --out build/NAME`, and `signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-NAME -D build=build/NAME -D schematics=build/NAME/cells` judges it and reports into `build/signoff/sram6t-NAME`. `make cr-views` does this for the seven sizings of the CR sweep in `tests/cases/sizing/`, and `make cr2-views` for CR = 2 alone.
 
-`make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it.
+`make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it. `make search-bench` does the same for the four decks of the search's screen at sf_cold, and also prints the time of the model loads and the floor of each deck.
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or to the butterfly or srrv template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
