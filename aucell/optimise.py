@@ -3,7 +3,6 @@
 import dataclasses
 import json
 import math
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
