@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from aucell import butterfly, column, corners, cr_benches, mismatch, netlist, sizing, snm, spice, write
+from aucell import butterfly, column, corners, cr, cr_benches, mismatch, netlist, sizing, snm, spice
 from aucell import srrv as srrv_bench
 from aucell.corners import Corner
 from aucell.sizing import GRID_NM, Sizing, SizingError
@@ -238,29 +238,15 @@ def _screen(corner: Corner, sizings: list[Sizing], folder: Path) -> list[dict[st
     for result, figures in zip(results, butterfly.run(corner, sizings, folder / "butterfly")):
         result.update({name: figures[name] for name in ("hold_snm_mv", "read_snm_mv", "v_wl_mv")})
 
-    # write bench, each candidate's sweeps in a folder of its own
-    write_folder = folder / "write"
-    for index in range(len(sizings)):
-        (write_folder / f"candidate{index}").mkdir(parents=True, exist_ok=True)
-        for stale in (write_folder / f"candidate{index}").glob("*.dat"):
-            stale.unlink()
-    records = spice.batch("write", corner, sizings, write_folder, ("state_mv",))
-    for index, (result, (record,)) in enumerate(zip(results, records)):
-        if record["state_mv"] < 500 * corner.vdd:
-            raise snm.CurveError(f"{corner.name}, candidate {index}: the write bench's cell holds no state")
-        result["write_trip_mv"] = write.figures(write_folder / f"candidate{index}")["write_trip_mv"]
-
-    # read of the CR = 2 cells at full word line
-    word_line = folder / "cr2_read"
-    for stale in word_line.glob("candidate*_read_*.dat"):
-        stale.unlink()
-    settings = spice.BENCHES["butterfly"]
-    overshoot = float(settings["overshoot"])
-    spice.batch("wordline", corner, [reference(sizing) for sizing in sizings], word_line, (), points=0,
-                levels=(corner.vdd,), low=-overshoot, high=round(corner.vdd + overshoot, 6), step=settings["step"])
-    for index, result in enumerate(results):
-        result["cr2_read_snm_mv"] = 1000 * snm.pair_margin(snm.snm, word_line / f"candidate{index}_read_0", corner.vdd)
-        result["cr2_read_margin_mv"] = result["read_snm_mv"] - result["cr2_read_snm_mv"]
+    # write bench and the read of the CR = 2 cells at full word line, as the CR sweep runs them
+    ratios = [sizing.cr for sizing in sizings]
+    for result, figures in zip(results, cr.write_figures(corner, ratios, sizings, folder / "write")):
+        result["write_trip_mv"] = figures["write_trip_mv"]
+    references = [reference(sizing) for sizing in sizings]
+    read = cr.full_word_line(corner, [sizing.cr for sizing in references], references, folder / "cr2_read")
+    for result, (margin, _) in zip(results, read):
+        result["cr2_read_snm_mv"] = margin
+        result["cr2_read_margin_mv"] = result["read_snm_mv"] - margin
 
     # column read
     column_folder = folder / "column"
@@ -284,7 +270,7 @@ def run_job(job: Job) -> list[dict[str, float] | str]:
     one candidate at a time, so that one failing candidate does not take the others with it."""
     folder = Path(job.folder)
     sizings = list(job.sizings)
-    failures = (spice.SpiceError, snm.CurveError, cr_benches.BenchError, srrv_bench.RetentionError)
+    failures = (spice.SpiceError, snm.CurveError, cr_benches.BenchError, srrv_bench.RetentionError, cr.SweepError)
 
     def one_group(group, where):
         results = _screen(job.corner, group, where)
@@ -320,26 +306,22 @@ def groups(candidates: list[Candidate]) -> list[list[Candidate]]:
 
 def execute(jobs: list[Job], workers: int = WORKERS, scheduler: str | None = None, progress=None) -> list:
     """Run jobs on local workers, or on a Dask cluster at scheduler, with the results in job order."""
-    if scheduler is None:
-        with ThreadPoolExecutor(workers) as pool:
-            futures = [pool.submit(run_job, job) for job in jobs]
-            results = []
-            for job, future in zip(jobs, futures):
-                results.append(future.result())
-                if progress:
-                    progress(job)
-            return results
-
-    from distributed import Client
-
-    with Client(scheduler, set_as_default=False) as client:
-        futures = client.map(run_job, jobs, pure=False)
+    def gathered(futures):
         results = []
         for job, future in zip(jobs, futures):
             results.append(future.result())
             if progress:
                 progress(job)
         return results
+
+    if scheduler is None:
+        with ThreadPoolExecutor(workers) as pool:
+            return gathered([pool.submit(run_job, job) for job in jobs])
+
+    from distributed import Client
+
+    with Client(scheduler, set_as_default=False) as client:
+        return gathered(client.map(run_job, jobs, pure=False))
 
 
 def evaluate(candidates: list[Candidate], chosen: list[Corner], folder: Path, srrv_corners=(), workers: int = WORKERS,
