@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run size netlists build unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test bench search-bench picture clean
+.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -22,6 +22,13 @@ netlists:
 build: env
 	$(PYTHON) -m aucell.cli draw --out build
 	$(PYTHON) -m aucell.cli benches --out build/benches
+
+# LU.2 and LU.3 by our own check, since extraction cannot see how far a tap lies ("Latch-up taps").
+LATCHUP_BLOCKS = sram6t_cell sram6t_tile2x2 sram6t_column16 sram6t_wldrv sram6t_colckt
+
+latchup: build
+	status=0; for block in $(LATCHUP_BLOCKS); do \
+	$(PYTHON) -m aucell.cli check latchup build/gds/$$block.gds $$block || status=1; done; exit $$status
 
 unit: env
 	$(PYTHON) -m pytest -q tests
@@ -66,11 +73,15 @@ signoff:
 	signoff run signoff/sram6t.toml
 
 # The pending list is printed even when signoff fails, and its status is kept.
-test: unit build cr2-views mc-column
+test: unit build latchup cr2-views mc-column
 	@echo "signoff runs every check now and prints nothing until its report, several minutes later"
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status
+
+# The kit's SRAM bitcell beside ours, outside CI and for comparison only.
+peer: env
+	$(PYTHON) -m aucell.cli peer --workers $(shell nproc) --out build/peer
 
 bench: env
 	$(PYTHON) -m aucell.benchmark

@@ -134,6 +134,36 @@ def cr_sweep(arguments) -> int:
     return 0
 
 
+def peer_study(arguments) -> int:
+    from aucell import peer
+
+    record = sizing.load(arguments.sizing)
+    chosen = corners.pick(_names(arguments.corners))
+    try:
+        _needs_kit()
+        comparison = peer.compare(chosen, record, arguments.out, workers=arguments.workers, progress=_progress)
+    except peer.PeerError as error:
+        print(f"aucell peer: {error}", file=sys.stderr)
+        return 2
+    path = peer.save(comparison, arguments.out / peer.RESULTS)
+
+    print(f"peer: {comparison.subcircuit} from {comparison.source}, {comparison.devices} devices of "
+          f"{' and '.join(comparison.models)}, its second port idle")
+    print("Both cells run as schematics in the batch form of our benches, with our word-line driver.")
+    print()
+    if peer.SUMMARY_CORNER in comparison.corners():
+        print(peer.summary_table(comparison))
+    else:
+        print(f"The summary is made at {peer.SUMMARY_CORNER}, which this run left out.")
+    for cell_name in peer.CELLS:
+        print()
+        print(f"{cell_name} at every corner")
+        print()
+        print(peer.corner_table(comparison, cell_name))
+    print(f"results in {path}")
+    return 0
+
+
 def soft_errors(arguments) -> int:
     chosen = corners.pick(_names(arguments.corners))
     base = sizing.default()
@@ -439,6 +469,22 @@ def plot_butterfly(arguments) -> int:
     return 0
 
 
+def check_latchup(arguments) -> int:
+    from aucell import latchup
+
+    try:
+        results = latchup.check(arguments.gds, arguments.cell)
+    except latchup.LatchupError as error:
+        print(f"aucell check latchup: {error}", file=sys.stderr)
+        return 2
+    print(latchup.table(arguments.gds, arguments.cell, results))
+    failures = [line for line in (latchup.failure(arguments.cell, result) for result in results) if line]
+    if failures:
+        print()
+        print("\n".join(failures))
+    return 1 if failures else 0
+
+
 def _parser() -> argparse.ArgumentParser:
     parser = Parser(prog="aucell", description="Sizing tool for a 6T SRAM bitcell on sky130.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -509,6 +555,14 @@ def _parser() -> argparse.ArgumentParser:
     workers_option(command)
     command.set_defaults(run=soft_errors)
 
+    command = commands.add_parser("peer", help="the kit's SRAM bitcell beside ours through the same benches, "
+                                               "for comparison only")
+    sizing_option(command)
+    corners_option(command, None, every_corner)
+    out_option(command, "build/peer", "runs, one a cell and corner, and the results file")
+    workers_option(command)
+    command.set_defaults(run=peer_study)
+
     command = commands.add_parser("hand", help="fit the hand models at each corner and set them beside ngspice")
     sizing_option(command)
     corners_option(command, None, every_corner)
@@ -557,6 +611,14 @@ def _parser() -> argparse.ArgumentParser:
                          help="picture to write (default: build/plot/butterfly_CORNER.png)")
     picture.add_argument("--title", help="title over the panels (default: the corner and the folder)")
     picture.set_defaults(run=plot_butterfly)
+
+    command = commands.add_parser("check", help="our own checks of a drawn layout, beside signoff's")
+    checks = command.add_subparsers(dest="check", required=True, parser_class=Parser)
+    check = checks.add_parser("latchup", help="the farthest n- and p-diffusion from a tap of their kind in a straight "
+                                              "line, against LU.2 and LU.3")
+    check.add_argument("gds", type=Path, metavar="GDS", help="layout to read")
+    check.add_argument("cell", metavar="CELL", help="cell of the block, with its hierarchy flattened")
+    check.set_defaults(run=check_latchup)
 
     command = commands.add_parser("size", help="search for the least cell that meets a margin target, check the "
                                                "winner with mismatch and a second simulation, and print it")

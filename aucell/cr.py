@@ -303,20 +303,21 @@ def _figure(corner: Corner, ratio: float, step: str, value) -> float:
     return float(value)
 
 
-def srrv(corner: Corner, sizing: Sizing, folder, full: bool) -> tuple[float, bool]:
+def srrv(corner: Corner, sizing: Sizing, folder, full: bool, **values) -> tuple[float, bool]:
     """SRRV in mV, and whether it is a lower bound.
 
     A cell that keeps both states at the bottom of the srrv bench's own bracket is bisected again
     from LOWEST_SUPPLY_V. One that keeps both states even there has an SRRV of at least VDD less
-    that supply, and that bound is its figure.
+    that supply, and that bound is its figure. values go to the step decks, as cr_benches.srrv takes them.
     """
     try:
-        return cr_benches.srrv(corner, sizing, folder, full), False
+        return cr_benches.srrv(corner, sizing, folder, full, **values), False
     except cr_benches.OutsideBracket as error:
         if not error.above:
             raise
     try:
-        return cr_benches.srrv(corner, sizing, Path(folder) / "lowest", full, bottom=LOWEST_SUPPLY_V), False
+        return cr_benches.srrv(corner, sizing, Path(folder) / "lowest", full, bottom=LOWEST_SUPPLY_V,
+                               **values), False
     except cr_benches.OutsideBracket as error:
         if not error.above:
             raise

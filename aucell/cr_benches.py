@@ -49,12 +49,14 @@ def _check(corner, sizings) -> None:
             raise BenchError(f"{corner.name}, candidate {index}: {sizing!r} is not a checked sizing")
 
 
-def srrv(corner: Corner, sizing: Sizing, folder, full_word_line: bool, bottom: float = srrv_bench.BOTTOM_V) -> float:
+def srrv(corner: Corner, sizing: Sizing, folder, full_word_line: bool, bottom: float = srrv_bench.BOTTOM_V,
+         **values) -> float:
     """SRRV in mV by the srrv bench's bisection of the cell supply, with the word line forced at
     VDD when full_word_line is set, and from the drawn driver with RA high otherwise.
 
     A cell that keeps both states at the bottom of the bracket, or loses one at VDD, raises
-    OutsideBracket with the bound that the bracket gives.
+    OutsideBracket with the bound that the bracket gives. values go to the step decks, as
+    srrv.batch_deck takes them.
     """
     _check(corner, [sizing])
     if not isinstance(full_word_line, bool):
@@ -63,7 +65,8 @@ def srrv(corner: Corner, sizing: Sizing, folder, full_word_line: bool, bottom: f
         raise BenchError(f"{corner.name}: the bottom of the bracket, {bottom!r} V, does not lie between 0 and VDD")
     where = f"{corner.name}, {describe(sizing)}, word line {'at VDD' if full_word_line else 'from the driver'}"
 
-    steps = srrv_bench.Steps(srrv_bench.batch_deck(corner, sizing, full_word_line=full_word_line), folder, corner.vdd)
+    deck = srrv_bench.batch_deck(corner, sizing, full_word_line=full_word_line, **values)
+    steps = srrv_bench.Steps(deck, folder, corner.vdd)
     try:
         return steps.measure(bottom)["srrv_mv"]
     except srrv_bench.RetentionError as error:

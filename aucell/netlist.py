@@ -146,10 +146,11 @@ def column16(sizing: Sizing) -> str:
     return "\n".join(lines) + "\n"
 
 
-def parameterised(sizings: list[Sizing]) -> str:
+def parameterised(sizings: list[Sizing], cell_subckt: str | None = None) -> str:
     """The cell, the driver and the column circuit with every size a deck parameter, for a batch deck over these sizings.
 
-    The driver's finger count is topology, so every sizing must give the first one's.
+    The driver's finger count is topology, so every sizing must give the first one's. cell_subckt
+    replaces the cell, as the kit's peer bitcell does.
     """
     from aucell.layout.driver import pull_up_fingers
 
@@ -157,7 +158,8 @@ def parameterised(sizings: list[Sizing]) -> str:
     if len(fingers) > 1:
         raise SizingError(f"the sizings draw MPU with {' and '.join(map(str, sorted(fingers)))} fingers; "
                           "one batch deck takes one finger count")
-    lines = _cell_subckt(sizings[0], True) + _driver_subckt(sizings[0], True) + _column_subckt(sizings[0], True)
+    cell_lines = cell_subckt.rstrip("\n").splitlines() if cell_subckt else _cell_subckt(sizings[0], True)
+    lines = cell_lines + _driver_subckt(sizings[0], True) + _column_subckt(sizings[0], True)
     return "\n".join(lines) + "\n"
 
 

@@ -92,9 +92,10 @@ def signoff_deck(header: str, cells: str, vdd: float) -> Callable[..., str]:
     return deck
 
 
-def batch_deck(corner: Corner, sizing: Sizing, kit_root=None) -> Callable[..., str]:
+def batch_deck(corner: Corner, sizing: Sizing, kit_root=None, schematics: str | None = None) -> Callable[..., str]:
     def deck(mechanism, charge):
-        return spice.batch_deck(TEMPLATE, corner, [sizing], kit_root=kit_root, mechanism=mechanism, charge=charge)
+        return spice.batch_deck(TEMPLATE, corner, [sizing], kit_root=kit_root, schematics=schematics,
+                                mechanism=mechanism, charge=charge)
     return deck
 
 

@@ -27,6 +27,10 @@ class CurveError(ValueError):
     pass
 
 
+class NoNeck(CurveError):
+    """The write curves leave the old state no neck inside the sweep."""
+
+
 def is_number(text: str) -> bool:
     try:
         float(text)
@@ -230,10 +234,10 @@ def wnm(curve_a, curve_b) -> float:
     # again, to more than that lobe, so the neck is the least gap after the first fall.
     falls = np.flatnonzero(np.diff(side) < -NECK_TOLERANCE)
     if not len(falls):
-        raise CurveError("the write curves have no neck: the gap widens all the way to the end of the range")
+        raise NoNeck("the write curves have no neck: the gap widens all the way to the end of the range")
     neck = int(falls[0]) + int(np.argmin(side[falls[0]:]))
     if neck == len(side) - 1:
-        raise CurveError("the write curves have no neck: the gap still narrows at the end of the range")
+        raise NoNeck("the write curves have no neck: the gap still narrows at the end of the range")
     return float(side[neck])
 
 
@@ -259,7 +263,7 @@ def pair_margin(margin, stem: Path, supply: float) -> float:
     try:
         return margin(curve_a, curve_b)
     except CurveError as error:
-        raise CurveError(f"{stem}_a.dat and {stem.name}_b.dat: {error}") from None
+        raise type(error)(f"{stem}_a.dat and {stem.name}_b.dat: {error}") from None
 
 
 def main(argv=None) -> int:

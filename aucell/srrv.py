@@ -119,14 +119,16 @@ def signoff_ra(vdd: float) -> float | None:
 
 
 def batch_deck(corner: Corner, sizing: Sizing, schematics: str | None = None, kit_root=None,
-               full_word_line: bool = False) -> Callable[..., str]:
+               full_word_line: bool = False, **settings) -> Callable[..., str]:
     """Step decks in the batch form, for a sizing's schematic or for other schematics of the same cells.
 
     full_word_line=True forces the word line at VDD by a source and leaves the driver out.
+    settings replace the bench's own, such as switch_on_ohm.
     """
     def deck(supply, prefix, hold):
         return spice.batch_deck(TEMPLATE, corner, [sizing], kit_root=kit_root, schematics=schematics,
-                                supply=f"{supply:.6f}", prefix=prefix, hold=hold, full_word_line=full_word_line)
+                                supply=f"{supply:.6f}", prefix=prefix, hold=hold, full_word_line=full_word_line,
+                                **settings)
     return deck
 
 

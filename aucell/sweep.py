@@ -9,9 +9,9 @@ from aucell.sizing import Sizing
 LEVELS = (1.8, 1.7, 1.6, 1.58, 1.55, 1.5, 1.4, 1.3, 1.2, 1.0)
 
 
-def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[tuple[float, int]]:
+def wordline(corner: Corner, levels, sizing: Sizing, folder, schematics: str | None = None) -> list[tuple[float, int]]:
     """The read SNM in V at each level, with 1 where the butterfly has a middle point, on the
-    sizing's cell schematic in the batch form."""
+    sizing's cell schematic in the batch form, or on other schematics of the same cells."""
     # same sweep as the butterfly bench
     butterfly = spice.BENCHES["butterfly"]
     overshoot = float(butterfly["overshoot"])
@@ -19,7 +19,7 @@ def wordline(corner: Corner, levels, sizing: Sizing, folder) -> list[tuple[float
 
     # The deck prints no figures, but the parse still fails the run on any ngspice error.
     spice.batch("wordline", corner, [sizing], folder, (), points=0, levels=levels, low=-overshoot,
-                high=round(corner.vdd + overshoot, 6), step=butterfly["step"])
+                high=round(corner.vdd + overshoot, 6), step=butterfly["step"], schematics=schematics)
 
     results = []
     for index, level in enumerate(levels):

@@ -40,8 +40,8 @@ def read_sweep(path, falling: bool) -> tuple[np.ndarray, np.ndarray, np.ndarray,
 def flip_level(levels, q, qb, supply: float) -> float:
     """The first swept level at which the cell holds the written state, Q at 0.
 
-    The sweep must start with Q at 1 by at least VDD/2, and stay flipped once it flips. A cell
-    that never flips has no level, because the end of the sweep is not one.
+    The sweep must start with Q at 1 by at least VDD/2, and must not hold that 1 again once it
+    flips. A cell that never flips has no level, because the end of the sweep is not one.
     """
     levels, difference = np.asarray(levels, dtype=float), np.asarray(q, dtype=float) - np.asarray(qb, dtype=float)
     if difference[0] < supply / 2:
@@ -51,7 +51,10 @@ def flip_level(levels, q, qb, supply: float) -> float:
     if not len(flipped):
         raise CurveError(f"the cell never flips between {levels[0]:.4g} and {levels[-1]:.4g} V")
     first = int(flipped[0])
-    if np.any(difference[first:] >= 0):
+
+    # Next to the flip, the DC sweep may land for a step on the unstable middle point, with Q a
+    # little above QB. Only a return to the stored 1 is a flip back.
+    if np.any(difference[first:] >= supply / 2):
         raise CurveError(f"the cell flips at {levels[first]:.4g} V and flips back later in the sweep")
     return float(levels[first])
 

@@ -53,7 +53,8 @@ print state_mv
 
 * A balanced cell gets no figures, so the run fails.
 if state_mv >= 500 * supply
-  let hold_leak_pa = -1e12 * (i(vcell) + i(vbl) + i(vblb))
+{# Schematics with supplies of their own, such as the peer's idle bit lines, name them in other_supplies. #}
+  let hold_leak_pa = -1e12 * (i(vcell) + i(vbl) + i(vblb){% for source in other_supplies | default([]) %} + i({{ source }}){% endfor %})
 {% if batch %}
   {{ candidates_.keep(("hold_leak_pa",)) | trim }}
 {% else %}

@@ -255,15 +255,23 @@ def test_write_pair_with_three_crossings_gives_zero():
 
 def test_write_pair_without_a_neck_is_refused():
     held_low = SWEEP, np.zeros_like(SWEEP)
-    with pytest.raises(CurveError, match="no neck"):
+    with pytest.raises(snm.NoNeck, match="no neck"):
         snm.wnm(held_low, inverter(0.9, 10))
+
+
+def test_a_write_pair_without_a_neck_keeps_its_kind_through_the_files(tmp_path):
+    write_curve(tmp_path / "write_a.dat", (SWEEP, np.zeros_like(SWEEP)))
+    write_curve(tmp_path / "write_b.dat", inverter(0.9, 10))
+    with pytest.raises(snm.NoNeck, match="write_a.dat and write_b.dat: the write curves have no neck"):
+        snm.pair_margin(snm.wnm, tmp_path / "write", 1.8)
 
 
 def test_write_pair_that_never_crosses_is_refused():
     held_low = SWEEP, np.zeros_like(SWEEP)
     beyond = SWEEP, np.full_like(SWEEP, 2.0)
-    with pytest.raises(CurveError, match="do not cross"):
+    with pytest.raises(CurveError, match="do not cross") as refused:
         snm.wnm(held_low, beyond)
+    assert not isinstance(refused.value, snm.NoNeck)
 
 
 def test_main_prints_the_margins_and_the_middle_points(tmp_path, capsys, signoff_vdd):

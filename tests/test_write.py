@@ -84,6 +84,21 @@ def test_a_cell_that_flips_back_fails():
         write.flip_level(levels, q, qb, SUPPLY)
 
 
+# The peer bitcell's sweep at sf_cold lands on the middle point, Q - QB = 0.30 V, one step after its flip.
+@pytest.mark.parametrize("gap, holds", [(SUPPLY / 2 - 0.001, True), (SUPPLY / 2, False)],
+                         ids=["middle_point", "stored_one"])
+def test_only_a_return_to_the_stored_one_is_a_flip_back(gap, holds):
+    levels = np.round(np.arange(SUPPLY, -0.0005, -0.001), 6)
+    q, qb = flipping(levels, 0.98)
+    after = int(np.flatnonzero(levels < 0.98)[0])
+    q[after], qb[after] = 0.5 * (SUPPLY + gap), 0.5 * (SUPPLY - gap)
+    if holds:
+        assert write.flip_level(levels, q, qb, SUPPLY) == pytest.approx(0.98)
+    else:
+        with pytest.raises(CurveError, match="flips at 0.98 V and flips back"):
+            write.flip_level(levels, q, qb, SUPPLY)
+
+
 # sweep files
 
 def test_the_figures_come_from_both_sweeps(tmp_path):

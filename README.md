@@ -34,7 +34,7 @@ The pattern and droop benches and the 16 x 16 array are not built yet. Each of t
 | KLayout | DRC with the kit's deck, and pictures |
 | `signoff` | the sign-off run, required: only a run whose last line is SIGNOFF PASS is signed off |
 
-PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are distributed (Dask), gdstk, jinja2, matplotlib, numpy, optuna, scipy, tomli-w and tqdm, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
+PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are distributed (Dask), gdstk, jinja2, klayout (KLayout's standalone Python module, for the latch-up check), matplotlib, numpy, optuna, scipy, tomli-w and tqdm, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
 
 ## Use
 
@@ -47,7 +47,7 @@ make test
 
 `make run` installs the Python environment in `.venv` and runs a short search on the default target, with 8 candidates screened, one run in full and 4 mismatch samples a corner. It draws the answer into `build/size-short/views/` and prints it, and leaves `design/sizing.toml` as it is. `make build` draws the committed sizing into `build/`.
 
-`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, judges the CR = 2 cell as a variant (below), runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
+`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs our latch-up check on each drawn block (`make latchup`, below), judges the CR = 2 cell as a variant (below), runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
 
 The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/aucell --help` lists its commands, `.venv/bin/aucell COMMAND --help` gives each option with its default, and `. .venv/bin/activate` puts it on PATH. The long commands print one progress line on standard error as each corner or job finishes, and their tables on standard output. Commands that simulate check first that ngspice is on PATH and that PDK_ROOT holds the kit.
 
@@ -64,6 +64,10 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 `aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. Beside it, it prints the mean, the sigma and the mean plus 3 sigma of the read delay of the same samples and their margin to the 2 ns strobe, which no row judges. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default.
 
 `make mc` runs the long Monte Carlo of the "Monte Carlo" note outside CI: `aucell mc study` with 500 samples of the read SNM, SRRV and bit-line differential through `signoff sim`, the histograms, and `aucell mc hand` with 200 samples of the hand deck's trip point and V_READ. It takes about an hour on this machine's 8 cores.
+
+`aucell check latchup GDS CELL` checks the kit's latch-up rules LU.2 and LU.3 on a drawn block with KLayout. It prints the n-diffusion that lies farthest from a p-tap and the p-diffusion that lies farthest from an n-tap, each with its place and its straight-line distance, and exits with status 1 when either lies 15.0 um or more away or has no tap of its kind. `make latchup` runs it on the five drawn blocks, and the "Latch-up taps" note describes it.
+
+`aucell peer` runs the kit's SRAM bitcell `sky130_fd_bd_sram__openram_dp_cell` beside ours through the batch forms of the butterfly, write, srrv, leakage and qcrit benches at every corner, and prints both side by side. It reads the bitcell from the kit's macro netlist under PDK_ROOT at run time, so no file of it is in the project. It is a comparison only and is never signed off or gated. `make peer` runs it on every core into `build/peer`, and the "Peer bitcell" note gives its tables.
 
 `aucell plot butterfly --corner CORNER` draws the hold, read and write butterflies of one corner from the curves that the butterfly bench left in `build/signoff/sram6t/spec/butterfly/CORNER` after `signoff run`, with the largest square of each lobe and the WNM square marked. The picture goes to `build/plot/butterfly_CORNER.png`.
 
