@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own eight, the ten of the trial and the two of the review of the later issues. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the ten of the trial and the two of the review of the later issues. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,42 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The full stage replaces the schematic's differential by that of signoff's column bench on the candidate's extracted views, and the mismatch check runs the extracted column first.
      - ``time make size`` at commit 7cc4a76, whose nine dropped candidates all had met the schematic's bound ("Optimiser", section Default search).
      - Built. The screen still reads the schematic column, so near the cliff it passes candidates that the full stage then drops.
+   * - D9
+     - The kit's peer bitcell uses BSIM3 latch models, which give a junction a saturation current of at least 1e-14 A when the netlist gives no area. A step of the srrv bench forces a node up to 1.5 V above the lowered cell supply, the pull-up's drain junction carries about 4 A, and the 1 mOhm forcing switch drops 4 mV, so the forced axis stops short of its end and the extractor refuses the curve.
+     - low
+     - The peer study closes the forcing switches of its SRRV steps with 1 uOhm, for both cells ("Peer bitcell", section How it is run). The signed-off bench keeps 1 mOhm, since our cell's BSIM4 models do not show this.
+     - ``test_the_read_at_the_driver_level_agrees_with_a_forced_word_line`` in ``tests/test_peer.py``, which runs every bench of the peer at tt_room, and ``make peer`` at all eleven corners.
+     - Built.
+   * - D10
+     - The peer's bit-line sweep at sf_cold lands for one step on the unstable middle point just after the flip, with Q 0.30 V above QB. The write extractor took any point with Q above QB after the flip as a flip back and refused the sweep.
+     - low
+     - Only a return to the stored 1, Q above QB by VDD/2 or more, is a flip back.
+     - ``test_only_a_return_to_the_stored_one_is_a_flip_back`` in ``tests/test_write.py``, a middle point just below VDD/2 and the stored 1 at VDD/2, and ``make peer``.
+     - Built.
+   * - D11
+     - At ff_hot, sf_cold and sf_hot the peer's weak pull-up lets the write leave the old state no neck inside the sweep. The gap between its write curves widens to the end of the range, and the WNM extractor has no figure to give.
+     - low
+     - None in the extractor, which still refuses such curves. The neck's absence has a kind of its own, and the peer study prints the WNM there as not found and takes the worst WNM over the corners that give one.
+     - ``test_a_write_pair_without_a_neck_keeps_its_kind_through_the_files`` in ``tests/test_snm.py`` and ``test_a_figure_not_found_is_left_out_of_the_worst`` in ``tests/test_peer.py``.
+     - Built. The peer's WNM is not found at three corners.
+   * - L1
+     - A block drawn without its p-tap leaves every nfet body on an untied substrate.
+     - high
+     - ``aucell check latchup`` prints ``LU.2 failed: CELL has n-diffusion and no p-tap`` and exits non-zero. signoff's drc (Magic's LU.2) and lvs also fail on the patched cell, tile and column.
+     - The ``ptap_removed`` ``[[fault]]`` entry, ``test_a_block_without_a_tap_of_its_kind_fails`` in ``tests/test_latchup.py``, and ``make latchup`` in ``make test``.
+     - Built. signoff's faults check catches it.
+   * - L2
+     - A tap that is drawn but lies too far away is invisible to LVS, because extraction ties the bodies to their net wherever the tap lies.
+     - high
+     - Our own straight-line check of LU.2 and LU.3 on every drawn block reports the farthest diffusion of each kind with its place and distance against 15.0 um ("Latch-up taps").
+     - ``make latchup`` in ``make test``, and ``test_a_diffusion_passes_only_less_than_the_limit_from_its_tap`` and ``test_the_farthest_point_may_lie_between_two_taps`` in ``tests/test_latchup.py``.
+     - Built for the cell, the tile, the column, the driver and the column circuit. The array is not drawn yet, pending.
+   * - L3
+     - The straight-line check crosses n-well, so it passes side B of a column of any height (case D7), where Magic's LU.2 must go around the wells.
+     - medium
+     - None. Magic's LU.2 in signoff's drc keeps covering D7, and the two checks are kept side by side ("Latch-up taps", section Magic's LU.2 and LU.3).
+     - Magic's drc of ``sram6t_column16`` in ``signoff run`` for D7.
+     - Open as D7 is.
    * - U1
      - Both butterfly curves of a pair cut at the same line (200 to 380 of 402 lines) gave a margin of 0 mV and exit 0, because the extractor compared the two curves' ends only. A broken run read as a dead cell. The write, srrv and column readers took a sweep or transient that stopped short in the same way.
      - high
