@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench picture clean
+.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -24,7 +24,7 @@ build: env
 	$(PYTHON) -m aucell.cli benches --out build/benches
 
 # LU.2 and LU.3 by our own check, since extraction cannot see how far a tap lies ("Latch-up taps").
-LATCHUP_BLOCKS = sram6t_cell sram6t_tile2x2 sram6t_column16 sram6t_wldrv sram6t_colckt
+LATCHUP_BLOCKS = sram6t_cell sram6t_tile2x2 sram6t_column16 sram6t_wldrv sram6t_colckt sram6t_array16x16
 
 latchup: build
 	status=0; for block in $(LATCHUP_BLOCKS); do \
@@ -89,10 +89,20 @@ bench: env
 search-bench: env
 	$(PYTHON) -m aucell.search_bench
 
+# The array drawn, checked and extracted as its own variant, then one write and one read of row 0
+# on the extracted array at tt_room, timed ("Performance", section Array).
+array-timing: env
+	$(PYTHON) -m aucell.cli draw --out build/array_timing
+	signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-array_timing \
+	  -D build=build/array_timing -D schematics=build/array_timing/cells
+	$(PYTHON) scripts/array_timing.py build/signoff/sram6t-array_timing/netlists/sram6t_array16x16.spice \
+	  build/array_timing/tt_room
+
 picture: build
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_cell.gds -rd cell=sram6t_cell -rd png=doc/sram6t_cell.png
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_wldrv.gds -rd cell=sram6t_wldrv -rd png=doc/sram6t_wldrv.png
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_colckt.gds -rd cell=sram6t_colckt -rd png=doc/sram6t_colckt.png
+	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_array16x16.gds -rd cell=sram6t_array16x16 -rd png=doc/sram6t_array16x16.png -rd width=1200 -rd texts=0
 
 clean:
 	rm -rf build

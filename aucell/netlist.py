@@ -146,6 +146,45 @@ def column16(sizing: Sizing) -> str:
     return "\n".join(lines) + "\n"
 
 
+ARRAY = "sram6t_array16x16"
+ARRAY_ROWS = 16
+ARRAY_COLUMNS = 16
+
+
+def _bus(name: str, count: int) -> list[str]:
+    return [f"{name}[{index}]" for index in range(count)]
+
+
+ARRAY_PORTS = (*_bus("SELB", ARRAY_ROWS), "RA", "PCB", "WE", *_bus("D", ARRAY_COLUMNS), *_bus("DB", ARRAY_COLUMNS),
+               *_bus("BL", ARRAY_COLUMNS), *_bus("BLB", ARRAY_COLUMNS), "VDD", "VDDC", "VSS")
+
+
+def storage_nodes(row: int, column: int) -> tuple[str, str]:
+    """The array's names of a cell's Q and QB, which a bench probes."""
+    return f"q_r{row}_c{column}", f"qb_r{row}_c{column}"
+
+
+def _array_subckt() -> list[str]:
+    lines = [f".subckt {ARRAY} {' '.join(ARRAY_PORTS)}"]
+    for row in range(ARRAY_ROWS):
+        lines.append(f"Xdriver_r{row} SELB[{row}] RA wl_r{row} VDD VSS {DRIVER}")
+    for row in range(ARRAY_ROWS):
+        for column in range(ARRAY_COLUMNS):
+            q, qb = storage_nodes(row, column)
+            lines.append(f"Xr{row}_c{column} BL[{column}] BLB[{column}] wl_r{row} {q} {qb} VDDC VSS {CELL}")
+    for column in range(ARRAY_COLUMNS):
+        lines.append(f"Xcolumn_c{column} PCB WE D[{column}] DB[{column}] BL[{column}] BLB[{column}] VDD VSS {COLUMN}")
+    lines.append(f".ends {ARRAY}")
+    return lines
+
+
+def array16x16(sizing: Sizing) -> str:
+    # The cell's, the driver's and the column circuit's subckts go in too, so that the array stands alone.
+    lines = (_header(ARRAY) + _cell_subckt(sizing) + [""] + _driver_subckt(sizing) + [""] + _column_subckt(sizing)
+             + [""] + _array_subckt())
+    return "\n".join(lines) + "\n"
+
+
 def parameterised(sizings: list[Sizing], cell_subckt: str | None = None) -> str:
     """The cell, the driver and the column circuit with every size a deck parameter, for a batch deck over these sizings.
 
@@ -169,7 +208,7 @@ def write_all(sizing: Sizing, folder) -> list[Path]:
 
     written = []
     for name, text in ((CELL, cell(sizing)), (TILE, tile2x2(sizing)), (COLUMN16, column16(sizing)),
-                       (DRIVER, wldrv(sizing)), (COLUMN, colckt(sizing))):
+                       (DRIVER, wldrv(sizing)), (COLUMN, colckt(sizing)), (ARRAY, array16x16(sizing))):
         path = folder / f"{name}.spice"
         path.write_text(text, encoding="utf-8")
         written.append(path)

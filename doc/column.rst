@@ -84,6 +84,6 @@ The column circuit is as wide as the cell and 3.75 um high at the signed-off siz
 
 Each write stack is one strip with WEA or WEB next to the bit line and WDA or WDB next to VSS. Where wwe and wwd differ, the strip jogs between the two gates. The precharge devices take BL and BLB through met1 straps to the met2 lines, and EQ is joined to both bit lines in li.
 
-The upper edge meets row 0 of a column. Only the five met2 lines, the n-well and the p-implant of EQ reach it, and they lie over the same spans as the cell's own, so the cell meets the circuit in either of its two orientations. The n-well keeps half of nwell.2a from both side edges, so that two column circuits abut, the second mirrored about the line between them, as the columns of the tile are. ``test_two_column_circuits_under_the_tile_are_clean_in_magic`` in ``tests/test_layout.py`` places two column circuits under the 2x2 tile, with either row of the tile at the bottom, and requires Magic to find no error.
+Only the five met2 lines, the n-well and the p-implant of EQ reach the upper edge, and they lie over the same spans as the cell's own. The column circuit's VDD line and n-well belong to the periphery supply, so in the array a supply break separates the upper edge from row 0, where the cell supply begins ("16 x 16 array", section Supplies). The n-well keeps half of nwell.2a from both side edges, so that two column circuits abut, the second mirrored about the line between them, as the columns of the tile are. ``test_two_column_circuits_under_the_tile_across_the_supply_break_are_clean_in_magic`` in ``tests/test_layout.py`` places two column circuits under the 2x2 tile, the break's height apart, with either row of the tile at the bottom, and requires Magic to find no error.
 
 The generator draws the kit's logic rules only, from ``aucell/layout/rules.py``. A sizing that does not fit the pitch is refused with a message that names the sizes, before any file is written.

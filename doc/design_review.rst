@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the ten of the trial and the two of the review of the later issues. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the ten of the trial and the four of the reviews of the later issues. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +305,18 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - The search screens every candidate at four corners and runs only the best four at every corner, with fixed default counts. ``make run`` runs a short search of eight candidates.
      - ``time make size`` at commit 7cc4a76 ran 48 screened and 16 full candidates in 1000 batch decks and 28 ``signoff sim`` runs, in 1453 s on 8 cores ("Performance", section Default search). ``make run`` is timed on two cores in the same section.
      - Built.
+   * - N5
+     - The column circuit brings its VDD line (met2) and its n-well, tied to the periphery supply by its n-tap, up to its upper edge on the same spans as the cell's own. Placed under row 0 it would short VDD to VDDC twice in every column, in met2 and through the merged n-well.
+     - high
+     - A supply break 1.540 um high between the column circuits and row 0 keeps the n-wells nwell.2a apart and holds a VDD rail and a VDDC rail in met1, at which the two kinds of VDD line stop ("16 x 16 array", section Supplies). The schematic keeps VDD and VDDC apart too.
+     - lvs on the array with VDD and VDDC as separate ports, and ``test_the_break_keeps_the_column_circuits_n_well_from_the_cells`` and ``test_the_cell_supply_lines_stop_short_of_the_column_circuits`` in ``tests/test_array.py``.
+     - Built. lvs matches the array with both supplies as ports.
+   * - N6
+     - A fault that swaps two word lines cannot be caught by LVS. Every row has the same devices on the same bit lines and supplies, so a swap gives a netlist that LVS matches by renaming nets.
+     - medium
+     - The array's fault cuts one word line between its driver and its cells instead, which lvs sees. A swap of row addresses is left to a functional bench.
+     - The ``wordline_cut`` ``[[fault]]`` entry, which signoff's faults check runs. The pattern bench, which would see a swap, is pending.
+     - Built for the cut. The pattern bench is pending.
 
 Found sound
 -----------

@@ -54,7 +54,7 @@ The schematic ``cells/sram6t_wldrv.spice`` is generated from the sizing by ``auc
      - met2
      - vertical, the full height, over the p-tap
 
-RA, VDD and VSS are shared by the column of drivers, and WL meets the WL of the first cell when the driver abuts the left edge of a row.
+RA, VDD and VSS are shared by the column of drivers. In the array, WL reaches the WL of the first cell of its row over a met1 bridge across a gap of 0.280 um ("16 x 16 array", section Floor plan).
 
 Layout
 ------

@@ -163,3 +163,176 @@ Most of the batch decks are SRRV steps, 39 a full candidate, and the screen's de
 Each batch deck loads the models once, so the search needed 1000 loads in its own decks and one in each of the 2155 signoff decks. Its wall time went mostly to the signoff runs. Of those, the extracted column runs cost the most, 11 a full candidate and 80 a candidate in the mismatch check, at about 6 s each on one core.
 
 The short form is ``make run``, eight candidates screened, one run in full and four mismatch samples a corner. ``time taskset -c 0,1 make run`` at commit 320b3f7 took 257 s of wall time and 485 s of user and system time on two cores, with 99 batch decks and 4 ``signoff sim`` runs of 172 decks. Its answer is the cell with CR = 2, as in the default search. The default search needed 8972 s of user and system time on 8 cores. Scaled by that count of CPU seconds, it would take about 79 minutes on two cores. This is an estimate and not a run. Its mix of runs differs from the short form's, which has far fewer extracted column runs.
+
+Array
+-----
+
+The pattern bench will run 16 operations on the extracted ``sram6t_array16x16`` ("16 x 16 array") at tt_room, ss_cold and fs_hot in CI. Before it is written, we timed its parts on this machine with one ngspice thread, held to two cores with ``taskset -c 6,7`` while other runs used the other six. ``make array-timing`` draws the array into ``build/array_timing``, runs signoff's drc, lvs and pex on it as the variant sram6t-array_timing, and then runs ``scripts/array_timing.py`` on the extracted array at tt_room.
+
+The script writes one transient deck at a corner with the corner's model cards and the extracted array, whose drivers and column circuits are the drawn ones. PCB and the SELB of row 0 come through the precharge and select inverters of the column bench ("Benches", section Column). WE, RA, D and DB come from sources with edges of 50 ps, and the SELB of rows 1 to 15 is held at the periphery supply. Row 0 is written with alternating data, a 1 in column 0, and then read. Every cell starts with the opposite of its column's bit, set by ``.ic`` without ``uic``, so the write flips all 16 cells of row 0 and the 15 other cells of each column leak against the read. The transient takes the column bench's steps, 1 ps and at most 5 ps, and the run folder has signoff's start-up file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time
+     - event
+   * - 0 to 2 ns
+     - PCB is low and every column is precharged. RA is low.
+   * - 2 ns
+     - PCB rises and WE rises.
+   * - 3 ns to 5 ns
+     - SELB of row 0 is low, and its word line goes to VDD for the write.
+   * - 5.5 ns
+     - WE falls.
+   * - 6 ns to 8 ns
+     - PCB is low again, and RA rises.
+   * - 9 ns
+     - SELB of row 0 falls for the read.
+   * - 15 ns
+     - end of the run
+
+The script prints ngspice's set-up time, which is its elapsed time at an ``rusage`` probe before the transient and covers parsing, the expansion of the subcircuits and the model load. It prints the transient's analysis time, which includes the initial operating point, and four figures. These are the word line's read level at the end of the run, the least margin of row 0 at 9 ns (Q - QB with the sign of the written bit), the least margin of all 256 cells at the end, and the least differential of the 16 columns at the strobe, 2 ns after the word line crosses half its level. The script exits non-zero when ngspice fails, a time or a figure is missing, a margin is below VDD/2, or a column reads less than 100 mV.
+
+The extracted netlist is flat and already names its inner nets as the schematic does (``q_r0_c0``, ``wl_r0``), because signoff names the extracted nets after its LVS match. The script does not count on these names. It takes the word line of row r as the net that the pfets gated by SELB[r] drive, and Q and QB of the cell in row r and column c as the nets across the access devices on that word line from BL[c] and BLB[c]. A row whose pfets drive two nets, a cell without an access device on either bit line, and two cells on one storage net each stop the script. With parasitics = "rc" a device meets a piece of its net, named NET__PIECE, and the script takes the piece as its net. On the extracted array the map agreed with the schematic's names for all 16 word lines and 512 storage nodes. ``tests/test_array_timing.py`` checks the rule on a 2 x 2 array with Magic's layout names.
+
+Measured runs
+~~~~~~~~~~~~~
+
+The runs below were made at commit a02a928, with the uncommitted array work of this issue in the tree. The signoff figures come from four runs of ``taskset -c 6,7 signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-array_timing -D build=build/array_timing -D schematics=build/array_timing/cells``. signoff checks the six cells of the library in one run, and drc checks them as one layout, so only the extraction and the match of the array can be told apart, from the times of the files in its log folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - time (s)
+   * - whole run, wall time
+     - 6.6 to 7.8
+   * - drc, in report.json
+     - 5.3 to 6.3
+   * - lvs and pex, which share one extraction and match, in report.json
+     - 6.1 to 7.3
+   * - Magic's extraction of the array
+     - 2.3 to 3.6
+   * - netgen's match of the array
+     - 0.2
+
+The ngspice runs come from ``taskset -c 6,7 .venv/bin/python scripts/array_timing.py build/signoff/sram6t-array_timing/netlists/sram6t_array16x16.spice FOLDER`` with the options in the table, ``--corner``, ``--klu``, ``--rows 1`` (only row 0 of the storage nodes written out) and ``--max-step 20p``. The first run at tt_room was the one in ``make array-timing``. Under signoff's start-up file this ngspice solves with Sparse 1.3, as its log says, unless the deck asks for KLU. The rc run used a copy of the configuration with ``parasitics = "rc"`` in the array's ``[[cell]]``, run as the variant sram6t-array_rc and not committed. Its netlist holds 12,810 resistors against none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - solver
+     - nodes written out
+     - largest step (ps)
+     - parasitics
+     - set-up (s)
+     - transient (s)
+   * - tt_room, two runs
+     - Sparse
+     - all
+     - 5
+     - c
+     - 4.0, 4.1
+     - 163.6, 178.6
+   * - ss_cold
+     - Sparse
+     - all
+     - 5
+     - c
+     - 4.4
+     - 181.1
+   * - fs_hot
+     - Sparse
+     - all
+     - 5
+     - c
+     - 4.0
+     - 180.0
+   * - tt_room
+     - Sparse
+     - row 0
+     - 5
+     - c
+     - 5.7
+     - 188.2
+   * - tt_room, two runs
+     - KLU
+     - all
+     - 5
+     - c
+     - 5.8, 4.7
+     - 71.5, 71.1
+   * - ss_cold
+     - KLU
+     - all
+     - 5
+     - c
+     - 4.2
+     - 69.8
+   * - fs_hot
+     - KLU
+     - all
+     - 5
+     - c
+     - 4.2
+     - 76.3
+   * - tt_room, two runs
+     - KLU
+     - row 0
+     - 5
+     - c
+     - 4.4, 5.6
+     - 63.1, 63.6
+   * - tt_room
+     - KLU
+     - all
+     - 20
+     - c
+     - 4.5
+     - 21.3
+   * - tt_room
+     - KLU
+     - all
+     - 5
+     - rc
+     - 6.4
+     - 734.1
+
+Two runs with KLU at tt_room and ss_cold side by side on the two cores took 66.6 and 65.2 s, no longer than alone. We put the spread between equal runs, up to 9%, down to the load on the other cores.
+
+Every cell held its data in every run. The figures below, in mV, were the same to the printed 0.001 mV with either solver and either set of nodes written out. With the largest step at 20 ps the differential at tt_room was 1847.9 mV, and with rc it was 1849.8 mV, with a word line of 1576.0 mV at the node that keeps its name.
+
+.. csv-table::
+   :header: corner, word line, row 0 after the write, all cells at the end, differential at the strobe
+
+   tt_room, 1603.6, 1800.0, 1800.0, 1848.2
+   ss_cold, 1514.9, 1800.0, 1800.0, 1839.7
+   fs_hot, 1681.4, 1799.9, 1799.5, 1844.9
+
+Plan of the pattern bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We take the 16 operations as eight writes and eight reads, each as long as in this deck, so that a run of the pattern bench is one set-up and eight times the transient above. The drc, lvs and pex of the array add less than 10 s to signoff's run and are left out. The CI times below are plans from these figures, not runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - with Sparse (min)
+     - with KLU (min)
+   * - tt_room
+     - 23.9
+     - 9.6
+   * - ss_cold
+     - 24.2
+     - 9.4
+   * - fs_hot
+     - 24.1
+     - 10.2
+
+The last run in "CI time", at a02a928, took 1517 s on two cores, of which signoff's spec check took 407 s, at most 814 s of CPU time. signoff runs the benches on both cores, so one core must take two of the three pattern runs while the other takes the third and the rest of the spec check. With Sparse that gives a spec check of about 48 minutes and a CI run of about 67 minutes, above the limit of 60. Note also that signoff stops a run after 30 minutes unless the bench sets ``minutes``, and a run with Sparse would use 24 of them.
+
+With KLU the spec check takes 23 to 24 minutes, whichever run shares its core with the rest of the spec check, and the CI run about 42 minutes. We therefore plan the pattern bench with KLU and ``minutes = 20``, twice its slowest corner. The solver is set by ``.options klu`` in the pattern bench's deck, or by ``options = "klu"`` under ``[spice]`` in ``signoff/sram6t.toml`` for every bench. We have not yet checked that signoff keeps a deck's own ``.options`` line, and the other benches, which also run with Sparse, have not been timed with KLU. The droop bench is not counted here.
+
+The other options gain less or cost figures. The array already has parasitics = "c", the default, and rc made the transient ten times slower. Writing out only row 0 saved 11% of the transient with KLU and nothing measurable with Sparse, and the pattern bench must keep every cell's Q to compare it with the data after the 16 cycles. A largest step of 20 ps made the transient 3.3 times shorter than with 5 ps and moved the differential by 0.2 mV. It would bring the CI run to about 35 minutes. It is not the step of the column bench, however, whose strobe the pattern bench shares, so we leave it as the next step should the droop bench need the time.

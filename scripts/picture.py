@@ -1,4 +1,4 @@
-# Run as: klayout -zz -r scripts/picture.py -rd gds=GDS -rd cell=CELL -rd png=PNG
+# Run as: klayout -zz -r scripts/picture.py -rd gds=GDS -rd cell=CELL -rd png=PNG [-rd width=PIXELS -rd texts=0]
 import klayout.db as db
 import klayout.lay as lay
 
@@ -18,7 +18,9 @@ COLOURS = {
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+# The array's picture is smaller and leaves out the labels of its cells, which would cover it.
+pixels = int(globals().get("width", 1600))
+view.set_config("text-visible", "false" if globals().get("texts") == "0" else "true")
 index = view.load_layout(gds, True)
 view.max_hier()
 layout = view.cellview(index).layout()
@@ -38,4 +40,4 @@ for number in (67, 68, 69):
     properties.frame_color = 0x000000
     view.insert_layer(view.end_layers(), properties)
 view.zoom_fit()
-view.save_image(png, 1600, int(1600 * layout.cell(cell).dbbox().height() / layout.cell(cell).dbbox().width()) + 40)
+view.save_image(png, pixels, int(pixels * layout.cell(cell).dbbox().height() / layout.cell(cell).dbbox().width()) + 40)

@@ -11,7 +11,7 @@ import gdstk
 import pytest
 
 from aucell import netlist
-from aucell.layout import rules, write_all
+from aucell.layout import array, rules, write_all
 from aucell.layout.cell import draw_cell
 from aucell.layout.column import draw_column
 from aucell.layout.driver import draw_driver
@@ -82,7 +82,8 @@ def test_pitch_follows_the_sizing():
 
 
 @pytest.mark.parametrize("name, schematic", [("sram6t_cell", netlist.cell), ("sram6t_tile2x2", netlist.tile2x2),
-                                             ("sram6t_wldrv", netlist.wldrv), ("sram6t_colckt", netlist.colckt)])
+                                             ("sram6t_wldrv", netlist.wldrv), ("sram6t_colckt", netlist.colckt),
+                                             ("sram6t_array16x16", netlist.array16x16)])
 def test_every_port_is_labelled_on_metal(built, name, schematic):
     library = built[name]
     top = next(cell for cell in library.top_level() if cell.name == name)
@@ -267,13 +268,14 @@ def test_column_circuit_variant_is_clean_in_signoff(case, tmp_path):
     assert not found, "\n".join(found)
 
 
+# The array keeps its supply break between the column circuits and row 0 ("16 x 16 array", section Supplies).
 @pytest.mark.parametrize("bottom_row", ["as_drawn", "mirrored"])
-def test_two_column_circuits_under_the_tile_are_clean_in_magic(bottom_row, tmp_path):
+def test_two_column_circuits_under_the_tile_across_the_supply_break_are_clean_in_magic(bottom_row, tmp_path):
     write_all(SIGNED, tmp_path)
     column = gdstk.read_gds(tmp_path / "sram6t_colckt.gds").top_level()[0]
     tile_library = gdstk.read_gds(tmp_path / "sram6t_tile2x2.gds")
     tile = next(cell for cell in tile_library.top_level() if cell.name == "sram6t_tile2x2")
-    width, height = draw_column(SIGNED).width / 1000, draw_column(SIGNED).height / 1000
+    width, row_0 = draw_column(SIGNED).width / 1000, (draw_column(SIGNED).height + array.BREAK) / 1000
     tile_height = 2 * draw_cell(SIGNED).height / 1000
 
     # the second column is mirrored about the line between them, as in the tile
@@ -281,9 +283,9 @@ def test_two_column_circuits_under_the_tile_are_clean_in_magic(bottom_row, tmp_p
     top.add(gdstk.Reference(column, (0, 0)))
     top.add(gdstk.Reference(column, (2 * width, 0), rotation=math.pi, x_reflection=True))
     if bottom_row == "as_drawn":
-        top.add(gdstk.Reference(tile, (0, height)))
+        top.add(gdstk.Reference(tile, (0, row_0)))
     else:
-        top.add(gdstk.Reference(tile, (0, height + tile_height), x_reflection=True))
+        top.add(gdstk.Reference(tile, (0, row_0 + tile_height), x_reflection=True))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     library.write_gds(tmp_path / "column_under_tile.gds")

@@ -12,7 +12,7 @@ from aucell.sizing import load
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZINGS = ROOT / "tests/cases/sizing"
-CELLS = ("sram6t_cell", "sram6t_tile2x2", "sram6t_column16", "sram6t_wldrv", "sram6t_colckt")
+CELLS = ("sram6t_cell", "sram6t_tile2x2", "sram6t_column16", "sram6t_wldrv", "sram6t_colckt", "sram6t_array16x16")
 
 
 def draw(sizing, folder):

@@ -4,6 +4,7 @@ from pathlib import Path
 import gdstk
 
 from . import rules
+from .array import array16x16
 from .cell import draw_cell
 from .column import draw_column
 from .driver import draw_driver
@@ -83,8 +84,11 @@ def write_all(sizing, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cell = _gds_cell(drawing)
     tile = tile2x2(drawing, cell)
+    column_of_16 = column16(drawing, tile)
+    driver_cell, column_cell = _gds_cell(driver), _gds_cell(column)
+    array = array16x16(drawing, driver, column, column_of_16, driver_cell, column_cell)
     written = []
-    for top in (cell, tile, column16(drawing, tile), _gds_cell(driver), _gds_cell(column)):
+    for top in (cell, tile, column_of_16, driver_cell, column_cell, array):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         path = folder / f"{top.name}.gds"

@@ -262,5 +262,5 @@ def draw_column(sizing):
         Label(rules.MET2_LABEL, "VSS", (metal2[0][0] + metal2[0][1]) // 2, middle),
         Label(rules.MET2_LABEL, "VSS", (metal2[-1][0] + metal2[-1][1]) // 2, middle),
     ]
-    places = {"BL": bl_x, "BLB": 2 * centre - bl_x, "VDD": centre, "DB": db_line, "D": d_line}
+    places = {"BL": bl_x, "BLB": 2 * centre - bl_x, "VDD": centre, "DB": db_line, "D": d_line, "rail": (rail_low, rail_high)}
     return CellDrawing("sram6t_colckt", width, height, boxes, labels, places)

@@ -4,7 +4,7 @@ aucell is a sizing tool for a 6T SRAM bitcell on the sky130 process, with the ki
 
 ## What is built
 
-The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the column of 16 rows `sram6t_column16` (eight tiles stacked), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), and the schematics of all five. `aucell size` searches for the least cell that meets a margin target, with the read-assist level that goes with it, and checks its answer with mismatch and a second simulation on its own drawn views (doc/optimiser.rst).
+The sizing lives in `design/sizing.toml`. From it aucell draws the cell `sram6t_cell`, its 2x2 tile `sram6t_tile2x2` (four cells mirrored in both directions), the column of 16 rows `sram6t_column16` (eight tiles stacked), the read-assist word-line driver `sram6t_wldrv` (one row high), the column circuit `sram6t_colckt` (precharge, equaliser and write pull-downs, one column wide), the 16 x 16 array `sram6t_array16x16` with a driver on each row and a column circuit under each column (doc/array.rst), and the schematics of all six. `aucell size` searches for the least cell that meets a margin target, with the read-assist level that goes with it, and checks its answer with mismatch and a second simulation on its own drawn views (doc/optimiser.rst).
 
 Every size lies on the 5 nm grid and within the bounds below, which `aucell.sizing` holds with their reasons. A sizing outside them is refused with one line that names the key, the value and the bound.
 
@@ -21,7 +21,7 @@ The butterfly bench measures the hold and read static noise margins, the write n
 
 aucell runs its own simulations in the batch form of the templates. Each such deck loads the corner's models once and repeats its analysis for every candidate sizing with `alterparam` and `reset`. On it rest the hand models of the trip point, V_READ and the subthreshold leakage, which `aucell hand` fits and sets beside ngspice (doc/hand_models.rst).
 
-The pattern and droop benches and the 16 x 16 array are not built yet. Each of them is listed in `signoff/pending`.
+The pattern and droop benches are not built yet. Each of them is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -65,7 +65,7 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `make mc` runs the long Monte Carlo of the "Monte Carlo" note outside CI: `aucell mc study` with 500 samples of the read SNM, SRRV and bit-line differential through `signoff sim`, the histograms, and `aucell mc hand` with 200 samples of the hand deck's trip point and V_READ. It takes about an hour on this machine's 8 cores.
 
-`aucell check latchup GDS CELL` checks the kit's latch-up rules LU.2 and LU.3 on a drawn block with KLayout. It prints the n-diffusion that lies farthest from a p-tap and the p-diffusion that lies farthest from an n-tap, each with its place and its straight-line distance, and exits with status 1 when either lies 15.0 um or more away or has no tap of its kind. `make latchup` runs it on the five drawn blocks, and the "Latch-up taps" note describes it.
+`aucell check latchup GDS CELL` checks the kit's latch-up rules LU.2 and LU.3 on a drawn block with KLayout. It prints the n-diffusion that lies farthest from a p-tap and the p-diffusion that lies farthest from an n-tap, each with its place and its straight-line distance, and exits with status 1 when either lies 15.0 um or more away or has no tap of its kind. `make latchup` runs it on the six drawn blocks, and the "Latch-up taps" note describes it.
 
 `aucell peer` runs the kit's SRAM bitcell `sky130_fd_bd_sram__openram_dp_cell` beside ours through the batch forms of the butterfly, write, srrv, leakage and qcrit benches at every corner, and prints both side by side. It reads the bitcell from the kit's macro netlist under PDK_ROOT at run time, so no file of it is in the project. It is a comparison only and is never signed off or gated. `make peer` runs it on every core into `build/peer`, and the "Peer bitcell" note gives its tables.
 
@@ -77,7 +77,7 @@ A sizing other than `design/sizing.toml` is judged by signoff as a variant of th
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or to the butterfly or srrv template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
-The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, which names both folders on purpose. Unit tests and signoff's rebuilt check hold them equal to a fresh render. `aucell netlists` and `aucell benches` alone write into `build/cells` and `build/benches`. `make picture` draws `doc/sram6t_cell.png`, `doc/sram6t_wldrv.png` and `doc/sram6t_colckt.png` with KLayout, and `make clean` removes `build/`.
+The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, which names both folders on purpose. Unit tests and signoff's rebuilt check hold them equal to a fresh render. `aucell netlists` and `aucell benches` alone write into `build/cells` and `build/benches`. `make picture` draws `doc/sram6t_cell.png`, `doc/sram6t_wldrv.png`, `doc/sram6t_colckt.png` and `doc/sram6t_array16x16.png` with KLayout, and `make clean` removes `build/`.
 
 ## Folders
 
