@@ -93,9 +93,9 @@ The schematic is generated from the sizing and is hierarchical. It holds one ins
 Sign-off
 --------
 
-signoff judges the array with the other blocks of ``signoff/sram6t.toml``. It is clean in drc under the kit's KLayout deck and Magic's full rules, and lvs matches 1712 devices and 86 ports with the schematic. Density is not run, since the array is not a finished tile. pex gives the extracted netlist that a bench simulates. The area is signoff's figure ``sram6t_array16x16.area_um2``, 2420.1 um2, or 9.45 um2 a bit, against 7.277 um2 for the cell alone, so the cells take 77% of the block. These figures come from ``signoff run signoff/sram6t.toml --only drc,lvs,pex`` at commit COMMIT.
+signoff judges the array with the other blocks of ``signoff/sram6t.toml``. It is clean in drc under the kit's KLayout deck and Magic's full rules, and lvs matches 1712 devices and 86 ports with the schematic. Density is not run, since the array is not a finished tile. pex gives the extracted netlist that a bench simulates. The area is signoff's figure ``sram6t_array16x16.area_um2``, 2420.1 um2, or 9.45 um2 a bit, against 7.277 um2 for the cell alone, so the cells take 77% of the block. These figures come from ``signoff run signoff/sram6t.toml --only drc,lvs,pex`` at commit 22e4170.
 
-``make latchup`` runs our latch-up check on the array too ("Latch-up taps"). The farthest n-diffusion lies 4.119 um from a p-tap, as in the cell, and the farthest p-diffusion 1.425 um from an n-tap, in a driver.
+``make latchup`` runs our latch-up check on the array too ("Latch-up taps"). At commit 22e4170 the farthest n-diffusion lies 4.119 um from a p-tap, as in the cell, and the farthest p-diffusion 1.425 um from an n-tap, in a driver.
 
 The time that signoff and ngspice take on the array, and the plan of the pattern bench that follows from it, are given in "Performance", section Array.
 

@@ -86,7 +86,7 @@ What the check does not do
 
 The check measures a straight line, which may cross an n-well. A diffusion between two n-well stripes is therefore judged by the nearest tap across a stripe, however long the stripe is. This is exactly the case column_lu2_side_b in ``signoff/pending`` (case D7 in "Design review"). In the 16-row column, side B's n-diffusions reach a p-tap only around the ends of the n-well stripes, and Magic's LU.2 fails there once a device grows a little. The straight-line check reports 4.119 um for side B in a column of any height and does not see the case. signoff's Magic drc of ``sram6t_column16`` stays the check that covers it.
 
-Taps count whether or not they are contacted, and an n-tap need not lie in the same n-well as the p-diffusion it serves. Deep n-well, with its own rule LU.2.1, is not judged, and a cell that holds any is refused. The array sram6t_array16x16 is not drawn yet, so its check stays pending.
+Taps count whether or not they are contacted, and an n-tap need not lie in the same n-well as the p-diffusion it serves. Deep n-well, with its own rule LU.2.1, is not judged, and a cell that holds any is refused. The array sram6t_array16x16 is checked as well, and its figures are given in "16 x 16 array", section Sign-off.
 
 Magic's LU.2 and LU.3
 ---------------------

@@ -198,7 +198,7 @@ The extracted netlist is flat and already names its inner nets as the schematic 
 Measured runs
 ~~~~~~~~~~~~~
 
-The runs below were made at commit a02a928, with the uncommitted array work of this issue in the tree. The signoff figures come from four runs of ``taskset -c 6,7 signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-array_timing -D build=build/array_timing -D schematics=build/array_timing/cells``. signoff checks the six cells of the library in one run, and drc checks them as one layout, so only the extraction and the match of the array can be told apart, from the times of the files in its log folder.
+The runs below were made on the array work before it was committed as 22e4170, and ran the code of that commit. The signoff figures come from four runs of ``taskset -c 6,7 signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-array_timing -D build=build/array_timing -D schematics=build/array_timing/cells``. signoff checks the six cells of the library in one run, and drc checks them as one layout, so only the extraction and the match of the array can be told apart, from the times of the files in its log folder.
 
 .. list-table::
    :header-rows: 1

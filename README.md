@@ -73,7 +73,7 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 A sizing other than `design/sizing.toml` is judged by signoff as a variant of the configuration. It is drawn into a folder of its own with `aucell draw --sizing FILE --out build/NAME`, and `signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-NAME -D build=build/NAME -D schematics=build/NAME/cells` judges it and reports into `build/signoff/sram6t-NAME`. `make cr-views` does this for the seven sizings of the CR sweep in `tests/cases/sizing/`, and `make cr2-views` for CR = 2 alone.
 
-`make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it. `make search-bench` does the same for the four decks of the search's screen at sf_cold, and also prints the time of the model loads and the floor of each deck.
+`make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it. `make search-bench` does the same for the four decks of the search's screen at sf_cold, and also prints the time of the model loads and the floor of each deck. `make array-timing` draws the array, runs signoff's drc, lvs and pex on it, and times one write and one read of a word on the extracted array at tt_room with `scripts/array_timing.py`, from which "Performance", section Array, plans the pattern bench.
 
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or to the butterfly or srrv template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
