@@ -3,7 +3,6 @@ batch forms of our benches for comparison only."""
 
 import json
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -86,17 +85,13 @@ class Subcircuit:
 
 def kit_root(root=None) -> Path:
     """The kit's root, from PDK_ROOT unless given, checked to hold the SRAM macros."""
-    if root is None:
-        value = os.environ.get("PDK_ROOT", "")
-        if not value:
-            raise PeerError("PDK_ROOT is not set. It must name the folder that holds sky130A")
-        where = f"PDK_ROOT = {value}"
-    else:
-        value = str(root)
-        where = f"the kit root {value}"
-    if not (Path(value) / MACROS).is_dir():
+    try:
+        root, where = spice.kit_location(root)
+    except spice.SpiceError as error:
+        raise PeerError(str(error)) from None
+    if not (root / MACROS).is_dir():
         raise PeerError(f"{where} holds no {MACROS}, so the peer bitcell cannot be read")
-    return Path(value)
+    return root
 
 
 def _lines(text: str) -> list[tuple[int, str]]:

@@ -156,17 +156,19 @@ def check_ngspice() -> None:
             raise SpiceError(f"{program} is not on PATH")
 
 
+def kit_location(kit_root=None) -> tuple[Path, str]:
+    """The kit's root, from PDK_ROOT unless given, and how a message names it."""
+    if kit_root is not None:
+        return Path(kit_root), f"the kit root {kit_root}"
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise SpiceError("PDK_ROOT is not set. It must name the folder that holds sky130A")
+    return Path(value), f"PDK_ROOT = {value}"
+
+
 def check_kit(kit_root=None) -> Path:
     """The kit's root, from PDK_ROOT unless given, checked to hold the model library."""
-    if kit_root is None:
-        value = os.environ.get("PDK_ROOT", "")
-        if not value:
-            raise SpiceError("PDK_ROOT is not set. It must name the folder that holds sky130A")
-        where = f"PDK_ROOT = {value}"
-    else:
-        value = kit_root
-        where = f"the kit root {value}"
-    root = Path(value)
+    root, where = kit_location(kit_root)
     if not (root / KIT_LIBRARY).is_file():
         raise SpiceError(f"{where} holds no {KIT_LIBRARY}, so it is not the folder that holds sky130A")
     return root
