@@ -95,6 +95,8 @@ Sign-off
 
 signoff judges the array with the other blocks of ``signoff/sram6t.toml``. It is clean in drc under the kit's KLayout deck and Magic's full rules, and lvs matches 1712 devices and 86 ports with the schematic. Density is not run, since the array is not a finished tile. pex gives the extracted netlist that a bench simulates. The area is signoff's figure ``sram6t_array16x16.area_um2``, 2420.1 um2, or 9.45 um2 a bit, against 7.277 um2 for the cell alone, so the cells take 77% of the block. These figures come from ``signoff run signoff/sram6t.toml --only drc,lvs,pex`` at commit 22e4170.
 
+The array is made of the same 16-row columns as ``sram6t_column16``, so a sizing that fails Magic's LU.2 there fails it in the array too. That is case D7 of "Design review", and the CR = 2 cell that ``make test`` judges as a variant does so in both blocks, as ``signoff/pending`` lists.
+
 ``make latchup`` runs our latch-up check on the array too ("Latch-up taps"). At commit 22e4170 the farthest n-diffusion lies 4.119 um from a p-tap, as in the cell, and the farthest p-diffusion 1.425 um from an n-tap, in a driver.
 
 The time that signoff and ngspice take on the array, and the plan of the pattern bench that follows from it, are given in "Performance", section Array.
