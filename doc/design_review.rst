@@ -188,9 +188,9 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
    * - D7
      - The diffusions of side B have no p-tap between the n-well stripes, so in a column of 16 cells they reach a tap only beyond the stripes' ends. Magic's LU.2 fails there from wp = 0.46 um, wn or wa = 0.50 um, ln = 0.17 um, lp = 0.165 um or la = 0.225 um, and at every CR point above 1. The signed-off cell passes.
      - high
-     - None yet. Side B needs a tap of its own before the array is drawn. The block ``sram6t_column16``, eight tiles stacked, lets signoff judge the case on every run.
+     - None yet. The array is drawn with the signed-off cell, which passes. A sizing with a wider device needs a tap of its own on side B first, in ``sram6t_column16`` and in the array alike. The block ``sram6t_column16``, eight tiles stacked, lets signoff judge the case on every run.
      - signoff's drc of ``sram6t_column16`` on every run, ``test_column_of_16_cells_keeps_its_latch_up_taps`` and ``test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps`` in ``tests/test_layout.py``, whose second test is a listed miss, and ``make cr-views``.
-     - Open, listed in ``signoff/pending`` with a row for each CR point above 1.
+     - Open, listed in ``signoff/pending`` with a row for each CR point above 1 in each of the two blocks.
    * - D8
      - The column bench on schematics, which the search's batch form runs, reads far faster than on the extracted cells when the word line is low. For the least cell with MAS 0.3 um long it gives 326 mV of differential at sf_cold against 51 mV extracted, and 2035 mV against 592 mV at ss_cold. The schematic has no junction or wiring capacitance on its bit lines.
      - high
