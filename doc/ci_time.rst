@@ -52,7 +52,7 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
      - the same, after the screen took its write and CR = 2 figures from the CR sweep's steps
      - 1228 s
    * - a02a928
-     - the same with 1095 unit tests and one listed miss, now with the peer bitcell's tests, the latch-up check on every drawn block in ``make latchup``, and ten faults
+     - the same with 1095 unit tests and one listed miss, now with the peer bitcell's tests, the latch-up check on every drawn block in ``make latchup``, and nine faults
      - 1517 s
    * - 218547d
      - the same with 1112 unit tests and one listed miss, now with the 16 x 16 array in drc, lvs and pex, in the CR = 2 variant and in ``make latchup``, and its word-line cut among ten faults
