@@ -21,8 +21,12 @@ def curve_file(folder, index: int, pair: str, side: str) -> Path:
     return stem.parent / f"{stem.name}_{side}.dat"
 
 
-def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list[dict[str, float]]:
-    """Every figure of each candidate, from one ngspice run in its own folder."""
+def records(corner: Corner, candidates: list[Sizing], folder, kit_root=None,
+            schematics: str | None = None) -> list[list[dict[str, float]]]:
+    """What each candidate printed, from one ngspice run in its own folder that also writes the curves.
+
+    schematics replaces the sizing's own, as in spice.batch_deck.
+    """
     folder = Path(folder)
 
     # Curves of an earlier run must not stand in for the ones this run did not write.
@@ -30,8 +34,12 @@ def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list
         stale.unlink()
 
     # A candidate without a state prints state_mv alone, so that is all every record must hold.
-    records = spice.batch(BENCH, corner, candidates, folder, ("state_mv",), kit_root=kit_root)
-    return figures(corner, records, folder)
+    return spice.batch(BENCH, corner, candidates, folder, ("state_mv",), kit_root=kit_root, schematics=schematics)
+
+
+def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list[dict[str, float]]:
+    """Every figure of each candidate, from one ngspice run in its own folder."""
+    return figures(corner, records(corner, candidates, folder, kit_root), folder)
 
 
 def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> list[dict[str, float]]:

@@ -234,8 +234,7 @@ def butterfly_figures(corner: Corner, ratios, sizings, folder) -> list[dict[str,
 def full_word_line(corner: Corner, ratios, sizings, folder) -> list[tuple[float, int]]:
     """The read SNM in mV with the word line forced at VDD, and 1 where the butterfly has a middle point."""
     folder = Path(folder)
-    for stale in folder.glob("candidate*_read_*.dat"):
-        stale.unlink()
+    sweep.clear_read_curves(folder)
     butterfly_settings = spice.BENCHES["butterfly"]
     overshoot = float(butterfly_settings["overshoot"])
     try:
@@ -257,15 +256,7 @@ def full_word_line(corner: Corner, ratios, sizings, folder) -> list[tuple[float,
 
 def write_figures(corner: Corner, ratios, sizings, folder) -> list[dict[str, float]]:
     """Write trip and WLVM from the write bench's batch form, each candidate's sweeps in a folder of its own."""
-    folder = Path(folder)
-    candidates = [folder / f"candidate{index}" for index in range(len(sizings))]
-
-    # Sweeps of an earlier run must not stand in for the ones this run did not write, and ngspice
-    # writes nothing, without an error, into a folder that does not exist.
-    for candidate in candidates:
-        candidate.mkdir(parents=True, exist_ok=True)
-        for stale in candidate.glob("*.dat"):
-            stale.unlink()
+    candidates = write.candidate_folders(folder, len(sizings))
     try:
         records = spice.batch("write", corner, sizings, folder, ("state_mv",))
     except spice.SpiceError as error:
@@ -360,9 +351,6 @@ def equal_level(corner: Corner, sizing: Sizing, target_mv: float, folder) -> flo
 
 def level_curve(corner: Corner, sizing: Sizing, levels, folder) -> list[tuple[float, int]]:
     """The read SNM in mV of CR = 1 at each forced level, with 1 where the butterfly has a middle point."""
-    folder = Path(folder)
-    for stale in folder.glob("candidate*_read_*.dat"):
-        stale.unlink()
     try:
         return [(1000 * margin, middle) for margin, middle in sweep.wordline(corner, levels, sizing, folder)]
     except (spice.SpiceError, snm.CurveError) as error:

@@ -147,9 +147,6 @@ def read_delays(corner: Corner, sizings: list[Sizing], folder) -> list[float]:
 def read_snm(corner: Corner, sizing: Sizing, levels, folder) -> list[float]:
     """The read SNM in V at each forced word-line level, from one deck of the word-line sweep."""
     _check(corner, [sizing])
-    folder = Path(folder)
-    for stale in folder.glob("candidate0_read_*.dat"):
-        stale.unlink()
     try:
         return [margin for margin, _ in sweep.wordline(corner, levels, sizing, folder)]
     except (spice.SpiceError, snm.CurveError) as error:

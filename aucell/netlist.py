@@ -151,8 +151,12 @@ ARRAY_ROWS = 16
 ARRAY_COLUMNS = 16
 
 
+def bus(name: str, index: int) -> str:
+    return f"{name}[{index}]"
+
+
 def _bus(name: str, count: int) -> list[str]:
-    return [f"{name}[{index}]" for index in range(count)]
+    return [bus(name, index) for index in range(count)]
 
 
 ARRAY_PORTS = (*_bus("SELB", ARRAY_ROWS), "RA", "PCB", "WE", *_bus("D", ARRAY_COLUMNS), *_bus("DB", ARRAY_COLUMNS),
@@ -167,13 +171,14 @@ def storage_nodes(row: int, column: int) -> tuple[str, str]:
 def _array_subckt() -> list[str]:
     lines = [f".subckt {ARRAY} {' '.join(ARRAY_PORTS)}"]
     for row in range(ARRAY_ROWS):
-        lines.append(f"Xdriver_r{row} SELB[{row}] RA wl_r{row} VDD VSS {DRIVER}")
+        lines.append(f"Xdriver_r{row} {bus('SELB', row)} RA wl_r{row} VDD VSS {DRIVER}")
     for row in range(ARRAY_ROWS):
         for column in range(ARRAY_COLUMNS):
             q, qb = storage_nodes(row, column)
-            lines.append(f"Xr{row}_c{column} BL[{column}] BLB[{column}] wl_r{row} {q} {qb} VDDC VSS {CELL}")
+            lines.append(f"Xr{row}_c{column} {bus('BL', column)} {bus('BLB', column)} wl_r{row} {q} {qb} VDDC VSS {CELL}")
     for column in range(ARRAY_COLUMNS):
-        lines.append(f"Xcolumn_c{column} PCB WE D[{column}] DB[{column}] BL[{column}] BLB[{column}] VDD VSS {COLUMN}")
+        data = " ".join(bus(name, column) for name in ("D", "DB", "BL", "BLB"))
+        lines.append(f"Xcolumn_c{column} PCB WE {data} VDD VSS {COLUMN}")
     lines.append(f".ends {ARRAY}")
     return lines
 

@@ -250,10 +250,8 @@ def measure(corner: Corner, sizing: Sizing, folder, cell_schematics: str | None 
     figures, bounds, unfound = {}, [], {}
 
     run = folder / "butterfly"
-    for stale in run.glob("candidate*_*.dat"):
-        stale.unlink()
     try:
-        (printed,), = spice.batch(butterfly.BENCH, corner, [sizing], run, ("state_mv",), schematics=cell_schematics)
+        ((printed,),) = butterfly.records(corner, [sizing], run, schematics=cell_schematics)
     except spice.SpiceError as error:
         raise _step(corner, cell_name, "butterfly bench", error) from error
     _state(corner, cell_name, "butterfly bench", printed["state_mv"])
@@ -271,31 +269,25 @@ def measure(corner: Corner, sizing: Sizing, folder, cell_schematics: str | None 
         except snm.CurveError as error:
             raise _step(corner, cell_name, f"butterfly bench, {pair} curves", error) from error
 
-    run = folder / "wordline"
-    for stale in run.glob("candidate*_read_*.dat"):
-        stale.unlink()
     try:
-        margin, middle = sweep.wordline(corner, (corner.vdd,), sizing, run, schematics=cell_schematics)[0]
+        margin, middle = sweep.wordline(corner, (corner.vdd,), sizing, folder / "wordline", schematics=cell_schematics)[0]
     except (spice.SpiceError, snm.CurveError) as error:
         raise _step(corner, cell_name, "read at full word line", error) from error
     figures["read_snm_full_mv"] = 1000 * margin
     figures["middle_full"] = middle
 
-    # ngspice writes nothing, without an error, into a folder that does not exist.
     run = folder / "write"
-    (run / "candidate0").mkdir(parents=True, exist_ok=True)
-    for stale in (run / "candidate0").glob("*.dat"):
-        stale.unlink()
+    (sweeps,) = write.candidate_folders(run, 1)
     try:
-        (record,), = spice.batch("write", corner, [sizing], run, ("state_mv",), schematics=cell_schematics)
+        ((record,),) = spice.batch("write", corner, [sizing], run, ("state_mv",), schematics=cell_schematics)
         _state(corner, cell_name, "write bench", record["state_mv"])
-        figures["write_trip_mv"] = write.figures(run / "candidate0")["write_trip_mv"]
+        figures["write_trip_mv"] = write.figures(sweeps)["write_trip_mv"]
     except (spice.SpiceError, snm.CurveError) as error:
         raise _step(corner, cell_name, "write bench", error) from error
 
     other = [IDLE_SOURCE] if cell_schematics else []
     try:
-        (record,), = spice.batch("leakage", corner, [sizing], folder / "leakage", ("state_mv",),
+        ((record,),) = spice.batch("leakage", corner, [sizing], folder / "leakage", ("state_mv",),
                                  schematics=cell_schematics, other_supplies=other)
     except spice.SpiceError as error:
         raise _step(corner, cell_name, "leakage bench", error) from error

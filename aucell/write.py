@@ -59,6 +59,20 @@ def flip_level(levels, q, qb, supply: float) -> float:
     return float(levels[first])
 
 
+def candidate_folders(folder, count: int) -> list[Path]:
+    """Empty sweep folders for the candidates of a batch deck.
+
+    Sweeps of an earlier run must not stand in for the ones this run did not write, and ngspice
+    writes nothing, without an error, into a folder that does not exist.
+    """
+    folders = [Path(folder) / f"candidate{index}" for index in range(count)]
+    for candidate in folders:
+        candidate.mkdir(parents=True, exist_ok=True)
+        for stale in candidate.glob("*.dat"):
+            stale.unlink()
+    return folders
+
+
 def figures(folder) -> dict[str, float]:
     """write_trip_mv and wlvm_mv from the two sweeps in a run folder."""
     folder = Path(folder)

@@ -3,12 +3,13 @@ import math
 
 import gdstk
 
+from aucell.netlist import ARRAY, bus
+from aucell.netlist import ARRAY_COLUMNS as COLUMNS
+from aucell.netlist import ARRAY_ROWS as ROWS
+
 from . import rules
 from .rules import RULES as R
 
-ARRAY = "sram6t_array16x16"
-ROWS = 16
-COLUMNS = 16
 COLUMN16_COLUMNS = 2
 
 # Only the word lines cross the gap between the drivers and the cells, each on a met1 bridge of
@@ -20,10 +21,6 @@ DRIVER_GAP = 2 * R["m1.2"]
 RAIL = R["via.1a"] + 2 * R["via.5a"]
 RAIL_CLEARANCE = 300
 BREAK = max(R["nwell.2a"], 3 * RAIL_CLEARANCE + 2 * RAIL) // rules.GRID * rules.GRID
-
-
-def bus(name: str, index: int) -> str:
-    return f"{name}[{index}]"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -120,8 +117,6 @@ def array16x16(cell, driver, column, column16_cell, driver_cell, column_cell) ->
     via_half = R["via.1a"] // 2
     stub = via_half + R["m2.5"]
     vdd_y, vddc_y = vdd_rail + RAIL // 2, vddc_rail + RAIL // 2
-    driver_vdd = _line(driver, driver.places["VDD"])
-    driver_vss = _line(driver, driver.places["VSS"])
     pad = via_half + R["via.4a"]
     shapes.append(_rectangle(rules.MET1, driver.places["VDD"] - pad, vdd_rail, where.width, vdd_rail + RAIL))
     shapes.append(_rectangle(rules.MET1, where.cells_x, vddc_rail, where.width, vddc_rail + RAIL))
@@ -144,6 +139,8 @@ def array16x16(cell, driver, column, column16_cell, driver_cell, column_cell) ->
     # the drivers' VDD line down to its rail, and their VSS line down to the column circuits' VSS rail
     rail_low, rail_high = column.places["rail"]
     rail_y = (rail_low + rail_high) // 2
+    driver_vdd = _line(driver, driver.places["VDD"])
+    driver_vss = _line(driver, driver.places["VSS"])
     shapes.append(_rectangle(rules.MET2, driver_vdd[0], vdd_y - stub, driver_vdd[1], where.cells_y))
     _via(shapes, driver.places["VDD"], vdd_y)
     shapes.append(_rectangle(rules.MET2, driver_vss[0], rail_y - stub, driver_vss[1], where.cells_y))
@@ -156,8 +153,8 @@ def array16x16(cell, driver, column, column16_cell, driver_cell, column_cell) ->
 
     # ports
     labels = {label.text: label for label in driver.labels}
+    selb = labels["SELB"]
     for row in range(ROWS):
-        selb = labels["SELB"]
         array.add(_label(selb.layer, bus("SELB", row), selb.x, where.row_y(row, selb.y)))
     for name in ("RA", "VDD", "VSS"):
         label = labels[name]
