@@ -33,18 +33,20 @@ latchup: build
 unit: env
 	$(PYTHON) -m pytest -q tests
 
-# The CR sweep's points at PR = 1, each drawn into build/cr/POINT and judged by signoff as the
-# variant sram6t-POINT, whose report goes to build/signoff/sram6t-POINT.
+# The CR sweep's points at PR = 1 and the other sizings of tests/cases/sizing, each drawn into
+# build/cr/NAME and judged by signoff as the variant sram6t-NAME, whose report goes to
+# build/signoff/sram6t-NAME.
 CR_POINTS = cr1_00 cr1_25 cr1_50 cr1_75 cr2_00 cr2_25 cr2_50
+VIEW_SIZINGS = $(CR_POINTS) halved_pulldown_length largest_cell widest_cell
 
 define cr_view
 $(PYTHON) -m aucell.cli draw --sizing tests/cases/sizing/$(1).toml --out build/cr/$(1) && \
 signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-$(1) -D build=build/cr/$(1) -D schematics=build/cr/$(1)/cells
 endef
 
-# Every point is judged, and the target fails after the last if any point failed.
+# Every sizing is judged, and the target fails after the last if any failed.
 cr-views: env
-	status=0; for point in $(CR_POINTS); do $(call cr_view,$$point) || status=1; done; exit $$status
+	status=0; for point in $(VIEW_SIZINGS); do $(call cr_view,$$point) || status=1; done; exit $$status
 
 cr2-views: env
 	$(call cr_view,cr2_00)

@@ -57,11 +57,11 @@ The schematic ``cells/sram6t_cell.spice`` is generated from the sizing by ``auce
 Layout
 ------
 
-From left to right the cell holds the p-tap under the left VSS line, the strip of PGA and PDA, the contact of WL, the strip of PUA, the n-tap under the VDD line, the strip of PUB, the contact of WL for PGB, the strip of PGB and PDB, and the right VSS line. The gate of each inverter runs on past the opposite pull-up and is contacted there, so that the li of Q runs straight up to the gate of PDB and PUB, and that of QB straight down. One li strip joins the sources of both pull-ups and the n-tap. The source of PDA is joined to the p-tap in li. The source of PDB reaches the right VSS line through met1.
+From left to right the cell holds the p-tap of side A under the left VSS line, the strip of PGA and PDA, the contact of WL, the strip of PUA, the n-tap under the VDD line, the strip of PUB, the contact of WL for PGB, the strip of PGB and PDB, and the p-tap of side B under the right VSS line. The gate of each inverter runs on past the opposite pull-up and is contacted there, so that the li of Q runs straight up to the gate of PDB and PUB, and that of QB straight down. One li strip joins the sources of both pull-ups and the n-tap. The source of each pull-down is joined in li to the p-tap beside it, and that tap reaches its VSS line through met1. Both sides are drawn alike, and the whole transistor core with its taps is point-symmetric.
 
 The bounding box equals the tiling pitch. Everything that must be shared with a mirrored neighbour runs to the edge, where the two copies merge. That holds for the VSS lines, the p-tap and its met1, the word line, the n-well, the implants and the npc. Every contact lies at least half its spacing rule inside the edge, so that a mirrored pair keeps licon.2, ct.2 and via.2.
 
-The two VSS lines are separate pieces in the lone cell, since the source of PDB has no tap of its own. The array joins them at its edges, and the sign-off configuration says so with ``joined``. In the 2x2 tile the VDD lines of the two columns are separate pieces too, and are joined the same way.
+The two VSS lines are separate met2 pieces in the lone cell, each on its own p-tap. The array joins them at its edges, and the sign-off configuration says so with ``joined``. In the 2x2 tile the VDD lines of the two columns are separate pieces too, and are joined the same way.
 
 The generator draws the kit's logic rules only, with no SRAM core rule. Every value it uses is in ``aucell/layout/rules.py`` under the kit's rule name. The spacing of a poly contact to a p-diffusion is licon.9 plus the psdm enclosure, 0.235 um, as Magic checks it. The word-line contact of PGA and the gate contact above PUA lie closer than npc.2, so one npc covers both.
 

@@ -12,10 +12,10 @@ from aucell.sizing import CELL_KEYS, SizingError, bounds, default, load
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The signed-off cell as the generator drew it before the p-tap and the implant of PDB entered
-# its pitch: width and height in nm, the number of boxes, and the digest of its boxes and labels.
-# It must be taken anew when the cell's sizes are signed off again.
-SIGNED_CELL = (4695, 1550, 82, "7a0529414daf93896bfbcc9426c8143b02110a481f6b1a93f23170e82325fb95")
+# The signed-off cell as the generator draws it with a p-tap on each side: width and height in nm,
+# the number of boxes, and the digest of its boxes and labels. It must be taken anew when the
+# cell's sizes are signed off again.
+SIGNED_CELL = (4920, 1550, 85, "20419c22295e9c38e42d1ee2b6ca04e74dc402dd5e506f06951c1dbd455a32b4")
 
 LARGEST = {key: bounds(key)[1] for key in CELL_KEYS}
 

@@ -223,11 +223,22 @@ def draw_cell(sizing):
          bl_x + via // 2 + R["via.5a"], bl_high - via_inset + R["via.4a"])
     _box(half, rules.VIA, bl_x - via // 2, bl_low + via_inset, bl_x + via // 2, bl_high - via_inset)
 
+    # p-tap at the left edge, joined to the source of PDA
+    # The mirror puts its twin at the right edge for PDB, so that side B in a column has a tap of its own.
+    _box(half, rules.TAP, 0, ptap_low, ptap_right, ptap_high)
+    _square(half, rules.LICON, ptap_contact_x, vss_low, contact)
+    _square(half, rules.MCON, ptap_contact_x, vss_low, contact)
+    _box(half, rules.LI, 0, vss_low, a_source_x + contact + R["li.5"], vss_high)
+    left_via_x = ptap_contact_x + via_inset
+    _box(half, rules.MET1, 0, vss_low + via_inset - R["via.4a"], left_via_x + via + R["via.5a"], vss_high - via_inset + R["via.4a"])
+    _box(half, rules.VIA, left_via_x, vss_low + via_inset, left_via_x + via, vss_high - via_inset)
+
     # word-line tab up to the PGA contact
     wl_half = 100
     _box(half, rules.MET1, pg_contact_x - R["m1.4"], wl_half - 10, pg_contact_x + contact + R["m1.4"], pg_contact_high + R["m1.5"])
 
     boxes += half + [box.reflected(centre) for box in half]
+    width = 2 * centre
 
     # n-tap in the middle of the well, with the VDD li that joins both pull-up sources
     ntap_low = -pu_low + R["poly.5"]
@@ -256,33 +267,11 @@ def draw_cell(sizing):
     )
     half_height = -(-half_height // rules.GRID) * rules.GRID
 
-    # p-tap at the left edge, joined to the source of PDA
-    _box(boxes, rules.TAP, 0, ptap_low, ptap_right, ptap_high)
-    _square(boxes, rules.LICON, ptap_contact_x, vss_low, contact)
-    _square(boxes, rules.MCON, ptap_contact_x, vss_low, contact)
-    _box(boxes, rules.LI, 0, vss_low, a_source_x + contact + R["li.5"], vss_high)
-    left_via_x = ptap_contact_x + via_inset
-    _box(boxes, rules.MET1, 0, vss_low + via_inset - R["via.4a"], left_via_x + via + R["via.5a"], vss_high - via_inset + R["via.4a"])
-    _box(boxes, rules.VIA, left_via_x, vss_low + via_inset, left_via_x + via, vss_high - via_inset)
-
-    # source of PDB to the VSS line at the right edge
-    blb_x = 2 * centre - bl_x
-    metal2_half = via // 2 + R["m2.4"]
-    right_via_x0 = R["via.2"] // 2
-    # The implant of PDB and PGB keeps half of nsd.1 from the right edge, which also clears the end of PGB's poly.
-    width = max(blb_x + metal2_half + R["m2.2"] + via + right_via_x0 + R["m2.4"],
-                n_far + R["nsd.5a"] + R["nsd.1"] // 2)
-    width = -(-width // rules.GRID) * rules.GRID
-    b_source_x = 2 * centre - a_source_x - contact
-    _square(boxes, rules.MCON, b_source_x, -vss_high, contact)
-    _box(boxes, rules.LI, b_source_x, -vss_high - li_end, b_source_x + contact, -vss_low + li_end)
-    _box(boxes, rules.MET1, b_source_x - R["m1.5"], -vss_high + via_inset - R["via.4a"], width, -vss_low - via_inset + R["via.4a"])
-    _box(boxes, rules.VIA, width - right_via_x0 - via, -vss_high + via_inset, width - right_via_x0, -vss_low - via_inset)
-
     # wells and implants, run to the edges so that mirrored neighbours merge
     implant = R["nsd.5a"]
     _box(boxes, rules.NWELL, p_left - R["difftap.8"], -half_height, pb_left + wp + R["difftap.8"], half_height)
-    _box(boxes, rules.PSDM, 0, -half_height, ptap_right + implant, ptap_high + implant)
+    ptap_implant = Box(rules.PSDM, 0, -half_height, ptap_right + implant, ptap_high + implant)
+    boxes += [ptap_implant, ptap_implant.reflected(centre)]
     for left in (n_left, n_far - wide):
         _box(boxes, rules.NSDM, left - implant, -half_height, left + wide + implant, half_height)
     _box(boxes, rules.PSDM, p_left - implant, -half_height, p_right + implant, p_top + implant)
@@ -290,10 +279,13 @@ def draw_cell(sizing):
     _box(boxes, rules.NSDM, centre - ntap_half - implant, ntap_low - implant, centre + ntap_half + implant, half_height)
 
     # word line and vertical lines
+    blb_x = 2 * centre - bl_x
+    metal2_half = via // 2 + R["m2.4"]
+    vss_line = left_via_x + via + R["m2.4"]
     _box(boxes, rules.MET1, 0, -wl_half, width, wl_half)
-    for x0, x1 in [(0, left_via_x + via + R["m2.4"]), (bl_x - metal2_half, bl_x + metal2_half),
+    for x0, x1 in [(0, vss_line), (bl_x - metal2_half, bl_x + metal2_half),
                    (centre - metal2_half, centre + metal2_half), (blb_x - metal2_half, blb_x + metal2_half),
-                   (width - right_via_x0 - via - R["m2.4"], width)]:
+                   (width - vss_line, width)]:
         _box(boxes, rules.MET2, x0, -half_height, x1, half_height)
     _box(boxes, rules.BOUNDARY, 0, -half_height, width, half_height)
 
@@ -309,7 +301,7 @@ def draw_cell(sizing):
         Label(rules.MET2_LABEL, "BLB", blb_x, 0),
         Label(rules.MET2_LABEL, "VDD", centre, 0),
         Label(rules.MET2_LABEL, "VSS", (left_via_x + via) // 2, 0),
-        Label(rules.MET2_LABEL, "VSS", width - (right_via_x0 + via + R["m2.4"]) // 2, 0),
+        Label(rules.MET2_LABEL, "VSS", width - (left_via_x + via) // 2, 0),
         Label(rules.MET1_LABEL, "WL", (bl_x + pg_contact_x) // 2, 0),
         Label(rules.LI_LABEL, "Q", q_x, 0),
         Label(rules.LI_LABEL, "QB", 2 * centre - q_x, 0),
