@@ -25,16 +25,16 @@ The cells are mirrored in both directions as in the 2x2 tile. Row r lies on word
      - 0.280
      -
    * - cells
-     - 16 x 4.695
+     - 16 x 4.920
      - 16 x 1.550
    * - supply break between the column circuits and row 0
      -
      - 1.540
    * - column circuits, one a column
-     - 16 x 4.695
+     - 16 x 4.920
      - 3.750
    * - array
-     - 80.430
+     - 84.030
      - 30.090
 
 The cells thus take exactly 16 pitches each way. Only the word lines cross the gap, each on a met1 bridge that the array draws over it. The gap keeps the edges of the drivers and of the cells as signoff judges them alone, and it gives the word-line cut fault below a place to cut.
@@ -83,7 +83,7 @@ Supplies
 
 The cell supply VDDC runs on the cells' own VDD lines and is joined only in the array. The column circuit brings its VDD line and its n-well, which belong to the periphery supply, up to its upper edge on the same spans as the cell's own. Placed directly under row 0 it would short VDD to VDDC twice in every column, in met2 and through the merged n-well. The supply break between them is therefore 1.540 um high. It keeps the column circuits' n-well more than nwell.2a (1.27 um) from the cells', and it holds two met1 rails. The lower one, VDD, takes every column circuit's VDD line and the drivers' VDD line through a via each. The upper one, VDDC, takes every column's cell supply line. Each VDD line of the cells stops at the VDDC rail, and that of each column circuit at the VDD rail, so the two never meet. The bit lines and the VSS lines run on through the break.
 
-VSS is joined by the column circuits' VSS rail, which holds every VSS line of the cells. The array draws that rail on to the left under the drivers and joins the drivers' VSS line to it. A mirrored column boundary carries a VSS line with no tap of its own, so the array lists no port as joined, and every rail is in one piece inside the block.
+VSS is joined by the column circuits' VSS rail, which holds every VSS line of the cells. The array draws that rail on to the left under the drivers and joins the drivers' VSS line to it. Each VSS line of the cells lies on the p-taps of the two columns beside it, and the array lists no port as joined, since every rail is in one piece inside the block.
 
 Schematic
 ---------
@@ -93,9 +93,9 @@ The schematic is generated from the sizing and is hierarchical. It holds one ins
 Sign-off
 --------
 
-signoff judges the array with the other blocks of ``signoff/sram6t.toml``. It is clean in drc under the kit's KLayout deck and Magic's full rules, and lvs matches 1712 devices and 86 ports with the schematic. Density is not run, since the array is not a finished tile. pex gives the extracted netlist that a bench simulates. The area is signoff's figure ``sram6t_array16x16.area_um2``, 2420.1 um2, or 9.45 um2 a bit, against 7.277 um2 for the cell alone, so the cells take 77% of the block. These figures come from ``signoff run signoff/sram6t.toml --only drc,lvs,pex`` at commit 22e4170.
+signoff judges the array with the other blocks of ``signoff/sram6t.toml``. It is clean in drc under the kit's KLayout deck and Magic's full rules, and lvs matches 1712 devices and 86 ports with the schematic. Density is not run, since the array is not a finished tile. pex gives the extracted netlist that a bench simulates. The area is signoff's figure ``sram6t_array16x16.area_um2``, 2528.5 um2, or 9.88 um2 a bit, against 7.626 um2 for the cell alone, so the cells take 77% of the block. These figures come from ``signoff run signoff/sram6t.toml`` at commit 2ef09fb. Before each cell had a p-tap on side B, the array was 80.430 um wide and took 2420.1 um2, or 9.45 um2 a bit, at commit 22e4170.
 
-The array is made of the same 16-row columns as ``sram6t_column16``, so a sizing that fails Magic's LU.2 there fails it in the array too. That is case D7 of "Design review", and the CR = 2 cell that ``make test`` judges as a variant does so in both blocks, as ``signoff/pending`` lists.
+The array is made of the same 16-row columns as ``sram6t_column16``. Every cell has a p-tap on each side ("Bitcell layout", section Taps), so Magic's LU.2 holds in both blocks for every sizing of ``tests/cases/sizing``, the CR = 2 cell that ``make test`` judges as a variant included (``make cr-views`` at commit 2ef09fb).
 
 ``make latchup`` runs our latch-up check on the array too ("Latch-up taps"). At commit 22e4170 the farthest n-diffusion lies 4.119 um from a p-tap, as in the cell, and the farthest p-diffusion 1.425 um from an n-tap, in a driver.
 
@@ -109,4 +109,4 @@ The fault ``wordline_cut`` in ``signoff/sram6t.toml`` leaves out the bridge of r
 Tests
 -----
 
-``tests/test_array.py`` draws the array from the sizing and checks that its cells take 16 pitches each way, that every driver sits on its row and is mirrored with it, that each word-line bridge lies at its row's word line, that every bit-line port lies on its column's line, that the break keeps the n-wells nwell.2a apart, and that every cell supply line stops short of the column circuit's. ``tests/test_layout.py`` places two column circuits under the 2x2 tile, the break's height apart, and requires Magic to find no error there. ``tests/test_array.py`` also checks that a sizing the driver refuses draws nothing and exits non-zero, and that the schematic has one line a cell, names every storage node and keeps VDD and VDDC apart. signoff's rebuilt check holds the committed schematic equal to a fresh one.
+``tests/test_array.py`` draws the array from the sizing and checks that its cells take 16 pitches each way, that every driver sits on its row and is mirrored with it, that each word-line bridge lies at its row's word line, that every bit-line port lies on its column's line, that the break keeps the n-wells nwell.2a apart, and that every cell supply line stops short of the column circuit's. The abutment of the column circuits, the break and row 0 is judged by signoff's drc of the array itself. ``tests/test_array.py`` also checks that a sizing the driver refuses draws nothing and exits non-zero, and that the schematic has one line a cell, names every storage node and keeps VDD and VDDC apart. signoff's rebuilt check holds the committed schematic equal to a fresh one.

@@ -67,7 +67,7 @@ The figures below come from ``make cr-figures`` on a clean clone at commit 474ec
    .venv/bin/aucell sweep cr --workers 3 --out build/sweep/cr
    .venv/bin/python scripts/cr_plots.py build/sweep/cr/cr.json doc
 
-The cell is 1.550 um high at every CR. Only the two n-strips widen with wn, so the width grows by 2 (wn - wa), from 4.695 um at CR = 1 to 5.535 um at CR = 2.
+The cell is 1.550 um high at every CR. Only the two n-strips widen with wn, so the width grows by 2 (wn - wa), from 4.695 um at CR = 1 to 5.535 um at CR = 2. These are the cells of that run. Since commit 2ef09fb each cell carries a p-tap on side B as well, which adds 0.225 um to every width and 0.349 um2 to every area ("Bitcell layout", section Taps).
 
 .. csv-table:: Cell area
    :header: CR, wn (um), area (um2), to CR = 1
@@ -237,7 +237,7 @@ Every DC figure of the schematics agrees with the extracted cell's to better tha
 Layout
 ------
 
-The areas above are the bounding boxes that the generator draws for each sizing. The drawn cells of the seven ratios are judged by drc, lvs and pex in signoff with ``make cr-views``, and ``make test`` judges the CR = 2 point. Case D2 of "Design review", the jog of the wider pull-down 30 nm from the access gate, is fixed. Every point passes on the cell, the tile, the driver and the column circuit, and ``test_jog_keeps_its_spacings`` in ``tests/test_layout_cr.py`` holds the jog's spacings at each point. Above CR = 1 the block ``sram6t_column16`` fails LU.2, which is case D7 and is listed in ``signoff/pending``.
+The areas above are the bounding boxes that the generator draws for each sizing. The drawn cells of the seven ratios are judged by drc, lvs and pex in signoff with ``make cr-views``, and ``make test`` judges the CR = 2 point. Case D2 of "Design review", the jog of the wider pull-down 30 nm from the access gate, is fixed. Every point passes on every block at commit 2ef09fb, the 16-row column and the array included, and ``test_jog_keeps_its_spacings`` in ``tests/test_layout_cr.py`` holds the jog's spacings at each point. Up to commit 1ab03a0 the block ``sram6t_column16`` failed LU.2 above CR = 1, which was case D7 and was fixed by a p-tap on side B of each cell.
 
 Checks
 ------

@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the ten of the trial and the four of the reviews of the later issues. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the ten of the trial, the four of the reviews of the later issues and the one of the side-B repair. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +186,11 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ``test_jog_keeps_its_spacings`` in ``tests/test_layout_cr.py`` with its case ``wide_access``, and ``test_cell_variant_is_clean_in_signoff`` in ``tests/test_layout.py`` with the same case.
      - Fixed.
    * - D7
-     - The diffusions of side B have no p-tap between the n-well stripes, so in a column of 16 cells they reach a tap only beyond the stripes' ends. Magic's LU.2 fails there from wp = 0.46 um, wn or wa = 0.50 um, ln = 0.17 um, lp = 0.165 um or la = 0.225 um, and at every CR point above 1. The signed-off cell passes.
+     - The diffusions of side B had no p-tap between the n-well stripes, so in a column of 16 cells they reached a tap only beyond the stripes' ends. Magic's LU.2 failed there from wp = 0.46 um, wn or wa = 0.50 um, ln = 0.17 um, lp = 0.165 um or la = 0.225 um, and at every CR point above 1, so no answer of the search but the least cell could be built into the array. The signed-off cell passed in 16 rows and failed in 18.
      - high
-     - None yet. The array is drawn with the signed-off cell, which passes. A sizing with a wider device needs a tap of its own on side B first, in ``sram6t_column16`` and in the array alike. The block ``sram6t_column16``, eight tiles stacked, lets signoff judge the case on every run.
-     - signoff's drc of ``sram6t_column16`` on every run, ``test_column_of_16_cells_keeps_its_latch_up_taps`` and ``test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps`` in ``tests/test_layout.py``, whose second test is a listed miss, and ``make cr-views``.
-     - Open, listed in ``signoff/pending`` with a row for each CR point above 1 in each of the two blocks.
+     - Each cell has a p-tap on side B as well, the point mirror of side A's, at the cost of 0.225 um of width, 4.8% of the cell's area and 4.5% of the array's area a bit ("Bitcell layout", section Taps). Every n-diffusion then lies beside a tap of its own cell at any size that ``aucell.sizing`` allows and in a column of any height.
+     - signoff's drc of ``sram6t_column16`` and ``sram6t_array16x16`` on every run, ``make cr-views``, which judges every sizing of ``tests/cases/sizing`` with the largest cell devices among them, the proof run of "Optimiser", and ``test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps`` in ``tests/test_layout.py``.
+     - Fixed at commit 2ef09fb. Every sizing passes drc, lvs and pex in every block.
    * - D8
      - The column bench on schematics, which the search's batch form runs, reads far faster than on the extracted cells when the word line is low. For the least cell with MAS 0.3 um long it gives 326 mV of differential at sf_cold against 51 mV extracted, and 2035 mV against 592 mV at ss_cold. The schematic has no junction or wiring capacitance on its bit lines.
      - high
@@ -233,6 +233,12 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - None. Magic's LU.2 in signoff's drc keeps covering D7, and the two checks are kept side by side ("Latch-up taps", section Magic's LU.2 and LU.3).
      - Magic's drc of ``sram6t_column16`` in ``signoff run`` for D7.
      - Open as D7 is.
+   * - T1
+     - The layout tests ran Magic's DRC themselves, with a script of their own, on the cell, the column circuit, two column circuits under the 2x2 tile and the 16-row column. DRC is signoff's check, which the project neither runs nor wraps.
+     - medium
+     - The calls and their script are gone. signoff's drc judges every block on every run, and every other sizing as a variant. The abutment of the column circuits, the supply break and row 0 is part of the array, which signoff judges. The other abutment that the tests drew, a row 0 mirrored over the break, is held by no block and drawn by no generator, so it is not judged.
+     - signoff's drc of ``sram6t_array16x16`` on every run, and ``test_cell_variant_is_clean_in_signoff`` and ``test_column_circuit_variant_is_clean_in_signoff`` in ``tests/test_layout.py``, which judge other sizings as variants.
+     - Fixed.
    * - U1
      - Both butterfly curves of a pair cut at the same line (200 to 380 of 402 lines) gave a margin of 0 mV and exit 0, because the extractor compared the two curves' ends only. A broken run read as a dead cell. The write, srrv and column readers took a sweep or transient that stopped short in the same way.
      - high
@@ -321,4 +327,4 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
 Found sound
 -----------
 
-The design review of the plan found the cell area sound. Under logic rules, with an n-tap and a p-tap in each cell, the cell comes to about 3.6 µm by 2.2 µm, near 8 µm², against the limit of 15 µm². This landing measures the drawn cell with signoff's cell_area row, and the figure, 7.277 um2, is given in "Bitcell layout", section Pitch and area. The other findings of that section concern benches that are not built yet and are taken up with them.
+The design review of the plan found the cell area sound. Under logic rules, with an n-tap and a p-tap in each cell, the cell comes to about 3.6 µm by 2.2 µm, near 8 µm², against the limit of 15 µm². This landing measures the drawn cell with signoff's cell_area row, and the figure, 7.626 um2 with a p-tap on each side, is given in "Bitcell layout", section Pitch and area. The other findings of that section concern benches that are not built yet and are taken up with them.

@@ -188,14 +188,14 @@ The answer differs from the committed sizing because of the criterion. The least
      - 584
      - 38.8
 
-The committed sizing stays signed off. It meets every row of the specification, and the criterion is the reference's, not a row. The answer cannot be signed off as drawn either. Its wider pull-down makes the 16-row column fail Magic's LU.2 on side B (case D7), as every cell of the CR sweep above CR = 1 does. ``signoff/pending`` keeps the finding as the case assist_window. A word-line level that follows the nfet threshold, which review case R3 names as the alternative to the ratioed pair, is what would let the least cell meet the criterion.
+The committed sizing stays signed off. It meets every row of the specification, and the criterion is the reference's, not a row. At that commit the answer could not be signed off as drawn either, since its wider pull-down made the 16-row column fail Magic's LU.2 on side B (case D7). Since commit 2ef09fb each cell has a p-tap on side B, and the answer is clean in every block ("Bitcell layout", section Taps), 0.349 um2 larger than the table gives. ``signoff/pending`` keeps the finding as the case assist_window. A word-line level that follows the nfet threshold, which review case R3 names as the alternative to the ratioed pair, is what would let the least cell meet the criterion.
 
 Proof run
 ---------
 
 The proof of an answer is the sign-off run. With ``--write`` the answer replaces ``design/sizing.toml``, and ``make test`` then judges it. An answer that is not to be signed off is judged as a variant instead. It is drawn into a folder of its own and ``signoff run`` reads it through ``-D``, as the points of the CR sweep are.
 
-We ran the proof for a read SNM of 200 mV at every corner, with a short search of eight candidates, at commit 320b3f7:
+We ran the proof for a read SNM of 200 mV at every corner, with a short search of eight candidates, at commit 2ef09fb:
 
 .. code-block:: text
 
@@ -205,7 +205,7 @@ We ran the proof for a read SNM of 200 mV at every corner, with a short search o
    signoff run signoff/sram6t.toml -j 6 --only drc,lvs,pex,spec -D variant=-read200 \
        -D build=build/proof -D schematics=build/proof/cells
 
-The answer is again the cell with CR = 2 and the committed driver, since the least cell needs the assist window that the default search did not find. The search took 257 s on six cores. signoff's verdict is SIGNOFF PARTIAL, since the run was limited to drc, lvs, pex and spec. lvs and pex pass. drc fails only Magic's LU.2 in the block sram6t_column16, the known case D7, which ``signoff/pending`` lists for this variant. spec is open only on the pattern and droop rows, whose array and benches are not built. Its table gives the rows below, on the answer's extracted views.
+The answer is again the cell with CR = 2 and the committed driver, the sizing of ``tests/cases/sizing/cr2_00.toml``, since the least cell needs the assist window that the default search did not find. The search took 259 s on six cores. signoff's verdict is SIGNOFF PARTIAL, since the run was limited to drc, lvs, pex and spec. drc, lvs and pex pass on every block, the 16-row column and the array included. spec is open only on the pattern and droop rows, whose benches are not built. Its table gives the rows below, on the answer's extracted views.
 
 .. list-table::
    :header-rows: 1
@@ -247,14 +247,14 @@ The answer is again the cell with CR = 2 and the committed driver, since the lea
      - 634.6
    * - bl_diff (mV)
      - at least 100
-     - 1885.6
+     - 1890.057
      - fs_hot
-     - 1885.6
+     - 1890.1
    * - cell_area (um2)
      - at most 15
-     - 8.5793
+     - 8.928
      - the cell's bounding box
-     - 8.579
+     - 8.928
 
 The last column gives the search's own figure. The read SNM, write trip and SRRV of the search come from the schematic in the batch form, and the rest from signoff sim on the answer's views, and all agree with signoff within 0.1 mV. The faults check was left out because the fault builds redraw ``design/sizing.toml`` into ``build/``, not into the variant's folder, so in a variant run they judge the committed cell.
 

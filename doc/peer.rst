@@ -152,7 +152,7 @@ The tables come from ``make peer``, which ran ``aucell peer --workers 8 --out bu
 Where the peer is better
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-The peer leaks far less. Its hold leakage is 0.738 pA at tt_room against our 14.6 pA, and 3070 pA at its worst corner against our 20000 pA. Its cell is 15% smaller, 6.162 um2 against 7.277 um2, although it holds a second port. Both advantages come from the kit's SRAM models and special rules, which our cell does not use.
+The peer leaks far less. Its hold leakage is 0.738 pA at tt_room against our 14.6 pA, and 3070 pA at its worst corner against our 20000 pA. Its cell is 15% smaller, 6.162 um2 against 7.277 um2, although it holds a second port. Our cell has since grown to 7.626 um2 with the p-tap of side B ("Bitcell layout", section Taps), which makes the peer 19% smaller. Both advantages come from the kit's SRAM models and special rules, which our cell does not use.
 
 The peer also reads better at full word line, 356.9 mV against 303.4 mV at tt_room and 199.2 mV against 189.7 mV at the worst corner, because its two pull-downs give it a cell ratio of 2 where ours is 1. With our driver's V_WL it reads better at tt_room, 412.1 mV against 388.2 mV, but not at the worst corner. Its SRRV is far higher at most corners. Its access devices and paired pull-downs hold a state from the bit lines without the pull-ups while the word line is high, as the "Cell-ratio sweep" note found for the larger ratios, and at ff_hot and sf_hot it keeps both states down to a supply of 0 V. Its least SRRV, 554.4 mV at ss_cold, is still above our 419.7 mV at sf_cold. Its weak pull-ups let it write at a higher bit-line level at every corner but fs_cold and fs_hot.
 

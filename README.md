@@ -71,7 +71,7 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `aucell plot butterfly --corner CORNER` draws the hold, read and write butterflies of one corner from the curves that the butterfly bench left in `build/signoff/sram6t/spec/butterfly/CORNER` after `signoff run`, with the largest square of each lobe and the WNM square marked. The picture goes to `build/plot/butterfly_CORNER.png`.
 
-A sizing other than `design/sizing.toml` is judged by signoff as a variant of the configuration. It is drawn into a folder of its own with `aucell draw --sizing FILE --out build/NAME`, and `signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-NAME -D build=build/NAME -D schematics=build/NAME/cells` judges it and reports into `build/signoff/sram6t-NAME`. `make cr-views` does this for the seven sizings of the CR sweep in `tests/cases/sizing/`, and `make cr2-views` for CR = 2 alone.
+A sizing other than `design/sizing.toml` is judged by signoff as a variant of the configuration. It is drawn into a folder of its own with `aucell draw --sizing FILE --out build/NAME`, and `signoff run signoff/sram6t.toml --only drc,lvs,pex -D variant=-NAME -D build=build/NAME -D schematics=build/NAME/cells` judges it and reports into `build/signoff/sram6t-NAME`. `make cr-views` does this for every sizing in `tests/cases/sizing/`, the seven of the CR sweep and three others that reach the largest cell sizes and the halved pull-down, and `make cr2-views` for CR = 2 alone.
 
 `make bench` times the hand deck at tt_room for 20 candidates, one ngspice process a candidate with the kit's `.lib` call against one batch deck, and fails when the two ways give different figures. It prints both times and their ratio, and `doc/performance.rst` gives a run of it. `make search-bench` does the same for the four decks of the search's screen at sf_cold, and also prints the time of the model loads and the floor of each deck. `make array-timing` draws the array, runs signoff's drc, lvs and pex on it, and times one write and one read of a word on the extracted array at tt_room with `scripts/array_timing.py`, from which "Performance", section Array, plans the pattern bench.
 
