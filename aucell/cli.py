@@ -614,8 +614,8 @@ def _parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("check", help="our own checks of a drawn layout, beside signoff's")
     checks = command.add_subparsers(dest="check", required=True, parser_class=Parser)
-    check = checks.add_parser("latchup", help="the farthest n- and p-diffusion from a tap of their kind in a straight "
-                                              "line, against LU.2 and LU.3")
+    check = checks.add_parser("latchup", help="the farthest n- and p-diffusion from a tap of their kind along "
+                                              "paths outside or inside n-well, against LU.2 and LU.3")
     check.add_argument("gds", type=Path, metavar="GDS", help="layout to read")
     check.add_argument("cell", metavar="CELL", help="cell of the block, with its hierarchy flattened")
     check.set_defaults(run=check_latchup)

@@ -224,15 +224,15 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
    * - L2
      - A tap that is drawn but lies too far away is invisible to LVS, because extraction ties the bodies to their net wherever the tap lies.
      - high
-     - Our own straight-line check of LU.2 and LU.3 on every drawn block reports the farthest diffusion of each kind with its place and distance against 15.0 um ("Latch-up taps").
-     - ``make latchup`` in ``make test``, and ``test_a_diffusion_passes_only_less_than_the_limit_from_its_tap`` and ``test_the_farthest_point_may_lie_between_two_taps`` in ``tests/test_latchup.py``.
-     - Built for the cell, the tile, the column, the driver and the column circuit. The array is not drawn yet, pending.
+     - Our own check of LU.2 and LU.3 on every drawn block reports the farthest diffusion of each kind with its place and its distance along the shortest path outside or inside n-well, against 15.0 um ("Latch-up taps").
+     - ``make latchup`` in ``make test`` on all six blocks, and ``test_a_diffusion_passes_only_less_than_the_limit_from_its_tap`` and ``test_the_farthest_point_may_lie_between_two_taps`` in ``tests/test_latchup.py``.
+     - Built for every block, the array included.
    * - L3
-     - The straight-line check crosses n-well, so it passes side B of a column of any height (case D7), where Magic's LU.2 must go around the wells.
+     - The straight-line check crossed n-well, so it passed side B of a column of any height (case D7), where Magic's LU.2 must go around the wells.
      - medium
-     - None. Magic's LU.2 in signoff's drc keeps covering D7, and the two checks are kept side by side ("Latch-up taps", section Magic's LU.2 and LU.3).
-     - Magic's drc of ``sram6t_column16`` in ``signoff run`` for D7.
-     - Open as D7 is.
+     - The check measures the shortest path that stays outside n-well for LU.2 and inside it for LU.3, with straight legs that bend at the well's corners ("Latch-up taps", section Distance). A tap across a well no longer counts, and an n-tap must lie in the p-diffusion's own n-well.
+     - ``test_side_b_without_its_tap_fails_in_a_column``, a 16-row column of the CR = 2 cell drawn without the side-B tap, which fails at 15.973 um as worked out by hand, ``test_the_column_of_the_cr2_cell_keeps_its_taps``, ``test_a_path_goes_around_the_end_of_a_well``, ``test_a_p_tap_across_a_ring_of_n_well_does_not_count`` and ``test_the_farthest_diffusion_is_the_farthest_along_its_path`` in ``tests/test_latchup.py``.
+     - Fixed.
    * - T1
      - The layout tests ran Magic's DRC themselves, with a script of their own, on the cell, the column circuit, two column circuits under the 2x2 tile and the 16-row column. DRC is signoff's check, which the project neither runs nor wraps.
      - medium

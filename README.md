@@ -65,7 +65,7 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 `make mc` runs the long Monte Carlo of the "Monte Carlo" note outside CI: `aucell mc study` with 500 samples of the read SNM, SRRV and bit-line differential through `signoff sim`, the histograms, and `aucell mc hand` with 200 samples of the hand deck's trip point and V_READ. It takes about an hour on this machine's 8 cores.
 
-`aucell check latchup GDS CELL` checks the kit's latch-up rules LU.2 and LU.3 on a drawn block with KLayout. It prints the n-diffusion that lies farthest from a p-tap and the p-diffusion that lies farthest from an n-tap, each with its place and its straight-line distance, and exits with status 1 when either lies 15.0 um or more away or has no tap of its kind. `make latchup` runs it on the six drawn blocks, and the "Latch-up taps" note describes it.
+`aucell check latchup GDS CELL` checks the kit's latch-up rules LU.2 and LU.3 on a drawn block with KLayout. It prints the n-diffusion that lies farthest from a p-tap and the p-diffusion that lies farthest from an n-tap, each with its place and its distance along the shortest path that stays outside n-well for LU.2 and inside it for LU.3, and exits with status 1 when either lies 15.0 um or more away, no path leads to a tap of its kind, or it has no tap of its kind. `make latchup` runs it on the six drawn blocks, and the "Latch-up taps" note describes it.
 
 `aucell peer` runs the kit's SRAM bitcell `sky130_fd_bd_sram__openram_dp_cell` beside ours through the batch forms of the butterfly, write, srrv, leakage and qcrit benches at every corner, and prints both side by side. It reads the bitcell from the kit's macro netlist under PDK_ROOT at run time, so no file of it is in the project. It is a comparison only and is never signed off or gated. `make peer` runs it on every core into `build/peer`, and the "Peer bitcell" note gives its tables.
 
