@@ -97,7 +97,7 @@ signoff judges the array with the other blocks of ``signoff/sram6t.toml``. It is
 
 The array is made of the same 16-row columns as ``sram6t_column16``. Every cell has a p-tap on each side ("Bitcell layout", section Taps), so Magic's LU.2 holds in both blocks for every sizing of ``tests/cases/sizing``, the CR = 2 cell that ``make test`` judges as a variant included (``make cr-views`` at commit 2ef09fb).
 
-``make latchup`` runs our latch-up check on the array too ("Latch-up taps"). At commit 22e4170 the farthest n-diffusion lies 4.119 um from a p-tap, as in the cell, and the farthest p-diffusion 1.425 um from an n-tap, in a driver.
+``make latchup`` runs our latch-up check on the array too ("Latch-up taps"). At commit cad7c9c the farthest n-diffusion lies 1.771 um from a p-tap along its path, in a column circuit, and the farthest p-diffusion 1.425 um from an n-tap, in a driver.
 
 The time that signoff and ngspice take on the array, and the plan of the pattern bench that follows from it, are given in "Performance", section Array.
 

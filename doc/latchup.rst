@@ -51,7 +51,7 @@ Booleans round the points where shapes cross to the grid, so a leg could graze a
 Results
 -------
 
-The blocks of the committed sizing give the table below, from ``make latchup`` at commit c4cb99d, which runs ``aucell draw --out build`` and then ``aucell check latchup build/gds/BLOCK.gds BLOCK`` for each block. That run measured straight lines and drew the cell with a p-tap on side A only, so the table predates the present check. Places are in um in the block's own coordinates. Every block passed both rules by a wide margin.
+The blocks of the committed sizing give the table below, from ``make latchup`` at commit cad7c9c, which runs ``aucell draw --out build`` and then ``aucell check latchup build/gds/BLOCK.gds BLOCK`` for each block. Places are in um in the block's own coordinates. Every block passes both rules by a wide margin, and the whole target took 8.4 s on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -62,18 +62,18 @@ The blocks of the committed sizing give the table below, from ``make latchup`` a
      - farthest p-diffusion from an n-tap, place
      - distance (um)
    * - sram6t_cell
-     - (4.345, 1.349)
-     - 4.119
+     - (0.995, 1.350)
+     - 1.057
      - (1.555, 0.200)
      - 1.157
    * - sram6t_tile2x2
-     - (4.345, 1.349)
-     - 4.119
+     - (0.995, 1.350)
+     - 1.057
      - (1.555, 0.200)
      - 1.157
    * - sram6t_column16
-     - (4.345, 1.349)
-     - 4.119
+     - (0.995, 1.350)
+     - 1.057
      - (1.555, 0.200)
      - 1.157
    * - sram6t_wldrv
@@ -86,8 +86,13 @@ The blocks of the committed sizing give the table below, from ``make latchup`` a
      - 1.771
      - (2.102, 3.515)
      - 1.130
+   * - sram6t_array16x16
+     - (5.950, 1.435)
+     - 1.771
+     - (1.985, 5.752)
+     - 1.425
 
-At that commit the farthest n-diffusion of the cell was the upper right corner of side B's strip. It lay 4.040 um right of and 0.800 um above the corner of the cell's only p-tap at the left edge, 4.1184 um away in a straight line across the n-well, which the straight-line check reported as 4.119 um. The tile and the 16-row column repeated the cell, so their distances were the cell's.
+With a p-tap on each side, the farthest n-diffusion of the cell is the upper corner of side A's strip, 1.057 um from its tap, and side B mirrors it. The tile and the 16-row column repeat the cell, so their distances are the cell's. In the array the farthest diffusions lie in a column circuit and in a driver. At commit c4cb99d, when the cell had a p-tap on side A only and the check measured straight lines, the farthest n-diffusion of the cell lay 4.119 um from the tap, across the n-well.
 
 The present check sees case D7 of "Design review", where side B's n-diffusions in a 16-row column lie between two n-well stripes and reach a p-tap only around the stripes' ends. The unit tests build that column from the CR = 2 cell as it was drawn at commit 1ab03a0, before side B had a p-tap. Its farthest n-diffusion is the top corner of side B's strip in row 7, at (5.185, 12.245) um. Its path runs 12.306 um to the stripe's corner at (3.965, 0), 2.170 um along the stripe's end to (1.795, 0) and 1.497 um to the corner of a p-tap at (0.305, 0.140), 15.973 um in all, which the check reports, and LU.2 fails.
 
@@ -111,7 +116,7 @@ Each other block takes about 0.9 s. A block that fails far from its taps takes l
 What the check does not do
 --------------------------
 
-Taps count whether or not they are contacted, and the check does not ask which supply a tap is tied to. A path may touch the edge of the n-well, so the check asks for no clearance between a path and the well. Deep n-well, with its own rule LU.2.1, is not judged, and a cell that holds any is refused. The array sram6t_array16x16 is checked as well, and its figures are given in "16 x 16 array", section Sign-off.
+Taps count whether or not they are contacted, and the check does not ask which supply a tap is tied to. A path may touch the edge of the n-well, so the check asks for no clearance between a path and the well. Deep n-well, with its own rule LU.2.1, is not judged, and a cell that holds any is refused.
 
 Magic's LU.2 and LU.3
 ---------------------
@@ -123,9 +128,9 @@ Each step grows by the same amount in x and y, so in open field Magic's reach is
 Fault
 -----
 
-The fault ``ptap_removed`` in ``signoff/sram6t.toml`` leaves the p-tap out of the cell (``tests/faults/ptap_removed.patch``), so the cell, the tile and the 16-row column have no p-tap at all. Its command draws the patched blocks and checks the tile, which must print ``LU.2 failed: sram6t_tile2x2 has n-diffusion and no p-tap``.
+The fault ``ptap_removed`` in ``signoff/sram6t.toml`` leaves both p-taps out of the cell (``tests/faults/ptap_removed.patch``), so the cell, the tile and the 16-row column have no p-tap at all. Its command draws the patched blocks and checks the tile, which must print ``LU.2 failed: sram6t_tile2x2 has n-diffusion and no p-tap``.
 
-We also judged the patched blocks with ``signoff run signoff/sram6t.toml --only drc,lvs -D variant=-ptap_removed -D build=/tmp/ptap/build -D schematics=/tmp/ptap/build/cells``, on the blocks drawn from a patched copy of commit 08ad087. Both checks catch this fault.
+signoff's own checks judge the patched blocks too. In a patched copy of the project, ``aucell draw --out build/ptap_removed`` draws them and ``signoff run signoff/sram6t.toml --only drc,lvs -D variant=-ptap_removed -D build=build/ptap_removed -D schematics=build/ptap_removed/cells`` judges them. We ran this on a patched copy of commit 08ad087, where the cell had its p-tap on side A only and the patch left that one out. Both checks catch this fault.
 
 .. list-table::
    :header-rows: 1
