@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture clean
+.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture doc-pictures clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -60,7 +60,7 @@ cr-figures: env
 cr-sweep: cr-views cr-figures
 
 # The read's mismatch check at the cold corners, which signoff's sample rows do not reach (case S3).
-mc-column: env
+mc-column: build
 	$(PYTHON) -m aucell.cli mc column --corners ss_cold,sf_cold --samples 40
 
 # 500 mismatch samples of the read SNM, SRRV and bit-line differential rows, SRRV at full word line,
@@ -105,6 +105,15 @@ picture: build
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_wldrv.gds -rd cell=sram6t_wldrv -rd png=doc/sram6t_wldrv.png
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_colckt.gds -rd cell=sram6t_colckt -rd png=doc/sram6t_colckt.png
 	klayout -zz -r scripts/picture.py -rd gds=build/gds/sram6t_array16x16.gds -rd cell=sram6t_array16x16 -rd png=doc/sram6t_array16x16.png -rd width=1200 -rd texts=0
+
+# The assist window of "Optimiser", the floor plan of "16 x 16 array" and the butterflies of
+# "Peer bitcell". Their simulations run on one ngspice thread and take about a minute.
+doc-pictures: env
+	$(PYTHON) scripts/assist_window.py points build/pictures/assist_window.json
+	$(PYTHON) scripts/assist_window.py plot build/pictures/assist_window.json doc/assist_window.png
+	$(PYTHON) scripts/array_plan.py doc/array_plan.png
+	$(PYTHON) -m aucell.cli peer --corners tt_room --workers 1 --out build/peer_pictures
+	$(PYTHON) scripts/peer_butterflies.py build/peer_pictures tt_room doc/peer_butterflies.png
 
 clean:
 	rm -rf build

@@ -1,11 +1,15 @@
 import argparse
+import errno
 import os
+import shlex
+import shutil
+import signal
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from aucell import corners, cr, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep
+from aucell import corners, cr, folders, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -43,6 +47,7 @@ def draw(arguments) -> int:
 
     # The layout goes first, since the driver may still refuse a sizing that does not fit the row pitch.
     out = Path(arguments.out)
+    folders.check_writable(out, out / "gds", out / "cells")
     layout.write_all(record, out / "gds")
     netlist.write_all(record, out / "cells")
 
@@ -54,12 +59,14 @@ def draw(arguments) -> int:
 
 def netlists(arguments) -> int:
     record = sizing.load(arguments.sizing)
+    folders.check_writable(arguments.out)
     for path in netlist.write_all(record, arguments.out):
         print(f"wrote {path}")
     return 0
 
 
 def benches(arguments) -> int:
+    folders.check_writable(arguments.out)
     for path in spice.write_benches(arguments.out):
         print(f"wrote {path}")
     return 0
@@ -74,6 +81,23 @@ def _needs_kit() -> None:
     spice.check_ngspice()
 
 
+def _needs_signoff(why: str) -> None:
+    if shutil.which("signoff") is None:
+        raise spice.SpiceError(f"signoff is not on PATH, and {why}")
+
+
+def _run_folder(arguments, folder):
+    """The lock of a command's run folder, held for its whole run, after the check that the folder
+    can be written. A second run into the folder is refused at once."""
+    return folders.locked(folder, shlex.join(["aucell", *getattr(arguments, "argv", [arguments.command])]))
+
+
+def _corners_said(chosen) -> str:
+    """The corners of a run as its lines name them: every corner, or the names of those run."""
+    names = [getattr(corner, "name", corner) for corner in chosen]
+    return "every corner" if set(names) == set(corners.load()) else ",".join(names)
+
+
 def wordline_sweep(arguments) -> int:
     record = sizing.load(arguments.sizing)
     chosen = corners.pick(_names(arguments.corners))
@@ -81,7 +105,7 @@ def wordline_sweep(arguments) -> int:
     levels = sweep.LEVELS
 
     # one run folder a corner, one ngspice thread a run
-    with ThreadPoolExecutor(arguments.workers) as pool:
+    with _run_folder(arguments, arguments.out), ThreadPoolExecutor(arguments.workers) as pool:
         jobs = {pool.submit(sweep.wordline, corner, levels, record, arguments.out / corner.name): corner
                 for corner in chosen}
         margins = {}
@@ -109,9 +133,10 @@ def cr_sweep(arguments) -> int:
         _needs_kit()
         cr.check_signoff()
         areas = cr.areas_um2(ratios, record)
-        results = cr.run(chosen, ratios, record, arguments.out, workers=arguments.workers, progress=_progress)
-        path = cr.save(results, arguments.out / cr.RESULTS)
-        comparison = cr.compare(results, record, arguments.out, workers=arguments.workers, progress=_progress)
+        with _run_folder(arguments, arguments.out):
+            results = cr.run(chosen, ratios, record, arguments.out, workers=arguments.workers, progress=_progress)
+            path = cr.save(results, arguments.out / cr.RESULTS)
+            comparison = cr.compare(results, record, arguments.out, workers=arguments.workers, progress=_progress)
         print(cr.area_table(ratios, record, areas))
         for result in results:
             print()
@@ -141,11 +166,12 @@ def peer_study(arguments) -> int:
     chosen = corners.pick(_names(arguments.corners))
     try:
         _needs_kit()
-        comparison = peer.compare(chosen, record, arguments.out, workers=arguments.workers, progress=_progress)
+        with _run_folder(arguments, arguments.out):
+            comparison = peer.compare(chosen, record, arguments.out, workers=arguments.workers, progress=_progress)
+            path = peer.save(comparison, arguments.out / peer.RESULTS)
     except peer.PeerError as error:
         print(f"aucell peer: {error}", file=sys.stderr)
         return 2
-    path = peer.save(comparison, arguments.out / peer.RESULTS)
 
     print(f"peer: {comparison.subcircuit} from {comparison.source}, {comparison.devices} devices of "
           f"{' and '.join(comparison.models)}, its second port idle")
@@ -171,8 +197,9 @@ def soft_errors(arguments) -> int:
         coefficients = ser.load(arguments.coefficients)
         model = ser.model_points(arguments.ratios, base, coefficients)
         _needs_kit()
-        measured = ser.measure(chosen, arguments.ratios, base, coefficients, arguments.out,
-                               workers=arguments.workers, progress=_progress)
+        with _run_folder(arguments, arguments.out):
+            measured = ser.measure(chosen, arguments.ratios, base, coefficients, arguments.out,
+                                   workers=arguments.workers, progress=_progress)
     except (ser.CoefficientError, ser.SerError, cr.SweepError) as error:
         print(f"aucell ser: {error}", file=sys.stderr)
         return 2
@@ -200,8 +227,9 @@ def hand_models(arguments) -> int:
     record = sizing.load(arguments.sizing)
     chosen = corners.pick(_names(arguments.corners))
     _needs_kit()
-    results = hand.characterise(chosen, record, arguments.out, workers=arguments.workers, progress=_progress)
-    print(f"Hand models of {arguments.sizing}, fitted at every corner from single devices")
+    with _run_folder(arguments, arguments.out):
+        results = hand.characterise(chosen, record, arguments.out, workers=arguments.workers, progress=_progress)
+    print(f"Hand models of {arguments.sizing}, fitted at {_corners_said(chosen)} from single devices")
     print()
     print(hand.tables(results))
     return 0
@@ -210,9 +238,11 @@ def hand_models(arguments) -> int:
 def mismatch_column(arguments) -> int:
     chosen = [corner.name for corner in corners.pick(_names(arguments.corners))]
     spice.check_kit()
-    results = mismatch.column(chosen, arguments.samples, arguments.config, progress=_progress)
+    results = mismatch.column(chosen, arguments.samples, arguments.config, progress=_progress, views=arguments.views,
+                              jobs=arguments.workers)
     limit = mismatch.COLUMN_LIMIT_MV
-    print(f"bl_diff_mv of the column bench with mismatch, {arguments.samples} samples a corner, extracted netlists")
+    views = "" if arguments.views is None else f" of {arguments.views}"
+    print(f"bl_diff_mv of the column bench with mismatch, {arguments.samples} samples a corner, extracted netlists{views}")
     print(f"{'corner':<10}{'mean':>10}{'sigma':>10}{'mean-3s':>10}  at least {limit:.0f} mV")
     missed = False
     for corner, result in results.items():
@@ -243,9 +273,11 @@ def _tail(fraction: float) -> str:
 
 def mismatch_study(arguments) -> int:
     spice.check_kit()
-    results = mismatch.study(count=arguments.samples, config=arguments.config, out=arguments.out,
-                             jobs=arguments.jobs, progress=_progress)
-    path = mismatch.save(results, arguments.out / mismatch.RESULTS)
+    _needs_signoff("the study runs its samples through signoff sim")
+    with _run_folder(arguments, arguments.out):
+        results = mismatch.study(count=arguments.samples, config=arguments.config, out=arguments.out,
+                                 jobs=arguments.jobs, progress=_progress)
+        path = mismatch.save(results, arguments.out / mismatch.RESULTS)
     print(f"Mismatch samples through signoff sim, {arguments.samples} a corner, extracted netlists, in mV")
     print()
     print(f"{'figure':<33}{'corner':<9}{'nominal':>8}{'mean':>8}{'sigma':>7}{'mean-3s':>9}{'least':>8}"
@@ -304,8 +336,9 @@ def mismatch_hand(arguments) -> int:
     record = sizing.load(arguments.sizing)
     corner = corners.pick([arguments.corner])[0]
     _needs_kit()
-    levels = mismatch.hand_levels(corner, record, arguments.samples, arguments.out, arguments.workers,
-                                  progress=_progress)
+    with _run_folder(arguments, arguments.out):
+        levels = mismatch.hand_levels(corner, record, arguments.samples, arguments.out, arguments.workers,
+                                      progress=_progress)
     tolerance = mismatch.MEAN_TOLERANCE_MV
     print(f"Trip point and V_READ of the hand deck's circuits at {corner.name} with mismatch, "
           f"{arguments.samples} samples (seeds 1 to {arguments.samples}), in mV")
@@ -338,6 +371,8 @@ def replace_file(path: Path, text: str) -> None:
 
 def _answer_header(settings) -> str:
     bounds = ", ".join(f"{row} {bound:g}" for row, bound in settings.bounds.items())
+    if optimise.CRITERION not in settings.bounds:
+        bounds += f", with the criterion {optimise.CRITERION} off"
     mc_bounds = ", ".join(f"{row} {bound:g}" for row, bound in settings.mc_bounds.items())
     return ("# Written by aucell size --write from the search for the least cell. Target, in mV: "
             f"{bounds}.\n# Mean minus 3 sigma with mismatch, in mV: {mc_bounds}. Seed {settings.seed}, "
@@ -360,7 +395,9 @@ def _answer_table(answer, settings) -> str:
             lines.append(f"{row:<13}{worst[0]:<14}{worst[1]:>11.1f}{bound:>11g}")
 
     samples = settings.mc_samples
-    lines += ["", f"with mismatch, {samples} samples a corner through signoff sim on the candidate's own views",
+    sampled = list(dict.fromkeys(name for _, name in answer.mismatch))
+    at = f" at {','.join(sampled)}" if sampled else ""
+    lines += ["", f"with mismatch, {samples} samples a corner{at} through signoff sim on the candidate's own views",
               f"{'row':<13}{'corner':<10}{'mean':>8}{'sigma':>8}{'mean-3s':>9}{'bound':>7}"]
     for (row, name), figures in answer.mismatch.items():
         lines.append(f"{row:<13}{name:<10}{figures.mean:>8.1f}{figures.sigma:>8.1f}{figures.low:>9.1f}"
@@ -375,7 +412,8 @@ def _answer_table(answer, settings) -> str:
         lines.append(f"dropped before the answer: {reason}")
     lines += ["", f"{answer.refused} proposals refused by the generators, "
                   f"{len(answer.screened)} candidates screened at {','.join(c.name for c in settings.screen)}, "
-                  f"{len(answer.full)} at every corner, {answer.decks} ngspice decks in the batch form, "
+                  f"{len(answer.full)} at {_corners_said(settings.corners)}, "
+                  f"{answer.decks} ngspice decks in the batch form, "
                   f"and {answer.signoff_runs} signoff sim runs of {answer.signoff_decks} decks"]
     return "\n".join(lines)
 
@@ -392,6 +430,10 @@ def size(arguments) -> int:
         return 2
     base = sizing.load(arguments.base)
     _needs_kit()
+    optimise.check_tools()
+    folders.check_writable(arguments.runs)
+    if arguments.write:
+        folders.check_file_writable(arguments.out)
     settings = optimise.Search(bounds=bounds, mc_bounds=mc_bounds, corners=chosen, screen=screen,
                                screened=arguments.screened, full=arguments.full, tries=arguments.tries,
                                seed=arguments.seed, batch=arguments.batch, mc_samples=arguments.mc_samples,
@@ -407,7 +449,8 @@ def size(arguments) -> int:
         bar.update(1)
 
     try:
-        answer = optimise.search(settings, progress)
+        with _run_folder(arguments, arguments.runs):
+            answer = optimise.search(settings, progress)
     except optimise.Unreachable as error:
         bar.close()
         print(f"aucell size: {error}", file=sys.stderr)
@@ -420,6 +463,11 @@ def size(arguments) -> int:
         bar.close()
         print(f"aucell size: {error}", file=sys.stderr)
         return 2
+    except BaseException:
+        # a folder in use or a signal: the bar's line goes, and main prints one line
+        bar.leave = False
+        bar.close()
+        raise
     bar.close()
 
     print(_answer_table(answer, settings))
@@ -461,10 +509,18 @@ class Parser(argparse.ArgumentParser):
 def plot_butterfly(arguments) -> int:
     from aucell import plot
 
-    corner = corners.pick([arguments.corner])[0]
-    folder = arguments.folder or BUTTERFLY_RUNS / corner.name
-    out = arguments.out or Path("build/plot") / f"butterfly_{corner.name}.png"
-    plot.butterfly(folder, out, corner.vdd, title=arguments.title or f"butterfly bench at {corner.name}, {folder}")
+    # The corner comes from the run folder, so that no title names another corner's curves.
+    named = corners.pick([arguments.corner])[0] if arguments.corner else None
+    folder = arguments.folder or BUTTERFLY_RUNS / (arguments.corner or "tt_room")
+    try:
+        corner = plot.run_corner(folder, corners.load())
+        if named is not None and named.name != corner.name:
+            raise plot.PictureError(f"{folder} holds curves of {corner.name}, not of {named.name}")
+        out = arguments.out or Path("build/plot") / f"butterfly_{corner.name}.png"
+        plot.butterfly(folder, out, corner.vdd, title=arguments.title or f"butterfly bench at {corner.name}, {folder}")
+    except plot.PictureError as error:
+        print(f"aucell plot: {error}", file=sys.stderr)
+        return 2
     print(f"wrote {out}")
     return 0
 
@@ -578,6 +634,12 @@ def _parser() -> argparse.ArgumentParser:
                       help="mismatch samples a corner, at least 2 (default: %(default)s)")
     kind.add_argument("--config", type=Path, default=mismatch.CONFIG, metavar="TOML",
                       help="signoff configuration (default: %(default)s)")
+    kind.add_argument("--views", type=Path, metavar="FOLDER",
+                      help="layouts and schematics that aucell draw --out FOLDER wrote, judged as a variant, with "
+                           "the runs in FOLDER/mc_column (default: build/gds, as make build leaves it, and cells/)")
+    kind.add_argument("--workers", type=count(1), default=mismatch.default_jobs(), metavar="N",
+                      help="ngspice runs at once, one thread each, passed to signoff sim as -j (default: the cores "
+                           "this process may use, %(default)s)")
     kind.set_defaults(run=mismatch_column)
     kind = kinds.add_parser("study", help="500 samples of the read SNM, SRRV and bit-line differential rows at their "
                                           "corners, SRRV at full word line beside them, and the normal tails")
@@ -603,12 +665,15 @@ def _parser() -> argparse.ArgumentParser:
     command = commands.add_parser("plot", help="pictures of a bench's own curves")
     pictures = command.add_subparsers(dest="picture", required=True, parser_class=Parser)
     picture = pictures.add_parser("butterfly", help="hold, read and write butterflies of one corner, with their squares")
-    picture.add_argument("--corner", default="tt_room", help="corner of the run (default: %(default)s)")
+    picture.add_argument("--corner",
+                         help="corner of the run, which must be the one that the folder's deck names "
+                              "(default: the folder's, and tt_room without --folder)")
     picture.add_argument("--folder", type=Path, metavar="FOLDER",
                          help=f"run folder of the bench's curves (default: {BUTTERFLY_RUNS}/CORNER, "
                               "as signoff run leaves it)")
     picture.add_argument("--out", type=Path, metavar="PNG",
-                         help="picture to write (default: build/plot/butterfly_CORNER.png)")
+                         help="picture to write, or one that aucell plot wrote to replace "
+                              "(default: build/plot/butterfly_CORNER.png)")
     picture.add_argument("--title", help="title over the panels (default: the corner and the folder)")
     picture.set_defaults(run=plot_butterfly)
 
@@ -624,8 +689,9 @@ def _parser() -> argparse.ArgumentParser:
                                                "winner with mismatch and a second simulation, and print it")
     command.add_argument("--target", metavar="LIST",
                          help="lower bounds in mV that replace the default ones, such as read_snm=150,hold_snm=350; "
-                              "the rows are " + ", ".join(optimise.ROWS) + " (default: the specification's rows, "
-                              "and cr2_read=0)")
+                              "the rows are " + ", ".join(optimise.ROWS) + "; cr2_read=off leaves out the "
+                              "reference's criterion, so that the search meets the specification's rows alone "
+                              "(default: the specification's rows, and cr2_read=0)")
     command.add_argument("--mc-target", metavar="LIST",
                          help="bounds in mV on mean minus 3 sigma, of read_snm_mc, srrv_mc and bl_diff_mc "
                               "(default: the specification's, 1, 1 and 100)")
@@ -661,16 +727,50 @@ def _parser() -> argparse.ArgumentParser:
     return parser
 
 
+# Errors of the machine rather than of aucell, such as a folder that cannot be written, which are
+# told in one line with the path and the reason.
+SYSTEM_ERRORS = {errno.EACCES, errno.EPERM, errno.EROFS, errno.ENOSPC, errno.EDQUOT, errno.ENOTDIR,
+                 errno.EISDIR, errno.EEXIST, errno.ENAMETOOLONG}
+
+
+def _system_error(error: OSError) -> str:
+    reason = error.strerror or str(error)
+    path = Path(error.filename) if error.filename else None
+    if path is not None and error.errno == errno.EEXIST and not path.is_dir():
+        reason = "it is a file, not a folder"
+    return f"{path}: {reason}" if path is not None else reason
+
+
+def _interrupted(arguments, error: KeyboardInterrupt) -> int:
+    """One line for a command stopped by a signal, whose runs spice.stopped_by_signals has stopped,
+    and the shell's status for that signal, 130 for SIGINT."""
+    number = getattr(error, "number", signal.SIGINT)
+    line = f"aucell {arguments.command}: interrupted by {signal.Signals(number).name}; the runs it started are stopped"
+    if arguments.command == "size":
+        line += f", and {arguments.out} is left as it is"
+    print(line, file=sys.stderr, flush=True)
+    return 128 + number
+
+
 def main(argv=None) -> int:
     arguments = _parser().parse_args(argv)
+    arguments.argv = list(sys.argv[1:] if argv is None else argv)
     if getattr(arguments, "corners", "") is None:
         arguments.corners = ",".join(corners.load())
-    try:
-        return arguments.run(arguments)
-    except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,
-            mismatch.MismatchError, optimise.SearchError) as error:
-        print(f"aucell {arguments.command}: {error}", file=sys.stderr)
-        return 2
+    with spice.stopped_by_signals():
+        try:
+            return arguments.run(arguments)
+        except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,
+                mismatch.MismatchError, optimise.SearchError, folders.FolderError) as error:
+            print(f"aucell {arguments.command}: {error}", file=sys.stderr)
+            return 2
+        except OSError as error:
+            if error.errno not in SYSTEM_ERRORS:
+                raise
+            print(f"aucell {arguments.command}: {_system_error(error)}", file=sys.stderr)
+            return 2
+        except KeyboardInterrupt as error:
+            return _interrupted(arguments, error)
 
 
 if __name__ == "__main__":

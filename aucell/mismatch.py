@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from aucell import hand, spice
+from aucell import hand, netlist, spice
 from aucell.column import DELAY_LEFT_OUT, READ_V
 from aucell.corners import Corner
 from aucell.sizing import Sizing
@@ -22,6 +22,12 @@ CONFIG = Path("signoff/sram6t.toml")
 COLUMN_LIMIT_MV = 100.0
 COLUMN_CORNERS = ("ss_cold", "sf_cold")
 SAMPLES = 40
+
+# The cells of the column bench, whose layouts signoff extracts. make build leaves them in
+# build/gds beside the committed cells/, and aucell draw --out FOLDER in FOLDER/gds and FOLDER/cells.
+COLUMN_CELLS = (netlist.CELL, netlist.DRIVER, netlist.COLUMN)
+BUILD = Path("build")
+SCHEMATICS = Path("cells")
 
 # The read delay counts from the word line's half point, as the strobe does.
 STROBE_PS = 1e12 * spice.BENCHES["column"]["strobe"]
@@ -118,11 +124,12 @@ def sample_folders(root, bench: str, corner: str, count: int) -> list[Path]:
 
 
 def run_samples(bench: str, corner: str, count: int, config: Path = CONFIG, out: Path | None = None,
-                at: str | None = None, jobs: int | None = None) -> Path:
+                at: str | None = None, jobs: int | None = None, views: Path | None = None) -> Path:
     """Run a bench's mismatch samples with signoff sim, on the extracted netlists, and return the
     folder of its runs. corner may name several corners with commas between them.
 
-    at is one NAME=VALUE for signoff sim --at. out is emptied by signoff first.
+    at is one NAME=VALUE for signoff sim --at. out is emptied by signoff first. views is a folder
+    that aucell draw wrote, judged as a variant in place of build/gds and cells/.
     """
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(count)]
     if out is not None:
@@ -131,6 +138,9 @@ def run_samples(bench: str, corner: str, count: int, config: Path = CONFIG, out:
         command += ["--at", at]
     if jobs is not None:
         command += ["-j", str(jobs)]
+    if views is not None:
+        command += ["-D", f"variant=-{Path(views).resolve().name}", "-D", f"build={views}",
+                    "-D", f"schematics={Path(views) / 'cells'}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
@@ -152,14 +162,34 @@ def column_read(logs) -> ColumnRead:
     return ColumnRead(differential, None if without else statistics(made), without)
 
 
-def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, progress=None) -> dict[str, ColumnRead]:
+def check_views(views: Path | None) -> None:
+    """Refuse, before signoff runs, views that lack a layout or schematic of the column bench."""
+    layouts, schematics = (BUILD / "gds", SCHEMATICS) if views is None else (Path(views) / "gds", Path(views) / "cells")
+    needed = [layouts / f"{cell}.gds" for cell in COLUMN_CELLS] + [schematics / f"{cell}.spice" for cell in COLUMN_CELLS]
+    missing = next((path for path in needed if not path.is_file()), None)
+    if missing is None:
+        return
+    if views is not None:
+        raise MismatchError(f"{missing} is missing: --views takes a folder that aucell draw --out FOLDER wrote")
+    if missing.suffix == ".gds":
+        raise MismatchError(f"{missing} is missing, so signoff has no layout to extract: run make build first, "
+                            f"or name drawn views with --views")
+    raise MismatchError(f"{missing} is missing: aucell runs from the project's root, which holds the committed cells/")
+
+
+def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, progress=None,
+           views: Path | None = None, jobs: int | None = None) -> dict[str, ColumnRead]:
+    """The column bench's samples at each corner, one signoff sim a corner. Other views keep
+    their runs in views/mc_column."""
     if count < 2:
         raise MismatchError(f"{count} samples a corner, fewer than the 2 a sigma needs")
+    check_views(views)
+    out = None if views is None else Path(views) / "mc_column"
     results = {}
     for number, corner in enumerate(corners, 1):
         if progress:
             progress(f"column bench at {corner}, {count} samples through signoff sim, corner {number} of {len(corners)}")
-        root = run_samples("column", corner, count, config)
+        root = run_samples("column", corner, count, config, out=out, jobs=jobs, views=views)
         results[corner] = column_read(folder / "post.log" for folder in sample_folders(root, "column", corner, count))
     return results
 

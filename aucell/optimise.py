@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from aucell import butterfly, column, corners, cr, cr_benches, mismatch, netlist, sizing, snm, spice
+from aucell import butterfly, column, corners, cr, cr_benches, folders, mismatch, netlist, sizing, snm, spice
 from aucell import srrv as srrv_bench
 from aucell.corners import Corner
 from aucell.sizing import GRID_NM, Sizing, SizingError
@@ -58,7 +58,10 @@ ROWS = {
 }
 
 # The criterion of Section III.B of the reference: the read SNM with assist must reach that of
-# the cell with CR = 2 at full word line. It is no row of the specification, so its bound is ours.
+# the cell with CR = 2 at full word line. It is no row of the specification, so its bound is ours,
+# and a target may leave it out with cr2_read=off.
+CRITERION = "cr2_read"
+OFF = "off"
 CR2_BOUND_MV = 0.0
 CR2_RATIO = 2
 
@@ -93,8 +96,8 @@ class Unreachable(SearchError):
 
 def default_bounds(config: Path = corners.LIMITS) -> dict[str, float]:
     rows = mismatch.spec_rows(config)
-    bounds = {name: mismatch.row_limit(rows, name) for name in ROWS if name != "cr2_read"}
-    return bounds | {"cr2_read": CR2_BOUND_MV}
+    bounds = {name: mismatch.row_limit(rows, name) for name in ROWS if name != CRITERION}
+    return bounds | {CRITERION: CR2_BOUND_MV}
 
 
 def default_mc_bounds(config: Path = corners.LIMITS) -> dict[str, float]:
@@ -104,7 +107,8 @@ def default_mc_bounds(config: Path = corners.LIMITS) -> dict[str, float]:
 
 
 def parse_bounds(text: str | None, defaults: dict[str, float]) -> dict[str, float]:
-    """NAME=MV pairs, comma-separated, each replacing the default bound of its row."""
+    """NAME=MV pairs, comma-separated, each replacing the default bound of its row. The criterion
+    alone may be off, which leaves its row out of the bounds."""
     bounds = dict(defaults)
     if not text:
         return bounds
@@ -114,10 +118,16 @@ def parse_bounds(text: str | None, defaults: dict[str, float]) -> dict[str, floa
             raise TargetError(f"{name or pair!r} is not a row of the target; the rows are {', '.join(defaults)}")
         if not equals:
             raise TargetError(f"{pair.strip()!r} gives no bound, as in {name}=150")
+        if value.lower() == OFF:
+            if name != CRITERION:
+                raise TargetError(f"{name} cannot be off; only the criterion {CRITERION} can")
+            bounds.pop(name, None)
+            continue
         try:
             bound = float(value)
         except ValueError:
-            raise TargetError(f"the bound of {name}, {value!r}, is not a number") from None
+            either = f"a number or {OFF}" if name == CRITERION else "a number"
+            raise TargetError(f"the bound of {name}, {value!r}, is not {either}") from None
         if not math.isfinite(bound) or bound < 0:
             raise TargetError(f"the bound of {name}, {value}, must be a finite number of mV, zero or more")
         bounds[name] = bound
@@ -460,10 +470,14 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
     for point in starting_points(base, search.starting or STARTING_POINTS)[:search.screened]:
         study.enqueue_trial(point)
 
-    # Dask workers may start in another folder, so every run folder is a whole path.
+    # Dask workers may start in another folder, so every run folder is a whole path. Only the
+    # folders that an earlier search made, each with its marker, are removed. A folder of the
+    # user's under a name that the search writes stops it before anything is removed.
     out = Path(search.out).resolve()
-    for stale in [out / "screen", out / "views", *out.glob("full*")]:
-        shutil.rmtree(stale, ignore_errors=True)
+    needed = [out / "screen", out / "views", *(full_folder(out, number) for number in range(1, ROUNDS + 1))]
+    folders.clear(needed, [stale for stale in sorted(out.glob("full*")) if stale not in needed])
+    folders.make(out / "screen")
+    folders.make(out / "views")
     screened: list[Candidate] = []
     count = 0
 
@@ -498,8 +512,13 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
 
     passing = [candidate for candidate in screened if candidate.meets(search.bounds)]
     chosen = [dataclasses.replace(candidate, figures={}) for candidate in ranked(passing)[:search.full]]
-    count += full_stage(search, chosen, out / "full", screened, progress)
+    count += full_stage(search, chosen, full_folder(out, 1), screened, progress)
     return screened, chosen, count, refused
+
+
+def full_folder(out: Path, number: int) -> Path:
+    """The folder of the full stage of a round: full, then full2, full3 and on."""
+    return Path(out) / ("full" if number == 1 else f"full{number}")
 
 
 def full_stage(search: Search, chosen: list[Candidate], folder: Path, screened: list[Candidate], progress=None) -> int:
@@ -507,6 +526,7 @@ def full_stage(search: Search, chosen: list[Candidate], folder: Path, screened: 
     column. Returns the batch decks run."""
     if not chosen:
         return 0
+    folders.make(folder)
     srrv_corners = [corner.name for corner in search.corners if corner.name in ROWS["srrv"][1]]
     count = evaluate(chosen, search.corners, folder, srrv_corners=srrv_corners, workers=search.workers,
                      scheduler=search.scheduler,
@@ -561,6 +581,21 @@ def views(candidate: Candidate, folder: Path) -> Path:
     return view
 
 
+SIGNOFF_MISSING = "signoff is not on PATH, and the answer is proved through signoff sim"
+
+
+def check_tools() -> None:
+    """Fail before the first run when a tool that the search calls is not on PATH: ngspice and
+    stdbuf for the batch decks, and signoff for the extracted column, the mismatch check and the
+    second simulation."""
+    try:
+        spice.check_ngspice()
+    except spice.SpiceError as error:
+        raise SearchError(str(error)) from None
+    if shutil.which("signoff") is None:
+        raise SearchError(SIGNOFF_MISSING)
+
+
 def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs: int) -> Path:
     """signoff sim on the extracted netlists of a candidate's own views, never the committed cells."""
     view, out = Path(view).resolve(), Path(out).resolve()
@@ -570,7 +605,7 @@ def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
-        raise SearchError("signoff is not on PATH, and the answer is proved through signoff sim") from None
+        raise SearchError(SIGNOFF_MISSING) from None
     # signoff sim exits with 1 when a figure misses a row or a run fails. The readers judge each
     # run's figures themselves, and a run without its figure fails the candidate.
     if done.returncode not in (0, 1):
@@ -694,7 +729,7 @@ def search(settings: Search, progress=None) -> Answer:
         if tried == settings.tries or not following or round_number == ROUNDS:
             break
         full = [dataclasses.replace(candidate, figures={}) for candidate in following]
-        count += full_stage(settings, full, Path(settings.out).resolve() / f"full{round_number + 1}", screened,
+        count += full_stage(settings, full, full_folder(Path(settings.out).resolve(), round_number + 1), screened,
                             progress)
         every_full += full
 

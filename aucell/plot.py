@@ -1,6 +1,11 @@
 """Pictures of the butterfly bench's curves, with the squares that give its noise margins."""
 
 import dataclasses
+import math
+import os
+import re
+import struct
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +14,7 @@ from matplotlib.figure import Figure
 from matplotlib.patches import Rectangle
 
 from aucell import snm
+from aucell.corners import Corner
 from aucell.snm import CurveError
 
 SIZE_IN = (9.0, 3.2)
@@ -20,6 +26,19 @@ MIDDLE_COLOUR = "tab:red"
 
 # Squares at least this large, in V, carry their side inside.
 LABEL_INSIDE_V = 0.3
+
+# The text chunk that marks a picture as ours. --out replaces no other file.
+MARK = ("Software", "aucell plot")
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+# signoff's first line of the deck in each run folder, such as "* run at sf, 1.8 V, -40 C"
+RUN_DECK = "run.sp"
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+RUN_TITLE = re.compile(rf"\* run at (\w+), ({NUMBER}) V, ({NUMBER}) C")
+
+
+class PictureError(RuntimeError):
+    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -80,19 +99,87 @@ def write_square(curve_a, curve_b) -> Square | None:
     return _square(offset, gap, x_b, int(walk[neck]))
 
 
-def read_pairs(folder, supply: float) -> dict[str, tuple]:
-    """The curves A and B of hold, read and write from a run folder of the butterfly bench."""
+def check_folder(folder) -> None:
+    """Refuse a folder that is not a run folder of the butterfly bench with curves in it."""
     folder = Path(folder)
     if not folder.is_dir():
         raise CurveError(f"{folder}: no such folder")
-    files = [folder / f"{pair}_{side}.dat" for pair in snm.PAIRS for side in "ab"]
-    if not any(path.exists() for path in files):
-        raise CurveError(
-            f"no curve files in {folder}: the deck writes them only when its state_mv is at "
-            f"least VDD/2, so a balanced cell leaves none"
-        )
+    if any((folder / f"{pair}_{side}.dat").exists() for pair in snm.PAIRS for side in "ab"):
+        return
+    if any(folder.glob("candidate*_*_[ab].dat")):
+        raise CurveError(f"{folder} holds curves of the batch form, named candidateN_PAIR_a.dat and _b.dat, "
+                         f"and only a run folder of signoff's butterfly bench is drawn")
+    raise CurveError(
+        f"no curve files in {folder}: the deck writes them only when its state_mv is at "
+        f"least VDD/2, so a balanced cell leaves none"
+    )
+
+
+def read_pairs(folder, supply: float) -> dict[str, tuple]:
+    """The curves A and B of hold, read and write from a run folder of the butterfly bench."""
+    folder = Path(folder)
+    check_folder(folder)
     return {pair: (snm.read_curve(folder / f"{pair}_a.dat", supply), snm.read_curve(folder / f"{pair}_b.dat", supply))
             for pair in snm.PAIRS}
+
+
+def run_corner(folder, table: dict[str, Corner]) -> Corner:
+    """The corner of the table at which signoff ran a run folder, from the title line of its deck."""
+    folder = Path(folder)
+    check_folder(folder)
+    deck = folder / RUN_DECK
+    try:
+        with deck.open(encoding="utf-8", errors="replace") as file:
+            title = file.readline().rstrip("\n")
+    except OSError:
+        raise PictureError(f"{deck} cannot be read, so the corner of the curves is unknown") from None
+    match = RUN_TITLE.fullmatch(title)
+    if match is None:
+        raise PictureError(f"{deck}: the first line {title!r} is not signoff's \"* run at PROCESS, VDD V, TEMP C\", "
+                           f"so the corner of the curves is unknown")
+
+    process, vdd, temperature = match[1], float(match[2]), float(match[3])
+    found = [corner for corner in table.values()
+             if corner.process == process and math.isclose(corner.vdd, vdd, abs_tol=1e-9)
+             and math.isclose(corner.temperature, temperature, abs_tol=1e-9)]
+    if len(found) != 1:
+        which = ("is no corner of the specification" if not found
+                 else "fits " + " and ".join(corner.name for corner in found) + " alike")
+        raise PictureError(f"{folder} ran at {process}, {vdd:g} V, {temperature:g} C, which {which}")
+    return found[0]
+
+
+def png_text(path) -> dict[str, str] | None:
+    """The text chunks of a whole PNG file, or None for a file that is no PNG or is cut short or garbled."""
+    try:
+        with open(path, "rb") as file:
+            if file.read(len(PNG_SIGNATURE)) != PNG_SIGNATURE:
+                return None
+            data = file.read()
+    except OSError:
+        return None
+
+    # Chunks of length, type, body and CRC, up to IEND
+    text = {}
+    at = 0
+    while at + 12 <= len(data):
+        length, kind = struct.unpack(">I4s", data[at:at + 8])
+        end = at + 12 + length
+        body = data[at + 8:end - 4]
+        if end > len(data) or struct.unpack(">I", data[end - 4:end])[0] != zlib.crc32(kind + body):
+            return None
+        if kind == b"tEXt" and b"\0" in body:
+            key, value = body.split(b"\0", 1)
+            text[key.decode("latin-1")] = value.decode("latin-1")
+        if kind == b"IEND":
+            return text
+        at = end
+    return None
+
+
+def written_by_aucell(path) -> bool:
+    text = png_text(path)
+    return text is not None and text.get(MARK[0]) == MARK[1]
 
 
 def _squares(folder: Path, pair: str, curves) -> tuple[float, list[Square]]:
@@ -166,10 +253,21 @@ def butterfly(folder, out_png, supply: float, title=None) -> Path:
 
     Every curve is read and every margin found before anything is written, so a missing or
     garbled curve file, a pair that the extractor refuses and a missing folder raise CurveError
-    and leave no picture.
+    and leave no picture. An existing out_png that is not a picture of aucell's raises
+    PictureError and is left as it is. The picture is written through a temporary file and a
+    rename, so that an interrupted write leaves the old picture whole.
     """
-    figure = draw(folder, supply, title)
     out_png = Path(out_png)
+    if os.path.lexists(out_png) and not written_by_aucell(out_png):
+        raise PictureError(f"{out_png} exists and is not a picture that aucell plot wrote, so it is left as it is")
+    figure = draw(folder, supply, title)
+
     out_png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out_png, format="png", dpi=DPI)
+    temporary = out_png.with_name(f".{out_png.name}.{os.getpid()}")
+    try:
+        figure.savefig(temporary, format="png", dpi=DPI, metadata=dict([MARK]))
+        os.replace(temporary, out_png)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
     return out_png

@@ -4,9 +4,13 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import jinja2
@@ -208,7 +212,120 @@ def library_call(process: str, kit_root=None) -> list[str]:
     return [f".lib {library} {process}"]
 
 
+# stopping the child processes
+
+# Set when a signal stops the command. No ngspice run starts after it.
+_stopping = threading.Event()
+
+# The signals that stop a command, and the time that a child is given to end before it is killed.
+SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+GRACE_S = 1.0
+
+
+class Interrupted(KeyboardInterrupt):
+    """A signal that stopped the command, with its number."""
+
+    def __init__(self, number: int):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+def descendants(root: int | None = None) -> list[int]:
+    """The processes under root (by default this one), children first, as /proc gives them."""
+    root = os.getpid() if root is None else root
+    children: dict[int, list[int]] = {}
+    try:
+        entries = list(os.scandir("/proc"))
+    except OSError:
+        return []
+    for entry in entries:
+        if not entry.name.isdigit():
+            continue
+        # the name in parentheses may hold spaces, and the state and the parent follow it
+        try:
+            with open(f"/proc/{entry.name}/stat", "rb") as file:
+                parent = int(file.read().rsplit(b")", 1)[1].split()[1])
+        except (OSError, ValueError, IndexError):
+            continue
+        children.setdefault(parent, []).append(int(entry.name))
+    found, queue = [], [root]
+    while queue:
+        for child in children.get(queue.pop(0), []):
+            found.append(child)
+            queue.append(child)
+    return found
+
+
+def _signal(pid: int, number: int) -> None:
+    try:
+        os.kill(pid, number)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def _reap(signalled: dict[int, float]) -> None:
+    # A worker may start a run as the command unwinds, and a child may outlive its SIGTERM.
+    while _stopping.is_set():
+        time.sleep(0.05)
+        now = time.monotonic()
+        for pid in descendants():
+            if pid not in signalled:
+                signalled[pid] = now
+                _signal(pid, signal.SIGTERM)
+            elif now - signalled[pid] > GRACE_S:
+                _signal(pid, signal.SIGKILL)
+
+
+def stop_children() -> None:
+    """Stop every process that this one started, with the processes that they started (ngspice,
+    signoff and its tools), and start no more ngspice runs. The tree is taken whole at once, so
+    that no grandchild is left behind when its parent ends first. Each gets SIGTERM, and SIGKILL
+    if it still runs GRACE_S later."""
+    _stopping.set()
+    now = time.monotonic()
+    signalled = {}
+    for pid in descendants():
+        signalled[pid] = now
+        _signal(pid, signal.SIGTERM)
+    threading.Thread(target=_reap, args=(signalled,), daemon=True).start()
+
+
+@contextmanager
+def stopped_by_signals():
+    """While entered, SIGINT, SIGTERM or SIGHUP stop every child process first and then raise
+    Interrupted in the main thread, so that the command unwinds, releases its run folder and
+    leaves its files as they are. A second signal while it stops is ignored. SIGHUP stays ignored
+    when it was ignored as the command started, as under nohup. SIGINT is taken even then, since a
+    shell without job control starts a background command with SIGINT ignored, and kill -INT
+    is then the user's own request."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    _stopping.clear()
+
+    def handler(number, frame):
+        if _stopping.is_set():
+            return
+        stop_children()
+        raise Interrupted(number)
+
+    previous = {}
+    for number in SIGNALS:
+        if number != signal.SIGHUP or signal.getsignal(number) is not signal.SIG_IGN:
+            previous[number] = signal.signal(number, handler)
+    try:
+        yield
+    finally:
+        for number, handling in previous.items():
+            # None is a handler that was not set from Python, which leaves the default
+            signal.signal(number, signal.SIG_DFL if handling is None else handling)
+
+
+# runs
+
 def _execute(deck: str, folder: Path, name: str, init: bool = True) -> tuple[int, str]:
+    if _stopping.is_set():
+        raise SpiceError(f"{folder / name}.sp was not run, since the command is stopping")
     folder.mkdir(parents=True, exist_ok=True)
 
     # A start-up file in the run folder hides the one that SPICE_USERINIT_DIR names.

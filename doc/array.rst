@@ -39,6 +39,11 @@ The cells are mirrored in both directions as in the 2x2 tile. Row r lies on word
 
 The cells thus take exactly 16 pitches each way. Only the word lines cross the gap, each on a met1 bridge that the array draws over it. The gap keeps the edges of the drivers and of the cells as signoff judges them alone, and it gives the word-line cut fault below a place to cut.
 
+.. figure:: array_plan.png
+   :alt: Floor plan of the array with the drivers, the gap, the cells, the supply break, the column circuits and the ports
+
+   The floor plan is drawn to scale from the plan and the drawn array of ``aucell.layout.array`` by ``make doc-pictures`` on the working tree.
+
 Ports
 -----
 

@@ -126,7 +126,7 @@ Note that the read SNM is lowest at the hot corners, where the word line is high
 
 The template ``templates/butterfly.sp.j2`` also renders a batch form for aucell's own runs, which signoff never sees. It loads the corner's model cards and the schematic made from the sizing once, and repeats the control block for every candidate sizing with ``alterparam`` and ``reset``. Each candidate writes its curves with the prefix ``candidate<N>_`` and reports ``state_mv``, ``v_wl_mv`` and ``driver_read_ua`` on one ``aucell candidate=N`` line. A candidate without a state reports ``state_mv`` alone and writes no curves, and ``aucell.butterfly.run`` then fails, naming the corner and the candidate. The margins come from the same functions of ``aucell.snm`` as signoff's. On ``design/sizing.toml`` at tt_room the batch form gives the figures of the signoff deck, which ``tests/test_batch_butterfly.py`` checks.
 
-The figures below show the curves of the extracted cell and driver at tt_room and at sf_cold, as the bench wrote them in ``signoff run signoff/sram6t.toml`` on a clean clone at commit b7f285d. Curve A is Q against the forced QB, and curve B is QB against the forced Q, drawn mirrored into the same plane. The hold and read panels mark the largest square of each lobe, and the write panel marks the WNM square at the neck of the old state. A middle point's lobes would be drawn dashed, and neither picture has one. The squares come from the functions of ``aucell.snm`` that give the bench's figures, and ``tests/test_plot.py`` holds each drawn side equal to them. Each picture was made in that clone with ``.venv/bin/aucell plot butterfly --corner CORNER --out doc/butterfly_CORNER.png`` and a title.
+The figures below show the curves of the extracted cell and driver at tt_room and at sf_cold, as the bench wrote them in ``signoff run signoff/sram6t.toml`` on a clean clone at commit 2ef09fb. Curve A is Q against the forced QB, and curve B is QB against the forced Q, drawn mirrored into the same plane. The hold and read panels mark the largest square of each lobe, and the write panel marks the WNM square at the neck of the old state. A middle point's lobes would be drawn dashed, and neither picture has one. The squares come from the functions of ``aucell.snm`` that give the bench's figures, and ``tests/test_plot.py`` holds each drawn side equal to them. Each picture was made from that clone's run folders with ``.venv/bin/aucell plot butterfly --corner CORNER --folder RUN --out doc/butterfly_CORNER.png`` and a title, by the plot command of the landing that marks its pictures.
 
 Note that the read butterfly at sf_cold is the bench's read with assist, and it has two lobes. The four lobes of case D1 in "Design review" appear only with the word line at VDD, which ``aucell sweep wordline`` runs.
 

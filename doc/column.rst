@@ -87,3 +87,28 @@ Each write stack is one strip with WEA or WEB next to the bit line and WDA or WD
 Only the five met2 lines, the n-well and the p-implant of EQ reach the upper edge, and they lie over the same spans as the cell's own. The column circuit's VDD line and n-well belong to the periphery supply, so in the array a supply break separates the upper edge from row 0, where the cell supply begins ("16 x 16 array", section Supplies). The n-well keeps half of nwell.2a from both side edges, so that two column circuits abut, the second mirrored about the line between them, as the columns of the tile are. ``test_two_column_circuits_under_the_tile_across_the_supply_break_are_clean_in_magic`` in ``tests/test_layout.py`` places two column circuits under the 2x2 tile, the break's height apart, with either row of the tile at the bottom, and requires Magic to find no error.
 
 The generator draws the kit's logic rules only, from ``aucell/layout/rules.py``. A sizing that does not fit the pitch is refused with a message that names the sizes, before any file is written.
+
+Read
+----
+
+The column circuit is judged with the cells above it by the column bench ("Benches", section Column), which reads one cell on a pair of 16 rows. The bl_diff row of the specification asks for at least 100 mV of differential at the strobe, 2 ns after the word line's half point. The bench also prints the read delay ``read_delay_ps``, the time from the half point until the differential reaches 100 mV, which no row judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row of the specification
+     - signoff run at commit a75b9be
+     - signoff run at commit 2ef09fb
+   * - ``bl_diff_mv`` (mV)
+     - bl_diff, at least 100
+     - 1885.0 at fs_hot to 1899.2 at sf_hot
+     - 1889.2 at fs_hot to 1906.9 at sf_hot
+   * - ``read_delay_ps`` (ps)
+     - none
+     - 33.2 at sf_hot to 187.1 at ss_cold
+     - 29.8 at sf_hot to 183.1 at ss_cold
+
+Note that the differential exceeds VDD, which is 1.8 V at every corner. The rising PCB couples through the gate overlap of the precharge devices and lifts both floating bit lines above VDD, and the strobe comes so late that the low bit line has long reached VSS. The differential is therefore the whole swing at every corner, and it shows only that the read is complete. The read delay is the figure that shows the read's speed. The slowest read, at ss_cold, takes less than a tenth of the 2 ns before the strobe.
+
+The first column comes from ``signoff run signoff/sram6t.toml`` in ``.ci/run`` on a clean clone at commit a75b9be, and "Benches", section Column, gives its figures at every corner. The second comes from ``signoff run signoff/sram6t.toml`` on a clean clone at commit 2ef09fb, where each cell has its side-B tap.

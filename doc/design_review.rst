@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the ten of the trial, the four of the reviews of the later issues and the one of the side-B repair. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, and M1 and K1. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +299,84 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ``aucell plot butterfly`` draws the hold, read and write pairs of one corner from the bench's own curves with their squares. Two such pictures are in "Benches", section Butterfly.
      - ``tests/test_plot.py``, which holds each drawn square's side equal to the extractor's figure.
      - Built.
+   * - U11
+     - Two ``aucell size ... --runs build/conc`` started 20 s apart shared the folder. The second cleared ``screen/`` under the first, which died with a FileNotFoundError traceback. Two ``aucell sweep wordline --out build/sw_conc`` cleared each other's curves, and one exited 2 blaming a missing curve file.
+     - high
+     - Each command that runs benches into a run folder (``size --runs``, ``sweep wordline``, ``sweep cr``, ``peer``, ``hand``, ``ser``, ``mc study`` and ``mc hand``) holds a lock on ``aucell.lock`` in it for its whole run (``aucell.folders``). A second run is refused at once in one line that names the folder and the process and command that hold it, and the first runs on. The lock is released on exit, on an error and on a signal, and the system drops it when a run is killed, so a lock file left behind holds nothing. ``mc column`` runs in signoff's own folder and has no lock.
+     - ``test_a_second_run_into_a_folder_in_use_is_refused_at_once`` for each of the eight commands, ``test_the_lock_is_released_when_a_run_ends_or_fails`` and ``test_a_lock_file_that_no_process_holds_takes_no_folder`` in ``tests/test_folders.py``, and the lock checks of the two signal tests of U15.
+     - Fixed.
+   * - U12
+     - ``aucell size`` removed every ``full*`` folder under its runs folder at its start (``optimise.explore``), so a folder ``full_custom`` of the user's, with a file in it, was lost.
+     - high
+     - The search marks each folder that it makes (``screen``, ``views``, ``full``, ``full2`` and on) with a file ``.aucell-run`` and removes at its start only folders with the marker. Any other ``full*`` folder is left alone. A folder that the search would write into (``screen``, ``views``, ``full`` to ``full3``) and that holds files without the marker, such as the runs of an aucell from before the markers, stops the search in one line before anything is removed.
+     - ``test_the_search_removes_only_the_folders_that_it_made`` and ``test_a_folder_of_the_users_under_a_name_that_the_search_writes_stops_it`` in ``tests/test_folders.py``.
+     - Fixed.
+   * - U13
+     - An output folder that could not be written, immutable or under a file (``aucell draw --out my.toml`` with ``my.toml`` a file), ended in a PermissionError or NotADirectoryError traceback in draw, netlists, benches, plot, sweep wordline, hand, ser, peer and size, and in size only after its search.
+     - medium
+     - Each command checks its output folders before it writes anything: draw its ``gds/`` and ``cells/``, size its runs folder and, with ``--write``, the folder of ``--out``, and each run folder before its lock. A folder that cannot be written is refused in one line that names the path and the reason, with exit 2 and no file changed. An error of the system that still comes later, such as plot's picture in a folder that cannot be written, is told in one line with its path and reason too.
+     - ``test_an_output_path_under_a_file_is_refused_in_one_line`` for thirteen commands and ``test_an_output_folder_that_cannot_be_written_is_refused_in_one_line`` for eight, with chmod as a user and the immutable flag as root, in ``tests/test_folders.py``.
+     - Fixed.
+   * - U14
+     - ``aucell size`` with ngspice on PATH and signoff not searched for 40 s before it said that signoff is not on PATH. ``aucell mc study`` checked the kit only.
+     - medium
+     - Every tool that a command calls is checked before its first run and before its folders are touched: ngspice, stdbuf and signoff for size, signoff as well for sweep cr and mc study, and ngspice for peer, hand, ser, sweep wordline and mc hand.
+     - ``test_a_missing_signoff_is_named_before_the_first_run`` and ``test_a_missing_ngspice_is_named_before_the_first_run`` in ``tests/test_folders.py``, and ``test_the_command_names_a_missing_signoff`` in ``tests/test_cr.py`` for sweep cr.
+     - Fixed.
+   * - U15
+     - Ctrl-C (SIGINT) during ``aucell size`` ended in a KeyboardInterrupt traceback with exit 130. A SIGINT sent with kill reaches only the Python process, so its ngspice runs went on to their end, and so did signoff's runs under the mismatch check.
+     - medium
+     - SIGINT, SIGTERM and SIGHUP stop the command. aucell sends SIGTERM, and SIGKILL a second later, to every process under it (ngspice, signoff and signoff's tools), starts no more ngspice runs, releases the run folder's lock and prints one line, with exit 128 plus the signal's number, 130 for SIGINT. ``design/sizing.toml`` or the ``--out`` file is written only at the end, through a temporary file and a rename, so it is left as it was.
+     - ``test_ctrl_c_stops_a_search_in_one_line_and_leaves_its_files`` and ``test_sigterm_stops_a_sweep_and_releases_its_folder`` in ``tests/test_folders.py``, which start aucell, signal its Python process once ngspice runs, and check the status, the line, that no ngspice is left, the lock and the sizing file, and ``test_interrupted_write_leaves_the_old_sizing_whole`` in ``tests/test_cli.py``.
+     - Fixed.
+   * - U16
+     - With ``--corners tt_room`` the search still screens at its four screen corners and runs mismatch at four others, while its summary line said "1 at every corner". ``aucell hand --corners tt_room`` headed its table "fitted at every corner".
+     - low
+     - Both say what ran. The summary names the corners of the full stage ("1 at tt_room"), the heading of the mismatch table names the corners of its samples, and the hand table's heading names the corners fitted. "every corner" stays where every corner of the specification ran.
+     - ``test_the_search_summary_names_the_corners_that_ran`` and ``test_the_hand_header_names_the_corners_that_ran`` in ``tests/test_cli.py``.
+     - Fixed.
+   * - U17
+     - ``aucell plot butterfly --corner tt_room --folder DIR --out design/sizing.toml`` printed "wrote design/sizing.toml" with exit 0, and the sizing file was then a PNG. Any file at ``--out`` was overwritten.
+     - high
+     - Every picture that ``aucell plot`` writes carries a PNG text chunk, Software = "aucell plot", which matplotlib's savefig writes from its metadata. An existing path at ``--out`` that is not a whole PNG with that chunk, such as a TOML file, another program's PNG, a cut PNG or a folder, is refused in one line with exit 2 and left as it is. A picture is written to a temporary file beside it and renamed over the old one.
+     - ``test_an_existing_path_that_is_no_picture_of_aucell_is_refused`` for five kinds of path, ``test_a_picture_of_aucell_is_replaced``, ``test_an_interrupted_write_leaves_the_old_picture_whole`` and ``test_a_picture_carries_the_mark_of_aucell`` in ``tests/test_plot.py``.
+     - Fixed. The two pictures of "Benches", section Butterfly, were drawn before the mark, so they must be removed before they are drawn again.
+   * - U18
+     - ``aucell mc column`` called ``signoff sim`` without ``-j``, so signoff took all 8 cores of the machine whatever cores the command was given.
+     - medium
+     - ``--workers N``, as in the other commands, is passed to signoff sim as ``-j N``. Its default is the count of cores that the process may run on, as for ``mc hand``, so ``make mc-column`` runs as many samples at once as before on a machine of its own.
+     - ``test_workers_go_to_signoff_as_j`` in ``tests/test_mismatch.py``, with the option given and with its default.
+     - Fixed.
+   * - U19
+     - After ``make run`` alone, ``aucell mc column --corners sf_cold --samples 3`` exited 2 with four lines from signoff about a missing GDS. signoff extracts the cells from ``build/gds``, which only ``make build`` draws. The command could not take the views of another sizing either.
+     - medium
+     - Before signoff runs, the command checks the layouts and schematics of the column bench's three cells and names the first missing one in one line. For ``build/gds`` the line says to run ``make build`` first. ``--views FOLDER`` takes a folder that ``aucell draw --out FOLDER`` wrote and passes it to signoff as a variant with ``-D variant=-NAME -D build=FOLDER -D schematics=FOLDER/cells``, as ``make cr-views`` does, and keeps the runs in ``FOLDER/mc_column``. We chose the message over a drawing of its own, so that ``make mc-column`` in CI still judges the cells that ``make build`` drew and takes no longer.
+     - ``test_a_missing_build_is_named_in_one_line``, ``test_views_without_a_file_of_the_bench_are_refused``, ``test_views_go_to_signoff_as_a_variant`` and ``test_the_column_check_runs_on_drawn_views`` in ``tests/test_mismatch.py``. The last draws the CR = 2 cell and runs 2 samples at sf_cold through signoff sim on its views, in about 15 s on two cores.
+     - Fixed. ``make mc-column`` is unchanged and runs after ``make build`` in ``make test``.
+   * - U20
+     - ``aucell plot butterfly --corner sf_cold --folder .../tt_room`` titled its picture "at sf_cold" over the curves of tt_room, with exit 0. A folder of batch-form curves (``candidate0_hold_a.dat`` and the rest) was blamed on "a balanced cell".
+     - medium
+     - The corner is read from the first line of the deck that signoff writes into each run folder, such as "* run at sf, 1.8 V, -40 C", and matched with the corners of the specification by process, supply and temperature. A ``--corner`` that differs from it is refused in one line, and so is a folder whose deck is missing or garbled or names no corner of the specification. Without ``--folder``, ``--corner`` still picks the run folder. A folder of batch-form curves gets a message of its own.
+     - ``test_the_corner_is_read_from_the_run_folder``, ``test_a_corner_other_than_the_run_folders_is_refused`` in both orders, ``test_a_run_folder_of_unknown_corner_is_refused`` for seven decks and ``test_a_folder_of_batch_curves_gets_its_own_message`` in ``tests/test_plot.py``.
+     - Fixed.
+   * - U21
+     - ``aucell size --target read_snm=100 --screened 8 --full 1 --mc-samples 4 --corners tt_room --workers 2`` answered with the cell with CR = 2, 8.928 um2. The default target also holds the criterion cr2_read, which ``--target`` could not turn off, since ``cr2_read=-100`` is refused. A designer could not ask for the least cell that meets the rows of the specification alone, though the signed-off cell meets them.
+     - medium
+     - ``--target cr2_read=off`` leaves the criterion out of the bounds, and ``aucell size --help`` names it. Only the criterion takes ``off``. A row of the specification given as off, or a garbled value, is refused in one line. The header of a sizing written with ``--write`` says that the criterion was off. With it, the command above answers with the committed sizing, CR = 1 and 7.626 um2 ("Optimiser", section Target).
+     - ``test_the_criterion_alone_can_be_off``, ``test_a_row_of_the_specification_cannot_be_off``, the garbled criterion of ``test_a_bad_target_is_refused`` and of ``test_size_refuses_bad_input_in_one_line_and_writes_nothing``, ``test_a_candidate_short_only_of_the_criterion_meets_the_rows_alone`` and ``test_size_with_write_says_that_the_criterion_was_off`` in ``tests/test_optimise.py``, and ``test_with_the_criterion_off_the_answer_is_the_least_cell`` in ``tests/test_optimise_runs.py``, whose search screens the cell with CR = 2 first.
+     - Fixed. The default target keeps the criterion, so ``make size`` still answers with CR = 2.
+   * - M1
+     - A mutation of ``aucell.snm.lobes`` that cuts each lobe's range by its last two samples, ``gap[start:end - 1]`` for ``gap[start:end + 1]``, passed every unit test. No case had a lobe whose largest gap lies at its last samples before the next crossing, so a short lobe could lose its largest square unseen.
+     - medium
+     - None to the extractor, which is right. A case of two steep inverters on a coarse sweep gives two lobes of three samples, each largest next to the saddle. It runs in both orders of the curves, and in either order the first lobe ends on its largest sample.
+     - ``test_a_short_lobe_keeps_its_largest_gap_at_its_last_sample`` in ``tests/test_snm.py``, whose two cases both fail under the mutation.
+     - Covered.
+   * - K1
+     - ``tests/cases/peer/dual_port_cell.spice`` was the kit's ``sky130_fd_bd_sram__openram_dp_cell`` subcircuit from its macro netlist, with some sizes changed and devices left out, under the kit's name, ports, device names, node names and comment lines. No kit cell may be copied into the project.
+     - medium
+     - The fixture is replaced by ``tests/cases/peer/parser_latch.spice``, a latch of our own with its own subcircuit name, ports, devices and nodes, written for the parser's cases. The reader takes the subcircuit's name as a parameter, the kit's by default, and the parser's tests give their own. The rendering onto our cell's ports is checked on a two-port cell made in the test.
+     - ``test_no_kit_cell_is_copied_into_the_project`` in ``tests/test_peer.py``, which scans every file under ``tests/`` and ``cells/`` for a ``.subckt`` line whose name begins with ``sky130_fd_`` and fails on the old fixture, with ``test_the_scan_finds_a_kit_cell_only_where_a_line_defines_it`` and ``test_a_scan_of_no_file_fails`` for the scan itself.
+     - Fixed.
    * - N3
      - The optimiser's mismatch check and second simulation would run ``signoff sim`` on the committed ``cells/`` and ``build/gds``. A winner drawn there with other sizes fails LVS against the committed schematics, and one not drawn leaves the check measuring the old design.
      - high

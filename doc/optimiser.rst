@@ -97,7 +97,18 @@ The target is a set of lower bounds, one a row, in mV. By default they are the b
 
 The last row is the criterion of Section III.B of "A 65-nm Reliable 6T CMOS SRAM Cell with Minimum Size Transistors". The cell with the assist must read at least as safely as the conventional cell of CR = 2 does at full word line. The CR = 2 cell has the candidate's access and pull-up devices and lengths, with a pull-down twice as wide as the access device. The statistical bounds are those of read_snm_mc and srrv_mc, 1 mV, and 100 mV for the differential.
 
-``--target read_snm=150,hold_snm=350`` replaces the bounds that it names, and ``--mc-target`` the statistical ones. They change the search only, never signoff's rows. An unknown row, a negative or non-numeric bound, or an unknown corner in ``--corners`` or ``--screen`` stops the command with a one-line message before anything runs.
+``--target read_snm=150,hold_snm=350`` replaces the bounds that it names, and ``--mc-target`` the statistical ones. They change the search only, never signoff's rows. An unknown row, a negative or non-numeric bound, ``off`` for any row but cr2_read, or an unknown corner in ``--corners`` or ``--screen`` stops the command with a one-line message before anything runs.
+
+``--target cr2_read=off`` leaves the criterion out, and the search then returns the least cell that meets the rows of the specification alone. A sizing written with ``--write`` says in its header that the criterion was off. No row of the specification can be off. The screen still runs the read of the CR = 2 cell, and its figure stays in the search's record.
+
+We ran a short search of eight candidates at tt_room on commit 572f580 with the changes of the landing that added ``off``:
+
+.. code-block:: text
+
+   .venv/bin/aucell size --target read_snm=100 --screened 8 --full 1 --mc-samples 4 \
+       --corners tt_room --workers 2
+
+It answers with the cell with CR = 2, 8.928 um2. With ``cr2_read=off`` added to the target, the same search answers with the committed sizing, CR = 1 and 7.626 um2, which misses the criterion at tt_room by 28.5 mV. Each run took about three minutes on two cores.
 
 Objective
 ---------
@@ -188,6 +199,11 @@ The answer differs from the committed sizing because of the criterion. The least
      - 584
      - 38.8
 
+.. figure:: assist_window.png
+   :alt: V_WL at sf_cold and cr2_read at ff_hot against lmas, with the criterion's zero and the lengths 0.375 um and 0.4 um marked
+
+   The picture gives the same cells in the batch form of the screen, with MAS from 0.3 to 0.9 um in steps of 25 nm, and was made by ``make doc-pictures`` on the working tree.
+
 The committed sizing stays signed off. It meets every row of the specification, and the criterion is the reference's, not a row. At that commit the answer could not be signed off as drawn either, since its wider pull-down made the 16-row column fail Magic's LU.2 on side B (case D7). Since commit 2ef09fb each cell has a p-tap on side B, and the answer is clean in every block ("Bitcell layout", section Taps), 0.349 um2 larger than the table gives. ``signoff/pending`` keeps the finding as the case assist_window. A word-line level that follows the nfet threshold, which review case R3 names as the alternative to the ratioed pair, is what would let the least cell meet the criterion.
 
 Proof run
@@ -261,9 +277,9 @@ The last column gives the search's own figure. The read SNM, write trip and SRRV
 Bad input and tests
 -------------------
 
-``tests/test_optimise.py`` holds the objective and the pick on made-up candidates: unequal areas and levels in both orders, a larger cell just inside and just past the one-step tie, a candidate just below a bound, which is rejected, and the worst corner in either order. It also holds the bad inputs of ``aucell size`` and an unreachable target, which exits with status 1, prints the best figure of each row with its candidate, and writes nothing.
+``tests/test_optimise.py`` holds the objective and the pick on made-up candidates: unequal areas and levels in both orders, a larger cell just inside and just past the one-step tie, a candidate just below a bound, which is rejected, and the worst corner in either order. It also holds the criterion's ``off``, which no other row takes, the header that says so, the bad inputs of ``aucell size`` and an unreachable target, which exits with status 1, prints the best figure of each row with its candidate, and writes nothing.
 
-``tests/test_optimise_runs.py`` runs short searches of two or three candidates at tt_room with two mismatch samples. Two runs with one seed give the same candidates and figures, and a Dask ``LocalCluster`` of two workers, started by the test with its own run folders, gives the same as the local workers. The least cell meets the default target with a stronger assist and no larger area. A read SNM of 410 mV at tt_room, which the least cell with the committed driver does not reach (388 mV), is met with a lower word line, and the butterfly bench through ``signoff sim`` on the answer's own views gives its read SNM within 5 mV of the search's figure and more than 25 mV above that of the committed sizing.
+``tests/test_optimise_runs.py`` runs short searches of two or three candidates at tt_room with two mismatch samples. Two runs with one seed give the same candidates and figures, and a Dask ``LocalCluster`` of two workers, started by the test with its own run folders, gives the same as the local workers. The least cell meets the default target with a stronger assist and no larger area. With the criterion off, a search that screens the cell with CR = 2 first answers with the least cell, which misses the criterion at tt_room. A read SNM of 410 mV at tt_room, which the least cell with the committed driver does not reach (388 mV), is met with a lower word line, and the butterfly bench through ``signoff sim`` on the answer's own views gives its read SNM within 5 mV of the search's figure and more than 25 mV above that of the committed sizing.
 
 Scale-out
 ---------

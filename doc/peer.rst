@@ -149,6 +149,11 @@ The tables come from ``make peer``, which ran ``aucell peer --workers 8 --out bu
      -
      -
 
+.. figure:: peer_butterflies.png
+   :alt: Hold and read butterflies of our cell and of the peer at tt_room, with the largest square of each lobe
+
+   The butterflies at tt_room come from the curves of ``aucell peer --corners tt_room --workers 1``, which ``make doc-pictures`` ran on the working tree.
+
 Where the peer is better
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -470,4 +475,4 @@ The first table gives our cell at every corner, and the second the peer.
 Tests
 -----
 
-``tests/test_peer.py`` reads a short dual-port netlist written in the kit's form in ``tests/cases/peer`` and the kit's own netlist, and checks the device count and every W and L of each. It fails a kit root of the made-up kit folder nokit, an unset PDK_ROOT, a missing netlist, a netlist without the subcircuit and each kind of garbled device line. It holds the FIXED_BBOX area against the boundary layer of the macro's GDS, read with KLayout. As a second simulation, it runs every bench of the peer at tt_room and holds the butterfly's read SNM at our driver's level within 2 mV of a read butterfly whose word line a source forces at that level. The worst corner is checked with unequal values in both orders, for the least margin and the greatest leakage.
+``tests/test_peer.py`` reads a short latch netlist of our own in ``tests/cases/peer``, whose subcircuit name the reader is given, and the kit's own netlist under the kit's name, and checks the device count and every W and L of each. It fails a kit root of the made-up kit folder nokit, an unset PDK_ROOT, a missing netlist, a netlist without the subcircuit and each kind of garbled device line. It checks the rendering onto our cell's ports on a made-up two-port cell built in the test. It holds the FIXED_BBOX area against the boundary layer of the macro's GDS, read with KLayout. As a second simulation, it runs every bench of the peer at tt_room and holds the butterfly's read SNM at our driver's level within 2 mV of a read butterfly whose word line a source forces at that level. The worst corner is checked with unequal values in both orders, for the least margin and the greatest leakage. No kit cell is copied into the project, and a test fails when any file under ``tests/`` or ``cells/`` defines a subcircuit whose name begins with ``sky130_fd_``.

@@ -39,6 +39,7 @@ def searched(monkeypatch):
         return optimise.Answer(winner, {}, {}, [winner], [winner], 1, 0, 0, 0)
     monkeypatch.setattr(optimise, "search", search)
     monkeypatch.setattr(cli, "_needs_kit", lambda: None)
+    monkeypatch.setattr(optimise, "check_tools", lambda: None, raising=False)
 
 
 def test_size_leaves_the_sizing_alone_without_write(project, searched, capsys):
@@ -57,17 +58,54 @@ def test_size_with_write_replaces_the_sizing(project, searched):
     assert [entry.name for entry in path.parent.iterdir()] == ["sizing.toml"]
 
 
-def test_interrupted_write_leaves_the_old_sizing_whole(project, searched, monkeypatch):
+def test_interrupted_write_leaves_the_old_sizing_whole(project, searched, monkeypatch, capsys):
     path, text = _edited(project)
 
     def interrupted(source, target):
         raise KeyboardInterrupt
 
     monkeypatch.setattr(os, "replace", interrupted)
-    with pytest.raises(KeyboardInterrupt):
-        cli.main(["size", "--quiet", "--write"])
+    assert cli.main(["size", "--quiet", "--write"]) == 130
+    assert capsys.readouterr().err == ("aucell size: interrupted by SIGINT; the runs it started are stopped, "
+                                       "and design/sizing.toml is left as it is\n")
     assert path.read_text() == text
     assert [entry.name for entry in path.parent.iterdir()] == ["sizing.toml"]
+
+
+# the corners that ran, as the summaries name them (case U16)
+
+def test_the_search_summary_names_the_corners_that_ran(project, monkeypatch, capsys):
+    from aucell import optimise
+
+    def search(settings, progress=None):
+        figures = {corner.name: {"v_wl_mv": 1500.0} for corner in settings.corners}
+        winner = optimise.Candidate(0, sizing.default(), 7.3, 4.695, figures)
+        sampled = {(row, name): mismatch.Statistics(4, 400.0, 30.0)
+                   for row, (_, _, _, names) in optimise.MC_ROWS.items() for name in names}
+        return optimise.Answer(winner, sampled, {}, [winner], [winner], 1, 0, 0, 0)
+
+    monkeypatch.setattr(optimise, "search", search)
+    monkeypatch.setattr(cli, "_needs_kit", lambda: None)
+    monkeypatch.setattr(optimise, "check_tools", lambda: None, raising=False)
+    assert cli.main(["size", "--quiet", "--corners", "tt_room"]) == 0
+    printed = capsys.readouterr().out
+    assert "at every corner" not in printed
+    assert "1 candidates screened at sf_cold,ss_cold,fs_hot,ff_hot, 1 at tt_room, " in printed
+    assert "samples a corner at tt_cold,tt_hot,ss_cold,sf_cold through signoff sim" in printed
+
+    assert cli.main(["size", "--quiet"]) == 0
+    assert ", 1 at every corner, " in capsys.readouterr().out
+
+
+def test_the_hand_header_names_the_corners_that_ran(project, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "_needs_kit", lambda: None)
+    monkeypatch.setattr(hand, "characterise", lambda chosen, *_, **__: chosen)
+    monkeypatch.setattr(hand, "tables", lambda results: ",".join(corner.name for corner in results))
+    assert cli.main(["hand", "--corners", "tt_room"]) == 0
+    header = capsys.readouterr().out.splitlines()[0]
+    assert header == "Hand models of design/sizing.toml, fitted at tt_room from single devices"
+    assert cli.main(["hand"]) == 0
+    assert "fitted at every corner from single devices" in capsys.readouterr().out
 
 
 # default output folders

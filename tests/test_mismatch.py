@@ -1,6 +1,11 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from aucell import cli, mismatch
+from aucell import cli, mismatch, spice
 from aucell.mismatch import MismatchError
 
 
@@ -84,7 +89,7 @@ def test_a_missing_sample_fails(tmp_path):
 
 
 def fake_column(low_by_corner, delay=mismatch.Statistics(40, 190.0, 10.0), without_delay=0):
-    def column(corners, count, config, progress=None):
+    def column(corners, count, config, progress=None, views=None, jobs=None):
         results = {}
         for corner in corners:
             differential = mismatch.Statistics(count, low_by_corner[corner] + 30.0, 10.0)
@@ -184,3 +189,105 @@ def test_samples_without_a_read_delay_are_named_in_the_table(monkeypatch, capsys
     assert cli.main(["mc", "column", "--samples", "40"]) == 0
     out = capsys.readouterr().out
     assert out.count("3 of 40 samples never reached 100 mV and have no read delay") == 2
+
+
+# the signoff sim call (cases U18 and U19)
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH_CELLS = ("sram6t_cell", "sram6t_wldrv", "sram6t_colckt")
+
+
+def drawn(folder, skip=None):
+    """Empty stand-ins for what aucell draw writes of the column bench's cells, less one file."""
+    for cell in BENCH_CELLS:
+        for path in (folder / "gds" / f"{cell}.gds", folder / "cells" / f"{cell}.spice"):
+            if path.relative_to(folder).as_posix() != skip:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text("")
+    return folder
+
+
+def signoff_command(monkeypatch, arguments):
+    """The command line that mc column gives signoff sim, which is stopped there."""
+    calls = []
+
+    def run(command, **_):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 2, "", "stopped by the test\n")
+
+    monkeypatch.setattr(spice, "check_kit", lambda: None)
+    monkeypatch.setattr(mismatch.subprocess, "run", run)
+    assert cli.main(["mc", "column", "--corners", "sf_cold", "--samples", "2", *arguments]) == 2
+    command, = calls
+    return command
+
+
+@pytest.mark.parametrize("arguments, jobs", [(["--workers", "3"], "3"), ([], str(len(os.sched_getaffinity(0))))],
+                         ids=["given", "default"])
+def test_workers_go_to_signoff_as_j(monkeypatch, tmp_path, arguments, jobs):
+    # build/gds as make build leaves it, and the committed cells/
+    drawn(tmp_path / "build")
+    (tmp_path / "build" / "cells").rename(tmp_path / "cells")
+    monkeypatch.chdir(tmp_path)
+    command = signoff_command(monkeypatch, arguments)
+    assert command[command.index("-j") + 1] == jobs
+    assert "-D" not in command
+
+
+def test_views_go_to_signoff_as_a_variant(monkeypatch, tmp_path):
+    views = drawn(tmp_path / "cr2_00")
+    command = signoff_command(monkeypatch, ["--views", str(views)])
+    variables = [command[index + 1] for index, word in enumerate(command) if word == "-D"]
+    assert variables == ["variant=-cr2_00", f"build={views}", f"schematics={views / 'cells'}"]
+    assert command[command.index("--out") + 1] == str(views / "mc_column")
+
+
+@pytest.mark.parametrize("skip, message", [
+    ("gds/sram6t_cell.gds", "build/gds/sram6t_cell.gds is missing, so signoff has no layout to extract: "
+                            "run make build first, or name drawn views with --views"),
+    ("cells/sram6t_colckt.spice", "cells/sram6t_colckt.spice is missing: aucell runs from the project's root, "
+                                  "which holds the committed cells/"),
+], ids=["layout", "schematic"])
+def test_a_missing_build_is_named_in_one_line(monkeypatch, tmp_path, capsys, skip, message):
+    # make run alone leaves no build/gds.
+    drawn(tmp_path / "build", skip)
+    (tmp_path / "build" / "cells").rename(tmp_path / "cells")
+    monkeypatch.setattr(spice, "check_kit", lambda: None)
+    monkeypatch.setattr(mismatch, "run_samples", lambda *_, **__: pytest.fail("signoff ran"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["mc", "column", "--corners", "sf_cold", "--samples", "2"]) == 2
+    assert capsys.readouterr().err == f"aucell mc: {message}\n"
+
+
+@pytest.mark.parametrize("skip", [None, "gds/sram6t_colckt.gds", "cells/sram6t_wldrv.spice"],
+                         ids=["no_folder", "no_layout", "no_schematic"])
+def test_views_without_a_file_of_the_bench_are_refused(monkeypatch, tmp_path, capsys, skip):
+    views = tmp_path / "views"
+    if skip is not None:
+        drawn(views, skip)
+    monkeypatch.setattr(spice, "check_kit", lambda: None)
+    monkeypatch.setattr(mismatch, "run_samples", lambda *_, **__: pytest.fail("signoff ran"))
+    assert cli.main(["mc", "column", "--corners", "sf_cold", "--samples", "2", "--views", str(views)]) == 2
+    missing = views / (skip or "gds/sram6t_cell.gds")
+    assert capsys.readouterr().err == (f"aucell mc: {missing} is missing: --views takes a folder that "
+                                       f"aucell draw --out FOLDER wrote\n")
+
+
+def test_the_column_check_runs_on_drawn_views(tmp_path):
+    # Two samples at one corner on the CR = 2 cell, about 15 s on two cores.
+    views = tmp_path / "cr2_00"
+    aucell = [sys.executable, "-m", "aucell.cli"]
+    draw = subprocess.run([*aucell, "draw", "--sizing", "tests/cases/sizing/cr2_00.toml", "--out", str(views)],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert draw.returncode == 0, draw.stderr
+
+    run = subprocess.run([*aucell, "mc", "column", "--corners", "sf_cold", "--samples", "2", "--workers", "2",
+                          "--views", str(views)], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout + run.stderr
+    row = next(line for line in run.stdout.splitlines() if line.startswith("sf_cold"))
+    assert row.split()[-1] == "met"
+
+    # The pull-downs of the extracted cell are the CR = 2 cell's, 0.84 um wide.
+    extracted = (views / "mc_column" / "netlists" / "sram6t_cell.spice").read_text()
+    assert extracted.count("w=0.84") == 2
+    assert (views / "mc_column" / "spec" / "column" / "sf_cold_sample_2" / "post.log").is_file()

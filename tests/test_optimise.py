@@ -33,13 +33,40 @@ def test_a_target_replaces_only_the_bounds_it_names():
 @pytest.mark.parametrize("text, message", [
     ("read_margin=150", "'read_margin' is not a row of the target"),
     ("read_snm=-1", "must be a finite number of mV, zero or more"),
-    ("read_snm=many", "the bound of read_snm, 'many', is not a number"),
+    ("read_snm=many", "the bound of read_snm, 'many', is not a number$"),
     ("read_snm=nan", "must be a finite number"),
     ("read_snm", "gives no bound"),
-], ids=["unknown_row", "negative", "non_numeric", "not_finite", "no_bound"])
+    ("cr2_read=of", "the bound of cr2_read, 'of', is not a number or off$"),
+    ("cr2_read=", "the bound of cr2_read, '', is not a number or off$"),
+], ids=["unknown_row", "negative", "non_numeric", "not_finite", "no_bound", "criterion_garbled", "criterion_empty"])
 def test_a_bad_target_is_refused(text, message):
     with pytest.raises(optimise.TargetError, match=message):
         optimise.parse_bounds(text, optimise.default_bounds())
+
+
+@pytest.mark.parametrize("text", ["cr2_read=off", "read_snm=150, cr2_read=Off", "cr2_read=off,read_snm=150"])
+def test_the_criterion_alone_can_be_off(text):
+    bounds = optimise.parse_bounds(text, optimise.default_bounds())
+    assert "cr2_read" not in bounds
+    assert set(bounds) == set(optimise.ROWS) - {"cr2_read"}
+    assert bounds["write_trip"] == 200
+    assert bounds["read_snm"] == (150 if "read_snm" in text else 100)
+
+
+@pytest.mark.parametrize("row", ["hold_snm", "read_snm", "write_trip", "bl_diff", "srrv"])
+def test_a_row_of_the_specification_cannot_be_off(row):
+    with pytest.raises(optimise.TargetError, match=f"^{row} cannot be off; only the criterion cr2_read can$"):
+        optimise.parse_bounds(f"{row}=off", optimise.default_bounds())
+
+
+def test_a_candidate_short_only_of_the_criterion_meets_the_rows_alone():
+    # The least cell with the committed driver misses the criterion at ff_hot by 66 mV.
+    figures = {"read_snm_mv": 259.0, "cr2_read_margin_mv": -66.0}
+    short = candidate(0, 7.626, 1430.0, figures)
+    rows = optimise.parse_bounds("cr2_read=off", optimise.default_bounds())
+    assert not short.meets(optimise.default_bounds())
+    assert short.meets(rows)
+    assert "cr2_read" not in short.shortfalls(rows)
 
 
 def test_an_unknown_corner_is_refused():
@@ -230,6 +257,15 @@ def test_size_with_write_writes_the_answer_with_its_target(project, searched):
     assert "read_snm 200" in project.read_text().splitlines()[0]
     assert [entry.name for entry in project.parent.iterdir()] == ["sizing.toml"]
     assert searched[0].bounds["read_snm"] == 200
+    assert "off" not in project.read_text().splitlines()[0]
+
+
+def test_size_with_write_says_that_the_criterion_was_off(project, searched, capsys):
+    assert cli.main(["size", "--quiet", "--write", "--target", "cr2_read=off"]) == 0
+    header = project.read_text().splitlines()[0]
+    assert header.endswith("srrv 250, with the criterion cr2_read off.")
+    assert "cr2_read" not in searched[0].bounds
+    assert "cr2_read" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("options, message", [
@@ -237,9 +273,13 @@ def test_size_with_write_writes_the_answer_with_its_target(project, searched):
     (["--target", "read_snm=-5"], "zero or more"),
     (["--target", "read_snm=x"], "is not a number"),
     (["--mc-target", "srrv_mc=x"], "is not a number"),
+    (["--target", "hold_snm=off"], "hold_snm cannot be off"),
+    (["--target", "cr2_read=offf"], "is not a number or off"),
+    (["--mc-target", "srrv_mc=off"], "srrv_mc cannot be off"),
     (["--corners", "tt_room,nokit_cold"], "unknown corner nokit_cold"),
     (["--screen", "nokit_cold"], "unknown corner nokit_cold"),
-], ids=["unknown_row", "negative", "non_numeric", "mc_non_numeric", "corner", "screen_corner"])
+], ids=["unknown_row", "negative", "non_numeric", "mc_non_numeric", "row_off", "criterion_garbled", "mc_row_off",
+        "corner", "screen_corner"])
 def test_size_refuses_bad_input_in_one_line_and_writes_nothing(project, searched, capsys, options, message):
     text = project.read_text()
     assert cli.main(["size", "--quiet", "--write", *options]) != 0

@@ -10,11 +10,11 @@ LEAST = sizing.default()
 STARTING = ({}, {"lmas": 0.6})
 
 
-def settings(out, bounds=None, screened=2, full=1, corners=("tt_room",), scheduler=None):
+def settings(out, bounds=None, screened=2, full=1, corners=("tt_room",), scheduler=None, starting=STARTING):
     return optimise.Search(bounds=bounds or optimise.default_bounds(), mc_bounds=optimise.default_mc_bounds(),
                            corners=optimise.pick_corners(corners), screen=optimise.pick_corners(["tt_room"]),
                            screened=screened, full=full, batch=screened, mc_samples=2, workers=2,
-                           scheduler=scheduler, out=Path(out), base=LEAST, starting=STARTING)
+                           scheduler=scheduler, out=Path(out), base=LEAST, starting=starting)
 
 
 def summary(found):
@@ -50,6 +50,18 @@ def test_the_least_cell_with_a_stronger_assist_meets_the_default_target(tmp_path
     assert set(answer.mismatch) == {(row, corner) for row, (_, _, _, corners) in optimise.MC_ROWS.items()
                                     for corner in corners}
     assert answer.candidate.sizing.lmas < LEAST.lmas
+
+
+def test_with_the_criterion_off_the_answer_is_the_least_cell(tmp_path):
+    # The cell with CR = 2 is screened first, and at tt_room it alone meets the criterion with
+    # the committed driver, so with the criterion it would be the answer.
+    bounds = optimise.parse_bounds("cr2_read=off", optimise.default_bounds())
+    answer = optimise.search(settings(tmp_path, bounds=bounds, starting=({"wn": 0.84}, {})))
+    assert answer.candidate.index == 1
+    assert answer.candidate.sizing.cr == 1
+    assert answer.candidate.area_um2 == optimise.drawn(0, LEAST).area_um2
+    assert answer.candidate.figures["tt_room"]["cr2_read_margin_mv"] < 0
+    assert answer.candidate.meets(bounds)
 
 
 def test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views(tmp_path):

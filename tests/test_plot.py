@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import struct
 from pathlib import Path
@@ -6,9 +7,10 @@ import numpy as np
 import pytest
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.colors import to_rgba
+from matplotlib.figure import Figure
 from matplotlib.patches import Rectangle
 
-from aucell import cli, plot, snm
+from aucell import cli, corners, plot, snm
 from aucell.snm import CurveError
 
 CASES = Path(__file__).resolve().parent / "cases" / "snm"
@@ -18,14 +20,22 @@ SUPPLY = 1.8
 SOURCES = {"hold": "good", "read": "bench_read", "write": "bench_write"}
 
 
-@pytest.fixture
-def folder(tmp_path):
-    run = tmp_path / "tt_room"
-    run.mkdir()
+# The first line of the deck that signoff sim writes into each run folder
+RUN_TITLES = {"tt_room": "* run at tt, 1.8 V, 27 C", "sf_cold": "* run at sf, 1.8 V, -40 C"}
+
+
+def run_folder(path, corner="tt_room"):
+    path.mkdir(parents=True)
     for pair, source in SOURCES.items():
         for side in "ab":
-            shutil.copy(CASES / f"{source}_{side}.dat", run / f"{pair}_{side}.dat")
-    return run
+            shutil.copy(CASES / f"{source}_{side}.dat", path / f"{pair}_{side}.dat")
+    (path / "run.sp").write_text(f"{RUN_TITLES[corner]}\n.param MC_MM_SWITCH=0\n")
+    return path
+
+
+@pytest.fixture
+def folder(tmp_path):
+    return run_folder(tmp_path / "tt_room")
 
 
 def pair(source):
@@ -148,3 +158,153 @@ def test_command_writes_the_picture(folder, tmp_path, capsys):
 
     assert cli.main(["plot", "butterfly", "--corner", "tt_warm", "--folder", str(folder), "--out", str(out)]) == 2
     assert "unknown corner tt_warm" in capsys.readouterr().err
+
+
+# the picture's path (case U17)
+
+def test_a_picture_carries_the_mark_of_aucell(folder, tmp_path):
+    out = plot.butterfly(folder, tmp_path / "butterfly.png", SUPPLY)
+    assert plot.written_by_aucell(out)
+
+
+def foreign_png(path):
+    figure = Figure(figsize=(1, 1))
+    FigureCanvasAgg(figure)
+    figure.savefig(path, format="png")
+
+
+@pytest.mark.parametrize("kind", ["sizing", "foreign_png", "garbled_png", "empty", "folder"])
+def test_an_existing_path_that_is_no_picture_of_aucell_is_refused(folder, tmp_path, capsys, kind):
+    out = tmp_path / "design" / "sizing.toml"
+    out.parent.mkdir()
+    if kind == "sizing":
+        out.write_text("wn = 0.42\n")
+    elif kind == "foreign_png":
+        foreign_png(out)
+    elif kind == "garbled_png":
+        shutil.copy(plot.butterfly(folder, tmp_path / "ours.png", SUPPLY), out)
+        out.write_bytes(out.read_bytes()[:60])
+    elif kind == "empty":
+        out.write_bytes(b"")
+    else:
+        out.mkdir()
+    before = out.read_bytes() if out.is_file() else None
+
+    assert cli.main(["plot", "butterfly", "--folder", str(folder), "--out", str(out)]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"aucell plot: {out} exists and is not a picture that aucell plot wrote, so it is left as it is\n"
+    assert (out.read_bytes() if out.is_file() else None) == before
+    assert sorted(path.name for path in out.parent.iterdir()) == [out.name]
+
+
+def test_a_picture_of_aucell_is_replaced(folder, tmp_path, capsys):
+    out = tmp_path / "butterfly.png"
+    arguments = ["plot", "butterfly", "--folder", str(folder), "--out", str(out)]
+    assert cli.main(arguments + ["--title", "first"]) == 0
+    first = out.read_bytes()
+    assert cli.main(arguments + ["--title", "second"]) == 0
+    assert capsys.readouterr().out == f"wrote {out}\nwrote {out}\n"
+    assert out.read_bytes() != first
+    assert plot.written_by_aucell(out)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["butterfly.png", "tt_room"]
+
+
+def test_an_interrupted_write_leaves_the_old_picture_whole(folder, tmp_path, monkeypatch):
+    out = plot.butterfly(folder, tmp_path / "butterfly.png", SUPPLY)
+    old = out.read_bytes()
+
+    def broken(figure, target, **_):
+        if hasattr(target, "write"):
+            target.write(b"\x89PNG\r\n\x1a\n")
+        else:
+            Path(target).write_bytes(b"\x89PNG\r\n\x1a\n")
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(Figure, "savefig", broken)
+    with pytest.raises(KeyboardInterrupt):
+        plot.butterfly(folder, out, SUPPLY)
+    assert out.read_bytes() == old
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["butterfly.png", "tt_room"]
+
+
+# the corner of the curves (case U20)
+
+def test_the_corner_is_read_from_the_run_folder(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path / "runs" / "somewhere", "sf_cold")
+    drawn = []
+    butterfly = plot.butterfly
+    monkeypatch.setattr(plot, "butterfly", lambda *given, **named: drawn.append((given, named)) or butterfly(*given, **named))
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["plot", "butterfly", "--folder", str(folder)]) == 0
+    out = Path("build/plot/butterfly_sf_cold.png")
+    assert capsys.readouterr().out == f"wrote {out}\n"
+    assert plot.written_by_aucell(out)
+    (given, named), = drawn
+    assert given[2] == 1.8
+    assert named["title"] == f"butterfly bench at sf_cold, {folder}"
+
+
+@pytest.mark.parametrize("found, named", [("tt_room", "sf_cold"), ("sf_cold", "tt_room")])
+def test_a_corner_other_than_the_run_folders_is_refused(tmp_path, capsys, found, named):
+    folder = run_folder(tmp_path / found, found)
+    out = tmp_path / "butterfly.png"
+    assert cli.main(["plot", "butterfly", "--corner", named, "--folder", str(folder), "--out", str(out)]) == 2
+    assert capsys.readouterr().err == f"aucell plot: {folder} holds curves of {found}, not of {named}\n"
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("title, message", [
+    (None, "run.sp cannot be read, so the corner of the curves is unknown"),
+    ("", "is not signoff's"),
+    ("* run at tt, 1.8 V\n", "is not signoff's"),
+    ("* run at tt, 1.8 V, warm C\n", "is not signoff's"),
+    ("* run at tt, 1.79 V, 27 C\n", "ran at tt, 1.79 V, 27 C, which is no corner of the specification"),
+    ("* run at sf, 1.8 V, -41 C\n", "ran at sf, 1.8 V, -41 C, which is no corner of the specification"),
+    ("* run at xx, 1.8 V, 27 C\n", "ran at xx, 1.8 V, 27 C, which is no corner of the specification"),
+], ids=["missing", "empty", "no_temperature", "temperature_text", "supply_off", "temperature_off", "process"])
+def test_a_run_folder_of_unknown_corner_is_refused(folder, tmp_path, capsys, title, message):
+    if title is None:
+        (folder / "run.sp").unlink()
+    else:
+        (folder / "run.sp").write_text(title)
+    out = tmp_path / "butterfly.png"
+    assert cli.main(["plot", "butterfly", "--folder", str(folder), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert message in error and error.count("\n") == 1
+    assert not out.exists()
+
+
+def test_a_run_folder_that_fits_two_corners_is_refused(folder):
+    table = corners.load()
+    table["tt_room_copy"] = dataclasses.replace(table["tt_room"], name="tt_room_copy")
+    with pytest.raises(plot.PictureError, match="fits tt_room and tt_room_copy alike"):
+        plot.run_corner(folder, table)
+    assert plot.run_corner(folder, corners.load()).name == "tt_room"
+
+
+def test_a_folder_of_batch_curves_gets_its_own_message(tmp_path, capsys):
+    # The batch form names each curve after its candidate, as aucell's own runs leave them.
+    batch = tmp_path / "butterfly"
+    batch.mkdir()
+    for pair, source in SOURCES.items():
+        for side in "ab":
+            shutil.copy(CASES / f"{source}_{side}.dat", batch / f"candidate0_{pair}_{side}.dat")
+    (batch / "butterfly.sp").write_text("* batch butterfly\n")
+
+    with pytest.raises(CurveError, match="batch form") as refused:
+        plot.read_pairs(batch, SUPPLY)
+    assert "balanced" not in str(refused.value)
+
+    out = tmp_path / "butterfly.png"
+    assert cli.main(["plot", "butterfly", "--folder", str(batch), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert "batch form" in error and "balanced" not in error and error.count("\n") == 1
+    assert not out.exists()
+
+
+def test_a_folder_without_curves_still_names_a_balanced_cell(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(CurveError, match="a balanced cell leaves none"):
+        plot.read_pairs(tmp_path / "empty", SUPPLY)

@@ -111,6 +111,31 @@ def test_unequal_lobes_report_the_smaller(inverter_a, inverter_b, larger_first):
     assert snm.snm(inverter(*inverter_a), inverter(*inverter_b)) == pytest.approx(min(expected), abs=1e-3)
 
 
+# Two steep inverters on a coarse sweep, with every inner value a multiple of 1/16 V, so that
+# both curves cross the diagonal lines at the same offsets and each lobe is three samples long.
+# The gap runs 0.1, -0.125, -0.25, -0.375, 0.5, 0.375, 0.25, -0.1 along c, so each lobe is
+# largest next to the saddle: the first at its last sample, the second at its first.
+COARSE_A = (np.array([-0.1, 0.6875, 0.875, 1.0625, 1.125, 1.3125, 1.5, 1.9]),
+            np.array([1.8, 1.4375, 1.375, 1.3125, 0.375, 0.3125, 0.25, 0.0]))
+COARSE_B = (np.array([-0.1, 0.375, 0.5625, 0.75, 0.8125, 1.0, 1.1875, 1.9]),
+            np.array([1.8, 1.625, 1.5625, 1.5, 0.5625, 0.5, 0.4375, 0.0]))
+
+
+@pytest.mark.parametrize("mirrored", [False, True], ids=["as_drawn", "mirrored"])
+def test_a_short_lobe_keeps_its_largest_gap_at_its_last_sample(mirrored):
+    # Mirroring reverses the order of the lobes and of the samples in each, so in either order
+    # the first lobe ends on its largest sample.
+    curve_a, curve_b = (COARSE_B, COARSE_A) if mirrored else (COARSE_A, COARSE_B)
+    _, gap = snm._gap(curve_a, curve_b)
+    assert snm._crossings(gap) == [(0, 1), (3, 4), (6, 7)]
+    first = np.abs(gap[1:4])
+    assert np.argmax(first) == 2 and first[2] > first[1] + 0.1
+
+    expected = [0.5, 0.375] if mirrored else [0.375, 0.5]
+    assert snm.lobes(curve_a, curve_b) == pytest.approx(expected, abs=1e-12)
+    assert snm.snm(curve_a, curve_b) == pytest.approx(0.375, abs=1e-12)
+
+
 @pytest.mark.parametrize("mirrored", [False, True], ids=["larger_last", "larger_first"])
 def test_unequal_outer_lobes_around_a_middle_point_report_the_smaller(mirrored):
     # With a 20 mV offset at 1.15 V, one middle lobe is larger than the smaller outer lobe.
