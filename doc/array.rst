@@ -42,7 +42,7 @@ The cells thus take exactly 16 pitches each way. Only the word lines cross the g
 .. figure:: array_plan.png
    :alt: Floor plan of the array with the drivers, the gap, the cells, the supply break, the column circuits and the ports
 
-   The floor plan is drawn to scale from the plan and the drawn array of ``aucell.layout.array`` by ``make doc-pictures`` on the working tree.
+   The floor plan is drawn to scale from the plan and the drawn array of ``aucell.layout.array`` by ``make doc-pictures`` at commit bbf729e.
 
 Ports
 -----

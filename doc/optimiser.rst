@@ -202,7 +202,7 @@ The answer differs from the committed sizing because of the criterion. The least
 .. figure:: assist_window.png
    :alt: V_WL at sf_cold and cr2_read at ff_hot against lmas, with the criterion's zero and the lengths 0.375 um and 0.4 um marked
 
-   The picture gives the same cells in the batch form of the screen, with MAS from 0.3 to 0.9 um in steps of 25 nm, and was made by ``make doc-pictures`` on the working tree.
+   The picture gives the same cells in the batch form of the screen, with MAS from 0.3 to 0.9 um in steps of 25 nm, and was made by ``make doc-pictures`` at commit bbf729e.
 
 The committed sizing stays signed off. It meets every row of the specification, and the criterion is the reference's, not a row. At that commit the answer could not be signed off as drawn either, since its wider pull-down made the 16-row column fail Magic's LU.2 on side B (case D7). Since commit 2ef09fb each cell has a p-tap on side B, and the answer is clean in every block ("Bitcell layout", section Taps), 0.349 um2 larger than the table gives. ``signoff/pending`` keeps the finding as the case assist_window. A word-line level that follows the nfet threshold, which review case R3 names as the alternative to the ratioed pair, is what would let the least cell meet the criterion.
 

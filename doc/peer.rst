@@ -152,7 +152,7 @@ The tables come from ``make peer``, which ran ``aucell peer --workers 8 --out bu
 .. figure:: peer_butterflies.png
    :alt: Hold and read butterflies of our cell and of the peer at tt_room, with the largest square of each lobe
 
-   The butterflies at tt_room come from the curves of ``aucell peer --corners tt_room --workers 1``, which ``make doc-pictures`` ran on the working tree.
+   The butterflies at tt_room come from the curves of ``aucell peer --corners tt_room --workers 1``, which ``make doc-pictures`` ran at commit bbf729e.
 
 Where the peer is better
 ^^^^^^^^^^^^^^^^^^^^^^^^
