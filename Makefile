@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture doc-pictures clean
+.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture doc-pictures pattern-corners clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -80,6 +80,15 @@ test: unit build latchup cr2-views mc-column
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status
+
+# The pattern bench at all eleven corners, outside CI, and its table for doc/pattern.rst. The
+# table is written even when a corner misses its row, and the target then fails.
+PATTERN_RUNS = build/signoff/sram6t.sim.pattern/spec/pattern
+
+pattern-corners: build
+	signoff sim signoff/sram6t.toml pattern --samples 0 -j $(shell nproc); status=$$?; \
+	$(PYTHON) scripts/pattern_table.py $(PATTERN_RUNS) doc/pattern_corners.rst \
+	  --run "make pattern-corners at commit $$(git rev-parse --short HEAD)" || status=1; exit $$status
 
 # The kit's SRAM bitcell beside ours, outside CI and for comparison only.
 peer: env

@@ -48,6 +48,13 @@ BENCHES = {
     "leakage": {"gmin": "1e-18", "switch_on_ohm": "1", "switch_off_ohm": "1e15"},
 }
 
+# The pattern benches run the array with the column bench's edges and inverters. The short form
+# is the first write and read of the pattern, which the write-stack fault runs.
+PATTERNS = {"pattern": "pattern.toml", "pattern_short": "pattern_short.toml"}
+for _name in PATTERNS:
+    BENCHES[_name] = {key: BENCHES["column"][key] for key in ("edge", "strobe", "precharge_inverter", "select_inverter")}
+    BENCHES[_name] |= {"step": "0.25n", "max_step": "5p"}
+
 STUDIES = {
     "wordline": FORCING,
     "retention": {"ramp": 10e-9, "low": 2e-6, "settle": 200e-9},
@@ -128,6 +135,14 @@ def command_bench(program: str, measure, errors: tuple = ()) -> int:
     return 0
 
 
+def _pattern_values(name: str) -> dict:
+    from aucell import cycles
+
+    pattern = cycles.load(TEMPLATES / PATTERNS[name])
+    return {"definition": PATTERNS[name], "pattern": pattern, "initial": pattern.initial(),
+            "sources": cycles.sources(pattern, BENCHES[name]["edge"])}
+
+
 def render(name: str, **values) -> str:
     """A deck from its template. For a bench this is its signoff form, a plain ngspice deck."""
     environment = jinja2.Environment(
@@ -137,8 +152,10 @@ def render(name: str, **values) -> str:
         trim_blocks=True,
         lstrip_blocks=True,
     )
-    source = f"{name}.sp.j2"
+    source = f"{'pattern' if name in PATTERNS else name}.sp.j2"
     settings = (BENCHES | STUDIES | COMMANDS).get(name, {})
+    if name in PATTERNS:
+        settings = settings | _pattern_values(name)
     return environment.get_template(source).render(template=f"templates/{source}", **({"batch": False} | settings | values))
 
 

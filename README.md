@@ -21,7 +21,7 @@ The butterfly bench measures the hold and read static noise margins, the write n
 
 aucell runs its own simulations in the batch form of the templates. Each such deck loads the corner's models once and repeats its analysis for every candidate sizing with `alterparam` and `reset`. On it rest the hand models of the trip point, V_READ and the subthreshold leakage, which `aucell hand` fits and sets beside ngspice (doc/hand_models.rst).
 
-The pattern and droop benches are not built yet. Each of them is listed in `signoff/pending`.
+The pattern bench (`benches/pattern.sp`, read by `aucell.pattern`) writes and reads the corner words of the extracted 16 x 16 array in 16 cycles, which `templates/pattern.toml` defines, and counts the wrong bits. `make pattern-corners` runs it at all eleven corners outside CI and writes the table of doc/pattern.rst. The droop bench is not built yet and is listed in `signoff/pending`.
 
 ## Requirements
 
