@@ -84,9 +84,10 @@ test: unit build latchup cr2-views mc-column
 # The pattern bench at all eleven corners, outside CI, and its table for doc/pattern.rst. The
 # table is written even when a corner misses its row, and the target then fails.
 PATTERN_RUNS = build/signoff/sram6t.sim.pattern/spec/pattern
+ALL_CORNERS = $(shell $(PYTHON) -c "from aucell import corners; print(','.join(corners.load()))")
 
 pattern-corners: build
-	signoff sim signoff/sram6t.toml pattern --samples 0 -j $(shell nproc); status=$$?; \
+	signoff sim signoff/sram6t.toml pattern --corner $(ALL_CORNERS) --samples 0 -j $(shell nproc); status=$$?; \
 	$(PYTHON) scripts/pattern_table.py $(PATTERN_RUNS) doc/pattern_corners.rst \
 	  --run "make pattern-corners at commit $$(git rev-parse --short HEAD)" || status=1; exit $$status
 
