@@ -109,7 +109,7 @@ The time that signoff and ngspice take on the array, and the plan of the pattern
 Faults
 ------
 
-The fault ``wordline_cut`` in ``signoff/sram6t.toml`` leaves out the bridge of row 5 in the array's generator (``tests/faults/wordline_cut.patch``), so that word line is cut between its driver and its cells. lvs catches it, since the layout then has one more net than the schematic, and drc passes it. Note that a swap of two word lines would not do as a fault. Every row holds the same devices on the same bit lines and supplies, so LVS matches a swap of rows by renaming nets. Only a functional bench, the pattern bench that is still pending, sees a swap of row addresses.
+The fault ``wordline_cut`` in ``signoff/sram6t.toml`` leaves out the bridge of row 5 in the array's generator (``tests/faults/wordline_cut.patch``), so that word line is cut between its driver and its cells. lvs catches it, since the layout then has one more net than the schematic, and drc passes it. The pattern bench sees whether the array stores and returns data, and its fault ``write_stack_open`` is described in "Pattern bench". A swap of two word lines is not planted. The swapped array is the clean circuit with two rows numbered differently, since every row holds the same devices on the same bit lines and supplies, and LVS matches it by renaming nets. signoff names the extracted nets after that match, so each SELB still writes and reads one row whose cells carry that row's names, and no bench can tell the swapped array from the clean one at its ports.
 
 Tests
 -----

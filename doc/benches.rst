@@ -1,7 +1,7 @@
 Benches
 =======
 
-The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write, srrv, column, leakage and qcrit benches are built. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
+The benches measure the cell, the word-line driver and the array on extracted netlists, and signoff judges their figures against the specification. The butterfly, write, srrv, column, leakage, qcrit and pattern benches are built, and "Pattern bench" describes the last. Each of the others stands in ``signoff/pending`` with its reason. This note gives every bench and the rules that each one must keep. The rules come from the design review of the plan and from the second set of cases in the project's Design review note.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The benches measure the cell, the word-line driver and the array on extracted ne
      - ``qcrit_e_fc``, ``qcrit_h_fc``, ``qcrit_fc``
    * - pattern
      - The extracted 16x16 array, with 16 cycles of writes and reads on the corner words.
-     - ``bit_errors``, ``state_mv``
+     - ``bit_errors``, ``least_read_mv``, ``slowest_read_ps``, ``least_stored_mv``
    * - droop
      - The extracted array and a digital aggressor of kit standard cells on a shared cell-supply path.
      - ``bit_errors``, ``droop_mv``
@@ -317,7 +317,7 @@ A hand check of the differential at the strobe as I t / C cannot work on a satur
 Mismatch of the read
 ^^^^^^^^^^^^^^^^^^^^
 
-Mismatch in MPU and MAS moves the word line of a whole row, and a high access threshold in the selected cell cuts its current. signoff's mismatch rows run at the typical corners only, so ``aucell mc column`` runs the column bench with mismatch at ss_cold and sf_cold through ``signoff sim``, every device of the extracted cells, drivers and column circuits and of the two inverters included. It takes 40 samples at each corner with signoff's fixed seeds, and it prints the mean, the sigma and the mean minus 3 sigma of ``bl_diff_mv``. It exits non-zero when the mean minus 3 sigma is below 100 mV at either corner or when any sample lacks its figure. ``make test`` runs it as ``make mc-column``, so CI fails if it misses.
+Mismatch in MPU and MAS moves the word line of a whole row, and a high access threshold in the selected cell cuts its current. signoff's mismatch rows run at the typical corners only, so ``aucell mc column`` runs the column bench with mismatch at ss_cold and sf_cold through ``signoff sim``, every device of the extracted cells, drivers and column circuits and of the two inverters included. It takes 40 samples at each corner with signoff's fixed seeds, and it prints the mean, the sigma and the mean minus 3 sigma of ``bl_diff_mv``. It exits non-zero when the mean minus 3 sigma is below 100 mV at either corner or when any sample lacks its figure. A sample below 100 mV makes ``signoff sim`` exit with 1, and the command still reads every sample by its figure and prints the corner's tail. ``make test`` runs it as ``make mc-column``, so CI fails if it misses.
 
 Because ``bl_diff_mv`` is the whole swing long before the strobe, the command also prints the mean, the sigma and the mean plus 3 sigma of ``read_delay_ps`` from the same samples, and the margin from the mean plus 3 sigma to the strobe, 2000 ps after the half point. Both sets of statistics come from ``aucell.mismatch.statistics``. The read delay is a figure of the project and no row of the specification, so it does not change the exit status. A sample whose post script left out ``read_delay_ps`` is counted. The slowest reads are the ones left out, so the command then gives no read-delay statistics for that corner and prints how many samples never reached 100 mV instead. A sample whose log lacks ``read_delay_ps`` without the post script's message, or prints it twice or garbled, stops the command with an error.
 
@@ -421,7 +421,7 @@ The bench is checked against a hand figure of Qcrit,e at tt_room on the schemati
 Pattern
 -------
 
-A read bit is right when the differential at the strobe has the expected sign and at least 100 mV. After the 16 cycles every cell's Q is compared with the written data. The strobe is at the same point as in the column bench, so the two benches judge the same instant of the read.
+A read bit is right when the differential at the strobe has the expected sign and at least 100 mV. Every cell is compared with the data it must hold at the end of each cycle. The strobe is at the same point as in the column bench, so the two benches judge the same instant of the read. "Pattern bench" gives the deck, its cycles and its results.
 
 Droop
 -----

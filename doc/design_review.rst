@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. P1 to P4 came with the pattern bench. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, and M1 and K1. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, M1 and K1, and the four of the pattern bench. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - The pattern is the specification's 16 cycles (16 operations). It runs at tt_room, ss_cold and fs_hot in CI and at all eleven corners outside CI. The first extracted run is timed on 2 cores and sets each bench's ``minutes``. The budget counts 160 Monte Carlo runs and the SRRV steps.
      - The CI time recorded at each landing.
-     - Partly measured. The CI time of this landing is given in "CI time". The extracted pattern timing is not built yet, pending.
+     - Measured. The extracted pattern takes about 6 minutes a corner with KLU ("Pattern bench", section Solver and time), and "CI time" gives the time of the landing that added it.
    * - R5
      - SRRV bisection needs the extractor's answer after each step, but a ``post`` script runs once after the whole deck. The deck would need a second extractor in control language that no test or fault touches.
      - medium
@@ -398,9 +398,33 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
    * - N6
      - A fault that swaps two word lines cannot be caught by LVS. Every row has the same devices on the same bit lines and supplies, so a swap gives a netlist that LVS matches by renaming nets.
      - medium
-     - The array's fault cuts one word line between its driver and its cells instead, which lvs sees. A swap of row addresses is left to a functional bench.
-     - The ``wordline_cut`` ``[[fault]]`` entry, which signoff's faults check runs. The pattern bench, which would see a swap, is pending.
-     - Built for the cut. The pattern bench is pending.
+     - The array's fault cuts one word line between its driver and its cells instead, which lvs sees. No bench can see a swap either (case P3).
+     - The ``wordline_cut`` ``[[fault]]`` entry, which signoff's faults check runs.
+     - Built.
+   * - P1
+     - The pattern's strobe, 2 ns after the word line's 50% point, comes about 11 times later than the slowest read at ss_cold. A cell whose read current fell far would still give the right sign and 100 mV at the strobe, so the sign check cannot see a slow cell.
+     - medium
+     - The pattern's reader prints the slowest read delay of every read bit beside ``bit_errors``, and no row judges it, as for the column bench's read delay ("Pattern bench", section Reading the run).
+     - ``slowest_read_ps`` in every run of the pattern bench, the table of ``make pattern-corners``, and the cases of a bit line still falling at the strobe in ``tests/test_pattern.py``.
+     - Built. The strobe stays that of the specification's row.
+   * - P2
+     - With ngspice's default Sparse solver the pattern takes about 24 minutes a corner on the extracted array, and three corners in CI would take the run past 60 minutes. A deck that asks for KLU but runs without it would do the same unseen.
+     - high
+     - The deck sets ``.options klu``, which signoff keeps, and the reader refuses a run whose log does not name KLU. ``minutes = 20`` is set from the measured time ("Pattern bench", section Solver and time).
+     - ``test_a_log_that_does_not_name_klu_is_refused`` and the other log cases in ``tests/test_pattern.py``, and ``test_the_committed_deck_names_every_storage_node_once`` in ``tests/test_cycles.py``.
+     - Built.
+   * - P3
+     - A swap of two word lines cannot be planted as a fault. The swapped array is the clean circuit with two rows numbered differently, and signoff names the extracted nets after the LVS match, so no bench can tell it from the clean array at its ports.
+     - medium
+     - No swap fault. The word-line cut stays the array's fault, which lvs catches, and the pattern's fault leaves the BL write device out of both generators, so that LVS matches and only the pattern sees it.
+     - The ``wordline_cut`` and ``write_stack_open`` ``[[fault]]`` entries.
+     - Built, with the reason for no swap in "16 x 16 array", section Faults.
+   * - P4
+     - A pattern fault with ``fails = "spec:pattern_errors"`` would run the whole pattern at its three corners with one core a fault on a 2-core machine, about 29 minutes, and take CI past 60 minutes.
+     - high
+     - ``write_stack_open`` is a command fault that runs the pattern's first write and read alone (``pattern_short``) at tt_room through ``signoff sim -j 1``, about a minute, and its ``says`` is the reader's line for the first wrong bit.
+     - The ``write_stack_open`` ``[[fault]]`` entry, which signoff's faults check runs, and the CI time in "CI time".
+     - Built.
 
 Found sound
 -----------

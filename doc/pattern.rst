@@ -161,3 +161,30 @@ A read bit is right when the differential BL - BLB of its column, 2 ns after the
 The reader prints a line for each wrong bit, and it writes ``reads.csv`` and ``cells.csv`` into the run folder with every read bit and every cell's final value, for the Verilog model's comparison. It refuses a run whose files lack a vector, whose vectors have other names than the array's schematic gives them (``wl_rR``, ``q_rR_cC`` and ``qb_rR_cC``), whose transient stops short, or whose log does not name KLU.
 
 Note that the strobe cannot see a slow cell. A read at ss_cold is complete long before the strobe, so a cell whose read current fell to a small part of its value would still give the right sign and more than 100 mV at the strobe. The slowest read delay is printed for that reason, and no row judges it.
+
+Solver and time
+---------------
+
+The extracted array is solved with KLU, which the deck asks for with ``.options klu``. signoff keeps that line, and ngspice's log then says "Using KLU as Direct Linear Solver". The reader refuses a run whose log lacks that line, since with ngspice's default solver the pattern takes about 24 minutes a corner ("Performance", section Array) and the three corners of CI would run past their time.
+
+One corner took 6 min 25 s on one core, from ``time signoff sim signoff/sram6t.toml pattern --corner tt_room --samples 0 -j 1`` with the deck of commit 18cb2b0. The three corners of the row took 5 min 57 s together on six cores in the first run of ``make pattern-corners`` at the same commit, so a corner takes about 6 minutes whatever its process. The bench's ``minutes`` is therefore 20, about three times that.
+
+Faults
+------
+
+The fault ``write_stack_open`` in ``signoff/sram6t.toml`` leaves WEA, the write-enable device between BL and WDA, out of both the column circuit's layout generator and its schematic generator (``tests/faults/write_stack_open.patch``). Every column then lacks its path from BL to VSS in a write, so no cell can be written to 0. LVS still matches, since the layout and the schematic both lack the device, and the storage nodes keep their names. Only the pattern sees the fault.
+
+It is a command fault. Its command draws the patched copy, renders the benches and runs ``pattern_short``, the pattern's first write and read alone (``templates/pattern_short.toml``), through ``signoff sim ... --corner tt_room --samples 0 -j 1``, which takes about a minute. Its ``says`` is the reader's line for the first wrong bit, ``wrong read: cycle 2, row 0, column 0``. A fault with ``fails = "spec:pattern_errors"`` would run the whole pattern at its three corners with one core a fault on a 2-core machine, about 29 minutes, and take CI past 60 minutes (case P4 in "Design review").
+
+On a patched copy of the tree of this landing, judged first by ``signoff run --only drc,lvs,pex`` as a variant, drc, lvs and pex pass on every block, and the extracted array holds 1696 devices, 16 fewer than the clean one. In ``pattern_short`` the eight even columns of row 0 keep the 1 that the write should have turned into a 0, the reader counts 16 wrong bits (eight reads and eight cells), and the odd columns, which are written through BLB, flip as they should.
+
+A swap of two word lines is not planted, for the reason that "16 x 16 array", section Faults, gives.
+
+Results
+-------
+
+The row pattern_errors is met at its three corners in ``signoff run signoff/sram6t.toml``, and "CI time" names the run. ``make pattern-corners`` runs the pattern at all eleven corners outside CI and writes the table below with ``scripts/pattern_table.py``.
+
+.. include:: pattern_corners.rst
+
+Every corner gives no wrong bit, and every cell holds its data within 3 mV of the full supply at the end. The slowest read, 180.7 ps at ss_cold, is about 11 times shorter than the 2 ns to the strobe. The whole table took 10 min 42 s on six cores.

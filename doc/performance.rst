@@ -333,6 +333,6 @@ We take the 16 operations as eight writes and eight reads, each as long as in th
 
 The last run in "CI time", at a02a928, took 1517 s on two cores, of which signoff's spec check took 407 s, at most 814 s of CPU time. signoff runs the benches on both cores, so one core must take two of the three pattern runs while the other takes the third and the rest of the spec check. With Sparse that gives a spec check of about 48 minutes and a CI run of about 67 minutes, above the limit of 60. Note also that signoff stops a run after 30 minutes unless the bench sets ``minutes``, and a run with Sparse would use 24 of them.
 
-With KLU the spec check takes 23 to 24 minutes, whichever run shares its core with the rest of the spec check, and the CI run about 42 minutes. We therefore plan the pattern bench with KLU and ``minutes = 20``, twice its slowest corner. The solver is set by ``.options klu`` in the pattern bench's deck, or by ``options = "klu"`` under ``[spice]`` in ``signoff/sram6t.toml`` for every bench. We have not yet checked that signoff keeps a deck's own ``.options`` line, and the other benches, which also run with Sparse, have not been timed with KLU. The droop bench is not counted here.
+With KLU the spec check takes 23 to 24 minutes, whichever run shares its core with the rest of the spec check, and the CI run about 42 minutes. We therefore plan the pattern bench with KLU and ``minutes = 20``, twice its slowest corner. The solver is set by ``.options klu`` in the pattern bench's deck, or by ``options = "klu"`` under ``[spice]`` in ``signoff/sram6t.toml`` for every bench. signoff keeps a deck's own ``.options`` line, and the run's log then names KLU. The pattern bench sets ``.options klu`` in its deck, and "Pattern bench", section Solver and time, gives its measured time. The other benches, which run with Sparse, have not been timed with KLU. The droop bench is not counted here.
 
 The other options gain less or cost figures. The array already has parasitics = "c", the default, and rc made the transient ten times slower. Writing out only row 0 saved 11% of the transient with KLU and nothing measurable with Sparse, and the pattern bench must keep every cell's Q to compare it with the data after the 16 cycles. A largest step of 20 ps made the transient 3.3 times shorter than with 5 ps and moved the differential by 0.2 mV. It would bring the CI run to about 35 minutes. It is not the step of the column bench, however, whose strobe the pattern bench shares, so we leave it as the next step should the droop bench need the time.
