@@ -340,7 +340,7 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - high
      - Every picture that ``aucell plot`` writes carries a PNG text chunk, Software = "aucell plot", which matplotlib's savefig writes from its metadata. An existing path at ``--out`` that is not a whole PNG with that chunk, such as a TOML file, another program's PNG, a cut PNG or a folder, is refused in one line with exit 2 and left as it is. A picture is written to a temporary file beside it and renamed over the old one.
      - ``test_an_existing_path_that_is_no_picture_of_aucell_is_refused`` for five kinds of path, ``test_a_picture_of_aucell_is_replaced``, ``test_an_interrupted_write_leaves_the_old_picture_whole`` and ``test_a_picture_carries_the_mark_of_aucell`` in ``tests/test_plot.py``.
-     - Fixed. The two pictures of "Benches", section Butterfly, were drawn before the mark, so they must be removed before they are drawn again.
+     - Fixed. The two pictures of "Benches", section Butterfly, were drawn again with the mark.
    * - U18
      - ``aucell mc column`` called ``signoff sim`` without ``-j``, so signoff took all 8 cores of the machine whatever cores the command was given.
      - medium
