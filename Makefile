@@ -30,8 +30,9 @@ latchup: build
 	status=0; for block in $(LATCHUP_BLOCKS); do \
 	$(PYTHON) -m aucell.cli check latchup build/gds/$$block.gds $$block || status=1; done; exit $$status
 
+# Two workers, and the tests that read one module-scoped run on one of them (tests/conftest.py).
 unit: env
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests -n 2 --dist loadgroup
 
 # The CR sweep's points at PR = 1 and the other sizings of tests/cases/sizing, each drawn into
 # build/cr/NAME and judged by signoff as the variant sram6t-NAME, whose report goes to

@@ -21,11 +21,11 @@ def curve_file(folder, index: int, pair: str, side: str) -> Path:
     return stem.parent / f"{stem.name}_{side}.dat"
 
 
-def records(corner: Corner, candidates: list[Sizing], folder, kit_root=None,
-            schematics: str | None = None) -> list[list[dict[str, float]]]:
+def records(corner: Corner, candidates: list[Sizing], folder, kit_root=None, schematics: str | None = None,
+            library: bool = False, probe: str | None = None) -> list[list[dict[str, float]]]:
     """What each candidate printed, from one ngspice run in its own folder that also writes the curves.
 
-    schematics replaces the sizing's own, as in spice.batch_deck.
+    schematics, library and probe are those of spice.batch_deck.
     """
     folder = Path(folder)
 
@@ -34,12 +34,14 @@ def records(corner: Corner, candidates: list[Sizing], folder, kit_root=None,
         stale.unlink()
 
     # A candidate without a state prints state_mv alone, so that is all every record must hold.
-    return spice.batch(BENCH, corner, candidates, folder, ("state_mv",), kit_root=kit_root, schematics=schematics)
+    return spice.batch(BENCH, corner, candidates, folder, ("state_mv",), kit_root=kit_root, schematics=schematics,
+                       library=library, probe=probe)
 
 
-def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None) -> list[dict[str, float]]:
+def run(corner: Corner, candidates: list[Sizing], folder, kit_root=None, library: bool = False,
+        probe: str | None = None) -> list[dict[str, float]]:
     """Every figure of each candidate, from one ngspice run in its own folder."""
-    return figures(corner, records(corner, candidates, folder, kit_root), folder)
+    return figures(corner, records(corner, candidates, folder, kit_root, library=library, probe=probe), folder)
 
 
 def figures(corner: Corner, records: list[list[dict[str, float]]], folder) -> list[dict[str, float]]:

@@ -9,7 +9,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from aucell import corners, cr, folders, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep
+from aucell import corners, cr, folders, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep, views
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -43,13 +43,9 @@ def _table(record: Sizing) -> str:
 def draw(arguments) -> int:
     # Load and check first, so that a refused sizing writes nothing.
     record = sizing.load(arguments.sizing)
-    from aucell import layout
-
-    # The layout goes first, since the driver may still refuse a sizing that does not fit the row pitch.
     out = Path(arguments.out)
     folders.check_writable(out, out / "gds", out / "cells")
-    layout.write_all(record, out / "gds")
-    netlist.write_all(record, out / "cells")
+    views.draw(record, out)
 
     print(_table(record))
     print()
@@ -761,7 +757,7 @@ def main(argv=None) -> int:
         try:
             return arguments.run(arguments)
         except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,
-                mismatch.MismatchError, optimise.SearchError, folders.FolderError) as error:
+                mismatch.MismatchError, optimise.SearchError, views.SignoffError, folders.FolderError) as error:
             print(f"aucell {arguments.command}: {error}", file=sys.stderr)
             return 2
         except OSError as error:

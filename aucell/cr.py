@@ -4,14 +4,12 @@ beside its 65 nm figures."""
 import dataclasses
 import json
 import math
-import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from aucell import butterfly, column, cr_benches, netlist, snm, spice, sweep, write
+from aucell import bench_steps, column, spice, views
 from aucell.corners import Corner
 from aucell.sizing import Sizing, SizingError, check
 
@@ -25,11 +23,6 @@ CONVENTIONAL_RATIO = 2.0
 CELL_WIDTH_UM = 0.42
 CELL_LENGTH_UM = 0.15
 
-# The srrv bench's bracket starts at 0.4 V. With the word line at VDD, the cells of the larger
-# ratios keep both states below that at several corners, because their access devices and
-# pull-downs alone then hold a state. Such a point is bisected again from this cell supply, in V.
-LOWEST_SUPPLY_V = 0.0
-
 # forced word-line levels of the Fig. 8 curve of CR = 1, in V
 LEVELS = tuple(round(1.8 - 0.05 * step, 2) for step in range(17))
 
@@ -37,10 +30,6 @@ SUMMARY_CORNER = "tt_room"
 
 # the results file in the sweep's folder, which scripts/cr_plots.py reads
 RESULTS = "cr.json"
-
-# signoff runs from the project's root, where its configuration names every path.
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "sram6t.toml"
 
 # Each figure of a point, with its heading, unit and printed decimals.
 FIGURES = {
@@ -76,15 +65,10 @@ class SweepError(RuntimeError):
     pass
 
 
-def is_number(value) -> bool:
-    """A finite int or float, and not a bool, which Python counts as an int."""
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
 def ratio_sizing(base: Sizing, ratio: float) -> Sizing:
     """The point of a cell ratio: wn = CR x wa, wa = wp at the least width, every cell length least,
     the driver and the column circuit from the base sizing."""
-    if not is_number(ratio) or ratio <= 0:
+    if not bench_steps.is_number(ratio) or ratio <= 0:
         raise SweepError(f"the cell ratio {ratio!r} is not a positive number")
     cell = {"wn": round(ratio * CELL_WIDTH_UM, 6), "wp": CELL_WIDTH_UM, "wa": CELL_WIDTH_UM,
             "ln": CELL_LENGTH_UM, "lp": CELL_LENGTH_UM, "la": CELL_LENGTH_UM}
@@ -98,7 +82,7 @@ def check_ratios(ratios) -> tuple[float, ...]:
     """The ratios in rising order. They must hold CR = 1 and CR = 2, which the summary compares."""
     ratios = tuple(ratios)
     for ratio in ratios:
-        if not is_number(ratio):
+        if not bench_steps.is_number(ratio):
             raise SweepError(f"the cell ratio {ratio!r} is not a number")
     if len(set(ratios)) != len(ratios):
         raise SweepError("a cell ratio is given twice")
@@ -202,161 +186,6 @@ class CornerSweep:
         return self.points[self.ratios.index(ratio)]
 
 
-# steps of one corner
-
-def _named(corner: Corner, ratios, step: str, error: Exception) -> SweepError:
-    """The error of a batch step, with the candidate that it names given as its CR, or every CR of the deck."""
-    text = str(error)
-    found = re.match(rf"{re.escape(corner.name)}, candidate (\d+)\b[:,]?\s*(.*)", text, re.S)
-    if found and int(found[1]) < len(ratios):
-        return SweepError(f"{corner.name}, CR = {ratios[int(found[1])]:.2f}, {step}: {found[2]}")
-    every = ", ".join(f"{ratio:.2f}" for ratio in ratios)
-    return SweepError(f"{corner.name}, CR = {every} (one deck), {step}: {text}")
-
-
-def _state(corner: Corner, ratio: float, step: str, record: dict[str, float]) -> None:
-    state = record["state_mv"]
-    if state < 500 * corner.vdd:
-        raise SweepError(f"{corner.name}, CR = {ratio:.2f}, {step}: the cell holds no state "
-                         f"(state_mv = {state:.1f} mV, below VDD/2)")
-
-
-def butterfly_figures(corner: Corner, ratios, sizings, folder) -> list[dict[str, float]]:
-    """Hold SNM, read SNM with assist, WNM and V_WL from the butterfly bench's batch form."""
-    try:
-        results = butterfly.run(corner, sizings, folder)
-    except (spice.SpiceError, snm.CurveError) as error:
-        raise _named(corner, ratios, "butterfly bench", error) from error
-    return [{"hold_snm_mv": result["hold_snm_mv"], "read_snm_assist_mv": result["read_snm_mv"],
-             "wnm_mv": result["wnm_mv"], "v_wl_mv": result["v_wl_mv"]} for result in results]
-
-
-def full_word_line(corner: Corner, ratios, sizings, folder) -> list[tuple[float, int]]:
-    """The read SNM in mV with the word line forced at VDD, and 1 where the butterfly has a middle point."""
-    folder = Path(folder)
-    sweep.clear_read_curves(folder)
-    butterfly_settings = spice.BENCHES["butterfly"]
-    overshoot = float(butterfly_settings["overshoot"])
-    try:
-        spice.batch("wordline", corner, sizings, folder, (), points=0, levels=(corner.vdd,), low=-overshoot,
-                    high=round(corner.vdd + overshoot, 6), step=butterfly_settings["step"])
-    except spice.SpiceError as error:
-        raise _named(corner, ratios, "read at full word line", error) from error
-
-    results = []
-    for index, ratio in enumerate(ratios):
-        stem = folder / f"candidate{index}_read_0"
-        try:
-            results.append((1000 * snm.pair_margin(snm.snm, stem, corner.vdd),
-                            snm.pair_margin(snm.middle_state, stem, corner.vdd)))
-        except snm.CurveError as error:
-            raise SweepError(f"{corner.name}, CR = {ratio:.2f}, read at full word line: {error}") from error
-    return results
-
-
-def write_figures(corner: Corner, ratios, sizings, folder) -> list[dict[str, float]]:
-    """Write trip and WLVM from the write bench's batch form, each candidate's sweeps in a folder of its own."""
-    candidates = write.candidate_folders(folder, len(sizings))
-    try:
-        records = spice.batch("write", corner, sizings, folder, ("state_mv",))
-    except spice.SpiceError as error:
-        raise _named(corner, ratios, "write bench", error) from error
-
-    results = []
-    for ratio, (record,), candidate in zip(ratios, records, candidates):
-        _state(corner, ratio, "write bench", record)
-        try:
-            results.append(write.figures(candidate))
-        except snm.CurveError as error:
-            raise SweepError(f"{corner.name}, CR = {ratio:.2f}, write bench: {error}") from error
-    return results
-
-
-def leakage_figures(corner: Corner, ratios, sizings, folder) -> list[dict[str, float]]:
-    """The hold leakage in pA from the leakage bench's batch form."""
-    try:
-        records = spice.batch("leakage", corner, sizings, folder, ("state_mv",))
-    except spice.SpiceError as error:
-        raise _named(corner, ratios, "leakage bench", error) from error
-
-    results = []
-    for ratio, (record,) in zip(ratios, records):
-        _state(corner, ratio, "leakage bench", record)
-        if "hold_leak_pa" not in record:
-            raise SweepError(f"{corner.name}, CR = {ratio:.2f}, leakage bench: the deck printed no hold_leak_pa")
-        results.append({"hold_leak_pa": record["hold_leak_pa"]})
-    return results
-
-
-def _figure(corner: Corner, ratio: float, step: str, value) -> float:
-    if not is_number(value):
-        raise SweepError(f"{corner.name}, CR = {ratio:.2f}, {step}: the figure {value!r} is not a number")
-    return float(value)
-
-
-def srrv(corner: Corner, sizing: Sizing, folder, full: bool, **values) -> tuple[float, bool]:
-    """SRRV in mV, and whether it is a lower bound.
-
-    A cell that keeps both states at the bottom of the srrv bench's own bracket is bisected again
-    from LOWEST_SUPPLY_V. One that keeps both states even there has an SRRV of at least VDD less
-    that supply, and that bound is its figure. values go to the step decks, as cr_benches.srrv takes them.
-    """
-    try:
-        return cr_benches.srrv(corner, sizing, folder, full, **values), False
-    except cr_benches.OutsideBracket as error:
-        if not error.above:
-            raise
-    try:
-        return cr_benches.srrv(corner, sizing, Path(folder) / "lowest", full, bottom=LOWEST_SUPPLY_V,
-                               **values), False
-    except cr_benches.OutsideBracket as error:
-        if not error.above:
-            raise
-        return error.bound_mv, True
-
-
-def retention_figures(corner: Corner, ratios, sizings, folder) -> list[tuple[dict[str, float], list[str]]]:
-    """SRRV in mV at full word line and with the driver's assist, and the names of those that are bounds."""
-    folder = Path(folder)
-    results = []
-    for ratio, sizing in zip(ratios, sizings):
-        figures, bounds = {}, []
-        for name, full, step in (("srrv_full_mv", True, "SRRV at full word line"),
-                                 ("srrv_assist_mv", False, "SRRV with assist")):
-            run = folder / ("full" if full else "assist") / f"cr{ratio:.2f}"
-            try:
-                value, bound = srrv(corner, sizing, run, full)
-            except (RuntimeError, ValueError, OSError) as error:
-                raise SweepError(f"{corner.name}, CR = {ratio:.2f}, {step}: {error}") from error
-            figures[name] = _figure(corner, ratio, step, value)
-            if bound:
-                bounds.append(name)
-        results.append((figures, bounds))
-    return results
-
-
-def equal_level(corner: Corner, sizing: Sizing, target_mv: float, folder) -> float:
-    """The forced word-line level in V at which CR = 1 reads with the read SNM of CR = 2 at full word line."""
-    step = f"word line for the read SNM of CR = {CONVENTIONAL_RATIO:g}"
-    try:
-        level = cr_benches.equal_read_level(corner, sizing, target_mv / 1000, folder)
-    except (RuntimeError, ValueError, OSError) as error:
-        raise SweepError(f"{corner.name}, CR = {MINIMUM_RATIO:.2f}, {step}: {error}") from error
-    level = _figure(corner, MINIMUM_RATIO, step, level)
-    if not 0 < level <= corner.vdd:
-        raise SweepError(f"{corner.name}, CR = {MINIMUM_RATIO:.2f}, {step}: the level {level!r} V does not lie "
-                         f"between 0 and VDD, {corner.vdd} V")
-    return level
-
-
-def level_curve(corner: Corner, sizing: Sizing, levels, folder) -> list[tuple[float, int]]:
-    """The read SNM in mV of CR = 1 at each forced level, with 1 where the butterfly has a middle point."""
-    try:
-        return [(1000 * margin, middle) for margin, middle in sweep.wordline(corner, levels, sizing, folder)]
-    except (spice.SpiceError, snm.CurveError) as error:
-        raise SweepError(f"{corner.name}, CR = {MINIMUM_RATIO:.2f}, word-line levels: {error}") from error
-
-
 # the drawn points through signoff
 
 def point_name(ratio: float) -> str:
@@ -371,37 +200,22 @@ def check_signoff() -> None:
 
 def draw_views(ratios, base: Sizing, folder) -> dict[float, Path]:
     """Each point's layouts and schematics in a folder of its own, as aucell draw writes them."""
-    from aucell import layout
-
-    views = {}
+    drawn = {}
     for ratio in ratios:
-        view = Path(folder) / point_name(ratio)
-        point = ratio_sizing(base, ratio)
         try:
-            layout.write_all(point, view / "gds")
-            netlist.write_all(point, view / "cells")
+            drawn[ratio] = views.draw(ratio_sizing(base, ratio), Path(folder) / point_name(ratio))
         except (ValueError, RuntimeError, OSError) as error:
             raise SweepError(f"CR = {ratio:.2f}: the cell cannot be drawn: {error}") from error
-        views[ratio] = view
-    return views
+    return drawn
 
 
-def signoff_sim(ratio: float, benches, corner_names, view, out) -> Path:
-    """Run signoff's benches on the extracted cells of a point's view at the given corners, one
-    tool run at a time, and return the folder that holds a run folder a bench and corner."""
-    view, out = Path(view).resolve(), Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(corner_names), "--samples", "0",
-               "-j", "1", "--out", str(out), "-D", f"variant=-{point_name(ratio)}", "-D", f"build={view}",
-               "-D", f"schematics={view / 'cells'}"]
+def signoff_sim(ratio: float, benches, corner_names, view, out) -> views.Runs:
+    """signoff's benches on the extracted cells of a point's view at the given corners, one tool
+    run at a time."""
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SweepError("signoff is not on PATH, and the sweep runs the extracted cells through signoff sim") from None
-    if done.returncode:
-        raise SweepError(f"CR = {ratio:.2f}, signoff sim {' '.join(benches)} stopped with exit code "
-                         f"{done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return out / "spec"
+        return views.simulate(view, benches, corner_names, out, samples=0, jobs=1)
+    except views.SignoffError as error:
+        raise SweepError(f"CR = {ratio:.2f}, {error}") from None
 
 
 # Where signoff's benches print each figure that the sweep also has: the bench, the log in its run
@@ -419,26 +233,25 @@ PRINTED = {
 }
 
 
-def extracted_figure(runs, figure: str, corner_name: str, ratio: float) -> float:
+def extracted_figure(runs: views.Runs, figure: str, corner_name: str, ratio: float) -> float:
     """A figure of the extracted cell from the log of its run folder under runs."""
     bench, log, name = PRINTED[figure]
-    path = Path(runs) / bench / corner_name / log
     where = f"{corner_name}, CR = {ratio:.2f}, {bench} bench on the extracted cell"
     try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except OSError:
-        raise SweepError(f"{where}: {path} cannot be read, so the run did not finish") from None
+        value = runs.figure(bench, corner_name, log, name)
+    except views.RunError as error:
+        # Where signoff exited with 1, what it said comes first.
+        raise SweepError(f"CR = {ratio:.2f}, {error}" if runs.status else f"{where}: {error}") from None
+    if value is not None:
+        return value
 
     # The column bench lists read_delay_ps in may_fail, so its run passes without it.
-    if figure == "read_delay_ps" and not re.search(rf"^{name}\b", text, re.M):
-        said = [line for line in text.splitlines() if column.DELAY_LEFT_OUT in line]
-        if said:
-            raise SweepError(f"{where}: {said[-1].strip()}")
-        raise SweepError(f"{where}: {path} holds no {name}, and the log does not say why")
-    try:
-        return spice.printed_once(text, name)
-    except ValueError as error:
-        raise SweepError(f"{where}: {path}: {error}") from None
+    path = runs.log(bench, corner_name, log)
+    said = [line for line in path.read_text(encoding="utf-8", errors="replace").splitlines()
+            if column.DELAY_LEFT_OUT in line]
+    if said:
+        raise SweepError(f"{where}: {said[-1].strip()}")
+    raise SweepError(f"{where}: {path} holds no {name}, and the log does not say why")
 
 
 def extracted_delays(ratio: float, corner_names, view, out) -> dict[str, float]:
@@ -451,7 +264,7 @@ def complete(corner: str, ratio: float, point: dict[str, float]) -> dict[str, fl
     """The point with every figure in FIGURES, each a finite number, in that order."""
     for name in FIGURES:
         value = point.get(name)
-        if not is_number(value):
+        if not bench_steps.is_number(value):
             raise SweepError(f"{corner}, CR = {ratio:.2f}: {name} is {'missing' if value is None else repr(value)}")
     return {name: float(point[name]) for name in FIGURES}
 
@@ -465,25 +278,29 @@ def measure(corner: Corner, ratios, base: Sizing, folder, areas: dict[float, flo
     if areas is None:
         areas = areas_um2(ratios, base)
 
-    # batch decks, one model load each
-    points = [{"area_um2": areas[ratio]} for ratio in ratios]
-    for step, name in ((butterfly_figures, "butterfly"), (write_figures, "write"), (leakage_figures, "leakage")):
-        for point, figures in zip(points, step(corner, ratios, sizings, folder / name)):
+    try:
+        # batch decks, one model load each
+        points = [{"area_um2": areas[ratio]} for ratio in ratios]
+        for step, name in ((bench_steps.butterfly_figures, "butterfly"), (bench_steps.write_figures, "write"),
+                           (bench_steps.leakage_figures, "leakage")):
+            for point, figures in zip(points, step(corner, ratios, sizings, folder / name)):
+                point.update(figures)
+        full = bench_steps.full_word_line(corner, ratios, sizings, folder / "full_word_line")
+        for point, (margin, _) in zip(points, full):
+            point["read_snm_full_mv"] = margin
+
+        # SRRV by bisection
+        retention = bench_steps.retention_figures(corner, ratios, sizings, folder / "srrv")
+        for point, (figures, _) in zip(points, retention):
             point.update(figures)
-    full = full_word_line(corner, ratios, sizings, folder / "full_word_line")
-    for point, (margin, _) in zip(points, full):
-        point["read_snm_full_mv"] = margin
 
-    # benches of aucell.cr_benches
-    retention = retention_figures(corner, ratios, sizings, folder / "srrv")
-    for point, (figures, _) in zip(points, retention):
-        point.update(figures)
-
-    # Fig. 8 of the reference
-    minimum = sizings[ratios.index(MINIMUM_RATIO)]
-    target = full[ratios.index(CONVENTIONAL_RATIO)][0]
-    level = equal_level(corner, minimum, target, folder / "equal_level")
-    curve = level_curve(corner, minimum, LEVELS, folder / "levels")
+        # Fig. 8 of the reference
+        minimum = sizings[ratios.index(MINIMUM_RATIO)]
+        target = full[ratios.index(CONVENTIONAL_RATIO)][0]
+        level = bench_steps.equal_level(corner, minimum, target, CONVENTIONAL_RATIO, folder / "equal_level")
+        curve = bench_steps.level_curve(corner, minimum, LEVELS, folder / "levels")
+    except bench_steps.BenchError as error:
+        raise SweepError(str(error)) from error
 
     return CornerSweep(corner, ratios, points, [middle for _, middle in full], [bounds for _, bounds in retention],
                        LEVELS, [margin for margin, _ in curve], [middle for _, middle in curve], level)
@@ -519,13 +336,13 @@ def run(corners: list[Corner], ratios, base: Sizing, folder, workers: int = spic
     check_signoff()
     areas = areas_um2(ratios, base)
     folder = Path(folder)
-    views = draw_views(ratios, base, folder / "views")
+    drawn = draw_views(ratios, base, folder / "views")
     names = [corner.name for corner in corners]
 
     # The column runs go first, so that a point without a read delay stops the sweep early.
     delays, partial = {}, {}
     with ThreadPoolExecutor(workers) as pool:
-        jobs = {pool.submit(extracted_delays, ratio, names, views[ratio],
+        jobs = {pool.submit(extracted_delays, ratio, names, drawn[ratio],
                             folder / "signoff" / point_name(ratio) / "column"): ratio for ratio in ratios}
         jobs |= {pool.submit(measure, corner, ratios, base, folder / corner.name, areas): corner for corner in corners}
         try:
@@ -600,14 +417,16 @@ def compared_corners(results: list[CornerSweep], ratio: float) -> dict[str, list
 
 def schematic_delay(corner: Corner, ratio: float, sizing: Sizing, folder) -> tuple[float | None, str]:
     """The schematic column bench's read delay in ps, or None and the reason where the read has none."""
-    step = "schematic column bench"
+    where = f"{corner.name}, CR = {ratio:.2f}, schematic column bench"
     try:
-        (delay,) = cr_benches.read_delays(corner, [sizing], folder)
-    except cr_benches.NoDelay as error:
+        (delay,) = bench_steps.read_delays(corner, [sizing], folder)
+    except bench_steps.NoDelay as error:
         return None, str(error)
     except (RuntimeError, ValueError, OSError) as error:
-        raise SweepError(f"{corner.name}, CR = {ratio:.2f}, {step}: {error}") from error
-    return _figure(corner, ratio, step, delay), ""
+        raise SweepError(f"{where}: {error}") from error
+    if not bench_steps.is_number(delay):
+        raise SweepError(f"{where}: the figure {delay!r} is not a number")
+    return float(delay), ""
 
 
 def compare_point(results: list[CornerSweep], ratio: float, base: Sizing, folder) -> list[Comparison]:
@@ -845,7 +664,7 @@ def save(results: list[CornerSweep], path) -> Path:
 
 
 def _number(corner: str, name: str, value) -> float:
-    if not is_number(value):
+    if not bench_steps.is_number(value):
         raise SweepError(f"{corner}: {name} is {value!r}, not a number")
     return float(value)
 

@@ -4,14 +4,12 @@ import csv
 import json
 import math
 import os
-import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from aucell import hand, netlist, spice
+from aucell import hand, netlist, spice, views
 from aucell.column import DELAY_LEFT_OUT, READ_V
 from aucell.corners import Corner
 from aucell.sizing import Sizing
@@ -93,29 +91,22 @@ def statistics(values) -> Statistics:
 
 def sample_figure(log, figure: str) -> float:
     """The one value that a sample's post script printed under a name."""
-    path = Path(log)
     try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except OSError:
-        raise MismatchError(f"{path}: cannot be read, so the sample did not run") from None
-    try:
-        return spice.printed_once(text, figure)
-    except ValueError as error:
-        raise MismatchError(f"{path}: {error}") from None
+        return views.figure(log, figure)
+    except views.RunError as error:
+        raise MismatchError(str(error)) from None
 
 
 def sample_delay(log) -> float | None:
     """read_delay_ps of a sample, or None when aucell.column left it out and said why in the log."""
     path = Path(log)
     try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except OSError:
-        raise MismatchError(f"{path}: cannot be read, so the sample did not run") from None
-    if re.search(r"^read_delay_ps\b", text, re.M):
-        return sample_figure(path, "read_delay_ps")
-    if DELAY_LEFT_OUT not in text:
+        delay = views.figure(path, "read_delay_ps", views.may_fail("column"))
+    except views.RunError as error:
+        raise MismatchError(str(error)) from None
+    if delay is None and DELAY_LEFT_OUT not in path.read_text(encoding="utf-8", errors="replace"):
         raise MismatchError(f"{path}: read_delay_ps is missing, and the log does not say why")
-    return None
+    return delay
 
 
 def sample_folders(root, bench: str, corner: str, count: int) -> list[Path]:
@@ -124,32 +115,21 @@ def sample_folders(root, bench: str, corner: str, count: int) -> list[Path]:
 
 
 def run_samples(bench: str, corner: str, count: int, config: Path = CONFIG, out: Path | None = None,
-                at: str | None = None, jobs: int | None = None, views: Path | None = None) -> Path:
+                at: str | None = None, jobs: int | None = None, view: Path | None = None) -> Path:
     """Run a bench's mismatch samples with signoff sim, on the extracted netlists, and return the
     folder of its runs. corner may name several corners with commas between them.
 
-    at is one NAME=VALUE for signoff sim --at. out is emptied by signoff first. views is a folder
-    that aucell draw wrote, judged as a variant in place of build/gds and cells/.
+    at is one NAME=VALUE for signoff sim --at. out is emptied by signoff first, and is signoff's
+    own folder of the bench unless given. view is a folder that aucell draw wrote, judged as a
+    variant in place of build/gds and cells/. A sample that misses a row is judged by its figure.
     """
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(count)]
-    if out is not None:
-        command += ["--out", str(out)]
-    if at is not None:
-        command += ["--at", at]
-    if jobs is not None:
-        command += ["-j", str(jobs)]
-    if views is not None:
-        command += ["-D", f"variant=-{Path(views).resolve().name}", "-D", f"build={views}",
-                    "-D", f"schematics={Path(views) / 'cells'}"]
+    if out is None:
+        out = Path("build/signoff") / f"{Path(config).stem}.sim.{bench}"
     try:
-        done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise MismatchError("signoff is not on PATH") from None
-    if done.returncode:
-        raise MismatchError(f"{' '.join(command)} stopped with exit code {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    if out is not None:
-        return Path(out) / "spec"
-    return Path("build/signoff") / f"{config.stem}.sim.{bench}" / "spec"
+        runs = views.simulate(view, [bench], corner.split(","), out, samples=count, jobs=jobs, at=at, config=config)
+    except views.SignoffError as error:
+        raise MismatchError(str(error)) from None
+    return runs.folder
 
 
 def column_read(logs) -> ColumnRead:
@@ -189,7 +169,7 @@ def column(corners=COLUMN_CORNERS, count: int = SAMPLES, config: Path = CONFIG, 
     for number, corner in enumerate(corners, 1):
         if progress:
             progress(f"column bench at {corner}, {count} samples through signoff sim, corner {number} of {len(corners)}")
-        root = run_samples("column", corner, count, config, out=out, jobs=jobs, views=views)
+        root = run_samples("column", corner, count, config, out=out, jobs=jobs, view=views)
         results[corner] = column_read(folder / "post.log" for folder in sample_folders(root, "column", corner, count))
     return results
 

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from aucell.fingers import pull_up_fingers
 from aucell.sizing import Sizing, SizingError
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -84,8 +85,6 @@ def tile2x2(sizing: Sizing) -> str:
 
 
 def _driver_subckt(sizing: Sizing, parameterised: bool = False) -> list[str]:
-    from aucell.layout.driver import pull_up_fingers
-
     # MPU is repeated finger by finger as the layout draws it, because the models bin a
     # finger apart from a device of the whole width.
     fingers, finger_nm = pull_up_fingers(sizing)
@@ -196,8 +195,6 @@ def parameterised(sizings: list[Sizing], cell_subckt: str | None = None) -> str:
     The driver's finger count is topology, so every sizing must give the first one's. cell_subckt
     replaces the cell, as the kit's peer bitcell does.
     """
-    from aucell.layout.driver import pull_up_fingers
-
     fingers = {pull_up_fingers(sizing)[0] for sizing in sizings}
     if len(fingers) > 1:
         raise SizingError(f"the sizings draw MPU with {' and '.join(map(str, sorted(fingers)))} fingers; "

@@ -4,18 +4,14 @@ import dataclasses
 import json
 import math
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from aucell import butterfly, column, corners, cr, cr_benches, folders, mismatch, netlist, sizing, snm, spice
+from aucell import bench_steps, butterfly, column, corners, fingers, folders, mismatch, sizing, snm, spice, views
 from aucell import srrv as srrv_bench
 from aucell.corners import Corner
 from aucell.sizing import GRID_NM, Sizing, SizingError
-
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = Path("signoff/sram6t.toml")
 
 # The searched sizes and their ranges in um. The driver's pull-down and every length but the
 # assist's stay at the committed sizing, as do the column circuit's devices.
@@ -242,25 +238,30 @@ class Job:
     srrv: bool = False
 
 
-def _screen(corner: Corner, sizings: list[Sizing], folder: Path) -> list[dict[str, float]]:
+def _screen(corner: Corner, sizings: list[Sizing], folder: Path, library: bool = False,
+            probe: str | None = None) -> list[dict[str, float]]:
+    """The screen's figures of each sizing at one corner, from four decks in their batch form.
+    library and probe go to every deck, as spice.batch_deck takes them, for the search bench."""
     results = [dict() for _ in sizings]
+    form = {"library": library, "probe": probe}
 
-    for result, figures in zip(results, butterfly.run(corner, sizings, folder / "butterfly")):
+    for result, figures in zip(results, butterfly.run(corner, sizings, folder / "butterfly", **form)):
         result.update({name: figures[name] for name in ("hold_snm_mv", "read_snm_mv", "v_wl_mv")})
 
     # write bench and the read of the CR = 2 cells at full word line, as the CR sweep runs them
     ratios = [sizing.cr for sizing in sizings]
-    for result, figures in zip(results, cr.write_figures(corner, ratios, sizings, folder / "write")):
+    for result, figures in zip(results, bench_steps.write_figures(corner, ratios, sizings, folder / "write", **form)):
         result["write_trip_mv"] = figures["write_trip_mv"]
     references = [reference(sizing) for sizing in sizings]
-    read = cr.full_word_line(corner, [sizing.cr for sizing in references], references, folder / "cr2_read")
+    read = bench_steps.full_word_line(corner, [sizing.cr for sizing in references], references, folder / "cr2_read",
+                                      **form)
     for result, (margin, _) in zip(results, read):
         result["cr2_read_snm_mv"] = margin
         result["cr2_read_margin_mv"] = result["read_snm_mv"] - margin
 
     # column read
     column_folder = folder / "column"
-    cr_benches.run_column(corner, sizings, column_folder)
+    bench_steps.run_column(corner, sizings, column_folder, **form)
     for index, result in enumerate(results):
         result["bl_diff_mv"] = column.figures(column_folder, name=f"candidate{index}_{column.FILE}")["bl_diff_mv"]
     return results
@@ -270,8 +271,8 @@ def _srrv(corner: Corner, sizing: Sizing, folder: Path) -> float:
     """SRRV with assist in mV. A cell that keeps both states at the bottom of the bracket gets the
     bracket's bound, which is a lower bound, and one that loses a state at VDD gets zero."""
     try:
-        return cr_benches.srrv(corner, sizing, folder, full_word_line=False)
-    except cr_benches.OutsideBracket as error:
+        return bench_steps.srrv_in_bracket(corner, sizing, folder, full_word_line=False)
+    except bench_steps.OutsideBracket as error:
         return error.bound_mv
 
 
@@ -280,7 +281,7 @@ def run_job(job: Job) -> list[dict[str, float] | str]:
     one candidate at a time, so that one failing candidate does not take the others with it."""
     folder = Path(job.folder)
     sizings = list(job.sizings)
-    failures = (spice.SpiceError, snm.CurveError, cr_benches.BenchError, srrv_bench.RetentionError, cr.SweepError)
+    failures = (spice.SpiceError, snm.CurveError, bench_steps.BenchError, srrv_bench.RetentionError)
 
     def one_group(group, where):
         results = _screen(job.corner, group, where)
@@ -305,12 +306,10 @@ def run_job(job: Job) -> list[dict[str, float] | str]:
 
 def groups(candidates: list[Candidate]) -> list[list[Candidate]]:
     """The drawn candidates in groups of one driver finger count, in their first order."""
-    from aucell.layout.driver import pull_up_fingers
-
     found: dict[int, list[Candidate]] = {}
     for candidate in candidates:
         if candidate.failure is None:
-            found.setdefault(pull_up_fingers(candidate.sizing)[0], []).append(candidate)
+            found.setdefault(fingers.pull_up_fingers(candidate.sizing)[0], []).append(candidate)
     return list(found.values())
 
 
@@ -539,17 +538,21 @@ def full_stage(search: Search, chosen: list[Candidate], folder: Path, screened: 
     return count
 
 
+def candidate_view(candidate: Candidate, folder: Path) -> Path:
+    """The candidate's layouts and schematics in a folder of its own under folder."""
+    return views.draw(candidate.sizing, Path(folder) / f"candidate{candidate.index}")
+
+
 def extracted_column(candidate: Candidate, folder: Path, chosen: list[Corner], jobs: int) -> None:
     """Replace the bit-line differential of the schematic by that of signoff's column bench on the
     candidate's extracted views. The schematic carries no junction or wiring capacitance on its
     bit lines, and with a low word line it reads hundreds of mV more than the extracted column."""
-    view = views(candidate, folder)
-    runs = signoff_sim(view, ["column"], [corner.name for corner in chosen], 0, view / "column", jobs)
+    view = candidate_view(candidate, folder)
+    runs = views.simulate(view, ["column"], [corner.name for corner in chosen], view / "column", jobs=jobs)
     for corner in chosen:
-        log = runs / "column" / corner.name / "post.log"
         try:
-            value = spice.printed_once(log.read_text(encoding="utf-8", errors="replace"), "bl_diff_mv")
-        except (OSError, ValueError) as error:
+            value = runs.figure("column", corner.name, "post.log", "bl_diff_mv")
+        except views.RunError as error:
             candidate.failure = f"{corner.name}: the extracted column gave no bl_diff_mv: {error}"
             return
         figures = candidate.figures[corner.name]
@@ -570,17 +573,6 @@ def best_figures(candidates: list[Candidate], bounds: dict[str, float]) -> dict[
     return best
 
 
-def views(candidate: Candidate, folder: Path) -> Path:
-    """The candidate's layouts and schematics in a folder of its own, as aucell draw writes them."""
-    from aucell import layout
-
-    view = Path(folder) / f"candidate{candidate.index}"
-    if not (view / "cells").exists():
-        layout.write_all(candidate.sizing, view / "gds")
-        netlist.write_all(candidate.sizing, view / "cells")
-    return view
-
-
 SIGNOFF_MISSING = "signoff is not on PATH, and the answer is proved through signoff sim"
 
 
@@ -596,24 +588,6 @@ def check_tools() -> None:
         raise SearchError(SIGNOFF_MISSING)
 
 
-def signoff_sim(view: Path, benches, corner_names, samples: int, out: Path, jobs: int) -> Path:
-    """signoff sim on the extracted netlists of a candidate's own views, never the committed cells."""
-    view, out = Path(view).resolve(), Path(out).resolve()
-    command = ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(corner_names), "--samples", str(samples),
-               "-j", str(jobs), "--out", str(out), "-D", f"variant=-{view.name}", "-D", f"build={view}",
-               "-D", f"schematics={view / 'cells'}"]
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SearchError(SIGNOFF_MISSING) from None
-    # signoff sim exits with 1 when a figure misses a row or a run fails. The readers judge each
-    # run's figures themselves, and a run without its figure fails the candidate.
-    if done.returncode not in (0, 1):
-        raise SearchError(f"{view.name}: signoff sim {' '.join(benches)} stopped with exit code {done.returncode}:\n"
-                          f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return out / "spec"
-
-
 def check_mismatch(candidate: Candidate, view: Path, samples: int, jobs: int,
                    bounds: dict[str, float]) -> dict[tuple[str, str], mismatch.Statistics]:
     """Mean and sigma of each statistical row's figure at its corners, from samples of the
@@ -627,16 +601,19 @@ def check_mismatch(candidate: Candidate, view: Path, samples: int, jobs: int,
         for row in rows:
             bench, figure, log, names = MC_ROWS[row]
             for name in names:
-                values = [mismatch.sample_figure(runs / bench / f"{name}_sample_{index}" / log, figure)
-                          for index in range(1, samples + 1)]
+                try:
+                    values = [runs.figure(bench, f"{name}_sample_{index}", log, figure)
+                              for index in range(1, samples + 1)]
+                except views.RunError as error:
+                    raise mismatch.MismatchError(str(error)) from None
                 found[(row, name)] = mismatch.statistics(values)
         return found
 
-    runs = signoff_sim(view, ["column"], MC_COLUMN_CORNERS, samples, view / "mc_column", jobs)
+    runs = views.simulate(view, ["column"], MC_COLUMN_CORNERS, view / "mc_column", samples=samples, jobs=jobs)
     found = read(runs, ["bl_diff_mc"])
     if mismatch_misses(found, bounds):
         return found
-    runs = signoff_sim(view, ["butterfly", "srrv"], MC_CELL_CORNERS, samples, view / "mc_cell", jobs)
+    runs = views.simulate(view, ["butterfly", "srrv"], MC_CELL_CORNERS, view / "mc_cell", samples=samples, jobs=jobs)
     return read(runs, ["read_snm_mc", "srrv_mc"]) | found
 
 
@@ -648,14 +625,13 @@ def mismatch_misses(found: dict[tuple[str, str], mismatch.Statistics], bounds: d
 
 def prove(candidate: Candidate, view: Path, chosen: list[Corner], jobs: int) -> dict[str, dict[str, float]]:
     """Hold and read SNM of the butterfly bench in its signoff form on the candidate's own views."""
-    runs = signoff_sim(view, ["butterfly"], [corner.name for corner in chosen], 0, view / "proof", jobs)
+    runs = views.simulate(view, ["butterfly"], [corner.name for corner in chosen], view / "proof", jobs=jobs)
     proof = {}
     for corner in chosen:
-        log = runs / "butterfly" / corner.name / "post.log"
         try:
-            text = log.read_text(encoding="utf-8", errors="replace")
-            proof[corner.name] = {name: spice.printed_once(text, name) for name in ("hold_snm_mv", "read_snm_mv")}
-        except (OSError, ValueError) as error:
+            proof[corner.name] = {name: runs.figure("butterfly", corner.name, "post.log", name)
+                                  for name in ("hold_snm_mv", "read_snm_mv")}
+        except views.RunError as error:
             raise CandidateFailure(f"{corner.name}: the second simulation gave no figures: {error}") from None
     return proof
 
@@ -672,7 +648,7 @@ def proof_shortfalls(proof: dict[str, dict[str, float]], bounds: dict[str, float
 def accept(candidate: Candidate, settings: Search, progress=None):
     """The mismatch check and the second simulation of a candidate on its own views. Returns the
     reason that it is dropped, or None, with the statistics and the second simulation's figures."""
-    view = views(candidate, Path(settings.out).resolve() / "views")
+    view = candidate_view(candidate, Path(settings.out).resolve() / "views")
     if progress:
         progress(f"mismatch check of candidate {candidate.index}")
 

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from aucell import butterfly, cr, netlist, qcrit, snm, spice, sweep, write
+from aucell import bench_steps, butterfly, cr, netlist, snm, spice, sweep, write
 from aucell.corners import Corner
 from aucell.sizing import Sizing
 
@@ -299,8 +299,8 @@ def measure(corner: Corner, sizing: Sizing, folder, cell_schematics: str | None 
     for name, full in (("srrv_full_mv", True), ("srrv_assist_mv", False)):
         step = "SRRV at full word line" if full else "SRRV at our V_WL"
         try:
-            value, bound = cr.srrv(corner, sizing, folder / ("srrv_full" if full else "srrv_assist"), full,
-                                   schematics=cell_schematics, **SRRV_SETTINGS)
+            value, bound = bench_steps.srrv(corner, sizing, folder / ("srrv_full" if full else "srrv_assist"), full,
+                                            schematics=cell_schematics, **SRRV_SETTINGS)
         except (RuntimeError, ValueError, OSError) as error:
             raise _step(corner, cell_name, step, error) from error
         figures[name] = value
@@ -308,11 +308,10 @@ def measure(corner: Corner, sizing: Sizing, folder, cell_schematics: str | None 
             bounds.append(name)
 
     try:
-        charges = qcrit.Steps(qcrit.batch_deck(corner, sizing, schematics=cell_schematics), folder / "qcrit",
-                              corner.vdd).measure()
+        figures["qcrit_e_fc"], figures["qcrit_h_fc"] = bench_steps.critical_charges(corner, sizing, folder / "qcrit",
+                                                                                    schematics=cell_schematics)
     except (RuntimeError, ValueError, OSError) as error:
         raise _step(corner, cell_name, "qcrit bench", error) from error
-    figures |= {"qcrit_e_fc": charges["qcrit_e_fc"], "qcrit_h_fc": charges["qcrit_h_fc"]}
 
     for name, value in figures.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value)):

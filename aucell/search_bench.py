@@ -2,7 +2,6 @@
 same decks run one ngspice process a candidate with the kit's .lib call."""
 
 import argparse
-import contextlib
 import math
 import re
 import shutil
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from aucell import benchmark, corners, cr_benches, optimise, sizing, snm, spice
+from aucell import bench_steps, benchmark, corners, fingers, optimise, sizing, snm, spice
 from aucell.corners import Corner
 from aucell.sizing import Sizing, SizingError
 
@@ -90,26 +89,13 @@ def candidates(base: Sizing | None = None) -> list[Sizing]:
     """The search's starting points, made into sizings as the sampler's trials are."""
     from optuna.trial import FixedTrial
 
-    from aucell.layout.driver import pull_up_fingers
-
     base = base or sizing.default()
     chosen = [optimise.propose(FixedTrial(point), base) for point in optimise.starting_points(base)]
-    fingers = {pull_up_fingers(candidate)[0] for candidate in chosen}
-    if len(fingers) != 1:
-        raise BenchError(f"the starting candidates draw MPU with {' and '.join(map(str, sorted(fingers)))} fingers, "
+    counts = {fingers.pull_up_fingers(candidate)[0] for candidate in chosen}
+    if len(counts) != 1:
+        raise BenchError(f"the starting candidates draw MPU with {' and '.join(map(str, sorted(counts)))} fingers, "
                          "and one batch deck takes one finger count")
     return chosen
-
-
-def probed(deck: str, count: int) -> str:
-    """A batch deck with a probe at the start of each candidate, after each reset and at the end."""
-    deck, starts = START.subn(lambda found: f"{PROBE}\n{found[0]}", deck)
-    deck, resets = re.subn(r"^reset$", f"reset\n{PROBE}", deck, flags=re.M)
-    deck, ends = re.subn(r"^\.endc$", f"{PROBE}\n.endc", deck, flags=re.M)
-    if (starts, resets, ends) != (count, count - 1, 1):
-        raise BenchError(f"the deck of {count} candidates has {starts} starts, {resets} resets and {ends} ends "
-                         "of its control block, so the probes cannot be placed")
-    return deck
 
 
 def _seconds(text: str, where: str) -> float:
@@ -143,39 +129,34 @@ def accounting(output: str, count: int, where: str) -> Accounting:
     return Accounting(load, analyses, resets, elapsed[-1])
 
 
-@contextlib.contextmanager
-def recorded(library: bool, runs: list):
-    """spice.batch_deck with probes and with the given model load, and every ngspice process timed.
-
-    _screen has no switch for the .lib call, so both are swapped into spice while it runs.
-    """
-    make_deck, execute = spice.batch_deck, spice._execute
-
-    def deck(name, corner, candidates, **values):
-        return probed(make_deck(name, corner, candidates, **(values | {"library": library})), len(candidates))
-
-    def timed(text, folder, name, init=True):
-        start = time.perf_counter()
-        status, output = execute(text, folder, name, init)
-        runs.append((name, time.perf_counter() - start, len(START.findall(text)), output, Path(folder) / name))
-        return status, output
-
-    spice.batch_deck, spice._execute = deck, timed
-    try:
-        yield
-    finally:
-        spice.batch_deck, spice._execute = make_deck, execute
+def ran(corner: Corner, folder: Path) -> list[Run]:
+    """Each ngspice run under a folder in the order of their decks, from the deck and the log that
+    spice leaves in each run folder. A run's time is from its deck's write to its log's write, so
+    it takes in the process's start and exit."""
+    runs = []
+    for deck in sorted(Path(folder).rglob("*.sp"), key=lambda path: path.stat().st_mtime_ns):
+        log = deck.with_suffix(".log")
+        where = f"{corner.name}, {log}"
+        try:
+            output = log.read_text(encoding="utf-8", errors="replace")
+        except OSError:
+            raise BenchError(f"{where}: cannot be read, so the run did not finish") from None
+        seconds = (log.stat().st_mtime_ns - deck.stat().st_mtime_ns) / 1e9
+        count = len(START.findall(deck.read_text(encoding="utf-8")))
+        runs.append(Run(deck.stem, seconds, accounting(output, count, where)))
+    return runs
 
 
 def screen(corner: Corner, groups: list[list[Sizing]], folders: list[Path], library: bool, workers: int = 1) -> Form:
-    """The screen of each group in its folder, timed whole and run by run."""
-    records = []
-    with recorded(library, records), ThreadPoolExecutor(workers) as pool:
+    """The screen of each group in its folder with probes in every deck, timed whole and run by run."""
+    def one(group, folder):
+        return optimise._screen(corner, group, folder, library=library, probe=PROBE)
+
+    with ThreadPoolExecutor(workers) as pool:
         start = time.perf_counter()
-        found = list(pool.map(lambda group, folder: optimise._screen(corner, group, folder), groups, folders))
+        found = list(pool.map(one, groups, folders))
         seconds = time.perf_counter() - start
-    runs = [Run(name, taken, accounting(output, count, f"{corner.name}, {where}.log"))
-            for name, taken, count, output, where in records]
+    runs = [run for folder in folders for run in ran(corner, folder)]
     return Form(seconds, runs, [figures for group in found for figures in group])
 
 
@@ -320,7 +301,7 @@ def main(argv=None) -> int:
         spice.check_ngspice()
         measurement = measure(corner, chosen, arguments.out,
                               progress=lambda text: print(text, file=sys.stderr, flush=True))
-    except (BenchError, SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, cr_benches.BenchError,
+    except (BenchError, SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, bench_steps.BenchError,
             OSError) as error:
         print(f"aucell search_bench: {error}", file=sys.stderr)
         return 2

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from aucell import cr, qcrit, spice
+from aucell import bench_steps, cr, qcrit, spice
 from aucell.corners import Corner
 from aucell.sizing import Sizing
 
@@ -71,7 +71,7 @@ def _coefficient(path, carrier: str, name: str, entry) -> float:
     if entry["unit"] != unit:
         raise CoefficientError(f"{where} is given in {entry['unit']!r}; it must be given in {unit}")
     value = entry.get("value")
-    if not cr.is_number(value):
+    if not bench_steps.is_number(value):
         raise CoefficientError(f"{where} has the value {value!r}, which is not a number")
     if value < 0 or (name == "beta" and value == 0):
         raise CoefficientError(f"{where} is {value!r} {unit}; it must be {'positive' if name == 'beta' else 'at least 0'}")
@@ -108,7 +108,7 @@ def rate_um2(area_n_um2: float, area_p_um2: float, qcrit_e_fc: float, qcrit_h_fc
     """Eq. (1) over the particle flux, so in um2."""
     for name, value in (("A_diff,n", area_n_um2), ("A_diff,p", area_p_um2), ("Qcrit,e", qcrit_e_fc),
                         ("Qcrit,h", qcrit_h_fc)):
-        if not cr.is_number(value) or value < 0:
+        if not bench_steps.is_number(value) or value < 0:
             raise SerError(f"{name} is {value!r}, not a number of at least 0")
     return (area_n_um2 * math.exp(-coefficients.electron.beta_per_fc * qcrit_e_fc)
             + area_p_um2 * math.exp(-coefficients.hole.beta_per_fc * qcrit_h_fc))
@@ -154,10 +154,9 @@ def model_points(ratios, base: Sizing, coefficients: Coefficients) -> list[Point
 def measured_charges(corner: Corner, ratio: float, sizing: Sizing, folder) -> tuple[float, float]:
     """Qcrit,e and Qcrit,h in fC from the qcrit bench's bisection on the batch form of its template."""
     try:
-        figures = qcrit.Steps(qcrit.batch_deck(corner, sizing), folder, corner.vdd).measure()
+        return bench_steps.critical_charges(corner, sizing, folder)
     except (qcrit.ChargeError, spice.SpiceError) as error:
         raise SerError(f"{corner.name}, CR = {ratio:.2f}, qcrit bench: {error}") from error
-    return figures["qcrit_e_fc"], figures["qcrit_h_fc"]
 
 
 def measure(corners: list[Corner], ratios, base: Sizing, coefficients: Coefficients, folder,

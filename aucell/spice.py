@@ -376,13 +376,27 @@ def run(deck: str, folder, name: str = "run", init: bool = True) -> str:
     return output
 
 
+def probed(deck: str, probe: str, count: int) -> str:
+    """A batch deck of count candidates that runs the control command probe at the start of each
+    candidate, after each reset and at the end of its control block."""
+    start = re.compile(rf"^echo {REPORT} candidate=\d+$", re.M)
+    deck, starts = start.subn(lambda found: f"{probe}\n{found[0]}", deck)
+    deck, resets = re.subn(r"^reset$", f"reset\n{probe}", deck, flags=re.M)
+    deck, ends = re.subn(r"^\.endc$", f"{probe}\n.endc", deck, flags=re.M)
+    if (starts, resets, ends) != (count, count - 1, 1):
+        raise SpiceError(f"the deck of {count} candidates has {starts} starts, {resets} resets and {ends} ends "
+                         "of its control block, so the probes cannot be placed")
+    return deck
+
+
 def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=None, library: bool = False,
-               schematics: str | None = None, **values) -> str:
+               schematics: str | None = None, probe: str | None = None, **values) -> str:
     """A template in its batch form: the corner's models and the sizing's schematic, loaded once,
     and the analysis repeated for every candidate with alterparam and reset.
 
     library=True loads the models with the kit's .lib call instead, as a one-candidate reference.
-    schematics replaces the sizing's own, for a test circuit with the same parameters.
+    schematics replaces the sizing's own, for a test circuit with the same parameters. probe is
+    a control command placed as probed places it, such as the search bench's rusage.
     """
     if not candidates:
         raise SpiceError(f"{corner.name}: a batch deck needs at least one candidate")
@@ -394,8 +408,14 @@ def batch_deck(name: str, corner: Corner, candidates: list[Sizing], kit_root=Non
     except (SpiceError, SizingError) as error:
         raise SpiceError(f"{corner.name}: {error}") from None
     sizes = [{netlist.parameter(key): value for key, value in candidate.as_dict().items()} for candidate in candidates]
-    return render(name, batch=True, corner=corner.name, models=models, temperature=corner.temperature,
+    deck = render(name, batch=True, corner=corner.name, models=models, temperature=corner.temperature,
                   vdd=corner.vdd, candidates=sizes, schematics=schematics, **values)
+    if probe is None:
+        return deck
+    try:
+        return probed(deck, probe, len(candidates))
+    except SpiceError as error:
+        raise SpiceError(f"{corner.name}: {error}") from None
 
 
 def parse(output: str, corner: str, count: int, names, points: int = 1) -> list[list[dict[str, float]]]:
@@ -452,9 +472,9 @@ def parse(output: str, corner: str, count: int, names, points: int = 1) -> list[
 
 
 def batch(name: str, corner: Corner, candidates: list[Sizing], folder, names, points: int = 1,
-          kit_root=None, library: bool = False, **values) -> list[list[dict[str, float]]]:
+          kit_root=None, library: bool = False, probe: str | None = None, **values) -> list[list[dict[str, float]]]:
     """Run a template's batch form at one corner in its own folder, and read each candidate's records."""
-    deck = batch_deck(name, corner, candidates, kit_root=kit_root, library=library, **values)
+    deck = batch_deck(name, corner, candidates, kit_root=kit_root, library=library, probe=probe, **values)
     status, output = _execute(deck, Path(folder), name)
     records = parse(output, corner.name, len(candidates), names, points)
     if status:

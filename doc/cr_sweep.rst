@@ -23,7 +23,7 @@ The sweep takes seven cells, from CR = 1 to CR = 2.5 in steps of 0.25. wn runs f
    * - write trip, WLVM
      - Write bench in its batch form (``templates/write.sp.j2``), each cell's sweeps read by ``aucell.write.figures``.
    * - SRRV at full word line and with assist
-     - ``aucell.cr_benches.srrv``, the srrv bench's bisection of the cell supply with the word line forced at VDD or from the driver with RA high.
+     - ``aucell.bench_steps.srrv``, the srrv bench's bisection of the cell supply with the word line forced at VDD or from the driver with RA high.
    * - read delay
      - signoff's column bench of 16 rows with assist on the extracted cells of the drawn point, from the word line's half point to 100 mV of differential (below).
    * - hold leakage
@@ -48,14 +48,14 @@ The sweep therefore takes the read delay from signoff's column bench on the extr
        --out OUT/signoff/cr1_00/column -D variant=-cr1_00 \
        -D build=OUT/views/cr1_00 -D schematics=OUT/views/cr1_00/cells
 
-It reads ``read_delay_ps`` from the ``post.log`` of each corner's run folder with ``aucell.spice.printed_once``. We chose to draw the views in the sweep's own folder rather than read ``build/cr``, so that ``--ratios`` and ``--sizing`` need no ``make cr-views`` first and a run never reads the views of another sizing. ``make cr-views`` still judges the seven drawn cells by DRC, LVS and extraction, into ``build/cr`` and ``build/signoff``.
+It reads ``read_delay_ps`` from the ``post.log`` of each corner's run folder by the rule of ``aucell.views`` below. We chose to draw the views in the sweep's own folder rather than read ``build/cr``, so that ``--ratios`` and ``--sizing`` need no ``make cr-views`` first and a run never reads the views of another sizing. ``make cr-views`` still judges the seven drawn cells by DRC, LVS and extraction, into ``build/cr`` and ``build/signoff``.
 
 A corner is one job in a run folder of its own under ``--out``, and so is the ``signoff sim`` of each point, whose ``-j 1`` gives one tool run at a time. ``--workers`` jobs run at once, the seven column runs first, each with one ngspice run at a time and one thread a run. Before any run the command checks that PDK_ROOT holds the kit and that ngspice and signoff are on PATH.
 
 Failures
 ^^^^^^^^
 
-A figure that cannot be had stops the whole sweep with a message that names the corner and the CR, and no table is printed. It does so on a failed ngspice run, a cell that holds no state, a missing or garbled curve file, a bisection whose bracket does not hold, and a value from ``aucell.cr_benches`` that is not a number. A ``signoff sim`` that exits non-zero stops it too, naming the CR and quoting the end of signoff's output. The column bench lists ``read_delay_ps`` in ``may_fail``, so a read that never reaches 100 mV passes ``signoff sim`` and leaves only a message of ``aucell.column`` in ``post.log``. The sweep then stops with that message, and it does the same on a ``post.log`` that is missing, or that prints ``read_delay_ps`` twice or garbled.
+A figure that cannot be had stops the whole sweep with a message that names the corner and the CR, and no table is printed. It does so on a failed ngspice run, a cell that holds no state, a missing or garbled curve file, a bisection whose bracket does not hold, and a value from ``aucell.bench_steps`` that is not a number. ``signoff sim`` exits with 1 both when a run fails and when a figure misses its row, so the sweep reads each run folder by its figures whatever that status, as the search and the mismatch studies do (``aucell.views``). A run folder without its figure stops the sweep naming the CR, and where signoff exited with 1 the message quotes the end of signoff's output. Any other exit status stops it too. The column bench lists ``read_delay_ps`` in ``may_fail``, so a read that never reaches 100 mV passes ``signoff sim`` and leaves only a message of ``aucell.column`` in ``post.log``. The sweep then stops with that message, and it does the same on a ``post.log`` that is missing, or that prints ``read_delay_ps`` twice or garbled.
 
 Results
 -------
@@ -161,7 +161,7 @@ SRRV at full word line does not rise smoothly with CR. At tt_room it is 697 mV a
 Word line of equal read SNM
 ---------------------------
 
-Fig. 8 of the reference sweeps the word line of its cell of CR = 1 and finds the read SNM of the cell of CR = 2 at a word line about 10% below VDD. The sweep finds that level at each corner with ``aucell.cr_benches.equal_read_level``, which bisects the forced word line of the cell of CR = 1 until its read SNM equals that of CR = 2 at full word line. The table sets it beside the level of the drawn driver, each also as a drop below VDD, and gives the read SNM of CR = 1 with that driver. The margin is the drawn drop less the drop needed, both in % of VDD. The picture below adds the read SNM of CR = 1 at forced levels from 1.0 V to VDD in steps of 50 mV.
+Fig. 8 of the reference sweeps the word line of its cell of CR = 1 and finds the read SNM of the cell of CR = 2 at a word line about 10% below VDD. The sweep finds that level at each corner with ``aucell.bench_steps.equal_read_level``, which bisects the forced word line of the cell of CR = 1 until its read SNM equals that of CR = 2 at full word line. The table sets it beside the level of the drawn driver, each also as a drop below VDD, and gives the read SNM of CR = 1 with that driver. The margin is the drawn drop less the drop needed, both in % of VDD. The picture below adds the read SNM of CR = 1 at forced levels from 1.0 V to VDD in steps of 50 mV.
 
 .. csv-table:: Word line of equal read SNM
    :header: corner, CR 2 at full WL (mV), equal level (V), drop (%), drawn V_WL (V), drawn drop (%), CR 1 with assist (mV), margin (%)
@@ -188,7 +188,7 @@ On sky130 the drop needed runs from 10.8% at fs_cold to 20.4% at sf_cold, and it
 Schematic beside extracted
 --------------------------
 
-At CR = 1 and CR = 2 the command also runs signoff's butterfly, write, leakage and srrv benches on the extracted cells of the same views, and sets each figure that they share with the sweep beside the sweep's. It does so at tt_room and at each figure's worst corner in the sweep, the least for the margins and the greatest for V_WL, the read delay and the hold leakage. The greatest V_WL is the weakest assist. Each bench runs once a point, in a ``signoff sim`` of its own under ``OUT/signoff/POINT``, at the corners of its own figures only. The srrv bench needs this, since it fails where a cell keeps both states at 0.4 V, as CR = 2 does at sf_hot. The extracted read delay is the sweep's own, and beside it stands the schematic read delay of ``aucell.cr_benches.read_delays``, the column bench's batch form on the schematic. Where that read has no delay, as at sf_hot from CR = 1.75 up, the table gives none for that corner with the reason below it. In the run above the worst corner of the read delay is ss_cold, so no such row came up.
+At CR = 1 and CR = 2 the command also runs signoff's butterfly, write, leakage and srrv benches on the extracted cells of the same views, and sets each figure that they share with the sweep beside the sweep's. It does so at tt_room and at each figure's worst corner in the sweep, the least for the margins and the greatest for V_WL, the read delay and the hold leakage. The greatest V_WL is the weakest assist. Each bench runs once a point, in a ``signoff sim`` of its own under ``OUT/signoff/POINT``, at the corners of its own figures only. The srrv bench needs this, since it fails where a cell keeps both states at 0.4 V, as CR = 2 does at sf_hot. The extracted read delay is the sweep's own, and beside it stands the schematic read delay of ``aucell.bench_steps.read_delays``, the column bench's batch form on the schematic. Where that read has no delay, as at sf_hot from CR = 1.75 up, the table gives none for that corner with the reason below it. In the run above the worst corner of the read delay is ss_cold, so no such row came up.
 
 The table comes from the run above. The difference is the schematic less the extracted figure, and its share is taken of the extracted figure.
 
@@ -246,7 +246,7 @@ Checks
 
 The CR = 1 row is checked against the signoff decks as above, as the second simulation of the sweep, and the read delay of both points against the ``post.log`` of their column runs through ``aucell.mismatch.sample_figure``. The area ratio is checked against the widths of the drawn cell, which give 2 (wn - wa) more width at CR = 2. The tests also hold each verdict boundary, the pick of the worst corner with its values in either order, the failure of a deck or a bisection at one point with the corner and the CR named, and the refusal of a garbled results file.
 
-The reader of the column runs is held on made-up logs. A ``post.log`` that lacks ``read_delay_ps``, with or without the message of ``aucell.column``, prints it twice, garbled or not finite, or is missing, fails with the corner and the CR named. Two corners with unequal read delays each get their own, in either order, in the reader and in the sweep. A ``signoff sim`` that exits non-zero fails the sweep naming the CR, and a sweep without signoff on PATH fails before it draws anything. The comparison is held on made-up signoff output. Each bench runs at the corners of its own figures, the difference is checked by hand as 724 - 720 = +4.0 mV of hold SNM and 20.4 - 82.1 = -61.7 ps of read delay, a schematic read without a delay is shown with its reason, and any other failure of the schematic read or of ``signoff sim`` stops the comparison with the point named.
+The reader of the column runs is held on made-up logs. A ``post.log`` that lacks ``read_delay_ps``, with or without the message of ``aucell.column``, prints it twice, garbled or not finite, or is missing, fails with the corner and the CR named. Two corners with unequal read delays each get their own, in either order, in the reader and in the sweep. A ``signoff sim`` that exits with 1 and leaves a run folder without its read delay fails the sweep naming the CR and quoting signoff, one that exits with 1 with every figure in place is read, and a sweep without signoff on PATH fails before it draws anything. ``tests/test_views.py`` holds the rule itself on made-up run folders. The comparison is held on made-up signoff output. Each bench runs at the corners of its own figures, the difference is checked by hand as 724 - 720 = +4.0 mV of hold SNM and 20.4 - 82.1 = -61.7 ps of read delay, a schematic read without a delay is shown with its reason, and any other failure of the schematic read or of ``signoff sim`` stops the comparison with the point named.
 
 Corner tables
 -------------

@@ -153,4 +153,4 @@ Other sizings
 
 The unit tests also draw the driver with every device at 0.42/0.15 um, and with wpu = 0.84 um and lmas = 0.40 um, and check the pitch and the word-line height. Both were run once through Magic's full rules and the kit's KLayout deck outside signoff, each alone, as three rows mirrored about both shared edges, and abutted to the left of one cell with WL joined. None of them showed a violation. Three more were run the same way, with wpd and wmas unequal both ways and with MPU in three fingers, also with no violation, and signoff's LVS matched each of them to its schematic, which then held MPU as one device. Only the signed-off sizing is judged in CI.
 
-The row pitch bounds the sizes that fit. A finger of MPU is at most 0.89 um wide, and wpu must split into equal fingers on the grid of at least 0.42 um each. MPD and MAS are at most 0.52 um wide, or 0.46 um when lmas is below 0.33 um, because the RA contact lies above them. Where wpd and wmas differ, the n-strip jogs in the shared drain, which grows to 0.325 um. The driver refuses a sizing that does not fit with a message, and ``aucell draw`` then writes nothing.
+The row pitch bounds the sizes that fit. ``aucell.fingers`` holds the rule of MPU's fingers, which the schematic generator and the layout both read, with the pitch of the sizing's own cell row. At the least lengths a finger of MPU is at most 0.89 um wide, and wpu must split into equal fingers on the grid of at least 0.42 um each. MPD and MAS are at most 0.52 um wide, or 0.46 um when lmas is below 0.33 um, because the RA contact lies above them. Where wpd and wmas differ, the n-strip jogs in the shared drain, which grows to 0.325 um. The driver refuses a sizing that does not fit with a message, and ``aucell draw`` then writes nothing.

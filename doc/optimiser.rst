@@ -54,7 +54,7 @@ The screen's corners are those where the rows bind on the least cell. The word l
 
 In the full stage the bit-line differential is then taken again from signoff's column bench on the candidate's extracted views, through ``signoff sim``, and it replaces the schematic's figure. The schematic carries no junction or wiring capacitance on its bit lines. With a low word line it reads hundreds of mV more than the extracted column, 326 mV against 51 mV at sf_cold for the least cell with MAS 0.3 um long, so near the cold cliff its figure says nothing.
 
-The full candidates that meet every bound at every corner are then taken in the order of the objective below. Each one in turn is drawn into a views folder of its own and checked with mismatch and a second simulation, both through ``signoff sim`` with ``-D build`` and ``-D schematics`` pointing at those views. signoff extracts them, so the checks see the candidate's own layout and never the committed ``cells/`` or ``build/gds``. The first candidate that passes both is the answer. A candidate that fails either, or whose runs give no figure, is dropped and the next is tried. When every candidate of the full stage has been dropped, the next eight of the screen's order run in full, up to three full stages and twelve candidates checked with mismatch.
+The full candidates that meet every bound at every corner are then taken in the order of the objective below. Each one in turn is drawn into a views folder of its own and checked with mismatch and a second simulation, both through ``signoff sim`` with ``-D build`` and ``-D schematics`` pointing at those views. signoff extracts them, so the checks see the candidate's own layout and never the committed ``cells/`` or ``build/gds``. The first candidate that passes both is the answer. A candidate that fails either, or whose runs give no figure, is dropped and the next is tried. ``signoff sim`` exits with 1 both when a run fails and when a figure misses its row, so every run folder is judged by its figures whatever that status, by the rule of ``aucell.views`` that the CR sweep and the mismatch studies also follow. Any other exit status stops the search. When every candidate of the full stage has been dropped, the next eight of the screen's order run in full, up to three full stages and twelve candidates checked with mismatch.
 
 The mismatch check runs 40 samples a corner with signoff's fixed seeds. It takes the bit-line differential at ss_cold and sf_cold first, as ``aucell mc column`` does for the second review's case S3, and then the read SNM with assist and SRRV at tt_cold and tt_hot, as the rows read_snm_mc and srrv_mc do. The mean minus 3 sigma of each must reach its bound. The column goes first because it is the shorter run and the one that fails near the cold cliff, and a candidate that misses there is not run further. The second simulation runs the butterfly bench at every searched corner without mismatch, and its hold and read SNM must meet the target again.
 

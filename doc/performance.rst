@@ -87,7 +87,7 @@ Screen of the search
 
 The search ("Optimiser") screens every candidate at a corner with four decks in their batch form: the butterfly bench, the write bench, the read of the cell with CR = 2 at full word line, and the transient of the column bench. ``make search-bench`` runs ``python -m aucell.search_bench``, which compares these decks with the same decks run one ngspice process a candidate, each loading the models with the kit's ``.lib`` call. It takes the search's starting candidates at sf_cold, which all draw MPU in two fingers, so one batch deck takes them all.
 
-Each ngspice process and each form as a whole is timed with ``time.perf_counter``. The decks of both forms carry ``rusage`` lines at the start of each candidate, after each ``reset`` and at the end of the control block, so that ngspice reports its own elapsed time and the analysis time of each candidate. The load, analysis and reset times below come from that accounting. One model load alone is timed as the ``.op`` of a resistor with the corner's models. The floor of a deck is one such load with the includes and the analyses of the batch deck, which is the least time that a batch deck of these analyses can take. The bench compares every figure of every candidate between the two forms, and it exits non-zero when one differs by more than 0.1 mV or is missing.
+Each form as a whole is timed with ``time.perf_counter``, and each ngspice process from the write of its deck to the write of its log. The screen takes the ``.lib`` form and the probe below as parameters, so the bench swaps nothing in ``aucell.spice``. The decks of both forms carry ``rusage`` lines at the start of each candidate, after each ``reset`` and at the end of the control block, so that ngspice reports its own elapsed time and the analysis time of each candidate. The load, analysis and reset times below come from that accounting. One model load alone is timed as the ``.op`` of a resistor with the corner's models. The floor of a deck is one such load with the includes and the analyses of the batch deck, which is the least time that a batch deck of these analyses can take. The bench compares every figure of every candidate between the two forms, and it exits non-zero when one differs by more than 0.1 mV or is missing.
 
 The figures below come from ``taskset -c 0,1 .venv/bin/python -m aucell.search_bench`` at commit 831bec9, with its eight starting candidates. The search ran on the other six cores at the same time. The figures of both forms agreed exactly for all eight candidates.
 

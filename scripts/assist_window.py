@@ -10,7 +10,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 import palette_png
-from aucell import butterfly, corners, cr, optimise, sizing, snm, spice
+from aucell import bench_steps, butterfly, corners, optimise, sizing, snm, spice
 from aucell.sizing import GRID_NM
 
 SIZING = Path("design/sizing.toml")
@@ -48,8 +48,8 @@ def points(out: Path) -> None:
     levels = butterfly.run(level_corner, cells, folder / level_corner.name / "butterfly")
     reads = butterfly.run(criterion_corner, cells, folder / criterion_corner.name / "butterfly")
     references = [optimise.reference(cell) for cell in cells]
-    full = cr.full_word_line(criterion_corner, [cell.cr for cell in references], references,
-                             folder / criterion_corner.name / "cr2_read")
+    full = bench_steps.full_word_line(criterion_corner, [cell.cr for cell in references], references,
+                                      folder / criterion_corner.name / "cr2_read")
 
     rows = []
     for cell, level, read, (reference_mv, _) in zip(cells, levels, reads, full):
@@ -123,7 +123,7 @@ def main(argv) -> int:
     if len(argv) == 2 and argv[0] == "points":
         try:
             points(Path(argv[1]))
-        except (spice.SpiceError, snm.CurveError, cr.SweepError, sizing.SizingError) as error:
+        except (spice.SpiceError, snm.CurveError, bench_steps.BenchError, sizing.SizingError) as error:
             print(f"assist_window.py: error: {error}", file=sys.stderr)
             return 2
         return 0

@@ -245,9 +245,9 @@ def test_corners_option_says_comma_separated(capsys):
 
 # progress and units
 
-def test_sweep_prints_a_line_per_finished_corner(monkeypatch, capsys):
+def test_sweep_prints_a_line_per_finished_corner(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(sweep, "wordline", lambda corner, levels, record, folder: [(0.1, 0)] * len(levels))
-    assert cli.main(["sweep", "wordline", "--corners", "tt_room,sf_cold"]) == 0
+    assert cli.main(["sweep", "wordline", "--corners", "tt_room,sf_cold", "--out", str(tmp_path)]) == 0
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 2
     assert {line.split()[0] for line in error} == {"tt_room", "sf_cold"}
@@ -285,12 +285,12 @@ def test_hand_table_gives_every_parameter_a_unit():
     assert row[5] == "300.0"
 
 
-def test_sweep_marks_a_level_with_a_middle_point(monkeypatch, capsys):
+def test_sweep_marks_a_level_with_a_middle_point(monkeypatch, capsys, tmp_path):
     def margins(corner, levels, record, folder):
         return [(0.231, 1) if corner.name == "sf_cold" and level == 1.8 else (0.3, 0) for level in levels]
 
     monkeypatch.setattr(sweep, "wordline", margins)
-    assert cli.main(["sweep", "wordline", "--corners", "tt_room,sf_cold"]) == 0
+    assert cli.main(["sweep", "wordline", "--corners", "tt_room,sf_cold", "--out", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[2].split() == ["1.80", "300", "231*"]
     assert lines[3].split() == ["1.70", "300", "300"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aucell import cli, column, corners, cr, cr_benches, mismatch, sizing, snm, spice, write
+from aucell import bench_steps, cli, column, corners, cr, mismatch, sizing, snm, spice, views, write
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design" / "sizing.toml"
@@ -16,7 +16,7 @@ SIZING = ROOT / "design" / "sizing.toml"
 AGREEMENT_MV = 2.0
 
 (TT_ROOM,) = corners.pick(["tt_room"])
-LEAKAGE_FIGURES = cr.leakage_figures
+LEAKAGE_FIGURES = bench_steps.leakage_figures
 EXTRACTED_DELAYS = cr.extracted_delays
 
 specification = importlib.util.spec_from_file_location("cr_plots", ROOT / "scripts" / "cr_plots.py")
@@ -199,16 +199,6 @@ def test_the_equal_read_table_names_the_worst_corners_in_either_order():
 
 # failures name the corner and the CR
 
-def test_an_error_naming_a_candidate_names_its_ratio():
-    error = cr._named(TT_ROOM, (1.0, 2.0), "write bench", spice.SpiceError("tt_room, candidate 1: ngspice says x"))
-    assert str(error) == "tt_room, CR = 2.00, write bench: ngspice says x"
-
-
-def test_an_error_of_the_whole_deck_names_every_ratio():
-    error = cr._named(TT_ROOM, (1.0, 2.0), "write bench", spice.SpiceError("tt_room: ngspice stopped"))
-    assert str(error) == "tt_room, CR = 1.00, 2.00 (one deck), write bench: tt_room: ngspice stopped"
-
-
 @pytest.fixture
 def fast_steps(monkeypatch):
     """Every step of a corner with made-up figures, for the tests that fail one of them."""
@@ -217,14 +207,14 @@ def fast_steps(monkeypatch):
             return [{name: 100.0 + index for name in names} for index, _ in enumerate(ratios)]
         return step
 
-    monkeypatch.setattr(cr, "butterfly_figures", figures(("hold_snm_mv", "read_snm_assist_mv", "wnm_mv", "v_wl_mv")))
-    monkeypatch.setattr(cr, "write_figures", figures(("write_trip_mv", "wlvm_mv")))
-    monkeypatch.setattr(cr, "leakage_figures", figures(("hold_leak_pa",)))
-    monkeypatch.setattr(cr, "full_word_line", lambda corner, ratios, sizings, folder:
+    monkeypatch.setattr(bench_steps, "butterfly_figures", figures(("hold_snm_mv", "read_snm_assist_mv", "wnm_mv", "v_wl_mv")))
+    monkeypatch.setattr(bench_steps, "write_figures", figures(("write_trip_mv", "wlvm_mv")))
+    monkeypatch.setattr(bench_steps, "leakage_figures", figures(("hold_leak_pa",)))
+    monkeypatch.setattr(bench_steps, "full_word_line", lambda corner, ratios, sizings, folder:
                         [(300.0 + 100 * index, 0) for index, _ in enumerate(ratios)])
-    monkeypatch.setattr(cr_benches, "srrv", lambda corner, sizing, folder, full, bottom=None: 500.0)
-    monkeypatch.setattr(cr_benches, "equal_read_level", lambda corner, sizing, target, folder: 1.55)
-    monkeypatch.setattr(cr, "level_curve", lambda corner, sizing, levels, folder: [(400.0, 0)] * len(levels))
+    monkeypatch.setattr(bench_steps, "srrv_in_bracket", lambda corner, sizing, folder, full, bottom=None: 500.0)
+    monkeypatch.setattr(bench_steps, "equal_read_level", lambda corner, sizing, target, folder: 1.55)
+    monkeypatch.setattr(bench_steps, "level_curve", lambda corner, sizing, levels, folder: [(400.0, 0)] * len(levels))
     monkeypatch.setattr(cr, "check_signoff", lambda: None)
     monkeypatch.setattr(cr, "draw_views", lambda ratios, record, folder:
                         {ratio: Path(folder) / cr.point_name(ratio) for ratio in ratios})
@@ -239,7 +229,7 @@ def test_made_up_steps_make_a_whole_sweep(fast_steps, tmp_path):
 
 def test_a_deck_that_fails_at_one_point_fails_the_sweep_naming_it(fast_steps, monkeypatch, tmp_path):
     # the real leakage deck, with an error in the second candidate
-    monkeypatch.setattr(cr, "leakage_figures", LEAKAGE_FIGURES)
+    monkeypatch.setattr(bench_steps, "leakage_figures", LEAKAGE_FIGURES)
     render = spice.render
 
     def broken(name, **values):
@@ -257,17 +247,17 @@ def test_a_deck_that_fails_at_one_point_fails_the_sweep_naming_it(fast_steps, mo
 def test_a_bisection_that_fails_at_one_point_fails_the_sweep_naming_it(fast_steps, monkeypatch, tmp_path, full, step):
     def srrv(corner, point, folder, full_word_line, bottom=None):
         if point.cr == 2.0 and full_word_line == full:
-            raise cr_benches.BenchError("the cell keeps both states at 0.4 V")
+            raise bench_steps.BenchError("the cell keeps both states at 0.4 V")
         return 500.0
 
-    monkeypatch.setattr(cr_benches, "srrv", srrv)
+    monkeypatch.setattr(bench_steps, "srrv_in_bracket", srrv)
     with pytest.raises(cr.SweepError, match=rf"^tt_room, CR = 2\.00, {step}: the cell keeps both states"):
         cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
 
 
 def outside(bound_mv, above):
-    return cr_benches.OutsideBracket("tt_room, wn 0.84 um, CR 2.00, word line at VDD: outside the bracket",
-                                     bound_mv, above)
+    return bench_steps.OutsideBracket("tt_room, wn 0.84 um, CR 2.00, word line at VDD: outside the bracket",
+                                      bound_mv, above)
 
 
 def test_a_cell_that_keeps_both_states_at_the_bottom_is_bisected_again_from_0_v(fast_steps, monkeypatch, tmp_path):
@@ -279,10 +269,10 @@ def test_a_cell_that_keeps_both_states_at_the_bottom_is_bisected_again_from_0_v(
             raise outside(1400.0, above=True)
         return 1570.0 if bottom == 0.0 else 500.0
 
-    monkeypatch.setattr(cr_benches, "srrv", srrv)
+    monkeypatch.setattr(bench_steps, "srrv_in_bracket", srrv)
     (result,) = cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
     assert [point["srrv_full_mv"] for point in result.points] == [500.0, 1570.0]
-    assert calls.count((2.0, True, cr.LOWEST_SUPPLY_V)) == 1 and len(calls) == 5
+    assert calls.count((2.0, True, bench_steps.LOWEST_SUPPLY_V)) == 1 and len(calls) == 5
 
 
 def test_a_cell_that_keeps_both_states_at_0_v_gives_vdd_as_a_bound(fast_steps, monkeypatch, tmp_path):
@@ -291,7 +281,7 @@ def test_a_cell_that_keeps_both_states_at_0_v_gives_vdd_as_a_bound(fast_steps, m
             raise outside(1400.0 if bottom is None else 1800.0, above=True)
         return 500.0
 
-    monkeypatch.setattr(cr_benches, "srrv", srrv)
+    monkeypatch.setattr(bench_steps, "srrv_in_bracket", srrv)
     (result,) = cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
     assert result.point(2.0)["srrv_full_mv"] == 1800.0
     assert result.at_least == [[], ["srrv_full_mv"]]
@@ -306,7 +296,7 @@ def test_a_cell_that_loses_a_state_at_vdd_fails_naming_the_point(fast_steps, mon
             raise outside(0.0, above=False)
         return 500.0
 
-    monkeypatch.setattr(cr_benches, "srrv", srrv)
+    monkeypatch.setattr(bench_steps, "srrv_in_bracket", srrv)
     with pytest.raises(cr.SweepError, match=r"^tt_room, CR = 2\.00, SRRV at full word line: .*outside the bracket"):
         cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
 
@@ -333,7 +323,7 @@ def test_a_bound_that_leaves_the_verdict_open_fails(bounds, message):
 
 @pytest.mark.parametrize("value", [None, math.nan, "567", True])
 def test_a_garbled_figure_from_a_bisection_fails_naming_the_point(fast_steps, monkeypatch, tmp_path, value):
-    monkeypatch.setattr(cr_benches, "srrv", lambda corner, point, folder, full, bottom=None:
+    monkeypatch.setattr(bench_steps, "srrv_in_bracket", lambda corner, point, folder, full, bottom=None:
                         value if point.cr == 1.0 else 500.0)
     with pytest.raises(cr.SweepError, match=r"^tt_room, CR = 1\.00, SRRV at full word line: the figure .* is not a number"):
         cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
@@ -346,7 +336,7 @@ def column_log(folder, corner, text):
     path = Path(folder) / "column" / corner / "post.log"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    return Path(folder)
+    return views.Runs(Path(folder))
 
 
 SAID = f"aucell.column: {column.DELAY_LEFT_OUT}: the differential never reaches 100 mV"
@@ -367,7 +357,7 @@ def test_a_column_log_without_one_read_delay_fails_naming_the_corner_and_the_rat
 
 def test_a_column_run_that_left_no_log_fails_naming_the_corner_and_the_ratio(tmp_path):
     with pytest.raises(cr.SweepError, match=r"^tt_room, CR = 1\.00, column bench on the extracted cell: .* cannot be read"):
-        cr.extracted_figure(tmp_path, "read_delay_ps", "tt_room", 1.0)
+        cr.extracted_figure(views.Runs(tmp_path), "read_delay_ps", "tt_room", 1.0)
 
 
 @pytest.mark.parametrize("names", [["tt_room", "sf_hot"], ["sf_hot", "tt_room"]])
@@ -408,22 +398,22 @@ def test_a_signoff_sim_that_exits_non_zero_fails_the_sweep_naming_the_ratio(fast
         return completed(0)(command)
 
     monkeypatch.setattr(cr, "extracted_delays", EXTRACTED_DELAYS)
-    monkeypatch.setattr(cr.subprocess, "run", simulate)
+    monkeypatch.setattr(views.subprocess, "run", simulate)
     with pytest.raises(cr.SweepError, match=r"^CR = 2\.00, signoff sim column stopped with exit code 1:\nsignoff says why"):
         cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
 
 
 def test_the_signoff_sim_runs_one_tool_at_a_time_on_the_points_view(monkeypatch, tmp_path):
     seen = []
-    monkeypatch.setattr(cr.subprocess, "run", lambda command, **options: seen.append((command, options))
+    monkeypatch.setattr(views.subprocess, "run", lambda command, **options: seen.append((command, options))
                         or completed(0)(command))
     runs = cr.signoff_sim(2.0, ["column"], ["tt_room", "sf_hot"], tmp_path / "views" / "cr2_00", tmp_path / "runs")
     ((command, options),) = seen
     view = (tmp_path / "views" / "cr2_00").resolve()
-    assert command[:4] == ["signoff", "sim", str(cr.CONFIG), "column"]
+    assert command[:4] == ["signoff", "sim", str(views.CONFIG), "column"]
     assert " ".join(command[4:]) == (f"--corner tt_room,sf_hot --samples 0 -j 1 --out {(tmp_path / 'runs').resolve()} "
                                      f"-D variant=-cr2_00 -D build={view} -D schematics={view / 'cells'}")
-    assert options["cwd"] == cr.ROOT and runs == (tmp_path / "runs").resolve() / "spec"
+    assert options["cwd"] == views.ROOT and runs.folder == (tmp_path / "runs").resolve() / "spec"
 
 
 def test_a_sweep_without_signoff_fails_before_any_run(monkeypatch, tmp_path):
@@ -436,7 +426,7 @@ def test_a_sweep_without_signoff_fails_before_any_run(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("level", [1.9, math.nan])
 def test_an_equal_level_outside_the_supply_fails(fast_steps, monkeypatch, tmp_path, level):
-    monkeypatch.setattr(cr_benches, "equal_read_level", lambda corner, point, target, folder: level)
+    monkeypatch.setattr(bench_steps, "equal_read_level", lambda corner, point, target, folder: level)
     with pytest.raises(cr.SweepError, match=r"^tt_room, CR = 1\.00, word line for the read SNM of CR = 2"):
         cr.run([TT_ROOM], (1.0, 2.0), base(), tmp_path)
 
@@ -446,11 +436,6 @@ def test_a_missing_figure_fails_naming_the_point():
     del point["wlvm_mv"]
     with pytest.raises(cr.SweepError, match=r"^sf_cold, CR = 1\.25: wlvm_mv is missing$"):
         cr.complete("sf_cold", 1.25, point)
-
-
-def test_a_balanced_cell_fails_naming_the_point():
-    with pytest.raises(cr.SweepError, match=r"^tt_room, CR = 2\.00, write bench: the cell holds no state"):
-        cr._state(TT_ROOM, 2.0, "write bench", {"state_mv": 500 * TT_ROOM.vdd - 0.1})
 
 
 # the schematic sweep beside the extracted cells
@@ -494,14 +479,14 @@ def fake_extracted(monkeypatch):
                 path.parent.mkdir(parents=True, exist_ok=True)
                 with path.open("a") as stream:
                     stream.write(f"{printed} = {value}\n")
-        return Path(out) / "spec"
+        return views.Runs(Path(out) / "spec")
 
     monkeypatch.setattr(cr, "signoff_sim", simulated)
     return given
 
 
 def test_the_difference_is_the_schematic_less_the_extracted(fake_extracted, monkeypatch, tmp_path):
-    monkeypatch.setattr(cr_benches, "read_delays", lambda corner, sizings, folder: [20.4])
+    monkeypatch.setattr(bench_steps, "read_delays", lambda corner, sizings, folder: [20.4])
     rows = cr.compare(two_corners(["tt_room", "sf_cold"]), base(), tmp_path, workers=1)
     # Each bench runs where one of its figures is compared. Only hold SNM is worst at sf_cold.
     for ratio in (1.0, 2.0):
@@ -520,11 +505,11 @@ def test_the_difference_is_the_schematic_less_the_extracted(fake_extracted, monk
 def test_a_schematic_read_without_a_delay_is_shown_in_the_comparison(fake_extracted, monkeypatch, tmp_path):
     def delays(corner, sizings, folder):
         if corner.name == "sf_cold":
-            raise cr_benches.NoDelay(f"sf_cold, candidate 0 ({cr_benches.describe(sizings[0])}): the differential "
-                                     "is already 105.5 mV at the word line's half point")
+            raise bench_steps.NoDelay(f"sf_cold, candidate 0 ({bench_steps.describe(sizings[0])}): the differential "
+                                      "is already 105.5 mV at the word line's half point")
         return [20.4]
 
-    monkeypatch.setattr(cr_benches, "read_delays", delays)
+    monkeypatch.setattr(bench_steps, "read_delays", delays)
     rows = cr.compare(two_corners(["sf_cold", "tt_room"]), base(), tmp_path, workers=1)
     missing = [row for row in rows if row.schematic is None]
     assert [(row.ratio, row.corner) for row in missing] == [(1.0, "sf_cold"), (2.0, "sf_cold")]
@@ -537,16 +522,16 @@ def test_a_schematic_read_without_a_delay_is_shown_in_the_comparison(fake_extrac
 def test_a_schematic_read_that_fails_otherwise_fails_the_comparison_naming_the_point(fake_extracted, monkeypatch,
                                                                                      tmp_path):
     def delays(corner, sizings, folder):
-        raise cr_benches.BenchError(f"{corner.name}, candidate 0: ngspice says Timestep too small")
+        raise bench_steps.BenchError(f"{corner.name}, candidate 0: ngspice says Timestep too small")
 
-    monkeypatch.setattr(cr_benches, "read_delays", delays)
+    monkeypatch.setattr(bench_steps, "read_delays", delays)
     with pytest.raises(cr.SweepError, match=r"^tt_room, CR = (1|2)\.00, schematic column bench: tt_room, candidate 0: "
                                             r"ngspice says"):
         cr.compare(two_corners(["tt_room", "sf_cold"]), base(), tmp_path, workers=1)
 
 
 def test_a_comparison_whose_signoff_sim_fails_names_the_ratio(monkeypatch, tmp_path):
-    monkeypatch.setattr(cr.subprocess, "run", completed(1))
+    monkeypatch.setattr(views.subprocess, "run", completed(1))
     with pytest.raises(cr.SweepError, match=r"^CR = (1|2)\.00, signoff sim butterfly stopped with exit code 1"):
         cr.compare(two_corners(["tt_room", "sf_cold"]), base(), tmp_path, workers=1)
 

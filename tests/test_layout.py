@@ -169,15 +169,20 @@ def test_driver_refuses_what_does_not_fit_the_row(tmp_path):
 
 # Another sizing is judged as the project judges a variant: drawn by aucell draw into a folder of
 # its own, then signoff run on that folder. Each run reports into its own folder too, so that
-# two test sessions never share one.
+# two test sessions never share one. Each case reads one block, and the layouts of the other
+# blocks are removed before the run, so that signoff spends no time on them. Their items then
+# fail on the missing layout, and no case reads them.
 VARIANT_CHECKS = ("drc", "lvs", "pex")
 
 
-def judged(sizing, variant, folder):
+def judged(sizing, variant, folder, block):
     dump(sizing, folder / "sizing.toml")
     drawn = subprocess.run([sys.executable, "-m", "aucell.cli", "draw", "--sizing", str(folder / "sizing.toml"),
                             "--out", str(folder)], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert drawn.returncode == 0, drawn.stderr
+    for layout in (folder / "gds").glob("*.gds"):
+        if layout.stem != block:
+            layout.unlink()
     run = subprocess.run(["signoff", "run", "signoff/sram6t.toml", "--only", ",".join(VARIANT_CHECKS),
                           "-D", f"variant=-{variant}", "-D", f"build={folder}", "-D", f"schematics={folder / 'cells'}",
                           "--out", str(folder / "signoff")],
@@ -200,7 +205,7 @@ def misses(report, cell):
 
 @pytest.mark.parametrize("case", [case for case in SIZINGS if case != "starting"])
 def test_cell_variant_is_clean_in_signoff(case, tmp_path):
-    found = misses(judged(SIZINGS[case], case, tmp_path), "sram6t_cell")
+    found = misses(judged(SIZINGS[case], case, tmp_path, "sram6t_cell"), "sram6t_cell")
     assert not found, "\n".join(found)
 
 
@@ -237,12 +242,13 @@ def test_column_circuit_refuses_what_does_not_fit_the_pitch(tmp_path):
 
 @pytest.mark.parametrize("case", [case for case in COLUMN_SIZINGS if case != "signed"])
 def test_column_circuit_variant_is_clean_in_signoff(case, tmp_path):
-    found = misses(judged(COLUMN_SIZINGS[case], case, tmp_path), "sram6t_colckt")
+    found = misses(judged(COLUMN_SIZINGS[case], case, tmp_path, "sram6t_colckt"), "sram6t_colckt")
     assert not found, "\n".join(found)
 
 
 # Before side B had a p-tap of its own, a pull-up 40 nm wider than the signed-off one failed LU.2
 # in the 16-row column (case column_lu2_side_b).
 def test_column_of_16_cells_with_a_wider_pull_up_keeps_its_latch_up_taps(tmp_path):
-    found = misses(judged(dataclasses.replace(SIGNED, wp=0.46), "wide_pull_up", tmp_path), "sram6t_column16")
+    found = misses(judged(dataclasses.replace(SIGNED, wp=0.46), "wide_pull_up", tmp_path, "sram6t_column16"),
+                   "sram6t_column16")
     assert not found, "\n".join(found)

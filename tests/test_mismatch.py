@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from aucell import cli, mismatch, spice
+from aucell import cli, mismatch, spice, views
 from aucell.mismatch import MismatchError
 
 
@@ -216,7 +216,7 @@ def signoff_command(monkeypatch, arguments):
         return subprocess.CompletedProcess(command, 2, "", "stopped by the test\n")
 
     monkeypatch.setattr(spice, "check_kit", lambda: None)
-    monkeypatch.setattr(mismatch.subprocess, "run", run)
+    monkeypatch.setattr(views.subprocess, "run", run)
     assert cli.main(["mc", "column", "--corners", "sf_cold", "--samples", "2", *arguments]) == 2
     command, = calls
     return command

@@ -96,3 +96,26 @@ def test_committed_schematics_are_fresh(tmp_path):
     for path in netlist.write_all(record, tmp_path):
         committed = ROOT / "cells" / path.name
         assert committed.read_text() == path.read_text(), f"{committed} differs from a fresh render"
+
+
+# The finger rule lives with the sizing, so that a schematic needs no drawing.
+def test_the_schematic_generator_draws_nothing():
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, "-c", "import sys, aucell.netlist, aucell.fingers; "
+                           "print(sorted(name for name in sys.modules if name.startswith('aucell.layout')))"],
+                          capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "[]"
+
+
+def test_the_finger_pitch_is_the_least_cell_height_and_its_rules():
+    from aucell import fingers, sizing
+    from aucell.layout.cell import draw_cell
+    from aucell.layout.rules import RULES
+
+    assert fingers.ROW_PITCH_NM == draw_cell(sizing.starting()).height
+    half = fingers.ROW_PITCH_NM // 2
+    assert fingers.WIDEST_FINGER_NM == 2 * min(half - RULES["poly.2"] // 2 - RULES["poly.4"] - RULES["poly.1a"],
+                                               half - RULES["difftap.3"] // 2)
+    assert fingers.pull_up_fingers(sizing.load("design/sizing.toml")) == (2, 630)

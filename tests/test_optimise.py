@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from aucell import cli, mismatch, optimise, sizing
+from aucell import cli, mismatch, optimise, sizing, views
 from aucell.optimise import Candidate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -305,23 +305,6 @@ def test_an_unreachable_target_prints_the_best_figures_and_writes_nothing(projec
 
 # signoff sim of a candidate's views
 
-class Done:
-    def __init__(self, code, stdout):
-        self.returncode, self.stdout, self.stderr = code, stdout, ""
-
-
-@pytest.mark.parametrize("code, fails", [(0, False), (1, False), (2, True), (-9, True)],
-                         ids=["passed", "failed_verdict", "error", "killed"])
-def test_the_readers_judge_a_failed_verdict_and_an_error_stops(tmp_path, monkeypatch, code, fails):
-    monkeypatch.setattr(optimise.subprocess, "run", lambda *arguments, **options: Done(code, "row bl_diff, missed\n"))
-    if fails:
-        with pytest.raises(optimise.SearchError, match=f"exit code {code}"):
-            optimise.signoff_sim(tmp_path / "candidate0", ["column"], ["sf_cold"], 2, tmp_path / "out", 1)
-    else:
-        assert optimise.signoff_sim(tmp_path / "candidate0", ["column"], ["sf_cold"], 2, tmp_path / "out", 1) \
-            == (tmp_path / "out" / "spec").resolve()
-
-
 def test_a_sample_without_its_figure_fails_the_check(tmp_path, monkeypatch):
     runs = tmp_path / "spec"
     for index in (1, 2):
@@ -329,7 +312,7 @@ def test_a_sample_without_its_figure_fails_the_check(tmp_path, monkeypatch):
         folder.mkdir(parents=True)
         text = "bl_diff_mv = 900\n" if index == 1 else "aucell.column: error: the word line has not settled\n"
         (folder / "post.log").write_text(text)
-    monkeypatch.setattr(optimise, "signoff_sim", lambda *arguments: runs)
+    monkeypatch.setattr(views, "simulate", lambda *arguments, **options: views.Runs(runs))
     monkeypatch.setattr(optimise, "MC_COLUMN_CORNERS", ("ss_cold",))
     monkeypatch.setitem(optimise.MC_ROWS, "bl_diff_mc", ("column", "bl_diff_mv", "post.log", ("ss_cold",)))
     with pytest.raises(mismatch.MismatchError):
@@ -343,7 +326,7 @@ def test_a_winner_whose_samples_lack_a_figure_is_dropped_for_the_next(tmp_path, 
                                corners=optimise.pick_corners(["tt_room"]), screen=optimise.pick_corners(["tt_room"]),
                                mc_samples=2, out=tmp_path)
     monkeypatch.setattr(optimise, "explore", lambda settings, progress=None: ([first, second], [first, second], 10, []))
-    monkeypatch.setattr(optimise, "views", lambda chosen, folder: tmp_path / f"candidate{chosen.index}")
+    monkeypatch.setattr(optimise, "candidate_view", lambda chosen, folder: tmp_path / f"candidate{chosen.index}")
 
     def check(chosen, view, samples, jobs, bounds):
         if chosen.index == 0:

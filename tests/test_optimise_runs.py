@@ -22,9 +22,27 @@ def summary(found):
     return [(entry.index, entry.sizing, entry.failure, entry.figures) for entry in screened + full]
 
 
+# The search of the default target runs once, and the runs below compare their explore with the
+# one inside it.
 @pytest.fixture(scope="module")
-def explored(tmp_path_factory):
-    return optimise.explore(settings(tmp_path_factory.mktemp("first")))
+def searched(tmp_path_factory):
+    explores = []
+    explore = optimise.explore
+
+    def recorded(search, progress=None):
+        explores.append(explore(search, progress))
+        return explores[-1]
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(optimise, "explore", recorded)
+        answer = optimise.search(settings(tmp_path_factory.mktemp("first")))
+    (explored,) = explores
+    return answer, explored
+
+
+@pytest.fixture(scope="module")
+def explored(searched):
+    return searched[1]
 
 
 def test_two_runs_with_the_same_seed_give_the_same_answer(explored, tmp_path):
@@ -42,8 +60,8 @@ def test_a_dask_cluster_gives_the_answer_of_the_local_workers(explored, tmp_path
     assert summary(remote) == summary(explored)
 
 
-def test_the_least_cell_with_a_stronger_assist_meets_the_default_target(tmp_path):
-    answer = optimise.search(settings(tmp_path))
+def test_the_least_cell_with_a_stronger_assist_meets_the_default_target(searched):
+    answer, _ = searched
     least_area = optimise.drawn(0, LEAST).area_um2
     assert answer.candidate.area_um2 <= least_area
     assert answer.candidate.meets(optimise.default_bounds())
@@ -52,7 +70,17 @@ def test_the_least_cell_with_a_stronger_assist_meets_the_default_target(tmp_path
     assert answer.candidate.sizing.lmas < LEAST.lmas
 
 
-def test_with_the_criterion_off_the_answer_is_the_least_cell(tmp_path):
+@pytest.fixture
+def first_mismatch_corners(monkeypatch):
+    """The mismatch check at the first corner of each statistical row alone, for the searches
+    whose case is decided in the screen or in the second simulation."""
+    monkeypatch.setattr(optimise, "MC_CELL_CORNERS", optimise.MC_CELL_CORNERS[:1])
+    monkeypatch.setattr(optimise, "MC_COLUMN_CORNERS", optimise.MC_COLUMN_CORNERS[:1])
+    monkeypatch.setattr(optimise, "MC_ROWS", {row: (bench, figure, log, names[:1])
+                                              for row, (bench, figure, log, names) in optimise.MC_ROWS.items()})
+
+
+def test_with_the_criterion_off_the_answer_is_the_least_cell(first_mismatch_corners, tmp_path):
     # The cell with CR = 2 is screened first, and at tt_room it alone meets the criterion with
     # the committed driver, so with the criterion it would be the answer.
     bounds = optimise.parse_bounds("cr2_read=off", optimise.default_bounds())
@@ -64,13 +92,16 @@ def test_with_the_criterion_off_the_answer_is_the_least_cell(tmp_path):
     assert answer.candidate.meets(bounds)
 
 
-def test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views(tmp_path):
+def test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views(first_mismatch_corners,
+                                                                                         tmp_path):
     # The committed sizing reads with 388 mV at tt_room, and 420 mV with MAS 0.6 um long.
     bounds = optimise.parse_bounds("read_snm=410", optimise.default_bounds())
     answer = optimise.search(settings(tmp_path, bounds=bounds))
     chosen = answer.candidate
-    committed = optimise.drawn(0, LEAST)
-    optimise.evaluate([committed], optimise.pick_corners(["tt_room"]), tmp_path / "committed")
+
+    # The screen's first candidate is the committed sizing at tt_room, as evaluate runs it alone.
+    committed = answer.screened[0]
+    assert committed.sizing == LEAST and committed.failure is None
 
     assert chosen.sizing.cr > LEAST.cr or chosen.v_wl_mv < committed.v_wl_mv
     proved = answer.proof["tt_room"]["read_snm_mv"]

@@ -103,28 +103,43 @@ def test_garbled_accounting_line_fails():
         search_bench.accounting(text, 2, "test.log")
 
 
-def test_probes_go_to_every_start_reset_and_end():
-    deck = spice.batch_deck("wordline", CORNER, search_bench.candidates()[:3], levels=(1.8,), low=-0.1, high=1.9,
-                            step="5m")
-    text = search_bench.probed(deck, 3)
-    assert text.count(search_bench.PROBE) == 6
-    with pytest.raises(search_bench.BenchError, match="2 resets"):
-        search_bench.probed(deck, 4)
+def ran(output):
+    """Stands in for spice._execute: leaves the deck and the given log in the run folder, as spice does."""
+    def execute(deck, folder, name, init=True):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        (folder / f"{name}.log").write_text(output)
+        return 0, output
+    return execute
 
 
 def test_garbled_log_of_a_run_fails_the_screen(monkeypatch, tmp_path):
-    def screen(corner, group, folder):
+    def screen(corner, group, folder, library, probe):
         spice._execute("\n".join(f"echo aucell candidate={index}" for index in range(len(group))), folder, "write")
         return [dict(RECORD) for _ in group]
 
     monkeypatch.setattr(optimise, "_screen", screen)
-    monkeypatch.setattr(spice, "_execute", lambda deck, folder, name, init=True: (0, probes(*GOOD)))
+    monkeypatch.setattr(spice, "_execute", ran(probes(*GOOD)))
     form = search_bench.screen(CORNER, [[sizing.default()] * 2], [tmp_path], library=False)
     assert [(run.deck, run.times.load) for run in form.runs] == [("write", 0.4)]
 
-    monkeypatch.setattr(spice, "_execute", lambda deck, folder, name, init=True: (0, probes(*GOOD[:3])))
+    monkeypatch.setattr(spice, "_execute", ran(probes(*GOOD[:3])))
     with pytest.raises(search_bench.BenchError, match=r"sf_cold, .*write\.log: ngspice printed 3 elapsed"):
         search_bench.screen(CORNER, [[sizing.default()] * 2], [tmp_path], library=False)
+
+
+def test_the_screen_gets_the_lib_form_and_the_probe_as_parameters(monkeypatch, tmp_path):
+    given = []
+
+    make_deck, execute = spice.batch_deck, spice._execute
+
+    def screen(corner, group, folder, library, probe):
+        given.append((len(group), library, probe, spice.batch_deck is make_deck and spice._execute is execute))
+        return [dict(RECORD) for _ in group]
+
+    monkeypatch.setattr(optimise, "_screen", screen)
+    search_bench.screen(CORNER, [[sizing.default()]] * 2, [tmp_path / "one", tmp_path / "two"], library=True)
+    assert given == [(1, True, search_bench.PROBE, True)] * 2
 
 
 def test_candidates_are_the_starting_points_with_one_finger_count():

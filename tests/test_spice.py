@@ -114,6 +114,20 @@ def test_library_form_runs_one_candidate(tt_room):
     assert ".lib " in deck and "corner_factor" not in deck
 
 
+PROBE = "rusage totalcputime time"
+
+
+def test_probes_go_to_every_start_reset_and_end(tt_room):
+    candidates = [sizing.default(), wider_pulldown(), dataclasses.replace(sizing.default(), lmas=0.6)]
+    options = {"levels": (1.8,), "low": -0.1, "high": 1.9, "step": "5m"}
+    deck = spice.batch_deck("wordline", tt_room, candidates, **options)
+    text = spice.probed(deck, PROBE, 3)
+    assert text.count(PROBE) == 6
+    assert spice.batch_deck("wordline", tt_room, candidates, probe=PROBE, **options) == text
+    with pytest.raises(spice.SpiceError, match="2 resets"):
+        spice.probed(deck, PROBE, 4)
+
+
 def test_candidates_with_other_finger_counts_are_refused(tt_room):
     wider_driver = dataclasses.replace(sizing.default(), wpu=0.42)
     with pytest.raises(spice.SpiceError, match="tt_room: the sizings draw MPU with 1 and 2 fingers"):

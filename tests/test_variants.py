@@ -34,7 +34,8 @@ def items(report, check):
 
 def test_a_missing_sizing_fails_the_cr_views():
     # env is taken as made, so that the test does not reinstall the environment under the session.
-    done = subprocess.run(["make", "-o", "env", "cr-views", "CR_POINTS=cr_missing", f"PYTHON={sys.executable}"],
+    # The missing sizing is the only one named, so that no other is drawn and judged into build/cr.
+    done = subprocess.run(["make", "-o", "env", "cr-views", "VIEW_SIZINGS=cr_missing", f"PYTHON={sys.executable}"],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode != 0
     assert "sizing file tests/cases/sizing/cr_missing.toml does not exist" in done.stderr

@@ -1,6 +1,7 @@
 import dataclasses
 
-from aucell.sizing import MIN_WIDTH_UM, SizingError
+from aucell.fingers import pull_up_fingers
+from aucell.sizing import SizingError
 
 from . import rules
 from .cell import CellDrawing, Label, _box, _square, centred, draw_cell, nm, on_grid
@@ -23,24 +24,6 @@ def _contact_rows(low, high):
     count = max(1, (high - low - 2 * R["licon.5a"] + space) // (contact + space))
     first = centred(low, high, count * contact + (count - 1) * space)
     return [first + row * (contact + space) for row in range(count)]
-
-
-def _fingers(key, width, widest):
-    """The fewest fingers of equal width on the grid, each no wider than widest."""
-    narrowest = round(MIN_WIDTH_UM * 1000)
-    for count in range(1, width // narrowest + 1):
-        if width % (count * rules.GRID) == 0 and width // count <= widest:
-            return count, width // count
-    raise SizingError(f"{key} = {width / 1000} um cannot be drawn as fingers of equal width "
-                      f"from {narrowest / 1000} to {widest / 1000} um in the row pitch")
-
-
-def pull_up_fingers(sizing):
-    """The finger count and finger width in nm of MPU. The gate bar of SELB runs above every diffusion."""
-    half_height = draw_cell(sizing).height // 2
-    poly_top = half_height - R["poly.2"] // 2
-    diff_top = half_height - R["difftap.3"] // 2
-    return _fingers("wpu", nm(sizing.wpu), 2 * min(poly_top - R["poly.4"] - R["poly.1a"], diff_top))
 
 
 def draw_driver(sizing):

@@ -53,6 +53,8 @@ The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/
 
 Each command that runs benches into a run folder (`size --runs`, and the `--out` of `sweep wordline`, `sweep cr`, `peer`, `hand`, `ser`, `mc study` and `mc hand`) holds the lock file `aucell.lock` in it while it runs, and a second run into that folder is refused at once with one line that names it. Every command checks its output folders and the tools that it calls before it writes or runs anything. `aucell size` removes at its start only the folders `screen`, `views` and `full*` that an earlier search made and marked with a file `.aucell-run`, and stops when one of those names holds files without the marker, such as the runs of an older aucell, which must then be removed by hand. Ctrl-C (SIGINT), SIGTERM and SIGHUP stop a command with one line and the shell's status, 130 for Ctrl-C. aucell stops the ngspice and signoff runs that it started, which a signal sent with kill does not reach, releases the lock and leaves `design/sizing.toml`, or the `--out` file of `size`, as it was.
 
+The commands share their parts. `aucell.bench_steps` holds the bench steps on candidate sizings at one corner, which the CR sweep, the search and the peer and SER studies call. `aucell.views` draws a sizing into a folder of its own, runs `signoff sim` on it as a variant and reads its run folders by one rule: `signoff sim` exits with 1 both when a run fails and when a figure misses its row, so a run folder is judged by its figures whatever that status, a run folder without a figure that its bench's `may_fail` does not name is refused, and any other status fails. The search, the CR sweep and the mismatch studies all read their runs that way. `aucell.fingers` holds the rule by which the driver's pull-up splits into fingers that fit the least row pitch, 1.550 um, and the schematic generator and the layout both read it without drawing the cell.
+
 `aucell size` runs the search of doc/optimiser.rst and prints its answer: W and L of every device, CR and PR, V_WL at every corner, each margin at its worst corner with its bound, the mismatch figures, the second simulation and the counts of runs. It leaves `design/sizing.toml` as it is. With `--write` it replaces the file through a temporary file and a rename, so that an interrupted run leaves the old file whole. `--target read_snm=150,hold_snm=350` replaces the bounds that it names, in the search only. `--target cr2_read=off` leaves out the reference's criterion, so that the answer is the least cell that meets the specification's rows alone. A target that no candidate reaches exits with status 1 and prints the best figure of each row. `make size` runs the default search on every core, which took 24 minutes on this machine's 8 cores. `--scheduler ADDRESS` sends the search's runs to a Dask cluster that is already running, and the same seed gives the same answer. Note that the default target's answer is the cell of CR = 2 and that the committed least cell stays signed off, for the reasons that doc/optimiser.rst gives.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table, with a mark where the butterfly has a middle stable point. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
@@ -63,7 +65,7 @@ Each command that runs benches into a run folder (`size --runs`, and the `--out`
 
 `aucell hand` fits the hand models at every corner of the specification from operating points of single devices of `design/sizing.toml`, and prints the fitted parameters beside the trip point from `.dc`, V_READ from `.op` and the off currents of a cell in hold. Its folder is `build/hand`, one run folder a corner, and `--sizing`, `--corners` and `--workers` change what it runs.
 
-`aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner. Beside it, it prints the mean, the sigma and the mean plus 3 sigma of the read delay of the same samples and their margin to the 2 ns strobe, which no row judges. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default. signoff extracts the cells from `build/gds`, so `make build` must have drawn them first, and the command says so in one line when they are missing. `--views FOLDER` takes the cells of another sizing from a folder that `aucell draw --out FOLDER` wrote instead, judges them as a variant, and keeps the runs in `FOLDER/mc_column`. `--workers` sets how many runs signoff starts at once (its `-j`), by default one a core that the process may use.
+`aucell mc column` runs the column bench with mismatch through `signoff sim`, 40 samples at ss_cold and at sf_cold by default, and prints the mean, the sigma and the mean minus 3 sigma of the bit-line differential at each corner. It exits non-zero when the mean minus 3 sigma is below 100 mV at any corner, and it reads every sample by its figure even when one below 100 mV makes `signoff sim` exit with 1. Beside it, it prints the mean, the sigma and the mean plus 3 sigma of the read delay of the same samples and their margin to the 2 ns strobe, which no row judges. signoff's own mismatch rows run at the typical corners only, and this check covers the cold corners where the read is weakest. `--corners` and `--samples` change what it runs, and `make mc-column` runs the default. signoff extracts the cells from `build/gds`, so `make build` must have drawn them first, and the command says so in one line when they are missing. `--views FOLDER` takes the cells of another sizing from a folder that `aucell draw --out FOLDER` wrote instead, judges them as a variant, and keeps the runs in `FOLDER/mc_column`. `--workers` sets how many runs signoff starts at once (its `-j`), by default one a core that the process may use.
 
 `make mc` runs the long Monte Carlo of the "Monte Carlo" note outside CI: `aucell mc study` with 500 samples of the read SNM, SRRV and bit-line differential through `signoff sim`, the histograms, and `aucell mc hand` with 200 samples of the hand deck's trip point and V_READ. It takes about an hour on this machine's 8 cores.
 
