@@ -66,5 +66,109 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
    * - cd8cd8d
      - the same with 1309 unit tests, now with the pattern bench on the extracted array at tt_room, ss_cold and fs_hot, and the write-stack fault among eleven
      - 2089 s
+   * - 043ec10
+     - the same with 1333 unit tests on two pytest workers, after the bench steps and the drawn views moved into modules of their own
+     - 1891 s
 
-In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests. In the run at b356408, signoff reported 33 s for the spec check and 8 s for the faults check, and pytest reported 15.7 s for the unit tests. In the run at b232d53, signoff reported 216 s for the spec check and 38 s for the faults check, and pytest reported 25.6 s for the unit tests. In the run at c03c1c9, signoff reported 392 s for the spec check and 61 s for the faults check, and pytest reported 84.0 s for the unit tests. The rest, about three minutes, went to the environment install, the drawing and ``aucell mc column``. In the run at b7f285d, signoff reported 323 s for the spec check and 54 s for the faults check, and pytest reported 74.6 s for the unit tests. In the run at a75b9be, signoff reported 412 s for the spec check and 54 s for the faults check, and pytest reported 93.3 s for the unit tests. Other simulations ran on the machine's other cores during that run, so its time is an upper bound. In the run at 474eccc, signoff reported 330 s for the spec check and 42 s for the faults check, and pytest reported 213.6 s for the unit tests. Other runs used the machine's other cores during it. In the run at 1c196f5, signoff reported 348 s for the spec check and 42 s for the faults check, and pytest reported 276.5 s for the unit tests. A Monte Carlo run used four of the machine's other cores during it. In the run at 44d5817, signoff reported 473 s for the spec check and 57 s for the faults check, and pytest reported 352.7 s for the unit tests. The search of the next issue ran on the machine's other six cores during it, so its time is an upper bound. In the run at 320b3f7, signoff reported 336 s for the spec check and 42 s for the faults check, and pytest reported 546.7 s for the unit tests. A search and a signoff run of its answer used the machine's other six cores during part of it. In the run at 113a9ad, signoff reported 332 s for the spec check and 42 s for the faults check, and pytest reported 532.1 s for the unit tests. Nothing else ran on the machine during it. In the run at a02a928, signoff reported 407 s for the spec check and 62 s for the faults check, and pytest reported 655.5 s for the unit tests. A signoff run of the array, the array's timing runs and a latch-up check used the machine's other six cores during it, so its time is an upper bound. In the run at 218547d, signoff reported 329 s for the spec check and 59 s for the faults check, and pytest reported 632.2 s for the unit tests. Nothing else ran on the machine during it. In the run at 44e42c0, signoff reported 328 s for the spec check and 52 s for the faults check, and pytest reported 598.1 s for the unit tests. Nothing else ran on the machine during it. In the run at bbf729e, signoff reported 326 s for the spec check and 52 s for the faults check, and pytest reported 682.3 s for the unit tests. Helpers' tests, a pattern run on the extracted array and the pictures' generators used the machine's other six cores during it, so its time is an upper bound. The run at cd8cd8d was held to cores 2 and 3. signoff reported 978 s for the spec check, of which the pattern bench at its three corners took the most, and 151 s for the faults check, and pytest reported 686.1 s for the unit tests. A refactor and its tests used four of the machine's other cores during it, so its time is an upper bound. It stays under the 45 minutes that the pattern's issue sets.
+In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests. In the run at b356408, signoff reported 33 s for the spec check and 8 s for the faults check, and pytest reported 15.7 s for the unit tests. In the run at b232d53, signoff reported 216 s for the spec check and 38 s for the faults check, and pytest reported 25.6 s for the unit tests. In the run at c03c1c9, signoff reported 392 s for the spec check and 61 s for the faults check, and pytest reported 84.0 s for the unit tests. The rest, about three minutes, went to the environment install, the drawing and ``aucell mc column``. In the run at b7f285d, signoff reported 323 s for the spec check and 54 s for the faults check, and pytest reported 74.6 s for the unit tests. In the run at a75b9be, signoff reported 412 s for the spec check and 54 s for the faults check, and pytest reported 93.3 s for the unit tests. Other simulations ran on the machine's other cores during that run, so its time is an upper bound. In the run at 474eccc, signoff reported 330 s for the spec check and 42 s for the faults check, and pytest reported 213.6 s for the unit tests. Other runs used the machine's other cores during it. In the run at 1c196f5, signoff reported 348 s for the spec check and 42 s for the faults check, and pytest reported 276.5 s for the unit tests. A Monte Carlo run used four of the machine's other cores during it. In the run at 44d5817, signoff reported 473 s for the spec check and 57 s for the faults check, and pytest reported 352.7 s for the unit tests. The search of the next issue ran on the machine's other six cores during it, so its time is an upper bound. In the run at 320b3f7, signoff reported 336 s for the spec check and 42 s for the faults check, and pytest reported 546.7 s for the unit tests. A search and a signoff run of its answer used the machine's other six cores during part of it. In the run at 113a9ad, signoff reported 332 s for the spec check and 42 s for the faults check, and pytest reported 532.1 s for the unit tests. Nothing else ran on the machine during it. In the run at a02a928, signoff reported 407 s for the spec check and 62 s for the faults check, and pytest reported 655.5 s for the unit tests. A signoff run of the array, the array's timing runs and a latch-up check used the machine's other six cores during it, so its time is an upper bound. In the run at 218547d, signoff reported 329 s for the spec check and 59 s for the faults check, and pytest reported 632.2 s for the unit tests. Nothing else ran on the machine during it. In the run at 44e42c0, signoff reported 328 s for the spec check and 52 s for the faults check, and pytest reported 598.1 s for the unit tests. Nothing else ran on the machine during it. In the run at bbf729e, signoff reported 326 s for the spec check and 52 s for the faults check, and pytest reported 682.3 s for the unit tests. Helpers' tests, a pattern run on the extracted array and the pictures' generators used the machine's other six cores during it, so its time is an upper bound. The run at cd8cd8d was held to cores 2 and 3. signoff reported 978 s for the spec check, of which the pattern bench at its three corners took the most, and 151 s for the faults check, and pytest reported 686.1 s for the unit tests. A refactor and its tests used four of the machine's other cores during it, so its time is an upper bound. It stays under the 45 minutes that the pattern's issue sets. In the run at 043ec10, held to cores 0 and 1, signoff reported 1084 s for the spec check and 151 s for the faults check, and pytest reported 360.8 s for the unit tests on two workers. Nothing but a finished helper's last test run used the machine's other cores during part of it.
+
+Unit tests
+----------
+
+The unit tests were timed apart on two cores. The run before is ``taskset -c 4,5 .venv/bin/python -m pytest -q -p no:cacheprovider tests --durations=25`` on an export of commit cd8cd8d. The run after is the same command with ``-n 2 --dist loadgroup``, as ``make unit`` now runs it, on the tree of commit 043ec10, which has 24 tests more, most of them the new tests of ``aucell.views``. Other runs used the machine's other cores during both runs, so each time is an upper bound. A second run after, on the same tree and cores, took 397.4 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - tests
+     - elapsed
+   * - before, one process
+     - cd8cd8d
+     - 1309 passed
+     - 685.4 s
+   * - after, two workers
+     - 043ec10
+     - 1333 passed
+     - 368.0 s
+
+Six changes shortened the run. The search of the default target runs once in a module-scoped fixture, and the tests of the same seed and of the Dask cluster compare their explore with the one inside it. The searches with the criterion off and with a target beyond the committed word line check mismatch at the first corner of each statistical row, since neither case is decided by the mismatch check. The second of them takes the committed cell's figures from its own screen, whose first candidate is that cell at tt_room, in place of a run of its own. The variant runs of ``tests/test_layout.py`` keep only the layout of the block that each case reads. The test of a missing sizing runs ``make cr-views`` on that sizing alone. pytest-xdist runs the tests on two workers, and ``tests/conftest.py`` keeps the tests that read one module-scoped run on one worker, so that the run is made once.
+
+The ten slowest steps of each run follow. With two workers, a test shares the two cores with the other worker's test, so it takes longer than it does alone. The setup of the test of the same seed is the search of the default target.
+
+.. list-table:: Before, at cd8cd8d
+   :header-rows: 1
+
+   * - time (s)
+     - phase
+     - test
+   * - 81.4
+     - call
+     - ``test_optimise_runs.py::test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views``
+   * - 71.7
+     - call
+     - ``test_optimise_runs.py::test_the_least_cell_with_a_stronger_assist_meets_the_default_target``
+   * - 71.1
+     - call
+     - ``test_optimise_runs.py::test_with_the_criterion_off_the_answer_is_the_least_cell``
+   * - 41.4
+     - setup
+     - ``test_cr.py::test_the_short_form_gives_every_figure``
+   * - 39.3
+     - call
+     - ``test_search_bench.py::test_real_screen_of_two_candidates``
+   * - 34.3
+     - call
+     - ``test_optimise_runs.py::test_a_dask_cluster_gives_the_answer_of_the_local_workers``
+   * - 33.4
+     - call
+     - ``test_optimise_runs.py::test_two_runs_with_the_same_seed_give_the_same_answer``
+   * - 31.6
+     - setup
+     - ``test_optimise_runs.py::test_two_runs_with_the_same_seed_give_the_same_answer``
+   * - 22.5
+     - call
+     - ``test_variants.py::test_a_missing_sizing_fails_the_cr_views``
+   * - 19.2
+     - call
+     - ``test_peer.py::test_the_read_at_the_driver_level_agrees_with_a_forced_word_line``
+
+.. list-table:: After, at 043ec10
+   :header-rows: 1
+
+   * - time (s)
+     - phase
+     - test
+   * - 98.2
+     - setup
+     - ``test_optimise_runs.py::test_two_runs_with_the_same_seed_give_the_same_answer``
+   * - 74.0
+     - call
+     - ``test_optimise_runs.py::test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views``
+   * - 71.1
+     - call
+     - ``test_optimise_runs.py::test_with_the_criterion_off_the_answer_is_the_least_cell``
+   * - 59.7
+     - call
+     - ``test_search_bench.py::test_real_screen_of_two_candidates``
+   * - 45.0
+     - call
+     - ``test_optimise_runs.py::test_a_dask_cluster_gives_the_answer_of_the_local_workers``
+   * - 41.5
+     - setup
+     - ``test_cr.py::test_the_short_form_gives_every_figure``
+   * - 39.4
+     - call
+     - ``test_optimise_runs.py::test_two_runs_with_the_same_seed_give_the_same_answer``
+   * - 21.0
+     - call
+     - ``test_peer.py::test_the_read_at_the_driver_level_agrees_with_a_forced_word_line``
+   * - 17.9
+     - call
+     - ``test_mismatch.py::test_the_column_check_runs_on_drawn_views``
+   * - 13.3
+     - call
+     - ``test_variants.py::test_a_variant_judges_its_own_schematics``
+
+The after run is above the 300 s aimed at. Under ``/usr/bin/time``, the run after took 725 s of processor time on its two cores, and the six tests of ``tests/test_optimise_runs.py`` alone, run at 043ec10 with the same options, took 366 s. Their searches and explores each run a screen, a full stage and an extracted column of their own, and the three searches that find an answer add its mismatch check and its second simulation.
