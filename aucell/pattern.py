@@ -10,7 +10,7 @@ import numpy as np
 
 from aucell import cycles, spice
 from aucell.column import READ_V, crossing
-from aucell.snm import CurveError, read_table
+from aucell.snm import CurveError, read_table, read_text
 
 SETTINGS = spice.BENCHES["pattern"]
 LINES = "pattern_lines.dat"
@@ -92,12 +92,7 @@ def cell_names(pattern: cycles.Pattern) -> list[str]:
 
 def check_log(path) -> None:
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise CurveError(f"{path}: no such file") from None
-    except OSError as error:
-        raise CurveError(f"{path}: cannot be read: {error.strerror}") from None
+    text = read_text(path)
     if KLU not in (line.strip() for line in text.splitlines()):
         raise CurveError(f"{path}: the run did not use KLU (no line \"{KLU}\"), "
                          f"and without it the three corners run past their time")
@@ -107,8 +102,7 @@ def read_vectors(path, names: list[str], stop: float) -> np.ndarray:
     """The columns of a wrdata file whose header must be names, from 0 to stop in s."""
     path = Path(path)
     data = read_table(path, len(names))
-    with path.open(encoding="utf-8", errors="replace") as file:
-        header = next(line.split() for line in file if line.strip())
+    header = next(line.split() for line in read_text(path).splitlines() if line.strip())
     for index, (found, expected) in enumerate(zip(header, names), 1):
         if found != expected:
             raise CurveError(f"{path}: vector {index} of the header is {found}, not {expected}")

@@ -39,15 +39,21 @@ def is_number(text: str) -> bool:
     return True
 
 
-def read_table(path, columns: int) -> np.ndarray:
-    """The rows of a file from wrdata with wr_singlescale and wr_vecnames, every value finite."""
+def read_text(path) -> str:
+    """A run's text file, or a CurveError naming it."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8", errors="replace")
+        return path.read_text(encoding="utf-8", errors="replace")
     except FileNotFoundError:
         raise CurveError(f"{path}: no such file") from None
     except OSError as error:
         raise CurveError(f"{path}: cannot be read: {error.strerror}") from None
+
+
+def read_table(path, columns: int) -> np.ndarray:
+    """The rows of a file from wrdata with wr_singlescale and wr_vecnames, every value finite."""
+    path = Path(path)
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
