@@ -231,11 +231,13 @@ def drawn(index: int, sizing: Sizing) -> Candidate:
 @dataclass(frozen=True)
 class Job:
     """One corner of one group of candidates that share the driver's finger count, in a run folder
-    of its own. The figures are those of the screen, and srrv adds the SRRV bisection."""
+    of its own. The figures are those of the screen, and srrv adds the SRRV bisection. A job of
+    candidates already screened at its corner runs the SRRV bisection alone."""
     corner: Corner
     sizings: tuple[Sizing, ...]
     folder: str
     srrv: bool = False
+    screened: bool = False
 
 
 def _screen(corner: Corner, sizings: list[Sizing], folder: Path, library: bool = False,
@@ -284,7 +286,7 @@ def run_job(job: Job) -> list[dict[str, float] | str]:
     failures = (spice.SpiceError, snm.CurveError, bench_steps.BenchError, srrv_bench.RetentionError)
 
     def one_group(group, where):
-        results = _screen(job.corner, group, where)
+        results = [{} for _ in group] if job.screened else _screen(job.corner, group, where)
         if job.srrv:
             for index, (sizing, result) in enumerate(zip(group, results)):
                 result["srrv_mv"] = _srrv(job.corner, sizing, where / f"srrv{index}")
@@ -335,12 +337,18 @@ def execute(jobs: list[Job], workers: int = WORKERS, scheduler: str | None = Non
 
 def evaluate(candidates: list[Candidate], chosen: list[Corner], folder: Path, srrv_corners=(), workers: int = WORKERS,
              scheduler: str | None = None, progress=None) -> int:
-    """Add each corner's figures to the drawn candidates, and return the ngspice decks that ran."""
+    """Add each corner's figures to the drawn candidates, and return the ngspice decks that ran. A
+    corner where every candidate of a group already has the screen's figures runs only SRRV, if
+    it is an SRRV corner, and nothing otherwise."""
     jobs, owners = [], []
     for number, group in enumerate(groups(candidates)):
         for corner in chosen:
+            screened = all(corner.name in candidate.figures for candidate in group)
+            srrv = corner.name in srrv_corners
+            if screened and not srrv:
+                continue
             jobs.append(Job(corner, tuple(candidate.sizing for candidate in group),
-                            str(folder / f"group{number}" / corner.name), srrv=corner.name in srrv_corners))
+                            str(folder / f"group{number}" / corner.name), srrv=srrv, screened=screened))
             owners.append(group)
     results = execute(jobs, workers, scheduler, progress)
     for job, group, found in zip(jobs, owners, results):
@@ -348,7 +356,7 @@ def evaluate(candidates: list[Candidate], chosen: list[Corner], folder: Path, sr
             if isinstance(figures, str):
                 candidate.failure = candidate.failure or figures
             else:
-                candidate.figures[job.corner.name] = figures
+                candidate.figures.setdefault(job.corner.name, {}).update(figures)
     return decks(folder)
 
 
@@ -510,9 +518,15 @@ def explore(search: Search, progress=None) -> tuple[list[Candidate], list[Candid
         screened += batch
 
     passing = [candidate for candidate in screened if candidate.meets(search.bounds)]
-    chosen = [dataclasses.replace(candidate, figures={}) for candidate in ranked(passing)[:search.full]]
+    chosen = [screen_figures(candidate) for candidate in ranked(passing)[:search.full]]
     count += full_stage(search, chosen, full_folder(out, 1), screened, progress)
     return screened, chosen, count, refused
+
+
+def screen_figures(candidate: Candidate) -> Candidate:
+    """A copy of a screened candidate for the full stage, which keeps the screen's figures at the
+    screen's corners and runs the others."""
+    return dataclasses.replace(candidate, figures={name: dict(figures) for name, figures in candidate.figures.items()})
 
 
 def full_folder(out: Path, number: int) -> Path:
@@ -704,7 +718,7 @@ def search(settings: Search, progress=None) -> Answer:
         following = order[round_number * settings.full:(round_number + 1) * settings.full]
         if tried == settings.tries or not following or round_number == ROUNDS:
             break
-        full = [dataclasses.replace(candidate, figures={}) for candidate in following]
+        full = [screen_figures(candidate) for candidate in following]
         count += full_stage(settings, full, full_folder(Path(settings.out).resolve(), round_number + 1), screened,
                             progress)
         every_full += full

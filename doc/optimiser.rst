@@ -50,7 +50,7 @@ The search runs in two stages.
      - every corner of the specification
      - the same, and SRRV with assist at tt_cold, tt_room and tt_hot
 
-The screen's corners are those where the rows bind on the least cell. The word line falls lowest at sf_cold, the read is slowest at ss_cold, the write trip is least at fs_hot, and the criterion below binds at ff_hot, where the committed driver falls furthest short of the level it needs.
+The full stage keeps each candidate's figures from the screen at the screen's corners, since it would run the same decks there, and adds only SRRV where such a corner is one of SRRV's. The screen's corners are those where the rows bind on the least cell. The word line falls lowest at sf_cold, the read is slowest at ss_cold, the write trip is least at fs_hot, and the criterion below binds at ff_hot, where the committed driver falls furthest short of the level it needs.
 
 In the full stage the bit-line differential is then taken again from signoff's column bench on the candidate's extracted views, through ``signoff sim``, and it replaces the schematic's figure. The schematic carries no junction or wiring capacitance on its bit lines. With a low word line it reads hundreds of mV more than the extracted column, 326 mV against 51 mV at sf_cold for the least cell with MAS 0.3 um long, so near the cold cliff its figure says nothing.
 

@@ -376,3 +376,42 @@ def test_the_tries_stop_the_rounds(tmp_path, monkeypatch):
     monkeypatch.setattr(optimise, "accept", lambda chosen, settings, progress=None: (": dropped", None, None))
     with pytest.raises(optimise.Unreachable, match="candidate 0: dropped; candidate 1: dropped"):
         optimise.search(settings)
+
+
+# full stage after the screen
+
+@pytest.fixture
+def jobs_run(monkeypatch):
+    """The jobs that evaluate hands on, each answered with made-up figures of its corner."""
+    given = []
+
+    def execute(jobs, workers=2, scheduler=None, progress=None):
+        given.extend(jobs)
+        return [[{"srrv_mv": 700.0} if job.screened else {"read_snm_mv": 400.0, "srrv_mv": 700.0} if job.srrv
+                 else {"read_snm_mv": 400.0} for _ in job.sizings] for job in jobs]
+    monkeypatch.setattr(optimise, "execute", execute)
+    return given
+
+
+def test_a_screened_corner_runs_srrv_alone_and_keeps_the_screens_figures(tmp_path, jobs_run):
+    screened = candidate(0, 7.0, 1400.0, {"read_snm_mv": 390.0})
+    chosen = optimise.screen_figures(screened)
+    optimise.evaluate([chosen], optimise.pick_corners(["tt_room", "tt_hot"]), tmp_path, srrv_corners=["tt_room", "tt_hot"])
+    assert [(job.corner.name, job.srrv, job.screened) for job in jobs_run] == [("tt_room", True, True),
+                                                                              ("tt_hot", True, False)]
+    assert chosen.figures["tt_room"] == {"v_wl_mv": 1400.0, "read_snm_mv": 390.0, "srrv_mv": 700.0}
+    assert chosen.figures["tt_hot"] == {"read_snm_mv": 400.0, "srrv_mv": 700.0}
+    assert screened.figures["tt_room"] == {"v_wl_mv": 1400.0, "read_snm_mv": 390.0}
+
+
+def test_a_screened_corner_without_srrv_runs_nothing(tmp_path, jobs_run):
+    chosen = optimise.screen_figures(candidate(0, 7.0, 1400.0))
+    optimise.evaluate([chosen], optimise.pick_corners(["tt_room", "sf_cold"]), tmp_path)
+    assert [(job.corner.name, job.screened) for job in jobs_run] == [("sf_cold", False)]
+
+
+def test_a_screened_job_runs_no_screen(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "_screen", lambda *arguments, **options: pytest.fail("the screen ran again"))
+    monkeypatch.setattr(optimise, "_srrv", lambda corner, sizing, folder: 650.0)
+    job = optimise.Job(optimise.pick_corners(["tt_room"])[0], (LEAST, LEAST), str(tmp_path), srrv=True, screened=True)
+    assert optimise.run_job(job) == [{"srrv_mv": 650.0}] * 2

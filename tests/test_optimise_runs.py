@@ -1,8 +1,12 @@
+import copy
+import hashlib
+import shutil
+import threading
 from pathlib import Path
 
 import pytest
 
-from aucell import cli, optimise, sizing
+from aucell import cli, optimise, sizing, views
 
 LEAST = sizing.default()
 
@@ -22,10 +26,65 @@ def summary(found):
     return [(entry.index, entry.sizing, entry.failure, entry.figures) for entry in screened + full]
 
 
-# The search of the default target runs once, and the runs below compare their explore with the
-# one inside it.
+class Reruns:
+    """The screen's jobs and the signoff sims of one search, kept so that a later search that asks
+    for the same run gets a copy of its folder and its figures instead of running it again."""
+
+    def __init__(self):
+        self.jobs, self.sims = {}, {}
+        self.run_job, self.simulate = optimise.run_job, views.simulate
+        self.lock = threading.Lock()
+        self.reused = 0
+
+    def job(self, job):
+        key = (job.corner.name, job.sizings, job.srrv)
+        with self.lock:
+            earlier = self.jobs.get(key)
+        if earlier is None:
+            found = self.run_job(job)
+            with self.lock:
+                self.jobs[key] = (found, Path(job.folder))
+            return found
+        found, folder = earlier
+        shutil.copytree(folder, job.folder, dirs_exist_ok=True)
+        self.reused += 1
+        return copy.deepcopy(found)
+
+    def sim(self, view, benches, corner_names, out, samples=0, jobs=None, at=None, config=views.CONFIG):
+        # A view is known by its schematics, which the sizing fixes as it fixes the layouts.
+        digest = hashlib.sha256()
+        for schematic in sorted(Path(view, "cells").glob("*.spice")) if view is not None else []:
+            digest.update(schematic.name.encode() + schematic.read_bytes())
+        keys = [(digest.hexdigest(), samples, at, str(config), bench, corner)
+                for bench in benches for corner in corner_names]
+        if not all(key in self.sims for key in keys):
+            runs = self.simulate(view, benches, corner_names, out, samples, jobs, at, config)
+            self.sims.update({key: runs for key in keys})
+            return runs
+        out = Path(out).resolve()
+        for key in keys:
+            earlier, bench, corner = self.sims[key], key[-2], key[-1]
+            for run in (earlier.folder / bench).iterdir():
+                if run.name == corner or run.name.startswith(f"{corner}_sample_"):
+                    shutil.copytree(run, out / "spec" / bench / run.name, dirs_exist_ok=True)
+        said = [self.sims[key] for key in keys if self.sims[key].status]
+        self.reused += 1
+        return views.Runs(out / "spec", said[0].status if said else 0, said[0].said if said else "", config)
+
+    def patch(self, patch):
+        patch.setattr(optimise, "run_job", self.job)
+        patch.setattr(views, "simulate", self.sim)
+
+
 @pytest.fixture(scope="module")
-def searched(tmp_path_factory):
+def reruns():
+    return Reruns()
+
+
+# The search of the default target runs once, and the runs below compare their explore with the
+# one inside it. Its runs are kept for the search of a target beyond the committed word line.
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory, reruns):
     explores = []
     explore = optimise.explore
 
@@ -35,6 +94,7 @@ def searched(tmp_path_factory):
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(optimise, "explore", recorded)
+        reruns.patch(patch)
         answer = optimise.search(settings(tmp_path_factory.mktemp("first")))
     (explored,) = explores
     return answer, explored
@@ -51,9 +111,12 @@ def test_two_runs_with_the_same_seed_give_the_same_answer(explored, tmp_path):
     assert explored[2] == again[2] > 0
 
 
-def test_a_dask_cluster_gives_the_answer_of_the_local_workers(explored, tmp_path):
+def test_a_dask_cluster_gives_the_answer_of_the_local_workers(explored, reruns, monkeypatch, tmp_path):
     from distributed import LocalCluster
 
+    # The cluster runs the screen's and the full stage's jobs. The extracted column is a local
+    # signoff sim on the same views as in the first search, so it is copied from there.
+    monkeypatch.setattr(views, "simulate", reruns.sim)
     with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None,
                       local_directory=str(tmp_path / "dask")) as cluster:
         remote = optimise.explore(settings(tmp_path / "runs", scheduler=cluster.scheduler_address))
@@ -93,8 +156,12 @@ def test_with_the_criterion_off_the_answer_is_the_least_cell(first_mismatch_corn
 
 
 def test_a_target_beyond_the_committed_word_line_gets_a_lower_one_proved_on_its_own_views(first_mismatch_corners,
-                                                                                         tmp_path):
-    # The committed sizing reads with 388 mV at tt_room, and 420 mV with MAS 0.6 um long.
+                                                                                         searched, reruns,
+                                                                                         monkeypatch, tmp_path):
+    # The committed sizing reads with 388 mV at tt_room, and 420 mV with MAS 0.6 um long. The
+    # search draws its own views, and the runs that the default target's search already made on
+    # the same candidates and views are copied from it.
+    reruns.patch(monkeypatch)
     bounds = optimise.parse_bounds("read_snm=410", optimise.default_bounds())
     answer = optimise.search(settings(tmp_path, bounds=bounds))
     chosen = answer.candidate
