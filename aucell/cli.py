@@ -9,7 +9,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from aucell import corners, cr, folders, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep, views
+from aucell import corners, cr, folders, generator, hand, mismatch, netlist, optimise, ser, sizing, snm, spice, sweep, views
 from aucell.sizing import Sizing, SizingError
 
 SIZING = Path("design/sizing.toml")
@@ -118,6 +118,24 @@ def wordline_sweep(arguments) -> int:
         print(f"{level:>9.2f}" + "".join(entry(*margins[corner.name][index]) for corner in chosen))
     if any(middle for column in margins.values() for _, middle in column):
         print("* the butterfly also has a middle stable point, whose lobes hold no data and are left out")
+    return 0
+
+
+def generator_sweep(arguments) -> int:
+    chosen = corners.pick(_names(arguments.corners))
+    record = generator.driver(sizing.load(arguments.sizing))
+    _needs_kit()
+    with _run_folder(arguments, arguments.out):
+        rows = generator.table(chosen, record, sizing.GENERATOR, arguments.out, workers=arguments.workers)
+        spread = None
+        if arguments.samples:
+            worst = generator.least_margin(rows)
+            _progress(f"{arguments.samples} mismatch samples at {worst.corner}")
+            spread = generator.samples(corners.pick([worst.corner])[0], record, sizing.GENERATOR,
+                                       arguments.out / "samples", arguments.samples, workers=arguments.workers)
+    print(f"word line from the level generator, MAS {generator.MAS_LENGTH_UM} um long, against the level of "
+          "equal read SNM")
+    print(generator.report(rows, spread))
     return 0
 
 
@@ -580,6 +598,15 @@ def _parser() -> argparse.ArgumentParser:
     out_option(study, "build/sweep/wordline", "runs, one a corner")
     workers_option(study)
     study.set_defaults(run=wordline_sweep)
+    study = studies.add_parser("generator", help="the word line from the level generator and the level that the "
+                                                 "cell needs at each corner, and mismatch where they lie closest")
+    corners_option(study, None, every_corner)
+    sizing_option(study)
+    study.add_argument("--samples", type=count(0), default=generator.SAMPLES, metavar="N",
+                       help="mismatch samples at the corner of the least margin, 0 for none (default: %(default)s)")
+    out_option(study, "build/sweep/generator", "runs, one a corner, and the samples")
+    workers_option(study)
+    study.set_defaults(run=generator_sweep)
     study = studies.add_parser("cr", help="the reference's cell-ratio study: every figure at each CR and corner, "
                                           "its trends at tt_room beside the reference's, and CR = 1 and 2 beside "
                                           "their extracted cells")
@@ -757,7 +784,8 @@ def main(argv=None) -> int:
         try:
             return arguments.run(arguments)
         except (SizingError, corners.CornerError, spice.SpiceError, snm.CurveError, hand.HandError,
-                mismatch.MismatchError, optimise.SearchError, views.SignoffError, folders.FolderError) as error:
+                mismatch.MismatchError, optimise.SearchError, views.SignoffError, folders.FolderError,
+                generator.GeneratorError) as error:
             print(f"aucell {arguments.command}: {error}", file=sys.stderr)
             return 2
         except OSError as error:

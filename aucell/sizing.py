@@ -20,7 +20,7 @@ MIN_LENGTH_UM = 0.15
 MAX_CELL_WIDTH_UM = 3.0
 MAX_CELL_LENGTH_UM = 1.0
 MAX_PERIPHERY_WIDTH_UM = 5.0
-MAX_PERIPHERY_LENGTH_UM = 2.0
+MAX_PERIPHERY_LENGTH_UM = 4.0
 
 GRID_NM = 5
 
@@ -136,6 +136,30 @@ DRIVER = {"wpu": 1.26, "lpu": 0.15, "wpd": 0.42, "lpd": 0.15, "wmas": 0.42, "lma
 
 # Precharge, equaliser, write-enable and write-data devices of the column circuit.
 COLUMN = {"wpc": 0.84, "lpc": 0.15, "weq": 0.42, "leq": 0.15, "wwe": 0.84, "lwe": 0.15, "wwd": 0.84, "lwd": 0.15}
+
+
+@dataclass(frozen=True)
+class Generator:
+    """The word-line level generator of one array, in um, each device drawn as fingers of the
+    given width. It is no part of the search yet, so its sizes are fixed here."""
+    switch_width: float = 0.63
+    switch_length: float = 0.15
+    switch_fingers: int = 4
+    bias_width: float = 0.42
+    bias_length: float = 0.15
+    diode_width: float = 0.84
+    diode_length: float = 0.15
+    diode_fingers: int = 8
+    enable_width: float = 0.84
+    enable_length: float = 0.15
+    enable_fingers: int = 2
+
+    def as_dict(self) -> dict[str, float]:
+        return asdict(self)
+
+
+# Generator of the word-line level study ("Word-line level generator").
+GENERATOR = Generator()
 
 
 def default() -> Sizing:

@@ -55,7 +55,7 @@ def test_every_bound_refuses_one_grid_step_past_and_takes_the_bound(key, past, i
 
 
 @pytest.mark.parametrize("key, value, bound", [("wn", 1e9, "3.0"), ("wn", 42, "3.0"), ("la", 1.005, "1.0"),
-                                               ("wpu", 5.005, "5.0"), ("lmas", 2.005, "2.0")])
+                                               ("wpu", 5.005, "5.0"), ("lmas", 4.005, "4.0")])
 def test_slip_of_units_is_refused_with_its_bound(key, value, bound):
     with pytest.raises(SizingError, match=rf"^{key} = {value!r} um is (wider|longer) than the largest "
                                           rf"(cell|periphery) (width|length), {bound} um$"):
