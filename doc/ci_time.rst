@@ -172,3 +172,26 @@ The ten slowest steps of each run follow. With two workers, a test shares the tw
      - ``test_variants.py::test_a_variant_judges_its_own_schematics``
 
 The after run is above the 300 s aimed at. Under ``/usr/bin/time``, the run after took 725 s of processor time on its two cores, and the six tests of ``tests/test_optimise_runs.py`` alone, run at 043ec10 with the same options, took 366 s. Their searches and explores each run a screen, a full stage and an extracted column of their own, and the three searches that find an answer add its mismatch check and its second simulation.
+
+Two later changes shortened the run again. The full stage of the search keeps each candidate's figures from the screen at the screen's corners and runs only SRRV there, which also shortens ``aucell size`` (doc/optimiser.rst). The test of a target beyond the committed word line runs the same screen, full stage and signoff runs on the same candidate and views as the search of the default target, so ``tests/test_optimise_runs.py`` keeps those runs in a module-scoped fixture and gives that test copies of their folders and figures. The Dask test takes its extracted column the same way, since the cluster runs only the screen's and the full stage's jobs. The test of the same seed still runs its whole explore again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - tests
+     - elapsed
+     - processor time
+   * - before
+     - 6fa907d
+     - 1333 passed
+     - 359.5 s
+     -
+   * - after
+     - bfc7158
+     - 1336 passed
+     - 308.6 s
+     - 610.1 s
+
+Both runs are ``taskset -c 0,1 .venv/bin/python -m pytest -q -p no:cacheprovider tests -n 2 --dist loadgroup`` on the tree of their commit, the second under ``/usr/bin/time``. Other runs used the machine's other cores during both. A run of the tree between the two changes took 300.5 s. The unit tests are still above the 300 s aimed at on this machine. The CI run of 30496a5 on the machine that judges a landing reported 300.91 s for the same 1333 tests, against 359.5 s here at 6fa907d, which differs from it only in a fault patch's hunk header.

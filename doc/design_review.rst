@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. P1 to P4 came with the pattern bench. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. P1 to P4 came with the pattern bench. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit. G1 to G5 came with the study of a word-line level generator.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, M1 and K1, and the four of the pattern bench. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, M1 and K1, the four of the pattern bench and the five of the word-line level generator. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +425,37 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - ``write_stack_open`` is a command fault that runs the pattern's first write and read alone (``pattern_short``) at tt_room through ``signoff sim -j 1``, about a minute, and its ``says`` is the reader's line for the first wrong bit.
      - The ``write_stack_open`` ``[[fault]]`` entry, which signoff's faults check runs, and the CI time in "CI time".
      - Built.
+
+   * - G1
+     - The ratioed level of MPU against MAS rises 126 mV from tt_cold to tt_hot, while the word line at which the least cell reads like the cell of CR = 2 hardly moves with temperature. The drawn driver falls short of that level at eight corners, by 9.1% of VDD at ff_hot.
+     - high
+     - A rail for the drivers' pull-ups from one generator per array, which two diode-connected nfets clamp at about two nfet thresholds during a read, with MAS 4.0 um long ("Word-line level generator").
+     - ``aucell sweep generator`` at every corner, and ``test_the_cell_reads_at_the_study_level_at_least_as_the_cell_of_cr_2`` in ``tests/test_generator.py``.
+     - Studied on schematics, where the least margin is 40.6 mV, at fs_cold. Not built, because of G4. The case stays in ``signoff/pending`` as assist_window.
+   * - G2
+     - The generator's own mismatch moves the word line of every row at once, and its level lies closest to the need at fs_cold and ss_cold, where the nfet is slow and cold.
+     - high
+     - Eight fingers a diode and the least bias width, so that the level lies far enough below the need for the mean plus 3 sigma.
+     - The 40 samples of ``aucell sweep generator`` at the corner of the least margin.
+     - Met on schematics. At fs_cold the mean plus 3 sigma lies 26.4 mV below the need (run at 5b4e6dc).
+   * - G3
+     - During a write the word line must reach VDD, and a rail held at the clamp level would write with a lowered word line.
+     - high
+     - The switches pull VWLH to VDD while RA is low, and the clamp is enabled only while RA is high.
+     - The study's write level at every corner.
+     - Met on schematics, where the word line reaches 1800.0 mV in a write at every corner.
+   * - G4
+     - A selected row charges its word line from VWLH, whose only source during a read is the bias current of 12 to 28 uA in the cold, of which MAS takes a part. On the extracted array the word line at sf_cold stood at 713 mV 2 ns after SELB fell and at 1138 mV after 6 ns. The column bench refused ss_cold and sf_cold as unsettled, and in the pattern bench the strobe fell after the select at all three corners.
+     - high
+     - None yet. The bias cannot grow without raising the level, and a decoupling capacitor does not replace the charge. A pull-up that gives a large current while the rail lies below its level is needed, such as a source follower whose gate follows the nfet threshold.
+     - The column and pattern benches on the extracted array, in ``signoff run signoff/sram6t.toml`` on the branch ``wlgen-rail`` at commit cbfdda5.
+     - Open. The generator stays out of the signed-off array.
+   * - G5
+     - With MPU drawing from a rail some 300 mV below VDD, its overdrive falls, and a MAS of 1.5 um pulls the word line to 0.46 V at sf_cold.
+     - high
+     - MAS 4.0 um long in the study, which the sizing's largest periphery length now allows.
+     - The study's table.
+     - Studied on schematics.
 
 Found sound
 -----------

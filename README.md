@@ -51,13 +51,15 @@ make test
 
 The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/aucell --help` lists its commands, `.venv/bin/aucell COMMAND --help` gives each option with its default, and `. .venv/bin/activate` puts it on PATH. The long commands print one progress line on standard error as each corner or job finishes, and their tables on standard output. Commands that simulate check first that ngspice is on PATH and that PDK_ROOT holds the kit.
 
-Each command that runs benches into a run folder (`size --runs`, and the `--out` of `sweep wordline`, `sweep cr`, `peer`, `hand`, `ser`, `mc study` and `mc hand`) holds the lock file `aucell.lock` in it while it runs, and a second run into that folder is refused at once with one line that names it. Every command checks its output folders and the tools that it calls before it writes or runs anything. `aucell size` removes at its start only the folders `screen`, `views` and `full*` that an earlier search made and marked with a file `.aucell-run`, and stops when one of those names holds files without the marker, such as the runs of an older aucell, which must then be removed by hand. Ctrl-C (SIGINT), SIGTERM and SIGHUP stop a command with one line and the shell's status, 130 for Ctrl-C. aucell stops the ngspice and signoff runs that it started, which a signal sent with kill does not reach, releases the lock and leaves `design/sizing.toml`, or the `--out` file of `size`, as it was.
+Each command that runs benches into a run folder (`size --runs`, and the `--out` of `sweep wordline`, `sweep generator`, `sweep cr`, `peer`, `hand`, `ser`, `mc study` and `mc hand`) holds the lock file `aucell.lock` in it while it runs, and a second run into that folder is refused at once with one line that names it. Every command checks its output folders and the tools that it calls before it writes or runs anything. `aucell size` removes at its start only the folders `screen`, `views` and `full*` that an earlier search made and marked with a file `.aucell-run`, and stops when one of those names holds files without the marker, such as the runs of an older aucell, which must then be removed by hand. Ctrl-C (SIGINT), SIGTERM and SIGHUP stop a command with one line and the shell's status, 130 for Ctrl-C. aucell stops the ngspice and signoff runs that it started, which a signal sent with kill does not reach, releases the lock and leaves `design/sizing.toml`, or the `--out` file of `size`, as it was.
 
 The commands share their parts. `aucell.bench_steps` holds the bench steps on candidate sizings at one corner, which the CR sweep, the search and the peer and SER studies call. `aucell.views` draws a sizing into a folder of its own, runs `signoff sim` on it as a variant and reads its run folders by one rule: `signoff sim` exits with 1 both when a run fails and when a figure misses its row, so a run folder is judged by its figures whatever that status, a run folder without a figure that its bench's `may_fail` does not name is refused, and any other status fails. The search, the CR sweep and the mismatch studies all read their runs that way. `aucell.fingers` holds the rule by which the driver's pull-up splits into fingers that fit the least row pitch, 1.550 um, and the schematic generator and the layout both read it without drawing the cell.
 
 `aucell size` runs the search of doc/optimiser.rst and prints its answer: W and L of every device, CR and PR, V_WL at every corner, each margin at its worst corner with its bound, the mismatch figures, the second simulation and the counts of runs. It leaves `design/sizing.toml` as it is. With `--write` it replaces the file through a temporary file and a rename, so that an interrupted run leaves the old file whole. `--target read_snm=150,hold_snm=350` replaces the bounds that it names, in the search only. `--target cr2_read=off` leaves out the reference's criterion, so that the answer is the least cell that meets the specification's rows alone. A target that no candidate reaches exits with status 1 and prints the best figure of each row. `make size` runs the default search on every core, which took 24 minutes on this machine's 8 cores. `--scheduler ADDRESS` sends the search's runs to a Dask cluster that is already running, and the same seed gives the same answer. Note that the default target's answer is the cell of CR = 2 and that the committed least cell stays signed off, for the reasons that doc/optimiser.rst gives.
 
 `aucell sweep wordline` runs the read butterfly on the cell schematic with the word line forced by a source, at ten levels from 1.0 V to VDD as in Fig. 8 of the reference, at every corner of the specification, and prints the read SNM as a table, with a mark where the butterfly has a middle stable point. The schematic is made from the sizing in the batch form of the deck, so the committed `cells/` are not read. Its folder is `build/sweep/wordline`, one run folder a worker, and `--corners`, `--sizing` (by default `design/sizing.toml`) and `--workers` change what it runs.
+
+`aucell sweep generator` runs the study of the "Word-line level generator" note on schematics: the word line that a level generator and the driver drawing from its rail give at every corner, beside the level at which the cell reads like the cell of CR = 2 at full word line, the currents in each mode, and 40 mismatch samples of the word line at the corner where the two lie closest. Its folder is `build/sweep/generator`. `--samples 0` leaves the samples out. The generator is not part of the drawn array yet.
 
 `aucell sweep cr` runs the study of the "Cell-ratio sweep" note: seven cells from CR = 1 to 2.5 at PR = 1 through the butterfly, write, srrv, column and leakage benches at every corner, with tables a corner, a summary at tt_room beside the reference's 65 nm trends, and the word-line level at which the CR = 1 cell reads like the CR = 2 cell at full word line. The read delay comes from the extracted cells. The sweep draws each point into `views/` of its folder and runs the column bench on it with `signoff sim`, so it also needs signoff on PATH. At CR = 1 and 2 it then sets the schematic figures beside signoff's benches on the extracted cells. It writes `cr.json` into its folder, `build/sweep/cr`, and `make cr-sweep` runs it whole with the views of every point (`make cr-views`) and the pictures. The whole sweep runs outside CI, and the unit tests run a short form.
 
