@@ -21,9 +21,10 @@ HALF = 3.05e-9
 RATE = 0.05e9
 
 
-def synthetic(rate=RATE, level=LEVEL, end=9e-9, holds_zero=True, offset=0.0):
-    """offset lifts the bit line that the read discharges, so the read starts against itself."""
-    time = np.round(np.arange(0, end + 1e-13, 1e-12), 15)
+def synthetic(rate=RATE, level=LEVEL, end=9e-9, holds_zero=True, offset=0.0, step=5e-12):
+    """offset lifts the bit line that the read discharges, so the read starts against itself. Every
+    edge lies on the 5 ps step, so a coarser step than the deck's gives the same figures."""
+    time = np.round(np.arange(0, end + 1e-13, step), 15)
     word_line = np.clip((time - START) / 0.1e-9, 0, 1) * level
     falling = SUPPLY + offset - rate * np.clip(time - HALF, 0, None)
     steady = np.full(time.shape, SUPPLY)
@@ -201,7 +202,7 @@ def test_the_settling_guard_sits_at_5_mv_in_the_last_nanosecond(tmp_path, drift,
 # The run ends 1 ps either side of the strobe at 5.05 ns, and the deck's stop time with it.
 @pytest.mark.parametrize("end, refused", [(5.049e-9, True), (5.051e-9, False)])
 def test_a_run_that_ends_before_the_strobe_fails(tmp_path, end, refused):
-    folder = write_transient(tmp_path, *synthetic(end=end))
+    folder = write_transient(tmp_path, *synthetic(end=end, step=1e-12))
     if refused:
         with pytest.raises(CurveError, match="strobe at 5.05 ns lies past the end of the run"):
             column.figures(folder, stop=end)
