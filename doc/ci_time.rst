@@ -193,5 +193,10 @@ Two later changes shortened the run again. The full stage of the search keeps ea
      - 1336 passed
      - 308.6 s
      - 610.1 s
+   * - after, with the column reader's synthetic reads on a 5 ps step
+     - 73ea232
+     - 1349 passed
+     - 289.7 s
+     - 574.2 s
 
-Both runs are ``taskset -c 0,1 .venv/bin/python -m pytest -q -p no:cacheprovider tests -n 2 --dist loadgroup`` on the tree of their commit, the second under ``/usr/bin/time``. Other runs used the machine's other cores during both. A run of the tree between the two changes took 300.5 s. The unit tests are still above the 300 s aimed at on this machine. The CI run of 30496a5 on the machine that judges a landing reported 300.91 s for the same 1333 tests, against 359.5 s here at 6fa907d, which differs from it only in a fault patch's hunk header.
+The three runs are ``taskset -c 0,1 .venv/bin/python -m pytest -q -p no:cacheprovider tests -n 2 --dist loadgroup`` on the tree of their commit, the later two under ``/usr/bin/time``. Other runs used the machine's other cores during the first two, and nothing else ran during the third. A run of the tree between the two changes took 300.5 s. The column reader's tests then wrote their synthetic reads on a 5 ps step, on which every edge of those reads lies, and kept the deck's 1 ps step only for the two cases that end 1 ps either side of the strobe. With that and the 13 tests of the level generator's study, the run at 73ea232 took 289.7 s. The CI run of 30496a5 on the machine that judges a landing reported 300.91 s for the same 1333 tests, against 359.5 s here at 6fa907d, which differs from it only in a fault patch's hunk header.
