@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from aucell import bench_steps, fingers, mismatch, optimise, sizing, spice
+from aucell import bench_steps, fingers, mismatch, optimise, spice
 from aucell.corners import Corner
-from aucell.sizing import Generator, Sizing
+from aucell.sizing import Generator, Sizing, check
 
 FIGURES = ("idle_ua", "standby_ua", "rail_mv", "v_wl_mv", "read_ua", "write_wl_mv", "rail_at_select_mv",
            "rail_low_mv", "wl_peak_mv", "wl_strobe_mv")
@@ -33,7 +33,7 @@ class GeneratorError(RuntimeError):
 
 def driver(base: Sizing) -> Sizing:
     """The sizing with the study's MAS."""
-    return sizing.check(base.as_dict() | {"lmas": MAS_LENGTH_UM})
+    return check(base.as_dict() | {"lmas": MAS_LENGTH_UM})
 
 
 def run(corner: Corner, sizing: Sizing, generator: Generator, folder, seed: int | None = None) -> dict[str, float]:
