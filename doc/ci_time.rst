@@ -200,3 +200,42 @@ Two later changes shortened the run again. The full stage of the search keeps ea
      - 574.2 s
 
 The three runs are ``taskset -c 0,1 .venv/bin/python -m pytest -q -p no:cacheprovider tests -n 2 --dist loadgroup`` on the tree of their commit, the later two under ``/usr/bin/time``. Other runs used the machine's other cores during the first two, and nothing else ran during the third. A run of the tree between the two changes took 300.5 s. The column reader's tests then wrote their synthetic reads on a 5 ps step, on which every edge of those reads lies, and kept the deck's 1 ps step only for the two cases that end 1 ps either side of the strobe. With that and the 13 tests of the level generator's study, the run at 73ea232 took 289.7 s. The CI run of 30496a5 on the machine that judges a landing reported 300.91 s for the same 1333 tests, against 359.5 s here at 6fa907d, which differs from it only in a fault patch's hunk header.
+
+The ten slowest steps of the run at 73ea232 follow. The setup of the test of the same seed is still the search of the default target, whose mismatch check at all four statistical corners takes most of it.
+
+.. list-table:: At 73ea232
+   :header-rows: 1
+
+   * - time (s)
+     - phase
+     - test
+   * - 79.55
+     - setup
+     - ``test_optimise_runs.py::test_two_runs_with_the_same_seed_give_the_same_answer``
+   * - 59.68
+     - call
+     - ``test_optimise_runs.py::test_with_the_criterion_off_the_answer_is_the_least_cell``
+   * - 58.62
+     - setup
+     - ``test_cr.py::test_the_short_form_gives_every_figure``
+   * - 55.02
+     - call
+     - ``test_search_bench.py::test_real_screen_of_two_candidates``
+   * - 24.17
+     - call
+     - ``test_optimise_runs.py::test_two_runs_with_the_same_seed_give_the_same_answer``
+   * - 21.70
+     - call
+     - ``test_peer.py::test_the_read_at_the_driver_level_agrees_with_a_forced_word_line``
+   * - 20.66
+     - call
+     - ``test_optimise_runs.py::test_a_dask_cluster_gives_the_answer_of_the_local_workers``
+   * - 17.14
+     - call
+     - ``test_mismatch.py::test_the_column_check_runs_on_drawn_views``
+   * - 12.53
+     - call
+     - ``test_variants.py::test_a_variant_judges_its_own_schematics``
+   * - 12.28
+     - call
+     - ``test_ser.py::test_the_batch_qcrit_at_cr_1_and_tt_room_meets_the_signoff_bench``
