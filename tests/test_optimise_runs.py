@@ -37,7 +37,7 @@ class Reruns:
         self.reused = 0
 
     def job(self, job):
-        key = (job.corner.name, job.sizings, job.srrv)
+        key = (job.corner.name, job.sizings, job.srrv, job.screened)
         with self.lock:
             earlier = self.jobs.get(key)
         if earlier is None:
