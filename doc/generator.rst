@@ -1,7 +1,7 @@
 Word-line level generator
 =========================
 
-The drawn driver sets its read word line by the ratio of MPU to MAS, and that level rises 126 mV from tt_cold to tt_hot, while the level that the least cell needs to read like the cell of CR = 2 hardly moves with temperature. So the assist falls short of the reference's criterion at eight corners (case assist_window in ``signoff/pending``). This note is the study of a generator that replaces the ratio: one block a array whose rail VWLH the drivers' pull-ups draw from. It is a study on schematics. The generator is not part of the signed-off array, for the reason in section Trial on the extracted array.
+The drawn driver sets its read word line by the ratio of MPU to MAS, and that level rises 126 mV from tt_cold to tt_hot, while the level that the least cell needs to read like the cell of CR = 2 hardly moves with temperature. So the assist falls short of the reference's criterion at eight corners (case assist_window in ``signoff/pending``). This note studies a generator that would replace the ratio, one block for each array, whose rail VWLH the drivers' pull-ups draw from. It is a study on schematics. The generator is not part of the signed-off array, for the reason in section Trial on the extracted array.
 
 Circuit
 -------
