@@ -75,6 +75,6 @@ Trial on the extracted array
 
 The generator was drawn, placed above the column of drivers and wired into the drivers, the array and every bench on the local branch ``wlgen-rail`` (commit cbfdda5), with MAS 4.0 um long in the committed sizing. The block was 8.130 um wide and 2.600 um high, 21.14 um2, and the array grew to 2848.3 um2. ``signoff run signoff/sram6t.toml`` on that tree passed drc, lvs and pex on all seven blocks, and the butterfly bench on the extracted cell, driver and generator gave the same V_WL as the study within 0.1 mV at every corner, with a read SNM of at least 401.6 mV (sf_hot).
 
-The reads failed, though. The extracted word line of a row, with its 16 cells, its wiring and its driver, takes its whole charge from the generator's bias current, 12 to 28 uA in the cold in the study, of which MAS takes a part while the word line is still low. In the column bench, with RA high throughout, the word line at sf_cold stood at 505 mV 1 ns after SELB fell, 713 mV after 2 ns and 1138 mV after 6 ns, and at ss_cold it still moved 17.5 mV in the last nanosecond. The column bench therefore refused both runs as unsettled. In the pattern bench the word line's half point came so late at tt_room, ss_cold and fs_hot that the strobe fell after the select had ended, and the reader refused all three runs. On the schematics the row's word line is far lighter, which is why the study's transient settled.
+The reads failed, though. The extracted word line of a row, with its 16 cells, its wiring and its driver, takes its whole charge from the generator's bias current, 12 to 28 uA in the cold in the study, of which MAS takes a part while the word line is still low. In the column bench, with RA high throughout, the word line at sf_cold stood at 505 mV 1 ns after SELB fell, 713 mV after 2 ns and 1138 mV after 6 ns, and at ss_cold it still moved 17.5 mV in the last nanosecond. The column bench therefore refused both runs as unsettled. In the pattern bench the word line's half point came so late at tt_room, ss_cold and fs_hot that the strobe fell after the select had ended, and the reader refused all three runs. In the study, on the schematic's lighter word line, the word line at the strobe lay within 5 mV of its static level at every corner but sf_cold, where it lay 72 mV below it.
 
 A wider bias pfet raises the clamp level, and the diodes must then grow with it to keep the level. In our trial sweeps, a bias pfet twice as wide with three times the diode fingers left too little margin at fs_cold for the mismatch there. A decoupling capacitor on VWLH does not help by itself, since the bias must still replace the word line's charge. What is needed is a pull-up that gives a large current while the rail is below its level, such as a source follower on VWLH whose gate sits at a reference that follows the nfet threshold. A first sweep of such a follower, with three diodes in its reference, left the word line far too low because of the follower's body effect. A first trial of a regulated rail, with a five-transistor amplifier that compares VWLH with a reference clamp and drives a pfet pass device, sized by hand and on schematics, neither held the level over the corners nor settled the word line faster. Either needs a design of its own.
