@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: env run size netlists build latchup unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture doc-pictures pattern-corners clean
+.PHONY: env run size netlists build latchup implants unit cr-views cr2-views cr-figures cr-sweep mc-column mc signoff test peer bench search-bench array-timing picture doc-pictures pattern-corners clean
 
 env:
 	[ -x .venv/bin/python ] || python3 -m venv .venv
@@ -23,12 +23,17 @@ build: env
 	$(PYTHON) -m aucell.cli draw --out build
 	$(PYTHON) -m aucell.cli benches --out build/benches
 
-# LU.2 and LU.3 by our own check, since extraction cannot see how far a tap lies ("Latch-up taps").
-LATCHUP_BLOCKS = sram6t_cell sram6t_tile2x2 sram6t_column16 sram6t_wldrv sram6t_colckt sram6t_array16x16
+BLOCKS = sram6t_cell sram6t_tile2x2 sram6t_column16 sram6t_wldrv sram6t_colckt sram6t_array16x16
 
+# LU.2 and LU.3 by our own check, since extraction cannot see how far a tap lies ("Latch-up taps").
 latchup: build
-	status=0; for block in $(LATCHUP_BLOCKS); do \
+	status=0; for block in $(BLOCKS); do \
 	$(PYTHON) -m aucell.cli check latchup build/gds/$$block.gds $$block || status=1; done; exit $$status
+
+# psd.5a and nsd.5a by our own check, since neither of signoff's DRC runs has them ("Implant enclosure").
+implants: build
+	status=0; for block in $(BLOCKS); do \
+	$(PYTHON) -m aucell.cli check implants build/gds/$$block.gds $$block || status=1; done; exit $$status
 
 # Two workers, and the tests that read one module-scoped run on one of them (tests/conftest.py).
 unit: env
@@ -76,7 +81,7 @@ signoff:
 	signoff run signoff/sram6t.toml
 
 # The pending list is printed even when signoff fails, and its status is kept.
-test: unit build latchup cr2-views mc-column
+test: unit build latchup implants cr2-views mc-column
 	@echo "signoff runs every check now and prints nothing until its report, several minutes later"
 	signoff run signoff/sram6t.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \

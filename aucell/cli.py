@@ -555,6 +555,22 @@ def check_latchup(arguments) -> int:
     return 1 if failures else 0
 
 
+def check_implants(arguments) -> int:
+    from aucell import implants
+
+    try:
+        report = implants.check(arguments.gds, arguments.cell)
+    except implants.ImplantError as error:
+        print(f"aucell check implants: {error}", file=sys.stderr)
+        return 2
+    print(implants.table(arguments.gds, arguments.cell, report))
+    failures = implants.failures(arguments.cell, report)
+    if failures:
+        print()
+        print("\n".join(failures))
+    return 1 if failures else 0
+
+
 def _parser() -> argparse.ArgumentParser:
     parser = Parser(prog="aucell", description="Sizing tool for a 6T SRAM bitcell on sky130.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -707,6 +723,11 @@ def _parser() -> argparse.ArgumentParser:
     check.add_argument("gds", type=Path, metavar="GDS", help="layout to read")
     check.add_argument("cell", metavar="CELL", help="cell of the block, with its hierarchy flattened")
     check.set_defaults(run=check_latchup)
+    check = checks.add_parser("implants", help="the enclosure of each diffusion and tap by its implant, against "
+                                               "psd.5a and nsd.5a")
+    check.add_argument("gds", type=Path, metavar="GDS", help="layout to read")
+    check.add_argument("cell", metavar="CELL", help="cell of the block, with its hierarchy flattened")
+    check.set_defaults(run=check_implants)
 
     command = commands.add_parser("size", help="search for the least cell that meets a margin target, check the "
                                                "winner with mismatch and a second simulation, and print it")

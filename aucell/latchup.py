@@ -7,10 +7,10 @@ import dataclasses
 import functools
 import heapq
 import math
-from pathlib import Path
 
 import klayout.db as db
 
+from aucell import gds
 from aucell.layout import rules
 
 LIMIT_UM = 15.0
@@ -40,8 +40,6 @@ MARGIN_UM = 1.0
 
 # The kit's deep n-well, whose own rule LU.2.1 this check does not judge
 DNWELL = (64, 18)
-
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class LatchupError(Exception):
@@ -90,26 +88,10 @@ class Shapes:
 
 
 def read(path, cell: str) -> Shapes:
-    path = Path(path)
-    if not path.exists():
-        raise LatchupError(f"{path} does not exist")
     try:
-        with path.open("rb") as file:
-            header = file.read(len(GDS_HEADER))
-    except OSError as error:
-        raise LatchupError(f"{path} cannot be read: {error.strerror}") from None
-    if header != GDS_HEADER:
-        raise LatchupError(f"{path} is not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LatchupError(f"{path} cannot be read: {str(error).removesuffix(' in Layout.read')}") from None
-    top = layout.cell(cell)
-    if top is None:
-        names = ", ".join(sorted(each.name for each in layout.each_cell())) or "none"
-        raise LatchupError(f"{path} holds no cell {cell} (its cells: {names})")
+        layout, top = gds.read_cell(path, cell)
+    except gds.LayoutError as error:
+        raise LatchupError(str(error)) from None
 
     extent = top.dbbox()
     if max(abs(extent.left), abs(extent.right), abs(extent.bottom), abs(extent.top)) + 2 * LIMIT_UM > EXTENT_UM:

@@ -1,3 +1,6 @@
+import math
+
+import gdstk
 import pytest
 
 from aucell import spice
@@ -22,3 +25,34 @@ def under_signoff(tmp_path, monkeypatch):
         monkeypatch.setattr(spice, "run", steps)
         return steps
     return fake
+
+
+def _column_of_cells(folder, case):
+    """The cell of a case file, placed as aucell.layout's tile2x2 and column16 place it."""
+    lines = case.read_text().splitlines()
+    width, height = (int(value) / 1000 for value in lines[1].split(":")[1].split())
+    cell = gdstk.Cell("sram6t_cell")
+    for line in lines[3:]:
+        layer, datatype, x0, y0, x1, y1 = (int(value) for value in line.split())
+        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype))
+
+    tile = gdstk.Cell("sram6t_tile2x2")
+    tile.add(gdstk.Reference(cell, (0, 0)))
+    tile.add(gdstk.Reference(cell, (2 * width, 0), rotation=math.pi, x_reflection=True))
+    tile.add(gdstk.Reference(cell, (0, 2 * height), x_reflection=True))
+    tile.add(gdstk.Reference(cell, (2 * width, 2 * height), rotation=math.pi))
+    column = gdstk.Cell("sram6t_column16")
+    for index in range(8):
+        column.add(gdstk.Reference(tile, (0, 2 * index * height)))
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(column, tile, cell)
+    path = folder / "sram6t_column16.gds"
+    library.write_gds(path)
+    return path
+
+
+@pytest.fixture
+def column_of_cells():
+    """Builds the 16-row column of a cell's case file into a GDS, which holds the cell and the tile too."""
+    return _column_of_cells

@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from aucell import cli, latchup, sizing
+from aucell import cli, gds, latchup, sizing
 from aucell.layout import rules, write_all
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -303,7 +303,7 @@ def garbled(folder):
 def garbled_body(folder):
     # a GDS header followed by no valid record
     path = folder / "block.gds"
-    path.write_bytes(latchup.GDS_HEADER + bytes([0, 0x80]) + bytes(range(255, 0, -1)) * 4)
+    path.write_bytes(gds.GDS_HEADER + bytes([0, 0x80]) + bytes(range(255, 0, -1)) * 4)
     return path
 
 
@@ -387,32 +387,7 @@ def test_the_drawn_blocks_keep_their_taps(block, drawn, capsys):
 
 # the 16-row column of the CR = 2 cell
 
-def column_of_cells(folder, case):
-    """The cell of a case file, placed as aucell.layout's tile2x2 and column16 place it."""
-    lines = case.read_text().splitlines()
-    width, height = (int(value) / 1000 for value in lines[1].split(":")[1].split())
-    cell = gdstk.Cell("sram6t_cell")
-    for line in lines[3:]:
-        layer, datatype, x0, y0, x1, y1 = (int(value) for value in line.split())
-        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer, datatype=datatype))
-
-    tile = gdstk.Cell("sram6t_tile2x2")
-    tile.add(gdstk.Reference(cell, (0, 0)))
-    tile.add(gdstk.Reference(cell, (2 * width, 0), rotation=math.pi, x_reflection=True))
-    tile.add(gdstk.Reference(cell, (0, 2 * height), x_reflection=True))
-    tile.add(gdstk.Reference(cell, (2 * width, 2 * height), rotation=math.pi))
-    column = gdstk.Cell("sram6t_column16")
-    for index in range(8):
-        column.add(gdstk.Reference(tile, (0, 2 * index * height)))
-
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(column, tile, cell)
-    path = folder / "sram6t_column16.gds"
-    library.write_gds(path)
-    return path
-
-
-def test_side_b_without_its_tap_fails_in_a_column(tmp_path):
+def test_side_b_without_its_tap_fails_in_a_column(column_of_cells, tmp_path):
     # Side B's n-diffusions lie between two n-well stripes 24.8 um long and reach a p-tap only around their ends.
     # The top corner of side B's strip in row 7, (5.185, 12.245), runs 1.22 um left and 12.245 um down to the
     # stripe's corner (3.965, 0), 2.17 um along its end to (1.795, 0), and to the p-tap's corner (0.305, 0.14).

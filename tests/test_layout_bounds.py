@@ -12,10 +12,10 @@ from aucell.sizing import CELL_KEYS, SizingError, bounds, default, load
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The signed-off cell as the generator draws it with a p-tap on each side: width and height in nm,
+# The signed-off cell as the generator draws it with a p-tap inside each side: width and height in nm,
 # the number of boxes, and the digest of its boxes and labels. It must be taken anew when the
-# cell's sizes are signed off again.
-SIGNED_CELL = (4920, 1550, 85, "20419c22295e9c38e42d1ee2b6ca04e74dc402dd5e506f06951c1dbd455a32b4")
+# cell is signed off again.
+SIGNED_CELL = (4920, 1550, 85, "54ca013304ef541e9784b6c05edce979027f91e404cf73b66eda9a664ce537b0")
 
 LARGEST = {key: bounds(key)[1] for key in CELL_KEYS}
 

@@ -13,6 +13,10 @@ def on_grid(value):
     return value // rules.GRID * rules.GRID
 
 
+def up_to_grid(value):
+    return -(-value // rules.GRID) * rules.GRID
+
+
 def centred(low, high, size):
     return low + on_grid((high - low - size) // 2)
 
@@ -97,8 +101,6 @@ def draw_cell(sizing):
     pd_low = pd_high - ln
     vss_high = pd_low - to_gate
     vss_low = vss_high - contact
-    ptap_low = vss_low - R["licon.7"]
-    ptap_high = vss_high + R["licon.7"]
     n_bottom = vss_low - diff_end
 
     # A strip whose pull-down and access device differ in width steps at poly.7 past the wider one's
@@ -131,8 +133,13 @@ def draw_cell(sizing):
     bar = R["poly.1a"]
 
     # columns, left to right
-    ptap_contact_x = R["ct.2"] // 2
-    ptap_right = ptap_contact_x + contact + R["licon.5a"]
+    # The p-tap keeps its psdm enclosure inside the edge and half of difftap.3 from its mirrored twin. Across
+    # the cell it is no wider than its contact, which a tap may be, so it is drawn taller to meet Magic's tap area.
+    ptap_contact_x = up_to_grid(max(R["nsd.5a"], -(-R["difftap.3"] // 2)))
+    ptap_right = ptap_contact_x + contact
+    ptap_low = vss_low - R["licon.7"]
+    ptap_height = max(contact + 2 * R["licon.7"], -(-R["psd.10b"] // contact))
+    ptap_high = ptap_low + up_to_grid(ptap_height)
     n_left = ptap_right + R["difftap.3"]
     n_right = n_left + wide
     pg_contact_x = n_right + R["licon.14"]
@@ -223,9 +230,9 @@ def draw_cell(sizing):
          bl_x + via // 2 + R["via.5a"], bl_high - via_inset + R["via.4a"])
     _box(half, rules.VIA, bl_x - via // 2, bl_low + via_inset, bl_x + via // 2, bl_high - via_inset)
 
-    # p-tap at the left edge, joined to the source of PDA
-    # The mirror puts its twin at the right edge for PDB, so that side B in a column has a tap of its own.
-    _box(half, rules.TAP, 0, ptap_low, ptap_right, ptap_high)
+    # p-tap by the left edge, joined to the source of PDA
+    # The mirror puts its twin by the right edge for PDB, so that side B in a column has a tap of its own.
+    _box(half, rules.TAP, ptap_contact_x, ptap_low, ptap_right, ptap_high)
     _square(half, rules.LICON, ptap_contact_x, vss_low, contact)
     _square(half, rules.MCON, ptap_contact_x, vss_low, contact)
     _box(half, rules.LI, 0, vss_low, a_source_x + contact + R["li.5"], vss_high)

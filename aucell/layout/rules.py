@@ -56,6 +56,7 @@ RULES = {
     "nsd.5a": 125,         # implant enclosure of diffusion and tap
     "nsd.1": 380,          # implant spacing
     "nsd.2": 380,          # implant width
+    "psd.10b": 70110,      # tap area, nm2, as Magic checks it under this name
     "li.1": 170,           # li width
     "li.3": 170,           # li spacing
     "li.5": 80,            # li enclosure of licon, one direction
