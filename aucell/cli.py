@@ -539,36 +539,32 @@ def plot_butterfly(arguments) -> int:
     return 0
 
 
-def check_latchup(arguments) -> int:
-    from aucell import latchup
+def _layout_check(name, module, arguments) -> int:
+    from aucell import gds
 
     try:
-        results = latchup.check(arguments.gds, arguments.cell)
-    except latchup.LatchupError as error:
-        print(f"aucell check latchup: {error}", file=sys.stderr)
+        found = module.check(arguments.gds, arguments.cell)
+    except gds.LayoutError as error:
+        print(f"aucell check {name}: {error}", file=sys.stderr)
         return 2
-    print(latchup.table(arguments.gds, arguments.cell, results))
-    failures = [line for line in (latchup.failure(arguments.cell, result) for result in results) if line]
+    print(module.table(arguments.gds, arguments.cell, found))
+    failures = module.failures(arguments.cell, found)
     if failures:
         print()
         print("\n".join(failures))
     return 1 if failures else 0
+
+
+def check_latchup(arguments) -> int:
+    from aucell import latchup
+
+    return _layout_check("latchup", latchup, arguments)
 
 
 def check_implants(arguments) -> int:
     from aucell import implants
 
-    try:
-        report = implants.check(arguments.gds, arguments.cell)
-    except implants.ImplantError as error:
-        print(f"aucell check implants: {error}", file=sys.stderr)
-        return 2
-    print(implants.table(arguments.gds, arguments.cell, report))
-    failures = implants.failures(arguments.cell, report)
-    if failures:
-        print()
-        print("\n".join(failures))
-    return 1 if failures else 0
+    return _layout_check("implants", implants, arguments)
 
 
 def _parser() -> argparse.ArgumentParser:

@@ -13,7 +13,7 @@ from aucell.layout import rules
 ENCLOSURE_UM = 0.125
 
 
-class ImplantError(Exception):
+class ImplantError(gds.LayoutError):
     """An input that the check cannot judge."""
 
 

@@ -42,7 +42,7 @@ MARGIN_UM = 1.0
 DNWELL = (64, 18)
 
 
-class LatchupError(Exception):
+class LatchupError(gds.LayoutError):
     """An input that the check cannot judge."""
 
 
@@ -442,3 +442,7 @@ def failure(cell: str, result: Result) -> str | None:
                 f"({x:.3f}, {y:.3f}) um to any {kind.tap}{more}")
     return (f"{kind.rule} failed: the farthest {kind.diffusion} of {cell} lies {result.distance_um:.3f} um from "
             f"the nearest {kind.tap} along a path {kind.path}, at ({x:.3f}, {y:.3f}) um, not less than {LIMIT_UM:.1f} um")
+
+
+def failures(cell: str, results: list[Result]) -> list[str]:
+    return [line for line in (failure(cell, result) for result in results) if line]

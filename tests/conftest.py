@@ -1,9 +1,13 @@
 import math
+from pathlib import Path
 
 import gdstk
 import pytest
 
-from aucell import spice
+from aucell import sizing, spice
+from aucell.layout import write_all
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def pytest_collection_modifyitems(items):
@@ -56,3 +60,11 @@ def _column_of_cells(folder, case):
 def column_of_cells():
     """Builds the 16-row column of a cell's case file into a GDS, which holds the cell and the tile too."""
     return _column_of_cells
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The blocks of the committed sizing, drawn once for a module."""
+    folder = tmp_path_factory.mktemp("gds")
+    write_all(sizing.load(ROOT / "design/sizing.toml"), folder)
+    return folder

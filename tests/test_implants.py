@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from aucell import cli, gds, implants, sizing
+from aucell import cli, implants, sizing
 from aucell.layout import rules, write_all
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,39 +129,18 @@ def test_the_command_passes_a_clean_block(tmp_path, capsys):
 
 
 # inputs that cannot be judged
+# The reading of the file is aucell.gds, whose every case the latch-up tests hold.
 
 def garbled(folder):
     # a real GDS cut short in its first cell
-    whole = draw(folder, *enclosed(rules.TAP, implants.P_IMPLANT, 0, 0, 1, 1, 0.125), name="whole")
-    path = folder / "block.gds"
-    path.write_bytes(whole.read_bytes()[:200])
-    return path
-
-
-def random_bytes(folder):
-    path = folder / "block.gds"
-    path.write_bytes(bytes(range(256)) * 4)
-    return path
-
-
-def empty_file(folder):
-    path = folder / "block.gds"
-    path.write_bytes(b"")
-    return path
-
-
-def header_only(folder):
-    path = folder / "block.gds"
-    path.write_bytes(gds.GDS_HEADER + bytes([0, 0x80]) + bytes(range(255, 0, -1)) * 4)
+    path = draw(folder, *enclosed(rules.TAP, implants.P_IMPLANT, 0, 0, 1, 1, 0.125))
+    path.write_bytes(path.read_bytes()[:200])
     return path
 
 
 INPUTS = {
     "missing": (lambda folder: folder / "block.gds", "does not exist"),
-    "empty file": (empty_file, "is not a GDS file"),
-    "random bytes": (random_bytes, "is not a GDS file"),
     "garbled": (garbled, "cannot be read"),
-    "garbled body": (header_only, "cannot be read"),
     "other cell name": (lambda folder: draw(folder, (rules.TAP, 0, 0, 1, 1), name="sram6t_other"),
                         "holds no cell block (its cells: sram6t_other)"),
     "no diffusion or tap": (lambda folder: draw(folder, (rules.PSDM, 0, 0, 1, 1)), "holds no diffusion or tap"),
@@ -207,13 +186,6 @@ def test_the_cell_of_0506ebf_fails_where_klayout_found_it(block, column_of_cells
 
 
 # the drawn blocks
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    write_all(sizing.load(ROOT / "design/sizing.toml"), folder)
-    return folder
-
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_the_drawn_blocks_enclose_every_diffusion_and_tap(block, drawn, capsys):

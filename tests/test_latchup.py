@@ -371,13 +371,6 @@ def test_an_input_that_cannot_be_judged_is_an_error(case, tmp_path, capsys):
 
 # the drawn blocks of the committed sizing
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    write_all(sizing.load(ROOT / "design/sizing.toml"), folder)
-    return folder
-
-
 @pytest.mark.parametrize("block", BLOCKS)
 def test_the_drawn_blocks_keep_their_taps(block, drawn, capsys):
     assert cli.main(["check", "latchup", str(drawn / f"{block}.gds"), block]) == 0
