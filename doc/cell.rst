@@ -59,7 +59,7 @@ Layout
 
 From left to right the cell holds the p-tap of side A under the left VSS line, the strip of PGA and PDA, the contact of WL, the strip of PUA, the n-tap under the VDD line, the strip of PUB, the contact of WL for PGB, the strip of PGB and PDB, and the p-tap of side B under the right VSS line. The gate of each inverter runs on past the opposite pull-up and is contacted there, so that the li of Q runs straight up to the gate of PDB and PUB, and that of QB straight down. One li strip joins the sources of both pull-ups and the n-tap. The source of each pull-down is joined in li to the p-tap beside it, and that tap reaches its VSS line through met1. Both sides are drawn alike, and the whole transistor core with its taps is point-symmetric.
 
-The bounding box equals the tiling pitch. Everything that must be shared with a mirrored neighbour runs to the edge, where the two copies merge. That holds for the VSS lines, the p-tap and its met1, the word line, the n-well, the implants and the npc. Every contact lies at least half its spacing rule inside the edge, so that a mirrored pair keeps licon.2, ct.2 and via.2.
+The bounding box equals the tiling pitch. Everything that must be shared with a mirrored neighbour runs to the edge, where the two copies merge. That holds for the VSS lines, the li and met1 over each p-tap, the word line, the n-well, the implants and the npc. The p-taps themselves lie inside the edge (section Taps). Every contact lies at least half its spacing rule inside the edge, so that a mirrored pair keeps licon.2, ct.2 and via.2.
 
 The two VSS lines are separate met2 pieces in the lone cell, each on its own p-tap. The array joins them at its edges, and the sign-off configuration says so with ``joined``. In the 2x2 tile the VDD lines of the two columns are separate pieces too, and are joined the same way.
 
@@ -89,7 +89,9 @@ The width is set by the taps and the metal lines, not by the transistors. Each p
 Taps
 ----
 
-Each cell holds a whole n-tap in its n-well and a p-tap on each side, under each VSS line. A p-tap at the edge merges with that of the mirrored neighbour. Every n-diffusion thus lies beside a p-tap of its own cell and every p-diffusion beside the n-tap, so the kit's latch-up rules LU.2 and LU.3 hold in a column or an array of any height, and for every sizing that ``aucell.sizing`` allows.
+Each cell holds a whole n-tap in its n-well and a p-tap on each side, under each VSS line. Every n-diffusion thus lies beside a p-tap of its own cell and every p-diffusion beside the n-tap, so the kit's latch-up rules LU.2 and LU.3 hold in a column or an array of any height, and for every sizing that ``aucell.sizing`` allows.
+
+Each p-tap lies 0.135 um inside the edge, which keeps half of difftap.3 from the tap of the mirrored neighbour. Its psdm encloses it by the 0.125 um of psd.5a and runs on to the edge, where it merges with the neighbour's. The tap is no wider than its contact, since licon.7 asks for 0.12 um of tap beyond a contact in one direction only, and it is 0.415 um tall, so that it meets the least tap area of 0.07011 um2 in Magic's rules. Our implant check holds psd.5a on every drawn block ("Implant enclosure").
 
 Up to commit 1ab03a0 the cell had a p-tap on side A only. In a column, side B's n-diffusions lie between two n-well stripes, and they reached a p-tap only around the ends of the stripes. Magic's LU.2 then held for the signed-off cell in 16 rows, but failed in 18 rows and in 16 rows of any sizing a few grid steps larger, the CR = 2 cell included (case D7 in "Design review"). The tap of side B widens the cell by 0.225 um, from 4.695 to 4.920 um, which adds 4.8% to the cell's area and 4.5% to the array's area a bit ("16 x 16 array", section Sign-off). A row of p-taps every few rows would have cost about half as much, but its spacing would have to follow the cell's height, and a lone cell or a tile would still have had side B without a tap. We chose the tap in every cell for that reason.
 

@@ -3,9 +3,9 @@ Design review
 
 The plan went through one round of design review before any design work began. Three reviewers each hunted one kind of failure across the whole design and worked concrete cases through in ngspice 45 on schematic-level stand-ins, with every device at 0.42/0.15 µm and no extraction, as the design review of the plan records. The plan was then fixed, and no requirement was eased.
 
-A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. P1 to P4 came with the pattern bench. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit. G1 to G5 came with the study of a word-line level generator.
+A second set of cases came from reading the aucell architecture and the specification without simulation. We entered the three cases S1 to S3 because each one holds for the plan as written. The review of the plan later went through the first bench issues and found B1 to B6, and a review of the landed benches on the extracted netlists of a clean clone found B7 to B9. B10 is the review's count of the 500-sample Monte Carlo. The cases D1 to D3 were found here while the driver and the butterfly bench were built, D4 while the hand models were fitted, and D5 while the srrv bench was built. U1 to U10 came from a trial of the project as a new user would run it, on a fresh clone with an empty HOME and bad inputs at every command, and U11 to U21 from a newcomer's later trial of the command line, with two runs into one folder, folders that cannot be written, missing tools, Ctrl-C, a picture written over a file, wrong labels and a target that could not be loosened. D6 and D7 were found while the generators were probed at the bounds of the sizes that U4 asked for. D8 was found while the search was built, D9 to D11 while the kit's bitcell was run as a peer, and L1 to L3 while the latch-up check was built. N3 and N4 are the findings of the review of the issues filed after the CR sweep that the optimiser answers, and N5 and N6 those of the review of the array's issue. T1 comes from the repair that gave side B its p-tap. P1 to P4 came with the pattern bench. M1 comes from a mutation trial of the measurement code, and K1 is a test input that had been copied from the kit. G1 to G5 came with the study of a word-line level generator. I1 came from a KLayout run of the implant rules, which signoff's drc does not make.
 
-The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, M1 and K1, the four of the pattern bench and the five of the word-line level generator. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
+The table gives the seven findings of the first round (R1 to R7), the two faults that round expects to go uncaught at 1.8 V (E1 and E2), the three cases of the second reading, the ten of the bench reviews, our own fourteen, the twenty-one of the two trials (U1 to U21), the four of the reviews of the later issues, the one of the side-B repair, M1 and K1, the four of the pattern bench, the five of the word-line level generator and I1. The column "covered by" names the test or run that covers each case once it is built. The bitcell, the 2x2 tile, the 16 x 16 array, the word-line driver, the butterfly bench and its extractor, the batch engine, the hand models, the column circuit and the write, srrv, column, leakage and qcrit benches are built. Each bench, block and fault that is not built yet stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -456,6 +456,12 @@ The table gives the seven findings of the first round (R1 to R7), the two faults
      - MAS 4.0 um long in the study, which the sizing's largest periphery length now allows.
      - The study's table.
      - Studied on schematics.
+   * - I1
+     - Each p-tap of the cell ran to the cell's edge, where its psdm ended too, so that mirrored neighbours shared one tap. At every outer edge psdm enclosed the tap by 0 um, against the 0.125 um of psd.5a. A KLayout run with the psd rules found 2 such edges in the cell, 4 in the tile, 32 in the 16-row column and 32 in the array, for every sizing. signoff's drc passed them, since the kit's KLayout deck has no enclosure rule for the implants and Magic draws them anew.
+     - high
+     - Each p-tap lies 0.135 um inside the edge, as wide as its contact and 0.415 um tall, and its psdm still runs to the edge. The cell's width and height are unchanged ("Bitcell layout", section Taps).
+     - ``aucell check implants`` on every drawn block in ``make implants``, the ``ptap_at_edge`` ``[[fault]]`` entry, and ``tests/test_implants.py``, which also compares the check with the KLayout report on the cell of commit 0506ebf.
+     - Fixed. Every block of the committed sizing and of each sizing in ``tests/cases/sizing`` meets psd.5a and nsd.5a ("Implant enclosure").
 
 Found sound
 -----------

@@ -63,7 +63,7 @@ Poly runs vertically and every diffusion horizontally, centred on the word line,
 
 MPU is drawn as fingers of equal width, as few as fit the pitch, with its sources and drains alternating, so that two neighbouring fingers share a drain. At the signed-off sizing that gives two fingers of 0.63 um around one drain. One poly bar above the diffusions joins the SELB contact, the fingers of MPU and the gate of MPD. The drains reach the word line through mcon, and the word line runs on in met1 to the right edge. The sources of MPU are joined in li below their strip, and the n-tap is joined to the first one. An li strip below the n-diffusion joins both sources of the n-strip to the p-tap.
 
-The bounding box is one row high. Everything that is shared with the mirrored row above or below runs to that edge, where the two copies merge. That holds for the n-well, the three met2 lines, the implants of both strips and the npc over the two gate contacts. Every other shape keeps at least half its spacing rule inside the upper and lower edges. At the right edge only WL reaches the edge. The n-strip keeps a whole difftap.3 from it, because the cell that abuts there has its p-tap on its own left edge. The n-well reaches the left edge, so a block that abuts there continues it or keeps the n-well spacing from that edge.
+The bounding box is one row high. Everything that is shared with the mirrored row above or below runs to that edge, where the two copies merge. That holds for the n-well, the three met2 lines, the implants of both strips and the npc over the two gate contacts. Every other shape keeps at least half its spacing rule inside the upper and lower edges. At the right edge only WL reaches the edge. The n-strip keeps a whole difftap.3 from it, so that a block that abuts there may have a diffusion or a tap on its own edge. The n-well reaches the left edge, so a block that abuts there continues it or keeps the n-well spacing from that edge.
 
 The generator draws the kit's logic rules only, with no SRAM core rule, from ``aucell/layout/rules.py``. Magic counts a tap as diffusion for licon.14, so the SELB contact keeps 0.19 um from the n-tap below it.
 

@@ -51,7 +51,7 @@ Booleans round the points where shapes cross to the grid, so a leg could graze a
 Results
 -------
 
-The blocks of the committed sizing give the table below, from ``make latchup`` at commit cad7c9c, which runs ``aucell draw --out build`` and then ``aucell check latchup build/gds/BLOCK.gds BLOCK`` for each block. Places are in um in the block's own coordinates. Every block passes both rules by a wide margin, and the whole target took 8.4 s on two cores.
+The blocks of the committed sizing give the table below, from the six commands ``aucell check latchup build/gds/BLOCK.gds BLOCK`` of ``make latchup`` at commit 4f8c9bd, after ``aucell draw --out build``. Places are in um in the block's own coordinates. Every block passes both rules by a wide margin. The six commands took 19.9 s in all while two signoff runs used the machine's other cores.
 
 .. list-table::
    :header-rows: 1
@@ -62,18 +62,18 @@ The blocks of the committed sizing give the table below, from ``make latchup`` a
      - farthest p-diffusion from an n-tap, place
      - distance (um)
    * - sram6t_cell
-     - (0.995, 1.350)
-     - 1.057
+     - (0.994, 1.350)
+     - 1.053
      - (1.555, 0.200)
      - 1.157
    * - sram6t_tile2x2
-     - (0.995, 1.350)
-     - 1.057
+     - (0.994, 1.350)
+     - 1.053
      - (1.555, 0.200)
      - 1.157
    * - sram6t_column16
-     - (0.995, 1.350)
-     - 1.057
+     - (0.994, 1.350)
+     - 1.053
      - (1.555, 0.200)
      - 1.157
    * - sram6t_wldrv
@@ -92,7 +92,7 @@ The blocks of the committed sizing give the table below, from ``make latchup`` a
      - (1.985, 5.752)
      - 1.425
 
-With a p-tap on each side, the farthest n-diffusion of the cell is the upper corner of side A's strip, 1.057 um from its tap, and side B mirrors it. The tile and the 16-row column repeat the cell, so their distances are the cell's. In the array the farthest diffusions lie in a column circuit and in a driver. At commit c4cb99d, when the cell had a p-tap on side A only and the check measured straight lines, the farthest n-diffusion of the cell lay 4.119 um from the tap, across the n-well.
+With a p-tap on each side, the farthest n-diffusion of the cell is the upper corner of side A's strip, 1.053 um from its tap, and side B mirrors it. The tile and the 16-row column repeat the cell, so their distances are the cell's. In the array the farthest diffusions lie in a column circuit and in a driver. At commit c4cb99d, when the cell had a p-tap on side A only and the check measured straight lines, the farthest n-diffusion of the cell lay 4.119 um from the tap, across the n-well.
 
 The present check sees case D7 of "Design review", where side B's n-diffusions in a 16-row column lie between two n-well stripes and reach a p-tap only around the stripes' ends. The unit tests build that column from the CR = 2 cell as it was drawn at commit 1ab03a0, before side B had a p-tap. Its farthest n-diffusion is the top corner of side B's strip in row 7, at (5.185, 12.245) um. Its path runs 12.306 um to the stripe's corner at (3.965, 0), 2.170 um along the stripe's end to (1.795, 0) and 1.497 um to the corner of a p-tap at (0.305, 0.140), 15.973 um in all, which the check reports, and LU.2 fails.
 

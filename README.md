@@ -34,7 +34,7 @@ The pattern bench (`benches/pattern.sp`, read by `aucell.pattern`) writes and re
 | KLayout | DRC with the kit's deck, and pictures |
 | `signoff` | the sign-off run, required: only a run whose last line is SIGNOFF PASS is signed off |
 
-PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are distributed (Dask), gdstk, jinja2, klayout (KLayout's standalone Python module, for the latch-up check), matplotlib, numpy, optuna, scipy, tomli-w and tqdm, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
+PDK_ROOT must point at the installed kit, with sky130A in it. The Python packages are distributed (Dask), gdstk, jinja2, klayout (KLayout's standalone Python module, for our latch-up and implant checks), matplotlib, numpy, optuna, scipy, tomli-w and tqdm, with pytest for the tests. Note that tomli-w is only used to write TOML, because Python 3.11 reads TOML with its own tomllib.
 
 ## Use
 
@@ -47,7 +47,7 @@ make test
 
 `make run` installs the Python environment in `.venv` and runs a short search on the default target, with 8 candidates screened, one run in full and 4 mismatch samples a corner. It draws the answer into `build/size-short/views/` and prints it, and leaves `design/sizing.toml` as it is. `make build` draws the committed sizing into `build/`.
 
-`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs our latch-up check on each drawn block (`make latchup`, below), judges the CR = 2 cell as a variant (below), runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
+`make test` installs the same environment, runs the unit tests, builds every layout and schematic into `build/`, runs our latch-up and implant checks on each drawn block (`make latchup` and `make implants`, below), judges the CR = 2 cell as a variant (below), runs `aucell mc column` (below), runs `signoff run signoff/sram6t.toml` whole and prints `signoff/pending`. A run is signed off only when the last signoff line is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` runs `make test` after it has checked the tools. Note that `signoff run` prints nothing while its checks run, which takes several minutes, and then prints its report at once.
 
 The environment installs the command `aucell` as `.venv/bin/aucell`. `.venv/bin/aucell --help` lists its commands, `.venv/bin/aucell COMMAND --help` gives each option with its default, and `. .venv/bin/activate` puts it on PATH. The long commands print one progress line on standard error as each corner or job finishes, and their tables on standard output. Commands that simulate check first that ngspice is on PATH and that PDK_ROOT holds the kit.
 
@@ -73,6 +73,8 @@ The commands share their parts. `aucell.bench_steps` holds the bench steps on ca
 
 `aucell check latchup GDS CELL` checks the kit's latch-up rules LU.2 and LU.3 on a drawn block with KLayout. It prints the n-diffusion that lies farthest from a p-tap and the p-diffusion that lies farthest from an n-tap, each with its place and its distance along the shortest path that stays outside n-well for LU.2 and inside it for LU.3, and exits with status 1 when either lies 15.0 um or more away, no path leads to a tap of its kind, or it has no tap of its kind. `make latchup` runs it on the six drawn blocks, and the "Latch-up taps" note describes it.
 
+`aucell check implants GDS CELL` checks the kit's implant enclosure rules psd.5a and nsd.5a on a drawn block with KLayout. It prints, for each implant, the count of diffusions and taps under it, the count of edges that it encloses by less than 0.125 um and the least enclosure with its place. It exits with status 1 when an edge is enclosed by less, a part of a diffusion or tap lies outside its implant, or a diffusion or tap lies under no implant. `make implants` runs it on the six drawn blocks, and the "Implant enclosure" note describes it.
+
 `aucell peer` runs the kit's SRAM bitcell `sky130_fd_bd_sram__openram_dp_cell` beside ours through the batch forms of the butterfly, write, srrv, leakage and qcrit benches at every corner, and prints both side by side. It reads the bitcell from the kit's macro netlist under PDK_ROOT at run time, so no file of it is in the project. It is a comparison only and is never signed off or gated. `make peer` runs it on every core into `build/peer`, and the "Peer bitcell" note gives its tables.
 
 `aucell plot butterfly --corner CORNER` draws the hold, read and write butterflies of one corner from the curves that the butterfly bench left in `build/signoff/sram6t/spec/butterfly/CORNER` after `signoff run`, with the largest square of each lobe and the WNM square marked. The picture goes to `build/plot/butterfly_CORNER.png`. The corner is read from the first line of the deck that signoff left in the run folder, so `--folder` alone names another run of the bench. A `--corner` that differs from the folder's is refused, and so is a folder of aucell's batch-form curves. `--out` writes a new picture or replaces one that `aucell plot` wrote, which carries a text chunk that marks it, through a temporary file and a rename. Any other file at that path is left as it is and the command exits with status 2. A whole `signoff run` is not needed for one corner. `signoff sim signoff/sram6t.toml butterfly --corner tt_room --samples 0 -j 1` runs the bench alone after `make build`, and `--folder build/signoff/sram6t.sim.butterfly/spec/butterfly/tt_room` then names its run folder.
@@ -84,6 +86,10 @@ A sizing other than `design/sizing.toml` is judged by signoff as a variant of th
 Some unit tests run ngspice or Magic. A test that fails on a known weakness of the design stays in as a listed miss, marked `xfail` with its reason, and the same case is listed in `signoff/pending`. pytest prints it as XFAIL, and it does not fail the run. After a change to the cell or to the butterfly or srrv template, `.venv/bin/python scripts/snm_cases.py` rewrites the bench curves that the extractor's tests read from `tests/cases/snm`.
 
 The schematics in `cells/` and the bench decks in `benches/` are generated and committed. After a change to the sizing or a template they are rewritten with `make netlists`, which names both folders on purpose. Unit tests and signoff's rebuilt check hold them equal to a fresh render. `aucell netlists` and `aucell benches` alone write into `build/cells` and `build/benches`. `make picture` draws `doc/sram6t_cell.png`, `doc/sram6t_wldrv.png`, `doc/sram6t_colckt.png` and `doc/sram6t_array16x16.png` with KLayout, and `make clean` removes `build/`.
+
+## Known issues
+
+signoff's drc does not judge psd.5a or nsd.5a, since the kit's KLayout deck has no implant enclosure rule and Magic draws the implants anew around its device layers. Our implant check stands in for both rules in `make test`. A KLayout run with the psd rules on commit 0506ebf found psdm enclosing the cell's p-taps by 0 um at every outer edge (`sram6t:drc:sram6t_cell/psd.5a` and the same item of `sram6t_tile2x2`, `sram6t_column16` and `sram6t_array16x16`, for the committed sizing and for every variant that the run judged). Each p-tap now lies inside the cell's edge ("Bitcell layout", section Taps), and our check finds no short edge in any block of the committed sizing or of the sizings in `tests/cases/sizing`.
 
 ## Folders
 
