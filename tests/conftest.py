@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from aucell import sizing, spice
+from aucell import cli, sizing, spice
 from aucell.layout import write_all
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,3 +68,16 @@ def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     write_all(sizing.load(ROOT / "design/sizing.toml"), folder)
     return folder
+
+
+@pytest.fixture
+def refused(capsys):
+    """Runs an aucell command that must refuse its input with exit status 2 and one line that holds the message."""
+    def run(arguments, message):
+        assert cli.main(arguments) == 2
+        printed = capsys.readouterr()
+        assert printed.out == ""
+        assert printed.err.startswith(f"aucell {' '.join(arguments[:2])}: ")
+        assert message in printed.err
+        assert printed.err.count("\n") == 1
+    return run

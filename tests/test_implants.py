@@ -148,18 +148,13 @@ INPUTS = {
 
 
 @pytest.mark.parametrize("case", INPUTS)
-def test_an_input_that_cannot_be_judged_is_an_error(case, tmp_path, capsys):
+def test_an_input_that_cannot_be_judged_is_an_error(case, tmp_path, refused):
     make, message = INPUTS[case]
     path = make(tmp_path)
     with pytest.raises(implants.ImplantError, match=re.escape(message)):
         implants.check(path, "block")
 
-    assert cli.main(["check", "implants", str(path), "block"]) == 2
-    printed = capsys.readouterr()
-    assert printed.out == ""
-    assert printed.err.startswith("aucell check implants: ")
-    assert message in printed.err
-    assert printed.err.count("\n") == 1
+    refused(["check", "implants", str(path), "block"], message)
 
 
 # the cell as drawn at commit 0506ebf, against a KLayout report of the same commit

@@ -355,18 +355,13 @@ INPUTS = {
 
 
 @pytest.mark.parametrize("case", INPUTS)
-def test_an_input_that_cannot_be_judged_is_an_error(case, tmp_path, capsys):
+def test_an_input_that_cannot_be_judged_is_an_error(case, tmp_path, refused):
     make, message = INPUTS[case]
     path = make(tmp_path)
     with pytest.raises(latchup.LatchupError, match=message.replace("(", r"\(").replace(")", r"\)")):
         latchup.check(path, "block")
 
-    assert cli.main(["check", "latchup", str(path), "block"]) == 2
-    printed = capsys.readouterr()
-    assert printed.out == ""
-    assert printed.err.startswith("aucell check latchup: ")
-    assert message in printed.err
-    assert printed.err.count("\n") == 1
+    refused(["check", "latchup", str(path), "block"], message)
 
 
 # the drawn blocks of the committed sizing

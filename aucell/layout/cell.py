@@ -156,7 +156,7 @@ def draw_cell(sizing):
         pg_pad_right + R["poly.2"] + R["licon.8"] - p_offset,
         pg_li_right + R["li.3"] - p_offset,
     )
-    p_left = -(-p_left // rules.GRID) * rules.GRID
+    p_left = up_to_grid(p_left)
     p_right = p_left + wp
     ntap_half = contact // 2 + R["licon.7"]
     # the gap must clear the gate bar of side B on one side of the n-tap and a pull-up on the other
@@ -272,7 +272,7 @@ def draw_cell(sizing):
         -gate_pad_low + R["poly.2"] // 2,
         b_gate_contact_high + R["li.5"] + R["li.3"] // 2,
     )
-    half_height = -(-half_height // rules.GRID) * rules.GRID
+    half_height = up_to_grid(half_height)
 
     # wells and implants, run to the edges so that mirrored neighbours merge
     implant = R["nsd.5a"]
