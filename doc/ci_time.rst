@@ -75,8 +75,11 @@ CI must end within 60 minutes on a 2-core machine. Each landing records the time
    * - a39367f
      - the same with 1395 unit tests, now with the implant check on every drawn block in ``make implants`` and the p-tap fault among twelve
      - 1646 s
+   * - 59bd086
+     - the same, after the cell's round-ups and the refusal tests of both layout checks shared their helpers
+     - 1741 s
 
-In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests. In the run at b356408, signoff reported 33 s for the spec check and 8 s for the faults check, and pytest reported 15.7 s for the unit tests. In the run at b232d53, signoff reported 216 s for the spec check and 38 s for the faults check, and pytest reported 25.6 s for the unit tests. In the run at c03c1c9, signoff reported 392 s for the spec check and 61 s for the faults check, and pytest reported 84.0 s for the unit tests. The rest, about three minutes, went to the environment install, the drawing and ``aucell mc column``. In the run at b7f285d, signoff reported 323 s for the spec check and 54 s for the faults check, and pytest reported 74.6 s for the unit tests. In the run at a75b9be, signoff reported 412 s for the spec check and 54 s for the faults check, and pytest reported 93.3 s for the unit tests. Other simulations ran on the machine's other cores during that run, so its time is an upper bound. In the run at 474eccc, signoff reported 330 s for the spec check and 42 s for the faults check, and pytest reported 213.6 s for the unit tests. Other runs used the machine's other cores during it. In the run at 1c196f5, signoff reported 348 s for the spec check and 42 s for the faults check, and pytest reported 276.5 s for the unit tests. A Monte Carlo run used four of the machine's other cores during it. In the run at 44d5817, signoff reported 473 s for the spec check and 57 s for the faults check, and pytest reported 352.7 s for the unit tests. The search of the next issue ran on the machine's other six cores during it, so its time is an upper bound. In the run at 320b3f7, signoff reported 336 s for the spec check and 42 s for the faults check, and pytest reported 546.7 s for the unit tests. A search and a signoff run of its answer used the machine's other six cores during part of it. In the run at 113a9ad, signoff reported 332 s for the spec check and 42 s for the faults check, and pytest reported 532.1 s for the unit tests. Nothing else ran on the machine during it. In the run at a02a928, signoff reported 407 s for the spec check and 62 s for the faults check, and pytest reported 655.5 s for the unit tests. A signoff run of the array, the array's timing runs and a latch-up check used the machine's other six cores during it, so its time is an upper bound. In the run at 218547d, signoff reported 329 s for the spec check and 59 s for the faults check, and pytest reported 632.2 s for the unit tests. Nothing else ran on the machine during it. In the run at 44e42c0, signoff reported 328 s for the spec check and 52 s for the faults check, and pytest reported 598.1 s for the unit tests. Nothing else ran on the machine during it. In the run at bbf729e, signoff reported 326 s for the spec check and 52 s for the faults check, and pytest reported 682.3 s for the unit tests. Helpers' tests, a pattern run on the extracted array and the pictures' generators used the machine's other six cores during it, so its time is an upper bound. The run at cd8cd8d was held to cores 2 and 3. signoff reported 978 s for the spec check, of which the pattern bench at its three corners took the most, and 151 s for the faults check, and pytest reported 686.1 s for the unit tests. A refactor and its tests used four of the machine's other cores during it, so its time is an upper bound. It stays under the 45 minutes that the pattern's issue sets. In the run at 043ec10, held to cores 0 and 1, signoff reported 1084 s for the spec check and 151 s for the faults check, and pytest reported 360.8 s for the unit tests on two workers. A repeat run of the unit tests used two of the machine's other cores during part of it, so its time is an upper bound. In the run at d48442b, held to cores 0 and 1, signoff reported 895 s for the spec check and 137 s for the faults check, and pytest reported 292.39 s for the unit tests. One short ngspice run used another core at its start. A run at 0faa82c, which differs from d48442b in one test's key of its kept runs and in sentences of doc/generator.rst, took 1633 s, with 943 s for the spec check, 139 s for the faults check and 281.72 s for the unit tests. Nothing else ran on the machine during it. In the run at a39367f, held to cores 0 and 1, signoff reported 941 s for the spec check and 140 s for the faults check, and pytest reported 294.54 s for the unit tests. Nothing else ran on the machine during it.
+In the run at 87d4124, signoff reported 6 s for the faults check, which redraws and rechecks a copy of the project for each fault, and 4 s for drc. The install of the Python environment and the unit tests were not timed apart. In the run at b16628d, signoff reported 38 s for the spec check, which runs the butterfly bench, and pytest reported 5.4 s for the unit tests. In the run at b356408, signoff reported 33 s for the spec check and 8 s for the faults check, and pytest reported 15.7 s for the unit tests. In the run at b232d53, signoff reported 216 s for the spec check and 38 s for the faults check, and pytest reported 25.6 s for the unit tests. In the run at c03c1c9, signoff reported 392 s for the spec check and 61 s for the faults check, and pytest reported 84.0 s for the unit tests. The rest, about three minutes, went to the environment install, the drawing and ``aucell mc column``. In the run at b7f285d, signoff reported 323 s for the spec check and 54 s for the faults check, and pytest reported 74.6 s for the unit tests. In the run at a75b9be, signoff reported 412 s for the spec check and 54 s for the faults check, and pytest reported 93.3 s for the unit tests. Other simulations ran on the machine's other cores during that run, so its time is an upper bound. In the run at 474eccc, signoff reported 330 s for the spec check and 42 s for the faults check, and pytest reported 213.6 s for the unit tests. Other runs used the machine's other cores during it. In the run at 1c196f5, signoff reported 348 s for the spec check and 42 s for the faults check, and pytest reported 276.5 s for the unit tests. A Monte Carlo run used four of the machine's other cores during it. In the run at 44d5817, signoff reported 473 s for the spec check and 57 s for the faults check, and pytest reported 352.7 s for the unit tests. The search of the next issue ran on the machine's other six cores during it, so its time is an upper bound. In the run at 320b3f7, signoff reported 336 s for the spec check and 42 s for the faults check, and pytest reported 546.7 s for the unit tests. A search and a signoff run of its answer used the machine's other six cores during part of it. In the run at 113a9ad, signoff reported 332 s for the spec check and 42 s for the faults check, and pytest reported 532.1 s for the unit tests. Nothing else ran on the machine during it. In the run at a02a928, signoff reported 407 s for the spec check and 62 s for the faults check, and pytest reported 655.5 s for the unit tests. A signoff run of the array, the array's timing runs and a latch-up check used the machine's other six cores during it, so its time is an upper bound. In the run at 218547d, signoff reported 329 s for the spec check and 59 s for the faults check, and pytest reported 632.2 s for the unit tests. Nothing else ran on the machine during it. In the run at 44e42c0, signoff reported 328 s for the spec check and 52 s for the faults check, and pytest reported 598.1 s for the unit tests. Nothing else ran on the machine during it. In the run at bbf729e, signoff reported 326 s for the spec check and 52 s for the faults check, and pytest reported 682.3 s for the unit tests. Helpers' tests, a pattern run on the extracted array and the pictures' generators used the machine's other six cores during it, so its time is an upper bound. The run at cd8cd8d was held to cores 2 and 3. signoff reported 978 s for the spec check, of which the pattern bench at its three corners took the most, and 151 s for the faults check, and pytest reported 686.1 s for the unit tests. A refactor and its tests used four of the machine's other cores during it, so its time is an upper bound. It stays under the 45 minutes that the pattern's issue sets. In the run at 043ec10, held to cores 0 and 1, signoff reported 1084 s for the spec check and 151 s for the faults check, and pytest reported 360.8 s for the unit tests on two workers. A repeat run of the unit tests used two of the machine's other cores during part of it, so its time is an upper bound. In the run at d48442b, held to cores 0 and 1, signoff reported 895 s for the spec check and 137 s for the faults check, and pytest reported 292.39 s for the unit tests. One short ngspice run used another core at its start. A run at 0faa82c, which differs from d48442b in one test's key of its kept runs and in sentences of doc/generator.rst, took 1633 s, with 943 s for the spec check, 139 s for the faults check and 281.72 s for the unit tests. Nothing else ran on the machine during it. In the run at a39367f, held to cores 0 and 1, signoff reported 941 s for the spec check and 140 s for the faults check, and pytest reported 294.54 s for the unit tests. Nothing else ran on the machine during it. In the run at 59bd086, held to cores 0 and 1, signoff reported 1008 s for the spec check and 136 s for the faults check, and pytest reported 302.05 s for the unit tests. Nothing else ran on the machine during it.
 
 Unit tests
 ----------
